@@ -1,0 +1,5 @@
+* {{ID}}
+{{DRIVE}}
+option gmin={{GMIN}}
+op
+{{LEVELS}}

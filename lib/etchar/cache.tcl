@@ -1,0 +1,158 @@
+package require sha256
+package provide etchar::cache 0.1
+
+namespace eval ::etchar::cache {
+    variable digests        ;# file -> SHA-256, taken once a run
+    array set digests {}
+    variable version ""
+}
+
+# MODEL FILES
+
+# Every file that `.lib PATH SECTION` reads, through nested .include and .lib lines.
+proc ::etchar::cache::model_files {path section} {
+    set found {}
+    Walk [file normalize $path] $section found
+    lsort -unique $found
+}
+
+proc ::etchar::cache::Walk {path section variable} {
+    upvar 1 $variable found
+    if {![file readable $path]} {
+        error "model file $path is missing"
+    }
+    lappend found $path
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set inside [expr {$section eq ""}]
+    foreach line $lines {
+        if {$section ne ""} {
+            if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && $name eq $section} {
+                set inside 1
+                continue
+            }
+            if {[regexp -nocase {^\s*\.endl\b} $line]} {
+                set inside 0
+                continue
+            }
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            set included [file normalize [file join [file dirname $path] $name]]
+            if {$included ni $found} {
+                Walk $included "" found
+            }
+        } elseif {[regexp -nocase {^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)} $line -> name inner]} {
+            Walk [file normalize [file join [file dirname $path] $name]] $inner found
+        }
+    }
+}
+
+# DIGESTS
+
+# sha256sum takes well under a second on the 2 MB FET models, where tcllib's pure-Tcl
+# SHA-256 takes about 9 s, so files are digested by the system tool, once a run.
+proc ::etchar::cache::digest {paths} {
+    variable digests
+    set missing {}
+    foreach path $paths {
+        if {![info exists digests($path)]} {
+            if {![file readable $path]} {
+                error "cannot digest $path: file is missing"
+            }
+            lappend missing $path
+        }
+    }
+    if {[llength $missing]} {
+        if {[catch {exec sha256sum {*}$missing} output]} {
+            error "sha256sum failed: $output"
+        }
+        foreach line [split $output \n] {
+            if {![regexp {^([0-9a-f]{64})\s+\*?(.+)$} $line -> sum path]} {
+                error "sha256sum printed a line etchar cannot read: $line"
+            }
+            set digests($path) $sum
+        }
+    }
+    lmap path $paths {set digests($path)}
+}
+
+proc ::etchar::cache::forget {} {
+    variable digests
+    array unset digests
+    array set digests {}
+}
+
+proc ::etchar::cache::ngspice_version {} {
+    variable version
+    if {$version eq ""} {
+        if {[catch {exec ngspice -v} output] && ![string match *ngspice-* $output]} {
+            error "ngspice -v failed: $output"
+        }
+        if {![regexp -line {^.*(ngspice-[0-9][^\s]*).*$} $output line]} {
+            error "ngspice -v printed no version line"
+        }
+        set version [string trim $line]
+    }
+    return $version
+}
+
+# The key covers the rendered deck (process section, supply and temperature are in its
+# text), every file the deck reads and the simulator's version.
+proc ::etchar::cache::key {deck files} {
+    set files [lsort -unique $files]
+    set text $deck
+    foreach path $files sum [digest $files] {
+        append text \n "file $path $sum"
+    }
+    append text \n [ngspice_version]
+    ::sha2::sha256 -hex -- $text
+}
+
+# ENTRIES
+
+proc ::etchar::cache::folder {} {
+    if {[info exists ::env(ETCHAR_CACHE)] && $::env(ETCHAR_CACHE) ne ""} {
+        return $::env(ETCHAR_CACHE)
+    }
+    return [file join build cache]
+}
+
+proc ::etchar::cache::path {key} {
+    file join [folder] [string range $key 0 1] $key
+}
+
+# Returns the stored result lines, or an empty string when there is no entry. An entry
+# whose first line does not name its own key is removed.
+proc ::etchar::cache::fetch {key} {
+    set path [path $key]
+    if {![file exists $path]} {
+        return ""
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set header "etchar result $key\n"
+    if {![string match $header* $text]} {
+        discard $key
+        return ""
+    }
+    string range $text [string length $header] end
+}
+
+proc ::etchar::cache::discard {key} {
+    file delete [path $key]
+}
+
+proc ::etchar::cache::store {key text} {
+    set path [path $key]
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel "etchar result $key\n$text"
+    close $channel
+    file rename -force $temporary $path
+}

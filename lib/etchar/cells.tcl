@@ -1,0 +1,63 @@
+package provide etchar::cells 0.1
+
+namespace eval ::etchar::cells {
+    variable supplies {VPWR VGND VPB VNB}
+}
+
+# LOADING
+
+proc ::etchar::cells::load {path} {
+    variable loading {}
+    set interp [interp create -safe]
+    interp alias $interp define_cell {} ::etchar::cells::Define
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    try {
+        $interp eval $text
+    } on error {message} {
+        error "$path: $message"
+    } finally {
+        interp delete $interp
+    }
+    return $loading
+}
+
+proc ::etchar::cells::Define {name args} {
+    variable loading
+    set known {-inputs -outputs -function -three_state -clock -clear -ff}
+    if {[llength $args] % 2} {
+        error "define_cell $name: options must come in pairs"
+    }
+    set cell [dict create name $name inputs {} outputs {} function {} three_state {} \
+        clock {} clear {} ff {}]
+    foreach {option value} $args {
+        if {$option ni $known} {
+            error "define_cell $name: unknown option $option"
+        }
+        dict set cell [string range $option 1 end] $value
+    }
+    if {![llength [dict get $cell inputs]] || ![llength [dict get $cell outputs]]} {
+        error "define_cell $name: needs -inputs and -outputs"
+    }
+    foreach {pin expression} [dict get $cell function] {
+        if {$pin ni [dict get $cell outputs]} {
+            error "define_cell $name: -function names $pin, which is not an output"
+        }
+    }
+    if {[dict exists $loading $name]} {
+        error "define_cell $name: defined twice"
+    }
+    dict set loading $name $cell
+}
+
+proc ::etchar::cells::get {cells name} {
+    if {![dict exists $cells $name]} {
+        error "cell $name has no define_cell entry"
+    }
+    return [dict get $cells $name]
+}
+
+proc ::etchar::cells::is_combinational {cell} {
+    expr {[dict get $cell ff] eq "" && [dict get $cell three_state] eq ""}
+}

@@ -1,0 +1,281 @@
+package provide etchar::liberty 0.1
+
+namespace eval ::etchar::liberty {
+    variable thresholds {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    }
+    variable units {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit}
+}
+
+# NUMBERS AND UNITS
+
+# "1ns" -> 1e-09, "1pf" -> 1e-12; the prefix table covers what Liberty allows.
+proc ::etchar::liberty::unit_scale {text} {
+    if {![regexp -nocase {^\s*([0-9.eE+-]+)\s*([a-zA-Z]*?)(s|v|a|w|ohm|f)\s*$} $text -> number prefix base]} {
+        error "unit '$text' is not a number, a prefix and a unit"
+    }
+    set prefixes {"" 1.0 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set prefix [string tolower $prefix]
+    if {![dict exists $prefixes $prefix]} {
+        error "unit '$text' has an unknown prefix '$prefix'"
+    }
+    expr {$number * [dict get $prefixes $prefix]}
+}
+
+proc ::etchar::liberty::Number {value} {
+    set text [format %.7g $value]
+    if {[string first e $text] < 0 && [string first . $text] < 0} {
+        append text .0
+    }
+    return $text
+}
+
+proc ::etchar::liberty::Vector {values} {
+    return "\"[join [lmap value $values {Number $value}] {, }]\""
+}
+
+proc ::etchar::liberty::Rows {rows indent} {
+    set lines [lmap row $rows {Vector $row}]
+    join $lines ", \\\n$indent"
+}
+
+# HEADER
+
+# Everything before the first cell. It must be the same for every cell of a variant and
+# corner, because the merge requires it; only the table templates may differ.
+proc ::etchar::liberty::header {name facts corner templates comment} {
+    variable thresholds
+    variable units
+    set vdd [dict get $corner vdd]
+    set text "/* $comment */\n"
+    append text "library (\"$name\") \{\n"
+    append text "  technology (\"cmos\");\n"
+    append text "  delay_model : \"table_lookup\";\n"
+    foreach unit $units {
+        append text "  $unit : \"[dict get $facts $unit]\";\n"
+    }
+    lassign [dict get $facts capacitive_load_unit] amount unit
+    append text "  capacitive_load_unit ($amount, \"$unit\");\n"
+    foreach threshold $thresholds {
+        append text "  $threshold : [Number [dict get $facts $threshold]];\n"
+    }
+    append text "  slew_derate_from_library : [Number [dict get $facts slew_derate_from_library]];\n"
+    append text "  nom_process : 1.0;\n"
+    append text "  nom_voltage : [Number $vdd];\n"
+    append text "  nom_temperature : [Number [dict get $corner temp]];\n"
+    append text "  default_operating_conditions : \"[dict get $corner name]\";\n"
+    append text "  operating_conditions (\"[dict get $corner name]\") \{\n"
+    append text "    process : 1.0;\n"
+    append text "    voltage : [Number $vdd];\n"
+    append text "    temperature : [Number [dict get $corner temp]];\n"
+    append text "    tree_type : \"balanced_tree\";\n"
+    append text "  \}\n"
+    foreach {supply level} {VPWR 1 VGND 0 VPB 1 VNB 0} {
+        append text "  voltage_map (\"$supply\", [Number [expr {$level * $vdd}]]);\n"
+    }
+    set waveform [dict get $facts driver_waveform]
+    if {$waveform ne ""} {
+        append text "  lu_table_template (\"driver_waveform_template\") \{\n"
+        append text "    variable_1 : input_net_transition;\n"
+        append text "    variable_2 : normalized_voltage;\n"
+        append text "    index_1 ([Vector [Count [llength [dict get $waveform index_1]]]]);\n"
+        append text "    index_2 ([Vector [Count [llength [dict get $waveform index_2]]]]);\n"
+        append text "  \}\n"
+        append text "  normalized_driver_waveform (\"driver_waveform_template\") \{\n"
+        append text "    driver_waveform_name : \"[dict get $waveform name]\";\n"
+        append text "    index_1 ([Vector [dict get $waveform index_1]]);\n"
+        append text "    index_2 ([Vector [dict get $waveform index_2]]);\n"
+        append text "    values ([Rows [dict get $waveform values] {            }]);\n"
+        append text "  \}\n"
+    }
+    foreach template [lsort -unique $templates] {
+        append text [Template $template]
+    }
+    return $text
+}
+
+proc ::etchar::liberty::Count {count} {
+    set result {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend result $index
+    }
+    return $result
+}
+
+proc ::etchar::liberty::template_name {rows columns} {
+    return "etchar_delay_${rows}x$columns"
+}
+
+proc ::etchar::liberty::Template {name} {
+    if {![regexp {^etchar_delay_([0-9]+)x([0-9]+)$} $name -> rows columns]} {
+        error "unknown table template $name"
+    }
+    set text "  lu_table_template (\"$name\") \{\n"
+    append text "    variable_1 : input_net_transition;\n"
+    append text "    variable_2 : total_output_net_capacitance;\n"
+    append text "    index_1 ([Vector [Count $rows]]);\n"
+    append text "    index_2 ([Vector [Count $columns]]);\n"
+    append text "  \}\n"
+}
+
+# CELL
+
+# cell: dict with name, area, comment, leakage (list of {when watts-in-unit}), pins (list of
+# pin dicts: name direction capacitance rise fall max_transition | function max_capacitance
+# timing), where timing is a list of arcs: related_pin sense when sdf_cond index_1 index_2
+# tables (cell_rise rise_transition cell_fall fall_transition, library units).
+proc ::etchar::liberty::cell {cell} {
+    set text "  /* [dict get $cell comment] */\n"
+    append text "  cell (\"[dict get $cell name]\") \{\n"
+    append text "    area : [Number [dict get $cell area]];\n"
+    set leakage [dict get $cell leakage]
+    set total 0.0
+    foreach state $leakage {
+        set total [expr {$total + [lindex $state 1]}]
+    }
+    append text "    cell_leakage_power : [Number [expr {$total / [llength $leakage]}]];\n"
+    foreach state $leakage {
+        lassign $state when value
+        append text "    leakage_power () \{\n"
+        append text "      when : \"$when\";\n"
+        append text "      value : [Number $value];\n"
+        append text "    \}\n"
+    }
+    foreach {supply type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        append text "    pg_pin (\"$supply\") \{\n"
+        append text "      pg_type : \"$type\";\n"
+        append text "      voltage_name : \"$supply\";\n"
+        if {$type in {pwell nwell}} {
+            append text "      physical_connection : \"device_layer\";\n"
+        } else {
+            append text "      related_bias_pin : \"[expr {$supply eq "VGND" ? "VNB" : "VPB"}]\";\n"
+        }
+        append text "    \}\n"
+    }
+    foreach pin [dict get $cell pins] {
+        append text [Pin $pin]
+    }
+    append text "  \}\n"
+}
+
+proc ::etchar::liberty::Pin {pin} {
+    set text "    pin (\"[dict get $pin name]\") \{\n"
+    set direction [dict get $pin direction]
+    append text "      direction : \"$direction\";\n"
+    append text "      related_power_pin : \"VPWR\";\n"
+    append text "      related_ground_pin : \"VGND\";\n"
+    if {$direction eq "input"} {
+        append text "      capacitance : [Number [dict get $pin capacitance]];\n"
+        append text "      rise_capacitance : [Number [dict get $pin rise_capacitance]];\n"
+        append text "      fall_capacitance : [Number [dict get $pin fall_capacitance]];\n"
+        append text "      max_transition : [Number [dict get $pin max_transition]];\n"
+    } else {
+        append text "      function : \"[dict get $pin function]\";\n"
+        append text "      max_capacitance : [Number [dict get $pin max_capacitance]];\n"
+        append text "      power_down_function : \"(!VPWR + VGND)\";\n"
+        foreach arc [dict get $pin timing] {
+            append text [Timing $arc]
+        }
+    }
+    append text "    \}\n"
+}
+
+proc ::etchar::liberty::Timing {arc} {
+    set text "      timing () \{\n"
+    if {[dict exists $arc comment]} {
+        append text "        /* [dict get $arc comment] */\n"
+    }
+    append text "        related_pin : \"[dict get $arc related_pin]\";\n"
+    append text "        timing_type : \"combinational\";\n"
+    append text "        timing_sense : \"[dict get $arc sense]\";\n"
+    if {[dict get $arc when] ne ""} {
+        append text "        when : \"[dict get $arc when]\";\n"
+        append text "        sdf_cond : \"[dict get $arc sdf_cond]\";\n"
+    }
+    set index_1 [dict get $arc index_1]
+    set index_2 [dict get $arc index_2]
+    set template [template_name [llength $index_1] [llength $index_2]]
+    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+        append text "        $kind (\"$template\") \{\n"
+        append text "          index_1 ([Vector $index_1]);\n"
+        append text "          index_2 ([Vector $index_2]);\n"
+        append text "          values ([Rows [dict get $arc tables $kind] {                  }]);\n"
+        append text "        \}\n"
+    }
+    append text "      \}\n"
+}
+
+# FILES
+
+proc ::etchar::liberty::write {path header cells} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $header
+    foreach cell $cells {
+        puts -nonewline $channel [cell $cell]
+    }
+    puts $channel "\}"
+    close $channel
+    file rename -force $temporary $path
+}
+
+# MERGE
+
+# Splits one of our own files into header (templates taken out), templates and cell text.
+proc ::etchar::liberty::Split {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set start [string first "\n  /* " $text [string first "library (" $text]]
+    set cell [string first "\n  cell (" $text]
+    if {$cell < 0 || $start < 0 || $start > $cell} {
+        error "$path: no cell group, or not a file that etchar wrote"
+    }
+    set end [string last "\n\}" $text]
+    if {$end < $cell} {
+        error "$path: the library group is not closed"
+    }
+    set header [string range $text 0 $start]
+    set body [string range $text [expr {$start + 1}] $end]
+    set templates {}
+    foreach {group name} [regexp -all -inline {  lu_table_template \("(etchar_delay_[0-9x]+)"\) \{\n(?:    [^\n]*\n)*  \}\n} $header] {
+        lappend templates $name
+    }
+    regsub -all {  lu_table_template \("etchar_delay_[0-9x]+"\) \{\n(?:    [^\n]*\n)*  \}\n} $header "" header
+    list $header $templates $body
+}
+
+proc ::etchar::liberty::merge {output paths} {
+    if {![llength $paths]} {
+        error "merge: no cell files for $output"
+    }
+    set first ""
+    set templates {}
+    set bodies {}
+    foreach path [lsort $paths] {
+        lassign [Split $path] header names body
+        if {$first eq ""} {
+            set first $header
+            set from $path
+        } elseif {$header ne $first} {
+            error "merge: the header of $path differs from that of $from"
+        }
+        lappend templates {*}$names
+        append bodies $body
+    }
+    set text $first
+    foreach name [lsort -unique $templates] {
+        append text [Template $name]
+    }
+    append text $bodies "\}\n"
+    file mkdir [file dirname $output]
+    set temporary $output.[pid].tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $output
+}

@@ -1,0 +1,283 @@
+package provide etchar::reduce 0.1
+
+namespace eval ::etchar::reduce {
+    variable settle_share 0.02   ;# a settled output lies within 2% of the supply of a rail
+}
+
+# CHECKS ON RAW POINTS
+
+proc ::etchar::reduce::AtRail {volts vdd expected where} {
+    variable settle_share
+    set rail [expr {$expected ? $vdd : 0.0}]
+    if {abs($volts - $rail) > $settle_share * $vdd} {
+        error "$where: output at $volts V, not within [expr {100 * $settle_share}]% of\
+            the [expr {$expected ? "high" : "low"}] rail"
+    }
+}
+
+proc ::etchar::reduce::AtEitherRail {volts vdd where} {
+    variable settle_share
+    if {abs($volts) > $settle_share * $vdd && abs($volts - $vdd) > $settle_share * $vdd} {
+        error "$where: output at $volts V, not settled at a rail"
+    }
+}
+
+# DELAY TABLES
+
+# points: dict id -> measured keys, with ids made by delay_id. Returns for each state a
+# dict of cell_rise, rise_transition, cell_fall, fall_transition tables in seconds,
+# rows over transitions and columns over loads.
+proc ::etchar::reduce::state_tables {points pin states transitions loads derate vdd} {
+    set result {}
+    set state 0
+    foreach entry $states {
+        set sense [dict get $entry sense]
+        set tables [dict create cell_rise {} rise_transition {} cell_fall {} fall_transition {}]
+        foreach transition $transitions {
+            set rows [dict create cell_rise {} rise_transition {} cell_fall {} fall_transition {}]
+            foreach load $loads {
+                set id [delay_id $pin $state $transition $load]
+                if {![dict exists $points $id]} {
+                    error "point $id has no result"
+                }
+                set values [dict get $points $id]
+                set first [expr {$sense eq "positive_unate"}]
+                AtRail [dict get $values level_start] $vdd [expr {!$first}] "point $id before the rising input"
+                AtRail [dict get $values level_middle] $vdd $first "point $id after the rising input"
+                AtRail [dict get $values level_stop] $vdd [expr {!$first}] "point $id after the falling input"
+                if {$first} {
+                    set order {rise first fall second}
+                } else {
+                    set order {fall first rise second}
+                }
+                foreach {edge which} $order {
+                    dict lappend rows cell_$edge [dict get $values delay_$which]
+                    set slew [dict get $values slew_$which]
+                    if {$slew <= 0} {
+                        error "point $id: output $edge slew $slew is not positive"
+                    }
+                    dict lappend rows ${edge}_transition [expr {$slew / $derate}]
+                }
+            }
+            dict for {kind values} $rows {
+                dict lappend tables $kind $values
+            }
+        }
+        lappend result $tables
+        incr state
+    }
+    return $result
+}
+
+# Points are named by their input edge in ps and load in fF, so that a grid that
+# gains points keeps the names of those it had.
+proc ::etchar::reduce::delay_id {pin state transition load} {
+    format "d.%s.%d.%.6g.%.6g" $pin $state [expr {$transition * 1e12}] [expr {$load * 1e15}]
+}
+
+# Propagation: at each entry and output edge the slowest state, with the transition of
+# that state. Contamination: the fastest state. Ties go to the earlier state.
+proc ::etchar::reduce::propagation {state_tables} {
+    Pick $state_tables max
+}
+
+proc ::etchar::reduce::contamination {state_tables} {
+    Pick $state_tables min
+}
+
+proc ::etchar::reduce::Pick {state_tables which} {
+    if {![llength $state_tables]} {
+        error "no state tables to reduce"
+    }
+    set result {}
+    foreach edge {rise fall} {
+        set delays {}
+        set slews {}
+        set sources {}
+        set first [lindex $state_tables 0]
+        set rows [llength [dict get $first cell_$edge]]
+        set columns [llength [lindex [dict get $first cell_$edge] 0]]
+        for {set row 0} {$row < $rows} {incr row} {
+            set delay_row {}
+            set slew_row {}
+            set source_row {}
+            for {set column 0} {$column < $columns} {incr column} {
+                set best ""
+                set state 0
+                foreach tables $state_tables {
+                    set delay [lindex [dict get $tables cell_$edge] $row $column]
+                    if {$delay eq ""} {
+                        error "state $state has no cell_$edge entry at $row,$column"
+                    }
+                    if {$best eq "" || ($which eq "max" && $delay > $best)
+                            || ($which eq "min" && $delay < $best)} {
+                        set best $delay
+                        set slew [lindex [dict get $tables ${edge}_transition] $row $column]
+                        set source $state
+                    }
+                    incr state
+                }
+                lappend delay_row $best
+                lappend slew_row $slew
+                lappend source_row $source
+            }
+            lappend delays $delay_row
+            lappend slews $slew_row
+            lappend sources $source_row
+        }
+        dict set result cell_$edge $delays
+        dict set result ${edge}_transition $slews
+        dict set result source_$edge $sources
+    }
+    return $result
+}
+
+# GRID REFINEMENT
+
+# Midpoints of every interval of an index.
+proc ::etchar::reduce::midpoints {values} {
+    set result {}
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend result [expr {($low + $high) / 2.0}]
+    }
+    return $result
+}
+
+# Compares the simulated value at the middle of each grid cell with the table's
+# bilinear interpolation there (the mean of its four corners), for every state and for
+# the propagation tables. The propagation delay is held to the slowest state; its
+# transition only to the span of the states' transitions, because it comes from
+# whichever state is slowest, which can change inside a cell. Returns
+# {row column error_s bound_s text} for each cell that misses the bound (share of the
+# value or the floor in seconds, whichever is larger), worst first.
+proc ::etchar::reduce::interpolation_misses {grid middle share floor} {
+    set misses {}
+    set rows [llength [dict get [lindex $grid 0] cell_rise]]
+    set columns [llength [lindex [dict get [lindex $grid 0] cell_rise] 0]]
+    set slowest_grid [propagation $grid]
+    set slowest_middle [propagation $middle]
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        for {set column 0} {$column < $columns - 1} {incr column} {
+            set worst ""
+            set state 0
+            foreach tables [concat $grid [list $slowest_grid]] inside [concat $middle [list $slowest_middle]] {
+                set label [expr {$state < [llength $grid] ? "state $state" : "propagation"}]
+                foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                    set corners [Centre [dict get $tables $kind] $row $column]
+                    set simulated [lindex [dict get $inside $kind] $row $column]
+                    set low $simulated
+                    set high $simulated
+                    if {$label eq "propagation" && [string match *_transition $kind]} {
+                        set values [lmap each $middle {lindex [dict get $each $kind] $row $column}]
+                        set low [tcl::mathfunc::min {*}$values]
+                        set high [tcl::mathfunc::max {*}$values]
+                    }
+                    if {$corners < $low} {
+                        set error [expr {$low - $corners}]
+                        set bound [expr {max($share * abs($low), $floor)}]
+                    } elseif {$corners > $high} {
+                        set error [expr {$corners - $high}]
+                        set bound [expr {max($share * abs($high), $floor)}]
+                    } else {
+                        continue
+                    }
+                    if {$error > $bound && ($worst eq "" || $error / $bound > [lindex $worst 0])} {
+                        set worst [list [expr {$error / $bound}] $error $bound \
+                            "$label $kind: table [format %.4g [expr {$corners * 1e12}]] ps,\
+                            simulated [format %.4g [expr {$low * 1e12}]] ps"]
+                    }
+                }
+                incr state
+            }
+            if {$worst ne ""} {
+                lappend misses [list [lindex $worst 0] $row $column {*}[lrange $worst 1 end]]
+            }
+        }
+    }
+    lmap miss [lsort -decreasing -real -index 0 $misses] {lrange $miss 1 end}
+}
+
+proc ::etchar::reduce::Centre {table row column} {
+    set below [expr {$row + 1}]
+    set right [expr {$column + 1}]
+    expr {([lindex $table $row $column] + [lindex $table $row $right]
+        + [lindex $table $below $column] + [lindex $table $below $right]) / 4.0}
+}
+
+# PIN CAPACITANCE
+
+# Charge over swing, rise and fall apart, at each side state; the pin takes the
+# largest of its states.
+proc ::etchar::reduce::capacitance {points ids vdd} {
+    set rise ""
+    set fall ""
+    foreach id $ids {
+        if {![dict exists $points $id]} {
+            error "point $id has no result"
+        }
+        set values [dict get $points $id]
+        foreach level {level_start level_middle level_stop} {
+            AtEitherRail [dict get $values $level] $vdd "point $id $level"
+        }
+        set up [expr {-[dict get $values charge_rise] / $vdd}]
+        set down [expr {[dict get $values charge_fall] / $vdd}]
+        if {$up <= 0 || $down <= 0} {
+            error "point $id: charge over swing gives $up F rising and $down F falling"
+        }
+        if {$rise eq "" || $up > $rise} {
+            set rise $up
+        }
+        if {$fall eq "" || $down > $fall} {
+            set fall $down
+        }
+    }
+    if {$rise eq ""} {
+        error "no capacitance points"
+    }
+    dict create rise $rise fall $fall
+}
+
+# LEAKAGE
+
+proc ::etchar::reduce::leakage {points ids} {
+    set result {}
+    foreach id $ids {
+        if {![dict exists $points $id leakage]} {
+            error "point $id has no leakage"
+        }
+        set watts [dict get $points $id leakage]
+        if {$watts < 0} {
+            error "point $id: supplies deliver $watts W, less than nothing"
+        }
+        lappend result $watts
+    }
+    return $result
+}
+
+# CONTAMINATION REPORT
+
+# One line a arc and output edge: the least delay over the table, where it lies, and
+# the state that gives it.
+# labels: the when string of each state, in state order.
+proc ::etchar::reduce::contamination_report {cell pin output labels fastest transitions loads scale} {
+    set lines {}
+    foreach edge {rise fall} {
+        set best ""
+        set rows [dict get $fastest cell_$edge]
+        for {set row 0} {$row < [llength $rows]} {incr row} {
+            for {set column 0} {$column < [llength [lindex $rows $row]]} {incr column} {
+                set value [lindex $rows $row $column]
+                if {$best eq "" || $value < $best} {
+                    set best $value
+                    set where [list $row $column]
+                }
+            }
+        }
+        lassign $where row column
+        set label [lindex $labels [lindex [dict get $fastest source_$edge] $row $column]]
+        lappend lines [format "%-28s %-4s %-4s %-5s %10.5f %10.5f %10.5f  %s" $cell $pin $output \
+            $edge [expr {$best / $scale}] [lindex $transitions $row] [lindex $loads $column] \
+            [expr {$label eq "" ? "-" : $label}]]
+    }
+    join $lines \n
+}

@@ -1,0 +1,549 @@
+package require etchar::kit 0.1
+package require etchar::netlist 0.1
+package require etchar::header 0.1
+package require etchar::cells 0.1
+package require etchar::corners 0.1
+package require etchar::function 0.1
+package require etchar::decks 0.1
+package require etchar::cache 0.1
+package require etchar::pool 0.1
+package require etchar::reduce 0.1
+package require etchar::liberty 0.1
+package provide etchar::stage 0.1
+
+namespace eval ::etchar::stage {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable largest_job 200   ;# points a job
+    # Refinement target: 0.8 of the arc bound of 5% or 2 ps, which leaves room for the
+    # few tenths of a percent between our runs and another simulation of the same point.
+    variable share 0.04
+    variable floor 1.6e-12
+    variable rounds 3          ;# refinement rounds after the first grid
+    variable largest_index 16  ;# entries an index may grow to
+}
+
+# VARIANTS
+
+proc ::etchar::stage::variant {name} {
+    switch -- $name {
+        hd_plain {return {library hd netlist plain}}
+        hdll_plain {return {library hdll netlist plain}}
+        hd - hdll {
+            error "variant $name needs extracted netlists, which etchar does not build yet"
+        }
+    }
+    error "variant '$name' is not one of hd hd_plain hdll hdll_plain"
+}
+
+proc ::etchar::stage::models {} {
+    set root [::etchar::kit::PdkRoot]
+    set path [file join $root sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "device models $path are missing"
+    }
+    return $path
+}
+
+proc ::etchar::stage::plain_netlist {library cell} {
+    if {$library eq "hd"} {
+        return [::etchar::netlist::hd_subckt hd $cell]
+    }
+    return [::etchar::netlist::cdl_subckt $library $cell]
+}
+
+# FACTS
+
+# Header facts with the scales etchar works in (seconds, farads, watts).
+proc ::etchar::stage::facts {path} {
+    set facts [::etchar::header::facts $path]
+    dict set facts time_scale [::etchar::liberty::unit_scale [dict get $facts time_unit]]
+    lassign [dict get $facts capacitive_load_unit] amount unit
+    dict set facts capacitance_scale [expr {$amount * [::etchar::liberty::unit_scale 1$unit]}]
+    dict set facts power_scale [::etchar::liberty::unit_scale [dict get $facts leakage_power_unit]]
+    return $facts
+}
+
+# The window estimate assumes tt at 1.8 V; slower corners stretch it.
+proc ::etchar::stage::settle_scale {corner} {
+    set scale [expr {pow(1.8 / [dict get $corner vdd], 2)}]
+    if {[dict get $corner process] eq "ss"} {
+        set scale [expr {$scale * 1.6}]
+    }
+    return $scale
+}
+
+# CELL CONTEXT
+
+proc ::etchar::stage::context {variant_name corner_name cell definition} {
+    variable root
+    set variant [variant $variant_name]
+    set library [dict get $variant library]
+    set corner [::etchar::corners::parse $corner_name]
+    set shipped [::etchar::kit::liberty_path $library $corner_name]
+    set facts [facts $shipped]
+
+    set netlist [plain_netlist $library $cell]
+    set inputs [dict get $definition inputs]
+    set outputs [dict get $definition outputs]
+    ::etchar::netlist::check $netlist [concat $inputs $outputs $::etchar::cells::supplies]
+    set path [file join $root build netlists $variant_name $cell.spice]
+    ::etchar::netlist::write $netlist $path
+    dict set netlist path $path
+
+    set full [::etchar::kit::full_name $library $cell]
+    set grid [::etchar::header::cell_grid $shipped $full]
+    set output [lindex $outputs 0]
+    if {![dict exists $grid $output]} {
+        error "$shipped: cell $full has no delay tables on $output to take the grid from"
+    }
+    set time [dict get $facts time_scale]
+    set farad [dict get $facts capacitance_scale]
+    set transitions [dict get $grid $output index_1]
+    set loads [dict get $grid $output index_2]
+
+    set model_path [models]
+    dict create variant $variant_name library $library cell $full short $cell \
+        definition $definition corner $corner facts $facts shipped $shipped \
+        netlist $netlist inputs $inputs outputs $outputs \
+        transitions $transitions loads $loads \
+        largest_load [expr {[lindex $loads end] * $farad}] \
+        settle_scale [settle_scale $corner] \
+        models ".lib \"$model_path\" [dict get $corner process]" \
+        files [concat [::etchar::cache::model_files $model_path [dict get $corner process]] \
+            [list $path]] \
+        area [::etchar::kit::lef_area $library $cell]
+}
+
+proc ::etchar::stage::seconds {context} {
+    set scale [dict get $context facts time_scale]
+    lmap value [dict get $context transitions] {expr {$value * $scale}}
+}
+
+proc ::etchar::stage::farads {context} {
+    set scale [dict get $context facts capacitance_scale]
+    lmap value [dict get $context loads] {expr {$value * $scale}}
+}
+
+# PHASE ONE: TRUTH TABLE, LEAKAGE, PIN CAPACITANCE
+
+# Capacitance is taken at the middle of the grid, input edge and load alike.
+proc ::etchar::stage::phase_one {context} {
+    set inputs [dict get $context inputs]
+    set outputs [dict get $context outputs]
+    set transitions [seconds $context]
+    set loads [farads $context]
+    set transition [lindex $transitions [expr {[llength $transitions] / 2}]]
+    set load [lindex $loads [expr {[llength $loads] / 2}]]
+
+    set points {}
+    set expect {}
+    set index 0
+    foreach vector [::etchar::function::vectors $inputs] {
+        set id t.$index
+        lappend points [::etchar::decks::truth_point $context $id $vector]
+        dict set expect $id [::etchar::decks::truth_keys $outputs]
+        incr index
+    }
+    foreach pin $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $pin]
+        set index 0
+        foreach side [::etchar::function::vectors $others] {
+            set vector [dict merge $side [dict create $pin 0]]
+            set id c.$pin.$index
+            lappend points [::etchar::decks::capacitance_point $context $id $pin $vector \
+                $transition $load [lindex $outputs 0]]
+            dict set expect $id [::etchar::decks::capacitance_keys]
+            incr index
+        }
+    }
+    Job $context truth $points $expect
+}
+
+proc ::etchar::stage::Job {context kind points expect} {
+    set name [dict get $context short].[dict get $context variant].[dict get $context corner name].$kind
+    dict set context kind $kind
+    dict set context job $name
+    dict create name $name deck [::etchar::decks::session $context $points] \
+        files [dict get $context files] expect $expect
+}
+
+# Truth table rows, functions and arcs from the phase-one results.
+proc ::etchar::stage::logic {context results} {
+    set inputs [dict get $context inputs]
+    set vdd [dict get $context corner vdd]
+    set rows {}
+    set index 0
+    foreach vector [::etchar::function::vectors $inputs] {
+        set values {}
+        foreach output [dict get $context outputs] {
+            set volts [dict get $results t.$index level_$output]
+            dict set values $output [::etchar::function::level $volts $vdd \
+                "[dict get $context cell] at $vector"]
+        }
+        lappend rows [list $vector $values]
+        incr index
+    }
+    set logic {}
+    foreach output [dict get $context outputs] {
+        set expression [::etchar::function::expression $inputs $output $rows]
+        set stated [dict get $context definition function]
+        if {[dict exists $stated $output]} {
+            ::etchar::function::agree [dict get $context cell] $output [dict get $stated $output] $rows
+        }
+        dict set logic $output [dict create function $expression \
+            arcs [::etchar::function::arcs $inputs $output $rows]]
+    }
+    list $rows $logic
+}
+
+# PHASE TWO: DELAY POINTS
+
+# Jobs for every delay point of the grid and of the middle of each grid cell that is not
+# in have yet, at most largest_job points a job and at least one job a worker.
+proc ::etchar::stage::phase_two {context logic have round} {
+    variable largest_job
+    set transitions [seconds $context]
+    set loads [farads $context]
+    set middle_transitions [::etchar::reduce::midpoints $transitions]
+    set middle_loads [::etchar::reduce::midpoints $loads]
+    set points {}
+    set seen {}
+    foreach output [dict get $context outputs] {
+        dict for {pin states} [dict get $logic $output arcs] {
+            set state 0
+            foreach entry $states {
+                set vector [dict merge [dict get $entry side] [dict create $pin 0]]
+                foreach {edges columns} [list $transitions $loads $middle_transitions $middle_loads] {
+                    foreach transition $edges {
+                        foreach load $columns {
+                            set id [::etchar::reduce::delay_id $pin $state $transition $load]
+                            if {[dict exists $have $id] || [dict exists $seen $id]} {
+                                continue
+                            }
+                            dict set seen $id 1
+                            lappend points [list $id [::etchar::decks::delay_point $context $id \
+                                $pin $vector [dict get $entry sense] $transition $load $output]]
+                        }
+                    }
+                }
+                incr state
+            }
+        }
+    }
+    if {![llength $points]} {
+        return {}
+    }
+    set count [expr {max([::etchar::pool::workers], ([llength $points] + $largest_job - 1) / $largest_job)}]
+    set count [expr {min($count, [llength $points])}]
+    set jobs {}
+    for {set part 0} {$part < $count} {incr part} {
+        set blocks {}
+        set expect {}
+        for {set index $part} {$index < [llength $points]} {incr index $count} {
+            lassign [lindex $points $index] id block
+            lappend blocks $block
+            dict set expect $id [::etchar::decks::delay_keys]
+        }
+        lappend jobs [Job $context delay$round.[expr {$part + 1}] $blocks $expect]
+    }
+    return $jobs
+}
+
+# Where the table misses its own simulation at the middle of a grid cell by more than
+# the refinement target, the grid gains that cell's middle input edge and load.
+proc ::etchar::stage::refine {context logic results} {
+    variable share
+    variable floor
+    set facts [dict get $context facts]
+    set derate [dict get $facts slew_derate_from_library]
+    set vdd [dict get $context corner vdd]
+    set transitions [seconds $context]
+    set loads [farads $context]
+    set new_transitions {}
+    set new_loads {}
+    set worst ""
+    foreach output [dict get $context outputs] {
+        dict for {pin states} [dict get $logic $output arcs] {
+            set grid [::etchar::reduce::state_tables $results $pin $states $transitions $loads $derate $vdd]
+            set middle [::etchar::reduce::state_tables $results $pin $states \
+                [::etchar::reduce::midpoints $transitions] [::etchar::reduce::midpoints $loads] $derate $vdd]
+            foreach miss [::etchar::reduce::interpolation_misses $grid $middle $share $floor] {
+                lassign $miss row column error bound text
+                lappend new_transitions $row
+                lappend new_loads $column
+                if {$worst eq ""} {
+                    set worst "$pin to $output $text"
+                }
+            }
+        }
+    }
+    list [lsort -unique -integer $new_transitions] [lsort -unique -integer $new_loads] $worst
+}
+
+proc ::etchar::stage::Insert {values intervals} {
+    set result {}
+    set index 0
+    foreach value $values {
+        lappend result $value
+        if {$index in $intervals} {
+            lappend result [expr {($value + [lindex $values [expr {$index + 1}]]) / 2.0}]
+        }
+        incr index
+    }
+    return $result
+}
+
+# REDUCTION TO A LIBERTY CELL
+
+proc ::etchar::stage::liberty_cell {context rows logic results} {
+    set facts [dict get $context facts]
+    set time [dict get $facts time_scale]
+    set farad [dict get $facts capacitance_scale]
+    set watt [dict get $facts power_scale]
+    set vdd [dict get $context corner vdd]
+    set derate [dict get $facts slew_derate_from_library]
+    set inputs [dict get $context inputs]
+    set transitions [dict get $context transitions]
+    set loads [dict get $context loads]
+
+    # leakage at every input vector
+    set ids {}
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        lappend ids t.$index
+    }
+    set leakage {}
+    foreach row $rows watts [::etchar::reduce::leakage $results $ids] {
+        lappend leakage [list [::etchar::function::when [lindex $row 0]] [expr {$watts / $watt}]]
+    }
+
+    # input pins
+    set pins {}
+    foreach pin $inputs {
+        set count [expr {1 << ([llength $inputs] - 1)}]
+        set ids {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend ids c.$pin.$index
+        }
+        set capacitance [::etchar::reduce::capacitance $results $ids $vdd]
+        set rise [expr {[dict get $capacitance rise] / $farad}]
+        set fall [expr {[dict get $capacitance fall] / $farad}]
+        lappend pins [dict create name $pin direction input \
+            capacitance [expr {($rise + $fall) / 2.0}] rise_capacitance $rise fall_capacitance $fall \
+            max_transition [lindex $transitions end]]
+    }
+
+    # output pins: per-state arcs and the default arc of each pair
+    set report {}
+    foreach output [dict get $context outputs] {
+        set arcs {}
+        dict for {pin states} [dict get $logic $output arcs] {
+            set per_state [::etchar::reduce::state_tables $results $pin $states \
+                [seconds $context] [farads $context] $derate $vdd]
+            set slowest [::etchar::reduce::propagation $per_state]
+            set fastest [::etchar::reduce::contamination $per_state]
+            set sense [::etchar::function::arc_sense $states]
+            set scaled {}
+            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                dict set scaled $kind [Scale [dict get $slowest $kind] $time]
+            }
+            set comment "propagation delay, the slowest of [llength $states] side state(s)"
+            lappend arcs [dict create related_pin $pin sense $sense when "" sdf_cond "" \
+                index_1 $transitions index_2 $loads tables $scaled comment $comment]
+            if {[llength $states] > 1 || [dict size [dict get [lindex $states 0] side]]} {
+                foreach entry $states tables $per_state {
+                    set scaled {}
+                    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                        dict set scaled $kind [Scale [dict get $tables $kind] $time]
+                    }
+                    set side [dict get $entry side]
+                    lappend arcs [dict create related_pin $pin sense [dict get $entry sense] \
+                        when [::etchar::function::when $side] \
+                        sdf_cond [::etchar::function::sdf_cond $side] \
+                        index_1 $transitions index_2 $loads tables $scaled]
+                }
+            }
+            set labels [lmap entry $states {::etchar::function::when [dict get $entry side]}]
+            lappend report [::etchar::reduce::contamination_report [dict get $context cell] \
+                $pin $output $labels $fastest [dict get $context transitions] \
+                [dict get $context loads] $time]
+        }
+        lappend pins [dict create name $output direction output \
+            function [dict get $logic $output function] \
+            max_capacitance [lindex $loads end] timing $arcs]
+    }
+
+    set comment "[dict get $context cell]: etchar from [Relative [dict get $context netlist path]]"
+    set cell [dict create name [dict get $context cell] area [dict get $context area] \
+        comment $comment leakage $leakage pins $pins]
+    list $cell [join $report \n]
+}
+
+proc ::etchar::stage::Scale {rows scale} {
+    lmap row $rows {lmap value $row {expr {$value / $scale}}}
+}
+
+proc ::etchar::stage::Relative {path} {
+    variable root
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+proc ::etchar::stage::library_header {context} {
+    set library [dict get $context library]
+    set corner [dict get $context corner]
+    set facts [dict get $context facts]
+    set comment "Generated by etchar (bin/etchar char) for variant [dict get $context variant]\
+        at [dict get $corner name] from ngspice runs on the kit's netlists; do not edit.\
+        Thresholds, derate and units are those of [file tail [dict get $context shipped]]."
+    if {[dict get $facts driver_waveform] eq ""} {
+        set lower [dict get $facts slew_lower_threshold_pct_rise]
+        set upper [dict get $facts slew_upper_threshold_pct_rise]
+        append comment " That library ships no driver waveform\
+            (driver_model [dict get $facts driver_model]), so inputs were driven with a\
+            straight ramp whose [Number $lower] to [Number $upper]% time is the table\
+            index times the slew derate [dict get $facts slew_derate_from_library]."
+    }
+    set transitions [dict get $context transitions]
+    set loads [dict get $context loads]
+    set name etchar_[dict get $context variant]__[dict get $corner name]
+    ::etchar::liberty::header $name $facts $corner \
+        [list [::etchar::liberty::template_name [llength $transitions] [llength $loads]]] $comment
+}
+
+proc ::etchar::stage::Number {value} {
+    regsub {\.0+$} [format %g $value] ""
+}
+
+# CHARACTERISATION
+
+# Characterises cells of one variant at one corner and writes one Liberty file a cell.
+# A cell whose runs fail gets no file; the failures are raised together at the end.
+proc ::etchar::stage::char {variant_name corner_name cell_names {out build/cells}} {
+    variable root
+    variable rounds
+    variable largest_index
+    set definitions [::etchar::cells::load [file join $root cells cells.tcl]]
+    set contexts {}
+    set failures {}
+    foreach cell $cell_names {
+        set definition [::etchar::cells::get $definitions $cell]
+        if {![::etchar::cells::is_combinational $definition]} {
+            lappend failures "$cell: three-state and sequential cells are not characterised yet"
+            continue
+        }
+        if {[catch {context $variant_name $corner_name $cell $definition} context]} {
+            lappend failures "$cell: $context"
+            continue
+        }
+        dict set contexts $cell $context
+    }
+
+    set jobs {}
+    dict for {cell context} $contexts {
+        lappend jobs [phase_one $context]
+    }
+    set outcome [::etchar::pool::run $jobs [file join $root build run]]
+
+    set logic {}
+    set have {}
+    dict for {cell context} $contexts {
+        set name $cell.$variant_name.$corner_name.truth
+        lassign [dict get $outcome $name] status results
+        if {$status ne "ok"} {
+            lappend failures "$cell: $results"
+            dict unset contexts $cell
+            continue
+        }
+        if {[catch {logic $context $results} found]} {
+            lappend failures "$cell: $found"
+            dict unset contexts $cell
+            continue
+        }
+        dict set logic $cell $found
+        dict set have $cell $results
+    }
+
+    # delay points, then rounds of grid refinement
+    set open [dict keys $contexts]
+    for {set round 0} {[llength $open] && $round <= $rounds} {incr round} {
+        set jobs {}
+        foreach cell $open {
+            lappend jobs {*}[phase_two [dict get $contexts $cell] [lindex [dict get $logic $cell] 1] \
+                [dict get $have $cell] $round]
+        }
+        set outcome [::etchar::pool::run $jobs [file join $root build run]]
+        set still {}
+        foreach cell $open {
+            set context [dict get $contexts $cell]
+            set failed ""
+            dict for {name result} $outcome {
+                if {![string match $cell.$variant_name.$corner_name.delay$round.* $name]} {
+                    continue
+                }
+                lassign $result status values
+                if {$status ne "ok"} {
+                    set failed $values
+                    break
+                }
+                dict set have $cell [dict merge [dict get $have $cell] $values]
+            }
+            if {$failed eq "" && [catch {refine $context [lindex [dict get $logic $cell] 1] \
+                    [dict get $have $cell]} found]} {
+                set failed $found
+            }
+            if {$failed ne ""} {
+                lappend failures "$cell: $failed"
+                dict unset contexts $cell
+                continue
+            }
+            lassign $found rows columns worst
+            if {![llength $rows]} {
+                continue
+            }
+            set transitions [Insert [dict get $context transitions] $rows]
+            set loads [Insert [dict get $context loads] $columns]
+            if {$round == $rounds || [llength $transitions] > $largest_index
+                    || [llength $loads] > $largest_index} {
+                lappend failures "$cell: the table misses its own simulation between grid\
+                    points after $round refinement round(s): $worst"
+                dict unset contexts $cell
+                continue
+            }
+            dict set contexts $cell transitions $transitions
+            dict set contexts $cell loads $loads
+            lappend still $cell
+        }
+        set open $still
+    }
+
+    set written {}
+    dict for {cell context} $contexts {
+        lassign [dict get $logic $cell] rows arcs
+        if {[catch {liberty_cell $context $rows $arcs [dict get $have $cell]} made]} {
+            lappend failures "$cell: $made"
+            continue
+        }
+        lassign $made liberty_cell report
+        set folder [file join $out $variant_name $corner_name]
+        ::etchar::liberty::write [file join $folder $cell.lib] [library_header $context] \
+            [list $liberty_cell]
+        Report [file join $folder $cell.contamination.txt] $context $report
+        lappend written [file join $folder $cell.lib]
+    }
+    if {[llength $failures]} {
+        error "characterisation failed for [llength $failures] cell(s) of $variant_name at\
+            $corner_name:\n[join $failures \n]"
+    }
+    return $written
+}
+
+proc ::etchar::stage::Report {path context lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# contamination delay (least over side states and over the table), [dict get $context variant] [dict get $context corner name]"
+    puts $channel [format "# %-26s %-4s %-4s %-5s %10s %10s %10s  %s" cell pin out edge "delay ns" "input ns" "load pF" "side state"]
+    puts $channel $lines
+    close $channel
+}

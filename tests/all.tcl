@@ -1,0 +1,22 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+lappend ::auto_path [file join [file dirname $here] lib etchar]
+
+# RUN EVERY TEST FILE IN ONE INTERPRETER
+# Each file counts into the shared tcltest totals, so the last line sums the suite.
+configure -testdir $here -singleproc 1 -verbose e
+foreach file [lsort [glob -directory $here *.test]] {
+    source $file
+}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+set skipped $::tcltest::numTests(Skipped)
+if {$skipped > 0} {
+    puts "$skipped tests were skipped, which the suite does not allow"
+    incr failed $skipped
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

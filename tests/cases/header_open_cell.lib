@@ -1,0 +1,67 @@
+/* header_open_cell.lib -- cell buf is not closed, so buf2 lands inside it: cell_grid buf must fail */
+library ("test_open_cell") {
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0, "pf");
+    operating_conditions ("tt") {
+        voltage : 1.8;
+        process : 1.0;
+        temperature : 25.0;
+    }
+    lu_table_template ("del_2_2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    voltage_map("VPWR", 1.8);
+    voltage_map("VGND", 0.0);
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_derate_from_library : 1.0;
+    nom_process : 1.0;
+    nom_temperature : 25.0;
+    nom_voltage : 1.8;
+    cell ("buf") {
+        pin ("A") { direction : "input"; }
+        pin ("X") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                cell_rise ("del_2_2") {
+                    index_1("0.01, 1.5"); index_2("0.001, 1.0");
+                    values("1, 2", "3, 4");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.01, 1.5"); index_2("0.001, 1.0");
+                    values("1, 2", "3, 4");
+                }
+            }
+        }
+    cell ("buf2") {
+        pin ("A") { direction : "input"; }
+        pin ("X") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                cell_rise ("del_2_2") {
+                    index_1("0.01, 1.5"); index_2("0.001, 1.0");
+                    values("1, 2", "3, 4");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.01, 1.5"); index_2("0.001, 1.0");
+                    values("1, 2", "3, 4");
+                }
+            }
+        }
+    }
+}

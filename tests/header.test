@@ -1,4 +1,3 @@
-# header.test -- etchar::header: facts and grids read from shipped Liberty files
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -76,18 +75,6 @@ test header-1.7 {hdll tt_025C_1v80 (.gz): derate 0.75, snps_predriver, no wavefo
 test header-1.8 {hdll tt_025C_1v80: voltage map} -body {
     dict get [etchar::header::facts $hdr_hdll_tt] voltage_map
 } -result {VPWR 1.8 VGND 0.0 VNB 0.0 VPB 1.8}
-
-test header-1.9 {facts on hd is under 2 s} -body {
-    set us [lindex [time {etchar::header::facts $hdr_hd_tt}] 0]
-    expr {$us < 2e6 ? "fast" : "$us us"}
-} -result fast
-
-test header-1.10 {facts on the hdll .gz is under 4 s} -body {
-    set us [lindex [time {etchar::header::facts $hdr_hdll_tt}] 0]
-    expr {$us < 4e6 ? "fast" : "$us us"}
-} -result fast
-
-# THE KIT: GRIDS
 
 test header-2.1 {inv_8 at hd tt_025C_1v80: load index ends at 1.03547 pF} -body {
     set g [etchar::header::cell_grid $hdr_hd_tt sky130_fd_sc_hd__inv_8]

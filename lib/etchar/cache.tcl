@@ -5,6 +5,7 @@ namespace eval ::etchar::cache {
     variable digests        ;# file -> SHA-256, taken once a run
     array set digests {}
     variable version ""
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
 # MODEL FILES
@@ -32,7 +33,7 @@ proc ::etchar::cache::Walk {path section variable} {
                 set inside 1
                 continue
             }
-            if {[regexp -nocase {^\s*\.endl\b} $line]} {
+            if {[regexp -nocase {^\s*\.endl\y} $line]} {
                 set inside 0
                 continue
             }
@@ -101,12 +102,15 @@ proc ::etchar::cache::ngspice_version {} {
 }
 
 # The key covers the rendered deck (process section, supply and temperature are in its
-# text), every file the deck reads and the simulator's version.
+# text), every file the deck reads and the simulator's version. The project's own folder
+# is taken out of paths, so that a copy of the project finds the same entries.
 proc ::etchar::cache::key {deck files} {
+    variable root
     set files [lsort -unique $files]
-    set text $deck
+    set map [list $root/ {$ROOT/}]
+    set text [string map $map $deck]
     foreach path $files sum [digest $files] {
-        append text \n "file $path $sum"
+        append text \n "file [string map $map $path] $sum"
     }
     append text \n [ngspice_version]
     ::sha2::sha256 -hex -- $text

@@ -40,6 +40,9 @@ proc ::etchar::corners::load {path} {
 
 proc ::etchar::corners::DefineSet {name corners} {
     variable loading
+    if {[dict exists $loading $name]} {
+        error "corner_set $name: defined twice"
+    }
     foreach corner $corners {
         parse $corner
     }

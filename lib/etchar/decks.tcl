@@ -3,7 +3,12 @@ package provide etchar::decks 0.1
 
 namespace eval ::etchar::decks {
     variable folder [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks]
-    variable maxstep 5e-12     ;# transient maximum step
+    # Transient maximum step: a sixtieth of the expected output slew, from 1 ps to 5 ps.
+    # ngspice's measurements interpolate linearly between time points and its error
+    # control here never shortens the step below the maximum, so a fast output edge
+    # needs a short step.
+    variable step_least 1e-12
+    variable step_most 5e-12
     variable lead 50e-12       ;# quiet time before the first edge
     variable tail 20e-12       ;# simulated past the last measurement, which must lie inside
     variable gmin_default 1e-12
@@ -195,6 +200,14 @@ proc ::etchar::decks::window {context transition load} {
     expr {$length + 0.3e-9 + 8e-9 * $scale * $load / $largest}
 }
 
+# The kit sizes the largest load of a cell's grid for an output slew of about 1.5 ns.
+proc ::etchar::decks::maxstep {context load} {
+    variable step_least
+    variable step_most
+    set slew [expr {1.5e-9 * $load / [dict get $context largest_load]}]
+    expr {min($step_most, max($step_least, $slew / 60.0))}
+}
+
 proc ::etchar::decks::Times {context transition load} {
     variable lead
     set window [window $context $transition $load]
@@ -205,14 +218,13 @@ proc ::etchar::decks::Times {context transition load} {
 }
 
 proc ::etchar::decks::capacitance_point {context id pin vector transition load output} {
-    variable maxstep
     variable tail
     lassign [Times $context $transition $load] start middle stop
     set vdd [dict get $context corner vdd]
     set pwl [pulse [dict get $context facts] $transition $vdd $start $middle]
     render capacitance [dict create ID $id DRIVE [Drive $context $vector $pin $pwl] \
         LOAD [Loads $context $load] STOP [Time $stop] END [Time [expr {$stop + $tail}]] \
-        MAXSTEP [Time $maxstep] PIN [string tolower $pin] OUT [string tolower $output] \
+        MAXSTEP [Time [maxstep $context $load]] PIN [string tolower $pin] OUT [string tolower $output] \
         START [Time $start] MIDDLE [Time $middle]]
 }
 
@@ -223,7 +235,6 @@ proc ::etchar::decks::capacitance_keys {} {
 # One delay point: the pin rises then falls under a fixed side state; sense says which
 # way the output goes on the rising input.
 proc ::etchar::decks::delay_point {context id pin vector sense transition load output} {
-    variable maxstep
     variable tail
     lassign [Times $context $transition $load] start middle stop
     set facts [dict get $context facts]
@@ -238,7 +249,7 @@ proc ::etchar::decks::delay_point {context id pin vector sense transition load o
     }
     set values [dict create ID $id DRIVE [Drive $context $vector $pin $pwl] \
         LOAD [Loads $context $load] STOP [Time $stop] END [Time [expr {$stop + $tail}]] \
-        MAXSTEP [Time $maxstep] PIN [string tolower $pin] OUT [string tolower $output] \
+        MAXSTEP [Time [maxstep $context $load]] PIN [string tolower $pin] OUT [string tolower $output] \
         START [Time $start] MIDDLE [Time $middle] FIRST $first SECOND $second \
         IN_RISE [Level $facts input_threshold_pct_rise $vdd] \
         IN_FALL [Level $facts input_threshold_pct_fall $vdd] \

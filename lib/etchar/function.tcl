@@ -254,19 +254,21 @@ proc ::etchar::function::evaluate {expression vector} {
     if {![regexp {^[A-Za-z0-9_!&|^+*() ]*$} $expression]} {
         error "function '$expression' holds characters outside ! & | ^ + * ( )"
     }
-    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^+*()]} $expression]
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!&|^+*()]} $expression]
     set tcl {}
     foreach token $tokens {
-        switch -- $token {
-            & - * {append tcl " && "}
-            | - + {append tcl " || "}
-            ^ {append tcl " ^ "}
-            ! - ( - ) - 0 - 1 {append tcl $token}
+        switch -regexp -- $token {
+            {^[&*]$} {append tcl " && "}
+            {^[|+]$} {append tcl " || "}
+            {^\^$} {append tcl " ^ "}
+            {^[!()]$} {append tcl $token}
+            {^[01]$} {append tcl " $token"}
+            {^[0-9]+$} {error "function '$expression' does not parse"}
             default {
                 if {![dict exists $vector $token]} {
                     error "function '$expression' names $token, which is not an input"
                 }
-                append tcl [dict get $vector $token]
+                append tcl " [dict get $vector $token]"
             }
         }
     }

@@ -1,17 +1,3 @@
-# etchar::header -- the facts etchar takes from a kit's shipped Liberty file
-#
-# Public procs:
-#   facts path           library-level facts (thresholds, units, nominal
-#                        conditions, voltage map, driver waveform, templates)
-#   cell_grid path cell  per output pin, the index vectors of its delay and
-#                        transition tables, plus pin -> direction under `pins`
-#   read_text path       the whole text of the file, gunzipped when it ends .gz
-#
-# Only the header (the text before the first `cell (` group) and the one cell
-# asked for are parsed; the rest of the file is never tokenised.
-# Every error names the file, and the line where the parser knows it, in the
-# form "FILE:LINE: message"; the error code is {ETCHAR HEADER <kind>}.
-
 package require Tcl 8.6
 package provide etchar::header 0.1
 
@@ -49,7 +35,6 @@ namespace eval ::etchar::header {
     variable gridTolerance 1e-5
 }
 
-# ---------------------------------------------------------------------------
 # READING
 
 proc ::etchar::header::Open {path} {
@@ -126,7 +111,6 @@ proc ::etchar::header::ReadHeader {path} {
     return [list $text $cut]
 }
 
-# ---------------------------------------------------------------------------
 # ERRORS
 
 # Line number (1-based) of offset in text.
@@ -146,7 +130,6 @@ proc ::etchar::header::Fail {path line kind message} {
         "$where: $message"
 }
 
-# ---------------------------------------------------------------------------
 # LIBERTY PARSER
 #
 # A parse context is a dict: path, text (the full text the offsets refer
@@ -408,7 +391,6 @@ proc ::etchar::header::Items {value} {
     return [regexp -all -inline {[^,\s]+} $value]
 }
 
-# ---------------------------------------------------------------------------
 # HEADER
 
 # Parse a header text (cut is where its first cell starts, or -1). Returns
@@ -605,7 +587,6 @@ proc ::etchar::header::facts {path} {
     return $f
 }
 
-# ---------------------------------------------------------------------------
 # ONE CELL
 
 # Offsets {start open close} of the cell group NAME in text: start of the
@@ -683,9 +664,8 @@ proc ::etchar::header::Pins {body} {
 # Tables on the built-in `scalar` template have no grid and are skipped; a
 # table without index vectors takes its template's. Key `pins` maps every
 # pin (also those inside bus/bundle groups) to its direction.
-proc ::etchar::header::cell_grid {path cell} {
-    variable gridTables
-    variable gridTolerance
+# The parse context and the parsed group of one cell.
+proc ::etchar::header::CellNode {path cell} {
     set text [Whole $path]
     lassign [FindCell $path $text $cell] start open close
     # The library group still has to close after the cell; when nothing
@@ -707,6 +687,14 @@ proc ::etchar::header::cell_grid {path cell} {
             "unbalanced braces: cell [lindex $g 2 0] starts inside cell $cell\
              (line [LineOf $text $start])"
     }
+    list $ctx $node
+}
+
+proc ::etchar::header::cell_grid {path cell} {
+    variable gridTables
+    variable gridTolerance
+    lassign [CellNode $path $cell] ctx node
+    set text [dict get $ctx text]
 
     set templates {}
     set grid [dict create]
@@ -817,4 +805,43 @@ proc ::etchar::header::cell_grid {path cell} {
     }
     dict set grid pins $pins
     return $grid
+}
+
+# Every timing group of a cell as a dict: pin, related_pin, when, timing_type and
+# tables (kind -> dict of index_1, index_2 and values as lists of numbers).
+proc ::etchar::header::cell_timing {path cell} {
+    lassign [CellNode $path $cell] ctx node
+    set result {}
+    foreach pin [Pins [lindex $node 3]] {
+        lassign $pin - - names body
+        foreach timing [Groups $body timing] {
+            set timing_body [lindex $timing 3]
+            set tables {}
+            foreach table [Groups $timing_body *] {
+                lassign $table - kind - table_body offset
+                set entry {}
+                foreach key {index_1 index_2} {
+                    set found [Complex $table_body $key]
+                    if {$found ne {}} {
+                        dict set entry $key [Numbers $ctx "$kind $key" [join [lindex $found 0] ,] [lindex $found 1]]
+                    }
+                }
+                set found [Complex $table_body values]
+                if {$found eq {}} {
+                    Fail $path [LineOf [dict get $ctx text] $offset] MISSING "cell $cell: $kind has no values"
+                }
+                dict set entry values [lmap row [lindex $found 0] {
+                    Numbers $ctx "$kind values" $row [lindex $found 1]
+                }]
+                dict set tables $kind $entry
+            }
+            foreach name $names {
+                lappend result [dict create pin $name \
+                    related_pin [lindex [Simple $timing_body related_pin] 0] \
+                    when [lindex [Simple $timing_body when] 0] \
+                    timing_type [lindex [Simple $timing_body timing_type] 0] tables $tables]
+            }
+        }
+    }
+    return $result
 }

@@ -279,3 +279,84 @@ proc ::etchar::liberty::merge {output paths} {
     close $channel
     file rename -force $temporary $output
 }
+
+# SLOWEST SIDE STATE
+
+# The default group of each input and output pair must give, at every entry of its
+# delay tables, the slowest of the pair's per-state groups within the arc bound (5% or
+# 2 ps, whichever is larger). signoff's arcs check accepts a default group anywhere
+# between the fastest and the slowest state when per-state groups stand beside it, so
+# this check holds the rule. Returns one line a miss.
+proc ::etchar::liberty::slowest_misses {path {share 0.05} {floor_seconds 2e-12}} {
+    package require etchar::header
+    set facts [::etchar::header::facts $path]
+    set floor [expr {$floor_seconds / [unit_scale [dict get $facts time_unit]]}]
+    set text [::etchar::header::read_text $path]
+    set cells [regexp -all -inline {\mcell\s*\(\s*"?([^")\s]+)"?\s*\)} $text]
+    if {![llength $cells]} {
+        error "$path: no cell groups"
+    }
+    set misses {}
+    foreach {- cell} $cells {
+        set pairs {}
+        foreach arc [::etchar::header::cell_timing $path $cell] {
+            dict lappend pairs [list [dict get $arc pin] [dict get $arc related_pin]] $arc
+        }
+        dict for {pair arcs} $pairs {
+            lassign $pair pin related
+            set default {}
+            set states {}
+            foreach arc $arcs {
+                if {[dict get $arc when] eq ""} {
+                    lappend default $arc
+                } else {
+                    lappend states $arc
+                }
+            }
+            if {![llength $states]} {
+                continue
+            }
+            if {[llength $default] != 1} {
+                lappend misses "$cell $related to $pin: [llength $default] default groups beside\
+                    [llength $states] per-state groups, not one"
+                continue
+            }
+            foreach kind {cell_rise cell_fall} {
+                set table [dict get [lindex $default 0] tables $kind]
+                foreach state $states {
+                    set other [dict get $state tables $kind]
+                    foreach key {index_1 index_2} {
+                        if {[dict get $other $key] ne [dict get $table $key]} {
+                            error "$path: $cell $related to $pin $kind: the group when\
+                                [dict get $state when] has another $key than the default group"
+                        }
+                    }
+                }
+                set row 0
+                foreach values [dict get $table values] {
+                    set column 0
+                    foreach value $values {
+                        set slowest ""
+                        foreach state $states {
+                            set candidate [lindex [dict get $state tables $kind values] $row $column]
+                            if {$slowest eq "" || $candidate > $slowest} {
+                                set slowest $candidate
+                                set when [dict get $state when]
+                            }
+                        }
+                        set bound [expr {max($share * abs($slowest), $floor)}]
+                        if {abs($value - $slowest) > $bound} {
+                            lappend misses [format "%s %s to %s %s at %s, %s: default %.4g, slowest\
+                                side state (%s) %.4g, bound %.4g" $cell $related $pin $kind \
+                                [lindex [dict get $table index_1] $row] \
+                                [lindex [dict get $table index_2] $column] $value $when $slowest $bound]
+                        }
+                        incr column
+                    }
+                    incr row
+                }
+            }
+        }
+    }
+    return $misses
+}

@@ -60,7 +60,7 @@ proc ::etchar::pool::ResultLines {text} {
 # ngspice reports trouble in its log without always exiting non-zero.
 proc ::etchar::pool::LogError {text} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|failed!} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|failed!} $line]} {
             return [string trim $line]
         }
     }

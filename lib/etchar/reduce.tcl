@@ -10,7 +10,7 @@ proc ::etchar::reduce::AtRail {volts vdd expected where} {
     variable settle_share
     set rail [expr {$expected ? $vdd : 0.0}]
     if {abs($volts - $rail) > $settle_share * $vdd} {
-        error "$where: output at $volts V, not within [expr {100 * $settle_share}]% of\
+        error "$where: output at $volts V, not within [format %g [expr {100 * $settle_share}]]% of\
             the [expr {$expected ? "high" : "low"}] rail"
     }
 }

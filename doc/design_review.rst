@@ -1,0 +1,158 @@
+Design review
+=============
+
+Each row is a case that fails the design as first planned, with its severity, the fix
+(or the reason there is none) and the test or run that covers it. Rows for parts that
+are not built yet name the signoff/pending row that holds them. Severity is high where
+a stage fails or a gate passes falsely, and medium where a fault escapes or a budget
+breaks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 1
+     - The hdll Liberty files ship no ``normalized_driver_waveform``, only
+       ``driver_model "snps_predriver"`` and a derate of 0.75, so a header reader that
+       requires a waveform stops every hdll build.
+     - high
+     - The waveform is optional. Without it the input is a straight ramp whose 20 to
+       80% time is the index times the derate, and every hdll Liberty file says so in
+       its header comment.
+     - header-1.7, decks-1.4, measure-1.3; hdll_plain in CI
+   * - 2
+     - A V/T fit in log space fails on inv_8 cell_fall, whose kit entries are negative
+       (-72.7 ps at 1.5 ns and 0.5 fF) and change sign with temperature.
+     - high
+     - The fit is linear in a per-entry offset and weighted by the bound. Not built.
+     - pending ``etchar:vtmodel``
+   * - 3
+     - A V/T miss only drops the class, so the planted sign flip of k would pass every
+       check, and no configuration judged a model-written corner.
+     - high
+     - The playback fails on an unlisted miss and on a listed class that passes;
+       hd_vt and hdll_vt judge the model-written corners. Not built.
+     - pending ``etchar:vtmodel``, ``etchar:fault:vt_sign``
+   * - 4
+     - A dfrtp_1 setup search visits offsets where Q never switches, removal has no
+       measurement, and a bracket sized at tt pins slow-corner values to its end.
+     - high
+     - Each point reports capture, removal is Q held within 10% of its rail, and the
+       bracket comes from the corner's grid. Not built.
+     - pending ``etchar:cell:dfrtp_1``
+   * - 5
+     - The kit's 3 by 3 constraint grid leaves about 10 ps between points on dfrtp_1
+       setup at tt, against a 2 ps bound.
+     - high
+     - About six points on each constraint axis. Not built.
+     - pending ``etchar:cell:dfrtp_1``
+   * - 6
+     - The cache fault escapes at tt_100C_1v80, whose load index differs from
+       tt_025C_1v80, so delay decks hash apart with or without temperature.
+     - medium
+     - The fault pair is tt_025C_1v80 and tt_125C_1v80 on one grid. The key itself is
+       built and keeps temperature through the rendered deck.
+     - cache-1.1; fault pending ``etchar:fault:cache_temperature``
+   * - 7
+     - ebufn_2's Z tables index total capacitance, so placing the index as the external
+       load makes every Z arc about 2.75 fF slow.
+     - high
+     - The external load is the index less Z's own capacitance. Not built.
+     - pending ``etchar:cell:ebufn_2``
+   * - 8
+     - tcllib's SHA-256 takes about 9 s on the 2 MB FET model file, paid for every key.
+     - medium
+     - Model files are digested once a run with ``sha256sum``.
+     - cache-1.x; CI stage times
+   * - 9
+     - The budget left out model loads, dfrtp_1's clear states, pulse-width searches,
+       the signoff configurations and the fault rebuilds.
+     - medium
+     - One session per cell and corner split by point count, a stated maximum step,
+       and CI prints its time per stage.
+     - .ci/run stage times
+   * - 10
+     - Two-cell libraries (inv_8 and xor2_1) cannot map the flop design, so Yosys and
+       the timed paths cannot run on them.
+     - medium
+     - A parity chain for two-cell libraries. Not built.
+     - pending ``etchar:paths:timed``
+   * - 11
+     - A minimum library of contamination default arcs would fail the slowest side
+       state rule or go unchecked.
+     - medium
+     - No minimum library; contamination stays in the per-state arcs and in the
+       per-arc report.
+     - reduce-1.x, reduce-5.1; signoff arcs on xor2_1; the planted fault
+       ``contamination_as_propagation``
+   * - 12
+     - The V/T model's temperature slope b k V/(V - Vt)^alpha has one sign at every
+       supply, so inversion that changes sign with supply (an entry falling 20% from
+       -40 to 125 C at the lowest supply and rising 12% at the highest) cannot be
+       fitted and low-supply libraries lose their cells.
+     - high
+     - The offset gets its own temperature term, a + c (T - T0), still linear per
+       entry; to be shown first on ss across its supply span. Not built.
+     - pending ``etchar:vtmodel:supply_inversion``
+   * - 13
+     - The cache key left out the cell netlist, which decks include by path, so a
+       corrected extraction would reuse old results.
+     - high
+     - The key holds the digest of every file a deck reads: the model files of its
+       section and the cell netlist.
+     - cache-1.2 (one capacitor changed), cache-1.4, cache-1.6
+   * - 14
+     - No check times a path that crosses between hd and hdll cells, whose derates
+       differ (1.0 and 0.75), so an unconverted slew would go unseen.
+     - high
+     - A timed design with crossings both ways at slow transitions, read with both
+       libraries and compared with ngspice. Not built.
+     - pending ``etchar:paths:mixed_libraries``
+   * - 15
+     - A missed V/T class dropped from a model-written library can leave a cell without
+       a timing check (a setup table gone) while signoff judges another file.
+     - high
+     - A missed class takes its whole cell out of that model-written library, and
+       signoff judges the file that is delivered. Not built.
+     - pending ``etchar:vtmodel:whole_cell``
+   * - 16
+     - The hdll CDL gives each device its diffusion lengths (sa, sb, sd), which the
+       sky130 FET subcircuits use for stress. Dropped, hdll inv_8 came out 15% off a
+       simulation of the kit's CDL (A to Y rise at 711 fF).
+     - high
+     - The conversion keeps sa, sb and sd and drops only keys no simulator reads.
+     - netlist-2.2, netlist-2.3; hdll_plain in CI
+   * - 17
+     - At ngspice's default gmin of 1 pS the supply current of an off inv_8 is mostly
+       junction gmin current (27.7 pW against 1.8 pW at 1e-15).
+     - medium
+     - Leakage points lower gmin to 1e-15 and restore it for the transients.
+     - measure-3.1; signoff arcs leakage items
+   * - 18
+     - A 10 ps maximum step puts transitions 0.27 ps off a 1 ps step, and 5 ps puts the
+       fast output edges of small loads up to 1 ps off, because ngspice's measurements
+       interpolate linearly between time points.
+     - medium
+     - The step is a sixtieth of the expected output slew, from 1 ps to 5 ps.
+     - measure-5.1, decks-3.1
+   * - 19
+     - The kit's grid leaves up to 3.4 times the arc bound between points (inv_8
+       cell_fall at 1075 ps and 14.6 fF).
+     - high
+     - Every grid cell's centre is simulated; where the table misses it by more than
+       0.8 of the bound, the grid gains that cell's middle edge and load, for at most
+       three rounds and 16 entries an index.
+     - reduce-3.x; signoff arcs ``between`` items
+   * - 20
+     - The default arc's transition comes from the slowest state, which can change
+       inside a grid cell, so it jumps there and no refinement can hold it to one
+       state's value.
+     - medium
+     - The refinement holds that transition to the span of the states' transitions,
+       which is what a conditional table can promise.
+     - reduce-3.5

@@ -1,0 +1,126 @@
+Characterisation method
+=======================
+
+etchar simulates each cell in ngspice 45 with the combined sky130 device models
+(``libs.tech/combined/sky130.lib.spice``, the section of the corner's process) and
+writes one Liberty file per cell and corner. Every number in a table comes from these
+runs. Thresholds, derate, units and the index vectors come from the shipped Liberty of
+the same library and corner.
+
+Netlists
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - netlist
+   * - ``hd_plain``
+     - the cell's subcircuit cut from the kit's hd SPICE, as it is
+   * - ``hdll_plain``
+     - the cell's subcircuit from the kit's hdll CDL, converted to SPICE
+   * - ``hd``, ``hdll``
+     - extracted from the kit layouts with Magic (not built yet)
+
+The CDL conversion joins continuation lines, turns each ``M`` device into an ``X``
+instance of the ``sky130_fd_pr__`` model, keeps ``w``, ``l``, ``m`` and the diffusion
+lengths ``sa``, ``sb`` and ``sd``, and drops the keys that only CDL tools read. The FET
+subcircuits use the diffusion lengths for their stress model, and hdll inv_8 drives
+about 15% differently without them. Pin directions come from ``.PININFO``. A device
+letter other than ``M``, a key that is neither kept nor known to be CDL-only, or a
+garbled line stops the conversion with the file and line.
+
+Stimulus and measurement
+------------------------
+
+An input of table index T is driven with the library's driver waveform where it ships
+one (hd: the ``ramp`` waveform, interpolated linearly in T between its rows). hdll
+ships none, only ``driver_model : "snps_predriver"``, so its inputs are a straight ramp
+whose 20 to 80% time is T times the slew derate of 0.75. Every hdll Liberty file says
+so in its header comment.
+
+Each delay point drives one input up and then down, with the other inputs held at one
+side state, and measures on both output edges:
+
+* delay, from the input crossing its input threshold to the output crossing its output
+  threshold;
+* transition, the time between the slew thresholds divided by the slew derate;
+* the output level before the first edge, between the edges and at the end, which must
+  lie within 2% of the supply of the expected rail.
+
+A point without every measurement, a level off its rail, an ngspice error in the log or
+a non-zero exit fails the cell at that corner. The error names the deck, the point and
+the log, the job is not cached, and no value stands in.
+
+The transient maximum step is a sixtieth of the expected output slew, held between
+1 ps and 5 ps, where the expected slew is 1.5 ns times the load over the grid's
+largest load. ngspice interpolates its measurements linearly between time points and
+its error control here never shortens the step below the maximum, so a 5 ps step put
+the fast output edges of small loads up to 1 ps off. With this rule a few inv_8 points
+agree with a 1 ps step within 0.1 ps (test measure-5.1).
+
+Pin capacitance is the charge drawn from the input source over the swing, on the
+rising and the falling edge apart, at the middle of the grid, at every state of the
+other inputs; the pin takes the largest state, and ``capacitance`` is the mean of rise
+and fall. Leakage is the power delivered by VPWR and VPB at every input vector, from an
+operating point with gmin lowered to 1e-15, because ngspice's default of 1 pS across
+every junction carries more current than an off inverter leaks.
+
+Arcs
+----
+
+A DC operating point at every input vector gives each output's truth table. Levels
+within 10% of a rail are logic values; anything between fails. The function string is
+a minimal sum of products of that table, and a function stated in ``cells/cells.tcl``
+must agree with it on every vector.
+
+For each input and output pair, every assignment of the other inputs under which the
+input toggles the output is a side state. Each state is written as its own timing
+group with ``when``, ``sdf_cond`` and its own ``timing_sense``. The pair's default
+group (no ``when``) holds the propagation delay, the slowest state at each entry, with
+the transition of that state; its sense is ``non_unate`` where the states disagree.
+The contamination delay, the fastest state, stays in the per-state groups and in the
+per-arc report written beside each Liberty file. There is no minimum library.
+
+Grid
+----
+
+The grid starts from the kit's index vectors of the cell at that corner. Every grid
+cell's centre is simulated as well, and where the table's interpolation there (the
+mean of the four corners) misses the simulation by more than 0.8 of the arc bound (4%
+or 1.6 ps, whichever is larger), the index gains that interval's midpoint, on both
+axes. This repeats for at most three rounds and up to 16 entries an index; a cell that
+still misses fails. The default group's transition is held only to the span of the
+states' transitions, because the state that sets the delay can change inside a cell.
+
+Jobs and cache
+--------------
+
+All decks go through one pool of ``ETCHAR_JOBS`` workers (default 2). A worker owns a
+run folder and runs one ngspice process at a time with one thread. One session loads
+the models once and loops over its points: the truth table, leakage and capacitance of
+a cell and corner in one session, then the delay points split into jobs of at most 200
+points and into at least one job a worker.
+
+Results are cached under the SHA-256 of the rendered deck, the digests of every file
+the deck reads (the model files of its section, found through their ``.include`` and
+``.lib`` lines, and the cell netlist) and the ngspice version line. The project folder
+is taken out of paths, so a copy of the project finds the same entries. Files are
+digested once a run with ``sha256sum``; entries are written through a temporary file and
+renamed, and an entry that does not parse is removed and its job run again.
+
+Rules for parts not built yet
+-----------------------------
+
+These parts stand in signoff/pending until built, and must be built to these rules.
+
+* V/T model: each entry is fitted as
+  d = a + c (T - T0) + b V / (V - Vt)^alpha (1 + k (T - T0)), linear in a, c, b and
+  b k for each (alpha, Vt), so that temperature inversion can change sign with supply
+  within one class. It is shown first on ss over its whole supply span.
+* A class that misses the V/T playback takes its whole cell out of that model-written
+  library, and hd_vt and hdll_vt judge the very file that is delivered. The class and
+  its error are listed.
+* The timed designs include one that crosses from hd to hdll cells and back at slow
+  transitions, read with both libraries in OpenSTA and compared with ngspice, because
+  the two libraries' slew derates differ (1.0 and 0.75).

@@ -1,0 +1,181 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set cache_root [file dirname [file dirname [file normalize [info script]]]]
+lappend ::auto_path [file join $cache_root lib etchar]
+package require etchar::cache
+package require etchar::decks
+package require etchar::pool
+
+set cache_cases [file join $cache_root tests cases]
+set cache_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] etchar-cache-[pid]]
+file mkdir $cache_scratch
+set cache_saved [expr {[info exists ::env(ETCHAR_CACHE)] ? $::env(ETCHAR_CACHE) : ""}]
+set ::env(ETCHAR_CACHE) [file join $cache_scratch store]
+
+proc cache_file {name text} {
+    set path [file join $::cache_scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# A session deck of the test RC cell at a given temperature.
+proc cache_deck {temperature netlist} {
+    set facts [dict create input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 \
+        output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 \
+        slew_lower_threshold_pct_rise 20.0 slew_lower_threshold_pct_fall 20.0 \
+        slew_upper_threshold_pct_rise 80.0 slew_upper_threshold_pct_fall 80.0 \
+        slew_derate_from_library 1.0 driver_waveform {} time_scale 1e-9]
+    set context [dict create cell measure_rc kind truth job test \
+        netlist [dict create name measure_rc ports {A VGND VNB VPB VPWR Y} path $netlist] \
+        corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp $temperature] \
+        facts $facts models "" inputs A outputs Y largest_load 10e-15 settle_scale 1.0]
+    etchar::decks::session $context [list [etchar::decks::truth_point $context t.0 {A 1}]]
+}
+
+# KEYS
+
+test cache-1.1 {decks that differ only in temperature get different keys} -body {
+    set netlist [file join $::cache_cases measure_rc.spice]
+    set cold [cache_deck 25 $netlist]
+    set hot [cache_deck 125 $netlist]
+    list [expr {[string map {125 25} $hot] eq $cold}] \
+        [expr {[etchar::cache::key $cold [list $netlist]] ne [etchar::cache::key $hot [list $netlist]]}] \
+        [expr {[etchar::cache::key $cold [list $netlist]] eq [etchar::cache::key $cold [list $netlist]]}]
+} -result {1 1 1}
+
+test cache-1.2 {changing one capacitor of an included netlist changes the key, the deck text does not} -body {
+    set netlist [cache_file cell.spice ".subckt cell A Y\nc1 A Y 1.00f\n.ends\n"]
+    set deck [cache_deck 25 $netlist]
+    set before [etchar::cache::key $deck [list $netlist]]
+    cache_file cell.spice ".subckt cell A Y\nc1 A Y 1.01f\n.ends\n"
+    etchar::cache::forget
+    set after [etchar::cache::key $deck [list $netlist]]
+    expr {$before ne $after}
+} -result 1
+
+test cache-1.7 {a copy of the project in another folder finds the same key} -body {
+    set netlist [file join $::cache_cases measure_rc.spice]
+    set here [cache_deck 25 $netlist]
+    set copy [file join $::cache_scratch copy]
+    file mkdir [file join $copy tests cases]
+    file copy -force $netlist [file join $copy tests cases]
+    set moved [file join $copy tests cases measure_rc.spice]
+    set there [cache_deck 25 $moved]
+    set saved $::etchar::cache::root
+    set ::etchar::cache::root $copy
+    set key_there [etchar::cache::key $there [list $moved]]
+    set ::etchar::cache::root $saved
+    list [expr {$here ne $there}] [expr {[etchar::cache::key $here [list $netlist]] eq $key_there}]
+} -result {1 1}
+
+test cache-1.3 {a file that is missing cannot be digested} -body {
+    etchar::cache::digest [list [file join $::cache_scratch nothing.spice]]
+} -returnCodes error -match glob -result {cannot digest *nothing.spice: file is missing}
+
+test cache-1.4 {model files follow .include and .lib of the section asked for, and no other} -body {
+    set folder [file join $::cache_cases cache_models]
+    lmap path [etchar::cache::model_files [file join $folder top.lib.spice] first] {file tail $path}
+} -result {common.spice first.spice shared.lib.spice top.lib.spice}
+
+test cache-1.5 {a section that includes a missing file fails} -body {
+    etchar::cache::model_files [file join $::cache_cases cache_missing.lib.spice] tt
+} -returnCodes error -match glob -result {model file *cache_nothing_here.spice is missing}
+
+test cache-1.6 {the kit's tt section loads the FET models through nested includes} -body {
+    set files [etchar::cache::model_files [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt]
+    list [expr {[lsearch -glob $files */continuous/models_fet.spice] >= 0}] \
+        [expr {[lsearch -glob $files */parameters_fet_tt.spice] >= 0}] \
+        [expr {[lsearch -glob $files */parameters_fet_ss.spice] >= 0}]
+} -result {1 1 0}
+
+# ENTRIES
+
+test cache-2.1 {stored results come back, and an entry under another key's name is removed} -body {
+    etchar::cache::store abc123 "@ t.0 leakage 1e-12\n"
+    set back [etchar::cache::fetch abc123]
+    set path [etchar::cache::path abc123]
+    set channel [open $path w]
+    puts -nonewline $channel "etchar result other\n@ t.0 leakage 1e-12\n"
+    close $channel
+    list $back [etchar::cache::fetch abc123] [file exists $path]
+} -result {{@ t.0 leakage 1e-12
+} {} 0}
+
+test cache-2.2 {a write leaves no temporary file behind} -body {
+    etchar::cache::store def456 "@ t.0 leakage 2e-12\n"
+    glob -nocomplain -directory [file dirname [etchar::cache::path def456]] *.tmp
+} -result {}
+
+# THE POOL AND THE CACHE
+
+proc cache_job {name temperature} {
+    set netlist [file join $::cache_cases measure_rc.spice]
+    dict create name $name deck [cache_deck $temperature $netlist] files [list $netlist] \
+        expect [dict create t.0 {level_Y leakage}]
+}
+
+test cache-3.1 {a job runs once, then comes from the cache; two equal jobs simulate once} -body {
+    set run [file join $::cache_scratch run]
+    set first [etchar::pool::run [list [cache_job one 25] [cache_job two 25]] $run]
+    set decks [llength [glob -directory $run */*.sp]]
+    set again [etchar::pool::run [list [cache_job one 25]] $run]
+    list [lindex [dict get $first one] 0] [lindex [dict get $first two] 0] $decks \
+        [lindex [dict get $again one] 2] [format %.2f [dict get [lindex [dict get $first one] 1] t.0 level_Y]]
+} -result {ok ok 1 cached 1.80}
+
+test cache-3.2 {an entry that does not parse is thrown away and the job runs again} -body {
+    set run [file join $::cache_scratch run]
+    set job [cache_job three 25]
+    set key [etchar::cache::key [dict get $job deck] [dict get $job files]]
+    etchar::cache::store $key "@ t.0 level_Y not-a-number\n"
+    set outcome [etchar::pool::run [list $job] $run]
+    list [lindex [dict get $outcome three] 0] [lindex [dict get $outcome three] 2] \
+        [string match "*@ t.0 level_Y 1.8*" [etchar::cache::fetch $key]]
+} -result {ok fresh 1}
+
+# RESULT LINES
+
+test cache-4.1 {result lines parse into points and keys} -body {
+    etchar::pool::parse "noise\n@ t.0 level_Y 1.8\n@ t.0 leakage 2e-12\n" {t.0 {level_Y leakage}}
+} -result {t.0 {level_Y 1.8 leakage 2e-12}}
+
+test cache-4.2 {a missing value, a word, a repeat, an unasked point or a missing key fails} -body {
+    set expect {t.0 {level_Y leakage}}
+    lmap text [list "@ t.0 level_Y \n@ t.0 leakage 1" "@ t.0 level_Y high\n@ t.0 leakage 1" \
+        "@ t.0 level_Y 1\n@ t.0 level_Y 1\n@ t.0 leakage 1" "@ t.1 level_Y 1" "@ t.0 level_Y 1"] {
+        catch {etchar::pool::parse $text $expect} message
+        set message
+    }
+} -result {{point t.0: no value for level_Y} {point t.0: level_Y is 'high', not a number} {point t.0: level_Y is printed twice} {point t.1 was not asked for} {point t.0: no leakage}}
+
+test cache-4.3 {ngspice trouble in a log is found} -body {
+    list [etchar::pool::LogError "Note: fine\nError: measure  d2  trig(TARG) : out of interval\n"] \
+        [etchar::pool::LogError "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n"] \
+        [etchar::pool::LogError "Note: no compatibility mode selected\n"]
+} -result {{Error: measure  d2  trig(TARG) : out of interval} {doAnalyses: TRAN:  Timestep too small; time = 1e-10} {}}
+
+test cache-4.4 {ETCHAR_JOBS must be a whole number of at least one} -body {
+    set saved [expr {[info exists ::env(ETCHAR_JOBS)] ? $::env(ETCHAR_JOBS) : ""}]
+    set result {}
+    foreach value {3 0 two} {
+        set ::env(ETCHAR_JOBS) $value
+        lappend result [catch {etchar::pool::workers} message] $message
+    }
+    if {$saved eq ""} {unset ::env(ETCHAR_JOBS)} else {set ::env(ETCHAR_JOBS) $saved}
+    set result
+} -result {0 3 1 {ETCHAR_JOBS must be a whole number of at least 1, not '0'} 1 {ETCHAR_JOBS must be a whole number of at least 1, not 'two'}}
+
+file delete -force $cache_scratch
+if {$cache_saved eq ""} {
+    unset ::env(ETCHAR_CACHE)
+} else {
+    set ::env(ETCHAR_CACHE) $cache_saved
+}
+etchar::cache::forget
+
+if {[info script] eq $::argv0} {
+    cleanupTests
+}

@@ -1,0 +1,1 @@
+* parameters of the first section

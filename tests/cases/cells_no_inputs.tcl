@@ -1,0 +1,1 @@
+define_cell inv_8   -inputs {} -outputs {Y}

@@ -1,0 +1,1 @@
+corner_set ci {xx_025C_1v80}

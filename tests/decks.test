@@ -1,0 +1,69 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib etchar]
+package require etchar::decks
+
+proc decks_facts {waveform derate} {
+    dict create slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
+        slew_derate_from_library $derate driver_waveform $waveform time_scale 1e-9
+}
+
+# The hd waveform as the kit ships it, with two rows whose times differ, so that an
+# interpolation between rows shows.
+set decks_waveform [dict create name ramp index_1 {0.01 0.1 1.5} index_2 {0.0 0.5 1.0} \
+    values {{0.0 0.008333333 0.01666667} {0.0 0.0833333 0.1666667} {0.0 1.25 2.5}}]
+
+proc decks_ps {edge} {
+    lmap {time share} $edge {list [format %.4g [expr {$time * 1e12}]] $share}
+}
+
+# DRIVER WAVEFORM
+
+test decks-1.1 {the shipped waveform is driven as written at an index entry} -body {
+    decks_ps [etchar::decks::edge [decks_facts $::decks_waveform 1.0] 0.1e-9]
+} -result {{0 0.0} {83.33 0.5} {166.7 1.0}}
+
+test decks-1.2 {off the grid the waveform interpolates between rows, in the first and the last interval} -body {
+    list [decks_ps [etchar::decks::edge [decks_facts $::decks_waveform 1.0] 0.055e-9]] \
+        [decks_ps [etchar::decks::edge [decks_facts $::decks_waveform 1.0] 0.8e-9]]
+} -result {{{0 0.0} {45.83 0.5} {91.67 1.0}} {{0 0.0} {666.7 0.5} {1333 1.0}}}
+
+test decks-1.3 {past the last row the waveform follows the last interval} -body {
+    decks_ps [etchar::decks::edge [decks_facts $::decks_waveform 1.0] 2.0e-9]
+} -result {{0 0.0} {1667 0.5} {3333 1.0}}
+
+test decks-1.4 {without a waveform the ramp's 20 to 80% time is the index times derate} -body {
+    set hd [etchar::decks::edge [decks_facts {} 1.0] 0.1e-9]
+    set hdll [etchar::decks::edge [decks_facts {} 0.75] 0.1e-9]
+    list [decks_ps $hd] [decks_ps $hdll] \
+        [format %.4g [expr {0.6 * [etchar::decks::edge_length [decks_facts {} 0.75] 0.1e-9] * 1e12}]]
+} -result {{{0 0.0} {166.7 1.0}} {{0 0.0} {125 1.0}} 75}
+
+test decks-1.5 {the pulse rises at start and falls at the middle with the same shape} -body {
+    set points [etchar::decks::pulse [decks_facts {} 1.0] 0.06e-9 1.8 50e-12 1e-9]
+    lmap value $points {format %.4g $value}
+} -result {0 0 5e-11 0 1.5e-10 1.8 1e-09 1.8 1.1e-09 0}
+
+# TEMPLATES
+
+test decks-2.1 {a placeholder left without a value fails} -body {
+    etchar::decks::render delay {ID x}
+} -returnCodes error -match glob -result {deck template delay: no value for *}
+
+test decks-2.2 {a template that does not exist fails} -body {
+    etchar::decks::render nothing_here {}
+} -returnCodes error -match glob -result {deck template *nothing_here.sp is missing}
+
+# MAXIMUM STEP
+
+test decks-3.1 {the maximum step runs from 1 ps to 5 ps with the load, just either side of each end} -body {
+    set context [dict create largest_load 1e-12]
+    lmap load {0.0 0.039e-12 0.041e-12 0.199e-12 0.201e-12 1e-12} {
+        format %.3g [expr {[etchar::decks::maxstep $context $load] * 1e12}]
+    }
+} -result {1 1 1.03 4.98 5 5}
+
+if {[info script] eq $::argv0} {
+    cleanupTests
+}

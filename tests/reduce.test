@@ -1,0 +1,222 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib etchar]
+package require etchar::reduce
+
+# HELPERS
+
+# Two states on a 1 by 2 grid; each table entry is given in ps.
+proc reduce_state {rise rise_slew fall fall_slew} {
+    set scale 1e-12
+    dict create \
+        cell_rise [list [lmap value $rise {expr {$value * $scale}}]] \
+        rise_transition [list [lmap value $rise_slew {expr {$value * $scale}}]] \
+        cell_fall [list [lmap value $fall {expr {$value * $scale}}]] \
+        fall_transition [list [lmap value $fall_slew {expr {$value * $scale}}]]
+}
+
+proc reduce_ps {rows} {
+    lmap row $rows {lmap value $row {format %.3g [expr {$value * 1e12}]}}
+}
+
+# PROPAGATION AND CONTAMINATION
+# Unequal states in both orders; the transition follows the state that was picked.
+
+test reduce-1.1 {propagation takes the slower state at each entry, with its transition} -body {
+    set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
+    set second [reduce_state {90 60} {11 21} {85 70} {31 41}]
+    set slowest [etchar::reduce::propagation [list $first $second]]
+    list [reduce_ps [dict get $slowest cell_rise]] [reduce_ps [dict get $slowest rise_transition]] \
+        [reduce_ps [dict get $slowest cell_fall]] [reduce_ps [dict get $slowest fall_transition]] \
+        [dict get $slowest source_rise] [dict get $slowest source_fall]
+} -result {{{100 60}} {{10 21}} {{85 90}} {{31 40}} {{0 1}} {{1 0}}}
+
+test reduce-1.2 {propagation with the states swapped picks the same values} -body {
+    set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
+    set second [reduce_state {90 60} {11 21} {85 70} {31 41}]
+    set slowest [etchar::reduce::propagation [list $second $first]]
+    list [reduce_ps [dict get $slowest cell_rise]] [reduce_ps [dict get $slowest rise_transition]] \
+        [dict get $slowest source_rise]
+} -result {{{100 60}} {{10 21}} {{1 0}}}
+
+test reduce-1.3 {contamination takes the faster state at each entry, in both orders} -body {
+    set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
+    set second [reduce_state {90 60} {11 21} {85 70} {31 41}]
+    set one [etchar::reduce::contamination [list $first $second]]
+    set two [etchar::reduce::contamination [list $second $first]]
+    list [reduce_ps [dict get $one cell_rise]] [reduce_ps [dict get $one rise_transition]] \
+        [reduce_ps [dict get $two cell_rise]] [reduce_ps [dict get $two cell_fall]]
+} -result {{{90 50}} {{11 20}} {{90 50}} {{80 70}}}
+
+test reduce-1.4 {a tie goes to the earlier state} -body {
+    set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
+    set second [reduce_state {100 50} {12 22} {80 90} {32 42}]
+    dict get [etchar::reduce::propagation [list $first $second]] rise_transition
+} -result {{1e-11 2e-11}}
+
+test reduce-1.5 {negative entries are picked by value, not by size} -body {
+    set first [reduce_state {-70 5} {10 20} {80 90} {30 40}]
+    set second [reduce_state {-60 4} {11 21} {85 70} {31 41}]
+    list [reduce_ps [dict get [etchar::reduce::propagation [list $first $second]] cell_rise]] \
+        [reduce_ps [dict get [etchar::reduce::contamination [list $first $second]] cell_rise]]
+} -result {{{-60 5}} {{-70 4}}}
+
+test reduce-1.6 {no states, or a state short of an entry, fails} -body {
+    set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
+    set short [reduce_state {100} {10} {80} {30}]
+    list [catch {etchar::reduce::propagation {}}] \
+        [catch {etchar::reduce::propagation [list $first $short]} message] $message
+} -result {1 1 {state 1 has no cell_rise entry at 0,1}}
+
+# RAW POINTS TO TABLES
+
+proc reduce_point {start middle stop} {
+    dict create delay_first 50e-12 slew_first 20e-12 delay_second 60e-12 slew_second 30e-12 \
+        level_start $start level_middle $middle level_stop $stop
+}
+
+test reduce-2.1 {a positive state puts the first edge in the rise tables and divides by derate} -body {
+    set id [etchar::reduce::delay_id A 0 10e-12 1e-15]
+    set tables [lindex [etchar::reduce::state_tables [dict create $id [reduce_point 0.0 1.8 0.0]] \
+        A {{side {B 0} sense positive_unate}} {10e-12} {1e-15} 0.75 1.8] 0]
+    list [reduce_ps [dict get $tables cell_rise]] [reduce_ps [dict get $tables rise_transition]] \
+        [reduce_ps [dict get $tables cell_fall]] [reduce_ps [dict get $tables fall_transition]]
+} -result {50 26.7 60 40}
+
+test reduce-2.2 {a negative state puts the first edge in the fall tables} -body {
+    set id [etchar::reduce::delay_id A 0 10e-12 1e-15]
+    set tables [lindex [etchar::reduce::state_tables [dict create $id [reduce_point 1.8 0.0 1.8]] \
+        A {{side {B 1} sense negative_unate}} {10e-12} {1e-15} 1.0 1.8] 0]
+    list [reduce_ps [dict get $tables cell_fall]] [reduce_ps [dict get $tables cell_rise]]
+} -result {50 60}
+
+test reduce-2.3 {an output 2% of the supply off its rail passes, just past that fails} -body {
+    set id [etchar::reduce::delay_id A 0 10e-12 1e-15]
+    set states {{side {} sense positive_unate}}
+    list [catch {etchar::reduce::state_tables [dict create $id [reduce_point 0.0359 1.8 0.0]] \
+            A $states {10e-12} {1e-15} 1.0 1.8}] \
+        [catch {etchar::reduce::state_tables [dict create $id [reduce_point 0.0361 1.8 0.0]] \
+            A $states {10e-12} {1e-15} 1.0 1.8} message] \
+        [string match "*before the rising input*not within 2%*low rail*" $message] \
+        [catch {etchar::reduce::state_tables [dict create $id [reduce_point 0.0 1.7639 0.0]] \
+            A $states {10e-12} {1e-15} 1.0 1.8} message] \
+        [string match "*after the rising input*high rail*" $message]
+} -result {0 1 1 1 1}
+
+test reduce-2.4 {a missing point or a slew of zero fails} -body {
+    set id [etchar::reduce::delay_id A 0 10e-12 1e-15]
+    set states {{side {} sense positive_unate}}
+    set zero [dict replace [reduce_point 0.0 1.8 0.0] slew_second 0.0]
+    list [catch {etchar::reduce::state_tables {} A $states {10e-12} {1e-15} 1.0 1.8} message] $message \
+        [catch {etchar::reduce::state_tables [dict create $id $zero] A $states {10e-12} {1e-15} 1.0 1.8} message] \
+        [string match "*fall slew 0.0 is not positive*" $message]
+} -result {1 {point d.A.0.10.1 has no result} 1 1}
+
+test reduce-2.5 {point names keep their value when the grid gains points} -body {
+    list [etchar::reduce::delay_id A 1 1.224745e-10 2.27538e-14] [etchar::reduce::delay_id B 0 1.5e-9 1.03547e-12]
+} -result {d.A.1.122.475.22.7538 d.B.0.1500.1035.47}
+
+# GRID REFINEMENT
+
+test reduce-3.1 {midpoints of every interval} -body {
+    etchar::reduce::midpoints {1.0 2.0 4.0 10.0}
+} -result {1.5 3.0 7.0}
+
+test reduce-3.2 {the centre of a cell is the mean of its four corners, in the last interval too} -body {
+    set table {{1.0 2.0 4.0} {8.0 16.0 32.0} {64.0 128.0 256.0}}
+    list [etchar::reduce::Centre $table 0 0] [etchar::reduce::Centre $table 1 1] [etchar::reduce::Centre $table 0 1] \
+        [etchar::reduce::Centre $table 1 0]
+} -result {6.75 108.0 13.5 54.0}
+
+# One state; the grid is 2 by 2 with corners that all differ, so the centre is 100 ps.
+proc reduce_refine {middle} {
+    set grid [dict create cell_rise {{80e-12 90e-12} {110e-12 120e-12}} \
+        rise_transition {{10e-12 11e-12} {12e-12 13e-12}} \
+        cell_fall {{80e-12 90e-12} {110e-12 120e-12}} \
+        fall_transition {{10e-12 11e-12} {12e-12 13e-12}}]
+    set inside [dict create cell_rise [list [list $middle]] rise_transition {{11.5e-12}} \
+        cell_fall {{100e-12}} fall_transition {{11.5e-12}}]
+    etchar::reduce::interpolation_misses [list $grid] [list $inside] 0.04 1.6e-12
+}
+
+test reduce-3.3 {a cell whose centre misses by just under 4% passes, just over fails, both sides} -body {
+    list [llength [reduce_refine 104.1e-12]] [llength [reduce_refine 104.3e-12]] \
+        [llength [reduce_refine 96.2e-12]] [llength [reduce_refine 96.1e-12]]
+} -result {0 1 0 1}
+
+test reduce-3.4 {below 40 ps the floor of 1.6 ps holds instead of the share} -body {
+    set grid [dict create cell_rise {{10e-12 11e-12} {12e-12 13e-12}} \
+        rise_transition {{10e-12 11e-12} {12e-12 13e-12}} \
+        cell_fall {{10e-12 11e-12} {12e-12 13e-12}} fall_transition {{10e-12 11e-12} {12e-12 13e-12}}]
+    set near [dict create cell_rise {{13.05e-12}} rise_transition {{11.5e-12}} cell_fall {{11.5e-12}} \
+        fall_transition {{11.5e-12}}]
+    set far [dict replace $near cell_rise {{13.15e-12}}]
+    list [llength [etchar::reduce::interpolation_misses [list $grid] [list $near] 0.04 1.6e-12]] \
+        [lrange [lindex [etchar::reduce::interpolation_misses [list $grid] [list $far] 0.04 1.6e-12] 0] 0 1]
+} -result {0 {0 0}}
+
+test reduce-3.5 {the propagation transition need only lie within the span of the states} -body {
+    set first [dict create cell_rise {{100e-12 100e-12} {100e-12 100e-12}} \
+        rise_transition {{10e-12 10e-12} {10e-12 10e-12}} \
+        cell_fall {{100e-12 100e-12} {100e-12 100e-12}} fall_transition {{10e-12 10e-12} {10e-12 10e-12}}]
+    set second [dict replace $first cell_rise {{99e-12 102e-12} {101e-12 100e-12}} \
+        rise_transition {{30e-12 30e-12} {30e-12 30e-12}}]
+    # the slower state changes from corner to corner, so the propagation transition
+    # interpolates to 20 ps at the centre, where the second state's 30 ps belongs
+    set first_inside [dict create cell_rise {{100e-12}} rise_transition {{10e-12}} cell_fall {{100e-12}} \
+        fall_transition {{10e-12}}]
+    set second_inside [dict create cell_rise {{100.5e-12}} rise_transition {{30e-12}} cell_fall {{100e-12}} \
+        fall_transition {{10e-12}}]
+    llength [etchar::reduce::interpolation_misses [list $first $second] \
+        [list $first_inside $second_inside] 0.04 1.6e-12]
+} -result 0
+
+# PIN CAPACITANCE AND LEAKAGE
+
+proc reduce_charge {rise fall} {
+    dict create charge_rise [expr {-$rise * 1.8}] charge_fall [expr {$fall * 1.8}] \
+        level_start 0.0 level_middle 1.8 level_stop 0.0
+}
+
+test reduce-4.1 {capacitance takes the largest state, rise and fall apart, in both orders} -body {
+    set points [dict create c.A.0 [reduce_charge 3e-15 5e-15] c.A.1 [reduce_charge 4e-15 2e-15]]
+    set one [etchar::reduce::capacitance $points {c.A.0 c.A.1} 1.8]
+    set two [etchar::reduce::capacitance $points {c.A.1 c.A.0} 1.8]
+    lmap value [list [dict get $one rise] [dict get $one fall] [dict get $two rise] [dict get $two fall]] {
+        format %.3g [expr {$value * 1e15}]
+    }
+} -result {4 5 4 5}
+
+test reduce-4.2 {charge of the wrong sign, a missing point or no points fails} -body {
+    set wrong [dict create c.A.0 [dict replace [reduce_charge 3e-15 5e-15] charge_rise 1e-15]]
+    list [catch {etchar::reduce::capacitance $wrong c.A.0 1.8}] \
+        [catch {etchar::reduce::capacitance {} c.A.0 1.8} message] $message \
+        [catch {etchar::reduce::capacitance {} {} 1.8} message] $message
+} -result {1 1 {point c.A.0 has no result} 1 {no capacitance points}}
+
+test reduce-4.3 {an output between the rails during a capacitance point fails} -body {
+    set points [dict create c.A.0 [dict replace [reduce_charge 3e-15 5e-15] level_middle 0.9]]
+    catch {etchar::reduce::capacitance $points c.A.0 1.8} message
+    set message
+} -result {point c.A.0 level_middle: output at 0.9 V, not settled at a rail}
+
+test reduce-4.4 {leakage is kept per state; a negative power or a missing one fails} -body {
+    list [etchar::reduce::leakage {t.0 {leakage 2e-12} t.1 {leakage 3e-12}} {t.1 t.0}] \
+        [catch {etchar::reduce::leakage {t.0 {leakage -1e-15}} t.0}] \
+        [catch {etchar::reduce::leakage {} t.0} message] $message
+} -result {{3e-12 2e-12} 1 1 {point t.0 has no leakage}}
+
+# CONTAMINATION REPORT
+
+test reduce-5.1 {the report gives the least delay of each edge, where it lies and its state} -body {
+    set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
+    set second [reduce_state {90 60} {11 21} {85 70} {31 41}]
+    set fastest [etchar::reduce::contamination [list $first $second]]
+    set lines [split [etchar::reduce::contamination_report cell A X {!B B} $fastest {0.01} {0.001 0.002} 1e-9] \n]
+    lmap line $lines {lrange $line 3 end}
+} -result {{rise 0.05000 0.01000 0.00200 !B} {fall 0.07000 0.01000 0.00200 B}}
+
+if {[info script] eq $::argv0} {
+    cleanupTests
+}

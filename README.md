@@ -1,0 +1,39 @@
+# etchar
+
+etchar characterises sky130 standard cells from the kit's transistor netlists with
+ngspice and writes Liberty that OpenSTA and Yosys read. It covers sky130_fd_sc_hd and
+sky130_fd_sc_hdll with one method, so that a block mixing both libraries is timed on
+tables made the same way. The code is Tcl; the SPICE decks are templates in `decks/`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the default sample: inv_8 and xor2_1, both libraries, from the kit's plain netlists, at tt_025C_1v80 |
+| `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
+| `bin/etchar kit` | prints which views the kit ships for each release cell (doc/kit_cells.md holds its output) |
+| `bin/etchar char --variant V --corner C CELL ...` | characterises cells and writes `build/cells/V/C/CELL.lib` |
+| `bin/etchar merge --output F FILE ...` | merges one corner's cell files into one library |
+
+`ETCHAR_JOBS` sets the number of ngspice workers (default 2) and `ETCHAR_CACHE` the
+result cache (default build/cache). `PDK_ROOT` must name the folder that holds
+sky130A and sky130_fd_sc_hdll.
+
+## Tools
+
+The project needs tclsh 8.6 with tcllib, ngspice 45, GNU make, sha256sum and the
+machine's sign-off command `signoff`. `signoff run` judges what was built; the last
+line it prints is the verdict, and only `SIGNOFF PASS` is signed off. What is not met
+yet stands in signoff/pending, which CI prints.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| bin/ | the `etchar` command |
+| lib/etchar/ | one Tcl package per stage |
+| decks/ | SPICE deck templates |
+| cells/, corners/ | cell definitions and corner sets |
+| signoff/ | signoff configurations, the locked limits and the pending list |
+| tests/ | tcltest files, cases/ (written here), fixtures/ (taken from elsewhere), faults/ (deliberate test bugs) |
+| doc/ | method note, design review, generated kit table and sample reports |

@@ -73,7 +73,7 @@ breaks.
      - The budget left out model loads, dfrtp_1's clear states, pulse-width searches,
        the signoff configurations and the fault rebuilds.
      - medium
-     - One session per cell and corner split by point count, a stated maximum step,
+     - One ngspice session per cell and corner, split by point count, a stated maximum step,
        and CI prints its time per stage.
      - .ci/run stage times
    * - 10

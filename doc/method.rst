@@ -97,10 +97,10 @@ Jobs and cache
 --------------
 
 All decks go through one pool of ``ETCHAR_JOBS`` workers (default 2). A worker owns a
-run folder and runs one ngspice process at a time with one thread. One session loads
-the models once and loops over its points: the truth table, leakage and capacitance of
-a cell and corner in one session, then the delay points split into jobs of at most 200
-points and into at least one job a worker.
+run folder and runs one ngspice process at a time with one thread. One ngspice session
+loads the models once and loops over its points: the truth table, leakage and
+capacitance of a cell and corner in one ngspice session, then the delay points split
+into jobs of at most 200 points and into at least one job a worker.
 
 Results are cached under the SHA-256 of the rendered deck, the digests of every file
 the deck reads (the model files of its section, found through their ``.include`` and

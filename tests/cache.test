@@ -21,7 +21,7 @@ proc cache_file {name text} {
     return $path
 }
 
-# A session deck of the test RC cell at a given temperature.
+# A deck of the test RC cell at a given temperature.
 proc cache_deck {temperature netlist} {
     set facts [dict create input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 \
         output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 \
@@ -32,7 +32,7 @@ proc cache_deck {temperature netlist} {
         netlist [dict create name measure_rc ports {A VGND VNB VPB VPWR Y} path $netlist] \
         corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp $temperature] \
         facts $facts models "" inputs A outputs Y largest_load 10e-15 settle_scale 1.0]
-    etchar::decks::session $context [list [etchar::decks::truth_point $context t.0 {A 1}]]
+    etchar::decks::frame $context [list [etchar::decks::truth_point $context t.0 {A 1}]]
 }
 
 # KEYS

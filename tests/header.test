@@ -6,7 +6,7 @@ package require etchar::header
 
 # FILES
 # The kit's own corner files, and the hand-written cases next to this file.
-set hdr_pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set hdr_pdk $::env(PDK_ROOT)
 set hdr_hd [file join $hdr_pdk sky130A libs.ref sky130_fd_sc_hd lib]
 set hdr_hd_tt [file join $hdr_hd sky130_fd_sc_hd__tt_025C_1v80.lib]
 set hdr_hd_hot [file join $hdr_hd sky130_fd_sc_hd__tt_100C_1v80.lib]

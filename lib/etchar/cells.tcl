@@ -6,20 +6,26 @@ namespace eval ::etchar::cells {
 
 # LOADING
 
-proc ::etchar::cells::load {path} {
-    variable loading {}
+# Evaluates a definition file in a safe interpreter where only command is known,
+# handled by handler. Errors name the file. The corner sets load the same way.
+proc ::etchar::cells::evaluate {path command handler} {
     set interp [interp create -safe]
-    interp alias $interp define_cell {} ::etchar::cells::Define
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    interp alias $interp $command {} $handler
     try {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
         $interp eval $text
     } on error {message} {
         error "$path: $message"
     } finally {
         interp delete $interp
     }
+}
+
+proc ::etchar::cells::load {path} {
+    variable loading {}
+    evaluate $path define_cell ::etchar::cells::Define
     return $loading
 }
 

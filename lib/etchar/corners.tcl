@@ -1,3 +1,4 @@
+package require etchar::cells 0.1
 package provide etchar::corners 0.1
 
 namespace eval ::etchar::corners {
@@ -23,18 +24,7 @@ proc ::etchar::corners::parse {name} {
 
 proc ::etchar::corners::load {path} {
     variable loading {}
-    set interp [interp create -safe]
-    interp alias $interp corner_set {} ::etchar::corners::DefineSet
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    try {
-        $interp eval $text
-    } on error {message} {
-        error "$path: $message"
-    } finally {
-        interp delete $interp
-    }
+    ::etchar::cells::evaluate $path corner_set ::etchar::corners::DefineSet
     return $loading
 }
 

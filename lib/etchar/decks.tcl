@@ -113,11 +113,11 @@ proc ::etchar::decks::pulse {facts transition vdd start middle} {
     return $points
 }
 
-# SESSION FRAME
+# DECK FRAME
 
 # context: cell (full name), netlist (dict with ports, path), corner (dict), facts,
 # models (the .lib line or empty), kind, job, inputs, outputs
-proc ::etchar::decks::session {context points} {
+proc ::etchar::decks::frame {context points} {
     set sources {}
     foreach pin [dict get $context inputs] {
         lappend sources "v[string tolower $pin] [string tolower $pin] 0 pwl(0 0 1 0)"
@@ -128,7 +128,7 @@ proc ::etchar::decks::session {context points} {
     }
     set ports [lmap port [dict get $context netlist ports] {string tolower $port}]
     set corner [dict get $context corner]
-    render session [dict create \
+    render frame [dict create \
         KIND [dict get $context kind] \
         CELL [dict get $context cell] \
         CORNER [dict get $corner name] \

@@ -163,7 +163,7 @@ proc ::etchar::stage::Job {context kind points expect} {
     set name [dict get $context short].[dict get $context variant].[dict get $context corner name].$kind
     dict set context kind $kind
     dict set context job $name
-    dict create name $name deck [::etchar::decks::session $context $points] \
+    dict create name $name deck [::etchar::decks::frame $context $points] \
         files [dict get $context files] expect $expect
 }
 

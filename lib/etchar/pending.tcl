@@ -1,0 +1,47 @@
+package provide etchar::pending 0.1
+
+namespace eval ::etchar::pending {
+    # Keys of accuracy gates, which may never stand on the list: signoff's kit median
+    # (NAME:reference...) and the project's own gates (etchar:gate:...).
+    variable gates {^[^:\s]+:reference(:|$) ^etchar:gate:}
+}
+
+# Rows of the pending list as {key reason}. A row must give a reason.
+proc ::etchar::pending::rows {path} {
+    if {![file readable $path]} {
+        error "pending list $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "$path:$number: row '$line' gives no reason"
+        }
+        if {![regexp {^[^:\s]+:[^:\s]+(:\S+)?$} $key]} {
+            error "$path:$number: key '$key' is not NAME:CHECK or NAME:CHECK:ITEM"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
+proc ::etchar::pending::gates {path} {
+    variable gates
+    set found {}
+    foreach row [rows $path] {
+        foreach pattern $gates {
+            if {[regexp $pattern [lindex $row 0]]} {
+                lappend found [lindex $row 0]
+                break
+            }
+        }
+    }
+    return $found
+}

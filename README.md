@@ -10,10 +10,12 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 | command | what it does |
 |---|---|
 | `make` | builds the default sample: inv_8 and xor2_1, both libraries, from the kit's plain netlists, at tt_025C_1v80 |
-| `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
+| `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
 | `bin/etchar kit` | prints which views the kit ships for each release cell (doc/kit_cells.md holds its output) |
 | `bin/etchar char --variant V --corner C CELL ...` | characterises cells and writes `build/cells/V/C/CELL.lib` |
 | `bin/etchar merge --output F FILE ...` | merges one corner's cell files into one library |
+| `bin/etchar slowest FILE ...` | fails where a default arc is not its slowest side state within 5% or 2 ps |
+| `bin/etchar gates signoff/pending` | fails where an accuracy gate stands on the pending list |
 
 `ETCHAR_JOBS` sets the number of ngspice workers (default 2) and `ETCHAR_CACHE` the
 result cache (default build/cache). `PDK_ROOT` must name the folder that holds

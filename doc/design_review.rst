@@ -88,8 +88,8 @@ breaks.
      - medium
      - No minimum library; contamination stays in the per-state arcs and in the
        per-arc report.
-     - reduce-1.x, reduce-5.1; signoff arcs on xor2_1; the planted fault
-       ``contamination_as_propagation``
+     - reduce-1.x, reduce-5.1, sample-1.x; ``bin/etchar slowest`` in make check;
+       the planted fault ``contamination_as_propagation`` (row 21)
    * - 12
      - The V/T model's temperature slope b k V/(V - Vt)^alpha has one sign at every
        supply, so inversion that changes sign with supply (an entry falling 20% from
@@ -156,3 +156,22 @@ breaks.
      - The refinement holds that transition to the span of the states' transitions,
        which is what a conditional table can promise.
      - reduce-3.5
+   * - 21
+     - signoff's arcs check passes a default arc anywhere between its side states when
+       per-state arcs stand beside it: the planted contamination default on xor2_1 A
+       to X fall (62.18 ps against states of 62.2 to 131.1 ps) passed, so the plan's
+       catch for that fault does not happen.
+     - high
+     - ``bin/etchar slowest`` holds every default arc to its slowest side state within
+       5% or 2 ps and runs in make check; the signoff fault entry stays open with a
+       ``tool:`` row.
+     - liberty-4.x, sample-1.2, sample-2.2; fault
+       ``contamination_as_propagation_slowest``; pending
+       ``hd_plain:faults:contamination_as_propagation``
+   * - 22
+     - The Liberty reader kept the last file in memory keyed by time stamp and size,
+       so a file of our own rewritten within the second with the same size was read
+       stale.
+     - medium
+     - Only kit files under PDK_ROOT are kept in memory.
+     - liberty-4.7

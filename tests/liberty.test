@@ -143,6 +143,15 @@ test liberty-4.3 {5% of the slowest state passes, just past it fails, below and 
     }
 } -result {0 2 0 2}
 
+test liberty-4.7 {a file rewritten at once with the same size is read again} -body {
+    set result {}
+    foreach default {0.0951 0.0949} {
+        set path [liberty_pair rewritten [list [liberty_arc "" [list $default 0.2]] [liberty_arc !B {0.1 0.2}] [liberty_arc B {0.05 0.1}]]]
+        lappend result [llength [etchar::liberty::slowest_misses $path]]
+    }
+    set result
+} -result {0 2}
+
 test liberty-4.4 {below 40 ps the bound is 2 ps} -body {
     lmap default {0.0181 0.0179} {
         set path [liberty_pair floor_$default [list [liberty_arc "" [list $default 0.2]] [liberty_arc !B {0.02 0.2}] [liberty_arc B {0.01 0.1}]]]

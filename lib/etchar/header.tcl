@@ -4,9 +4,10 @@ package provide etchar::header 0.1
 namespace eval ::etchar::header {
     namespace export facts cell_grid read_text
 
-    # ONE WHOLE FILE KEPT IN MEMORY
-    # cell_grid is called once per cell on the same corner file; re-reading
-    # 13-17 MB each time would dominate. Key: normalized path, mtime, size.
+    # One kit file kept in memory: cell_grid is called once per cell on the same
+    # corner file, and re-reading 13 to 17 MB each time would dominate. Only files
+    # under PDK_ROOT are kept, because a file of our own can be rewritten within the
+    # second with the same size, which its time stamp and size would not show.
     variable cache {}
 
     # LIBERTY TOKENS
@@ -62,7 +63,6 @@ proc ::etchar::header::read_text {path} {
     return $text
 }
 
-# The whole text, from the one-entry cache when the file has not changed.
 proc ::etchar::header::Whole {path} {
     variable cache
     set key [list [file normalize $path]]
@@ -72,9 +72,10 @@ proc ::etchar::header::Whole {path} {
     if {[llength $cache] == 2 && [lindex $cache 0] eq $key} {
         return [lindex $cache 1]
     }
-    set cache {}
     set text [read_text $path]
-    set cache [list $key $text]
+    set kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
+        && [string first [file normalize $::env(PDK_ROOT)]/ [lindex $key 0]] == 0}]
+    set cache [expr {$kit ? [list $key $text] : {}}]
     return $text
 }
 

@@ -5,6 +5,8 @@ namespace eval ::etchar::cache {
     variable digests        ;# file -> SHA-256, taken once a run
     array set digests {}
     variable version ""
+    variable sections       ;# {path section} -> the files it reads
+    array set sections {}
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
@@ -12,9 +14,14 @@ namespace eval ::etchar::cache {
 
 # Every file that `.lib PATH SECTION` reads, through nested .include and .lib lines.
 proc ::etchar::cache::model_files {path section} {
-    set found {}
-    Walk [file normalize $path] $section found
-    lsort -unique $found
+    variable sections
+    set key [list [file normalize $path] $section]
+    if {![info exists sections($key)]} {
+        set found {}
+        Walk [lindex $key 0] $section found
+        set sections($key) [lsort -unique $found]
+    }
+    return $sections($key)
 }
 
 proc ::etchar::cache::Walk {path section variable} {
@@ -83,8 +90,11 @@ proc ::etchar::cache::digest {paths} {
 
 proc ::etchar::cache::forget {} {
     variable digests
+    variable sections
     array unset digests
     array set digests {}
+    array unset sections
+    array set sections {}
 }
 
 proc ::etchar::cache::ngspice_version {} {

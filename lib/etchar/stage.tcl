@@ -96,7 +96,6 @@ proc ::etchar::stage::context {variant_name corner_name cell definition} {
     if {![dict exists $grid $output]} {
         error "$shipped: cell $full has no delay tables on $output to take the grid from"
     }
-    set time [dict get $facts time_scale]
     set farad [dict get $facts capacitance_scale]
     set transitions [dict get $grid $output index_1]
     set loads [dict get $grid $output index_2]

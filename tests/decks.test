@@ -58,11 +58,21 @@ test decks-2.2 {a template that does not exist fails} -body {
 # MAXIMUM STEP
 
 test decks-3.1 {the maximum step runs from 1 ps to 5 ps with the load, just either side of each end} -body {
-    set context [dict create largest_load 1e-12]
+    set context [dict create largest_load 1e-12 settle_scale 1.0]
     lmap load {0.0 0.039e-12 0.041e-12 0.199e-12 0.201e-12 1e-12} {
         format %.3g [expr {[etchar::decks::maxstep $context $load] * 1e12}]
     }
 } -result {1 1 1.03 4.98 5 5}
+
+test decks-3.2 {a slower corner stretches the step and the window alike} -body {
+    set facts [dict create slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
+        slew_derate_from_library 1.0 driver_waveform {} time_scale 1e-9]
+    set tt [dict create largest_load 1e-12 settle_scale 1.0 facts $facts]
+    set slow [dict replace $tt settle_scale 2.0]
+    list [format %.3g [expr {[etchar::decks::maxstep $slow 0.1e-12] / [etchar::decks::maxstep $tt 0.1e-12]}]] \
+        [format %.4g [expr {[etchar::decks::window $tt 60e-12 1e-12] * 1e9}]] \
+        [format %.4g [expr {[etchar::decks::window $slow 60e-12 1e-12] * 1e9}]]
+} -result {2 8.4 16.4}
 
 if {[info script] eq $::argv0} {
     cleanupTests

@@ -189,23 +189,24 @@ proc ::etchar::decks::truth_keys {outputs} {
     concat [lmap output $outputs {string cat level_ $output}] leakage
 }
 
-# Window for one edge: the input edge, then time for the output to settle. The settle
-# time scales with the load against the largest load of the grid, where the kit sizes
-# every cell for an output slew of about 1.5 ns.
-proc ::etchar::decks::window {context transition load} {
-    set facts [dict get $context facts]
-    set length [edge_length $facts $transition]
-    set largest [dict get $context largest_load]
-    set scale [dict get $context settle_scale]
-    expr {$length + 0.3e-9 + 8e-9 * $scale * $load / $largest}
+# Expected output slew: the kit sizes the largest load of a cell's grid for an output
+# slew of about 1.5 ns at tt and 1.8 V, and slower corners stretch it by settle_scale.
+# The settle window and the maximum step both follow from this one estimate.
+proc ::etchar::decks::expected_slew {context load} {
+    expr {1.5e-9 * [dict get $context settle_scale] * $load / [dict get $context largest_load]}
 }
 
-# The kit sizes the largest load of a cell's grid for an output slew of about 1.5 ns.
+# Window for one edge: the input edge, 0.3 ns, and a little over five expected output
+# slews for the output to settle.
+proc ::etchar::decks::window {context transition load} {
+    set length [edge_length [dict get $context facts] $transition]
+    expr {$length + 0.3e-9 + [expected_slew $context $load] * 8.0 / 1.5}
+}
+
 proc ::etchar::decks::maxstep {context load} {
     variable step_least
     variable step_most
-    set slew [expr {1.5e-9 * $load / [dict get $context largest_load]}]
-    expr {min($step_most, max($step_least, $slew / 60.0))}
+    expr {min($step_most, max($step_least, [expected_slew $context $load] / 60.0))}
 }
 
 proc ::etchar::decks::Times {context transition load} {

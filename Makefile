@@ -7,7 +7,7 @@ export ETCHAR_JOBS
 CELLS := inv_8 xor2_1
 CORNER := tt_025C_1v80
 VARIANTS := hd_plain hdll_plain
-SOURCES := bin/etchar $(wildcard lib/etchar/*.tcl decks/*.sp cells/*.tcl corners/*.tcl)
+SOURCES := bin/etchar decks/spiceinit $(wildcard lib/etchar/*.tcl decks/*.sp cells/*.tcl corners/*.tcl)
 LIBRARIES := $(foreach variant,$(VARIANTS),build/lib/$(variant)/$(CORNER).lib)
 
 .PHONY: all check test slowest signoff clean

@@ -149,13 +149,14 @@ breaks.
        three rounds and 16 entries an index.
      - reduce-3.x; signoff arcs ``between`` items
    * - 20
-     - The default arc's transition comes from the slowest state, which can change
-       inside a grid cell, so it jumps there and no refinement can hold it to one
-       state's value.
+     - The default arc's transition came from the state that set the delay, so it
+       jumped where that state changed (hd xor2_1 A to X fall_transition read 0.150,
+       0.408 and 0.564 ns over three loads as the slowest state went from !B to B),
+       and the refinement could hold it only to the span of the states.
      - medium
-     - The refinement holds that transition to the span of the states' transitions,
-       which is what a conditional table can promise.
-     - reduce-3.5
+     - The default arc takes the largest transition over the states at each entry, and
+       the refinement holds it to the largest of the states' centre points.
+     - reduce-1.1, reduce-1.2, reduce-1.7, reduce-3.5; the rebuilt samples
    * - 21
      - signoff's arcs check passes a default arc anywhere between its side states when
        per-state arcs stand beside it: the planted contamination default on xor2_1 A
@@ -175,3 +176,21 @@ breaks.
      - medium
      - Only kit files under PDK_ROOT are kept in memory.
      - liberty-4.7
+   * - 23
+     - A cache entry cut by one byte still parses (``level_stop 1.44`` becomes
+       ``1.4``), so the cell fails on every rerun, and the message does not say that the
+       value came from the cache.
+     - high
+     - An entry holds the SHA-256 of its result lines. One that fails the check is
+       removed and its job run again, and a failure on a point that came from the
+       cache names the entry.
+     - cache-2.3, cache-3.3, command-2.2
+   * - 24
+     - No run read the kit's ngspice init, so the models were read with no
+       compatibility mode, while the kit's spinit and signoff's own runs set
+       ``ngbehavior=hsa``.
+     - high
+     - Every run folder holds the kit's init as ``.spiceinit``, which ngspice reads
+       before HOME's. The init is part of the cache key, and a log without the ``hs a``
+       mode fails the job.
+     - cache-3.5; every CI build

@@ -30,6 +30,11 @@ about 15% differently without them. Pin directions come from ``.PININFO``. A dev
 letter other than ``M``, a key that is neither kept nor known to be CDL-only, or a
 garbled line stops the conversion with the file and line.
 
+Both readers check every device and port line of the subcircuit before anything is
+simulated. A parameter value that is not a SPICE number, a key without a value, a
+control character on a line, or a port name that is not a plain node name fails with
+the file and line of that device or port line.
+
 Stimulus and measurement
 ------------------------
 
@@ -49,8 +54,15 @@ side state, and measures on both output edges:
   lie within 2% of the supply of the expected rail.
 
 A point without every measurement, a level off its rail, an ngspice error in the log or
-a non-zero exit fails the cell at that corner. The error names the deck, the point and
-the log, the job is not cached, and no value stands in.
+a non-zero exit fails the cell at that corner. The error names the deck, the first
+point without every measurement and the log, and quotes the first error line of the
+log (with the netlist line ngspice names before it). The job is not cached, and no
+value stands in.
+
+Every ngspice run reads the kit's init (``set ngbehavior=hsa`` and
+``set ng_nomodcheck``, from ``decks/spiceinit``) as ``.spiceinit`` in its run folder,
+where ngspice looks before HOME, so a user's own init cannot change the results. A
+log that does not report the ``hs a`` compatibility mode fails the job.
 
 The transient maximum step is a sixtieth of the expected output slew, held between
 1 ps and 5 ps, where the expected slew is 1.5 ns times the load over the grid's
@@ -77,8 +89,12 @@ must agree with it on every vector.
 For each input and output pair, every assignment of the other inputs under which the
 input toggles the output is a side state. Each state is written as its own timing
 group with ``when``, ``sdf_cond`` and its own ``timing_sense``. The pair's default
-group (no ``when``) holds the propagation delay, the slowest state at each entry, with
-the transition of that state; its sense is ``non_unate`` where the states disagree.
+group (no ``when``) holds the propagation delay, the slowest state at each entry, and
+the largest transition over the states at that entry; its sense is ``non_unate`` where
+the states disagree. The transition is not that of the state that set the delay,
+because that state can change between neighbouring entries and the table would jump
+there (hd xor2_1 A to X fall_transition read 0.150, 0.408 and 0.564 ns over three
+loads in the first build, where the slowest state changed from !B to B).
 The contamination delay, the fastest state, stays in the per-state groups and in the
 per-arc report written beside each Liberty file. There is no minimum library.
 
@@ -90,8 +106,8 @@ cell's centre is simulated as well, and where the table's interpolation there (t
 mean of the four corners) misses the simulation by more than 0.8 of the arc bound (4%
 or 1.6 ps, whichever is larger), the index gains that interval's midpoint, on both
 axes. This repeats for at most three rounds and up to 16 entries an index; a cell that
-still misses fails. The default group's transition is held only to the span of the
-states' transitions, because the state that sets the delay can change inside a cell.
+still misses fails. The default group's tables are held to the same bound, against the
+slowest delay and the largest transition of the states' centre points.
 
 Jobs and cache
 --------------
@@ -104,10 +120,20 @@ into jobs of at most 200 points and into at least one job a worker.
 
 Results are cached under the SHA-256 of the rendered deck, the digests of every file
 the deck reads (the model files of its section, found through their ``.include`` and
-``.lib`` lines, and the cell netlist) and the ngspice version line. The project folder
-is taken out of paths, so a copy of the project finds the same entries. Files are
-digested once a run with ``sha256sum``; entries are written through a temporary file and
-renamed, and an entry that does not parse is removed and its job run again.
+``.lib`` lines, and the cell netlist), the ngspice init and the ngspice version line.
+The build folder and the project folder are taken out of paths, so a copy of the
+project, or a build folder elsewhere, finds the same entries. Files are digested once
+a run with ``sha256sum``. An entry holds its key, the SHA-256 of its result lines and
+the lines, and is written through a temporary file and renamed. An entry whose lines
+fail their digest (a file cut short, a changed byte) or do not parse is removed and
+its job run again. Where a cell fails on a point whose result came from the cache, the
+message names the entry.
+
+``etchar char`` writes everything under one build folder (``build/`` of the project,
+or ``--build``): netlists, run folders, cell files and, unless ``ETCHAR_CACHE`` names
+another, the cache. It prints a line on stderr as each job ends, with the cell,
+variant, corner, round, the points done of the round's total and how many came from
+the cache.
 
 Rules for parts not built yet
 -----------------------------

@@ -22,14 +22,14 @@ proc cache_file {name text} {
 }
 
 # A deck of the test RC cell at a given temperature.
-proc cache_deck {temperature netlist} {
+proc cache_deck {temperature netlist {cell measure_rc}} {
     set facts [dict create input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 \
         output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 \
         slew_lower_threshold_pct_rise 20.0 slew_lower_threshold_pct_fall 20.0 \
         slew_upper_threshold_pct_rise 80.0 slew_upper_threshold_pct_fall 80.0 \
         slew_derate_from_library 1.0 driver_waveform {} time_scale 1e-9]
-    set context [dict create cell measure_rc kind truth job test \
-        netlist [dict create name measure_rc ports {A VGND VNB VPB VPWR Y} path $netlist] \
+    set context [dict create cell $cell kind truth job test \
+        netlist [dict create name $cell ports {A VGND VNB VPB VPWR Y} path $netlist] \
         corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp $temperature] \
         facts $facts models "" inputs A outputs Y largest_load 10e-15 settle_scale 1.0]
     etchar::decks::frame $context [list [etchar::decks::truth_point $context t.0 {A 1}]]
@@ -104,6 +104,23 @@ test cache-2.1 {stored results come back, and an entry under another key's name 
 } -result {{@ t.0 leakage 1e-12
 } {} 0}
 
+test cache-2.3 {an entry with one byte changed, or without its digest, is removed} -body {
+    set result {}
+    foreach {from to} {{leakage 3e-12} {leakage 4e-12} {sha256 } {}} {
+        etchar::cache::store abc124 "@ t.0 leakage 3e-12\n"
+        set path [etchar::cache::path abc124]
+        set channel [open $path rb]
+        set whole [read $channel]
+        close $channel
+        regsub {sha256 [0-9a-f]+\n} $whole {} bare
+        set channel [open $path wb]
+        puts -nonewline $channel [expr {$from eq "sha256 " ? $bare : [string map [list $from $to] $whole]}]
+        close $channel
+        lappend result [etchar::cache::fetch abc124] [file exists $path]
+    }
+    set result
+} -result {{} 0 {} 0}
+
 test cache-2.2 {a write leaves no temporary file behind} -body {
     etchar::cache::store def456 "@ t.0 leakage 2e-12\n"
     glob -nocomplain -directory [file dirname [etchar::cache::path def456]] *.tmp
@@ -123,18 +140,64 @@ test cache-3.1 {a job runs once, then comes from the cache; two equal jobs simul
     set decks [llength [glob -directory $run */*.sp]]
     set again [etchar::pool::run [list [cache_job one 25]] $run]
     list [lindex [dict get $first one] 0] [lindex [dict get $first two] 0] $decks \
-        [lindex [dict get $again one] 2] [format %.2f [dict get [lindex [dict get $first one] 1] t.0 level_Y]]
-} -result {ok ok 1 cached 1.80}
+        [expr {[lindex [dict get $again one] 2] eq [etchar::cache::path [etchar::pool::key [cache_job one 25]]]}] \
+        [format %.2f [dict get [lindex [dict get $first one] 1] t.0 level_Y]]
+} -result {ok ok 1 1 1.80}
 
 test cache-3.2 {an entry that does not parse is thrown away and the job runs again} -body {
     set run [file join $::cache_scratch run]
     set job [cache_job three 25]
-    set key [etchar::cache::key [dict get $job deck] [dict get $job files]]
+    set key [etchar::pool::key $job]
     etchar::cache::store $key "@ t.0 level_Y not-a-number\n"
     set outcome [etchar::pool::run [list $job] $run]
     list [lindex [dict get $outcome three] 0] [lindex [dict get $outcome three] 2] \
         [string match "*@ t.0 level_Y 1.8*" [etchar::cache::fetch $key]]
 } -result {ok fresh 1}
+
+# An entry cut by one byte still parses: the leakage of the resistor cell (4.86 uW) loses
+# the last digit of its exponent and is read a million times larger.
+test cache-3.3 {an entry cut by one byte fails its digest, is removed and runs again to the same results} -body {
+    set run [file join $::cache_scratch run]
+    set netlist [file join $::cache_cases measure_resistor.spice]
+    set job [dict create name four deck [cache_deck 25 $netlist measure_resistor] files [list $netlist] \
+        expect [dict create t.0 {level_Y leakage}]]
+    set clean [lindex [dict get [etchar::pool::run [list $job] $run] four] 1]
+    set path [etchar::cache::path [etchar::pool::key $job]]
+    set channel [open $path rb]
+    set whole [read $channel]
+    close $channel
+    set channel [open $path wb]
+    puts -nonewline $channel [string range $whole 0 end-1]
+    close $channel
+    set cut [etchar::pool::parse [string range $whole [string first "\n@" $whole]+1 end-1] [dict get $job expect]]
+    set again [dict get [etchar::pool::run [list $job] $run] four]
+    list [expr {[dict get $cut t.0 leakage] > 1e5 * [dict get $clean t.0 leakage]}] \
+        [lindex $again 0] [lindex $again 2] [expr {[lindex $again 1] eq $clean}] \
+        [expr {[etchar::cache::fetch [etchar::pool::key $job]] ne ""}]
+} -result {1 ok fresh 1 1}
+
+test cache-3.4 {a job that fails names deck, log and first unfinished point, quotes the first error line} -body {
+    set run [file join $::cache_scratch run]
+    set netlist [cache_file bad_width.spice ".subckt measure_rc A VGND VNB VPB VPWR Y\nr1 A Y r=abc\n.ends\n"]
+    set job [dict create name bad deck [cache_deck 25 $netlist] files [list $netlist] \
+        expect [dict create t.0 {level_Y leakage}]]
+    lassign [dict get [etchar::pool::run [list $job] $run] bad] status message
+    list $status [regexp {^job bad \(deck \S+bad\.sp, log \S+bad\.log\), point t\.0: ngspice } $message] \
+        [string match "*Undefined parameter \\\[abc\\\]*" $message] \
+        [expr {[etchar::cache::fetch [etchar::pool::key $job]] eq ""}]
+} -result {failed 1 1 1}
+
+test cache-3.5 {a run whose log does not report the kit's compatibility mode fails} -body {
+    set run [file join $::cache_scratch run]
+    set saved $::etchar::pool::init
+    set ::etchar::pool::init [cache_file spiceinit "* an init without the kit's mode\nset ng_nomodcheck\n"]
+    try {
+        lassign [dict get [etchar::pool::run [list [cache_job five 25]] $run] five] status message
+    } finally {
+        set ::etchar::pool::init $saved
+    }
+    list $status [string match "*ngspice did not read the kit's init (ngbehavior=hsa)" $message]
+} -result {failed 1}
 
 # RESULT LINES
 
@@ -151,11 +214,12 @@ test cache-4.2 {a missing value, a word, a repeat, an unasked point or a missing
     }
 } -result {{point t.0: no value for level_Y} {point t.0: level_Y is 'high', not a number} {point t.0: level_Y is printed twice} {point t.1 was not asked for} {point t.0: no leakage}}
 
-test cache-4.3 {ngspice trouble in a log is found} -body {
-    list [etchar::pool::LogError "Note: fine\nError: measure  d2  trig(TARG) : out of interval\n"] \
-        [etchar::pool::LogError "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n"] \
-        [etchar::pool::LogError "Note: no compatibility mode selected\n"]
-} -result {{Error: measure  d2  trig(TARG) : out of interval} {doAnalyses: TRAN:  Timestep too small; time = 1e-10} {}}
+test cache-4.3 {the first trouble line of a log is found, with the netlist line before it} -body {
+    list [etchar::pool::error_line "Note: fine\nError: measure  d2  trig(TARG) : out of interval\n"] \
+        [etchar::pool::error_line "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n"] \
+        [etchar::pool::error_line "Netlist line no. 4:\nUndefined parameter \[abc\]\nNetlist line no. 770:\nCannot compute substitute\n"] \
+        [etchar::pool::error_line "Note: Compatibility modes selected: hs a\n\nNo. of Data Rows : 1456\n"]
+} -result {{Error: measure  d2  trig(TARG) : out of interval} {doAnalyses: TRAN:  Timestep too small; time = 1e-10} {Netlist line no. 4: Undefined parameter [abc]} {}}
 
 test cache-4.4 {ETCHAR_JOBS must be a whole number of at least one} -body {
     set saved [expr {[info exists ::env(ETCHAR_JOBS)] ? $::env(ETCHAR_JOBS) : ""}]

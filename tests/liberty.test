@@ -105,6 +105,27 @@ test liberty-3.3 {a file etchar did not write, or no files, do not merge} -body 
         [catch {etchar::liberty::merge [file join $::liberty_scratch bad.lib] {}}]
 } -result {1 1 1}
 
+test liberty-3.4 {an output that is a folder is refused and leaves nothing in it} -body {
+    set first [liberty_write first [liberty_cell test_a]]
+    set folder [file join $::liberty_scratch out]
+    file mkdir $folder
+    list [catch {etchar::liberty::merge $folder [list $first]} message] $message \
+        [glob -nocomplain -directory $folder *]
+} -match glob -result {1 {merge: output * is a folder, not a file} {}}
+
+test liberty-3.5 {a cell that stands twice, in two files or one, is refused} -body {
+    set first [liberty_write first [liberty_cell test_a]]
+    set again [liberty_write again [liberty_cell test_a]]
+    set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
+    set header [etchar::liberty::header etchar_test__tt_025C_1v80 [liberty_facts] $corner \
+        [list [etchar::liberty::template_name 2 2]] "written by a test"]
+    set twice [file join $::liberty_scratch twice.lib]
+    etchar::liberty::write $twice $header [list [liberty_cell test_c] [liberty_cell test_c]]
+    set merged [file join $::liberty_scratch merged_twice.lib]
+    list [catch {etchar::liberty::merge $merged [list $first $again]} message] $message \
+        [catch {etchar::liberty::merge $merged [list $twice]} message] $message [file exists $merged]
+} -match glob -result {1 {merge: cell test_a stands in both *first.lib and *again.lib} 1 {merge: cell test_c stands in both *twice.lib and *twice.lib} 0}
+
 # SLOWEST SIDE STATE
 # One pair with a default group and two per-state groups on a 1 by 2 grid; delays in ns.
 

@@ -21,16 +21,17 @@ proc reduce_ps {rows} {
 }
 
 # PROPAGATION AND CONTAMINATION
-# Unequal states in both orders; the transition follows the state that was picked.
+# Unequal states in both orders. The propagation transition is the largest of the
+# states; the contamination transition follows the state that was picked.
 
-test reduce-1.1 {propagation takes the slower state at each entry, with its transition} -body {
+test reduce-1.1 {propagation takes the slower delay and the larger transition at each entry} -body {
     set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
     set second [reduce_state {90 60} {11 21} {85 70} {31 41}]
     set slowest [etchar::reduce::propagation [list $first $second]]
     list [reduce_ps [dict get $slowest cell_rise]] [reduce_ps [dict get $slowest rise_transition]] \
         [reduce_ps [dict get $slowest cell_fall]] [reduce_ps [dict get $slowest fall_transition]] \
         [dict get $slowest source_rise] [dict get $slowest source_fall]
-} -result {{{100 60}} {{10 21}} {{85 90}} {{31 40}} {{0 1}} {{1 0}}}
+} -result {{{100 60}} {{11 21}} {{85 90}} {{31 41}} {{0 1}} {{1 0}}}
 
 test reduce-1.2 {propagation with the states swapped picks the same values} -body {
     set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
@@ -38,7 +39,7 @@ test reduce-1.2 {propagation with the states swapped picks the same values} -bod
     set slowest [etchar::reduce::propagation [list $second $first]]
     list [reduce_ps [dict get $slowest cell_rise]] [reduce_ps [dict get $slowest rise_transition]] \
         [dict get $slowest source_rise]
-} -result {{{100 60}} {{10 21}} {{1 0}}}
+} -result {{{100 60}} {{11 21}} {{1 0}}}
 
 test reduce-1.3 {contamination takes the faster state at each entry, in both orders} -body {
     set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
@@ -49,11 +50,12 @@ test reduce-1.3 {contamination takes the faster state at each entry, in both ord
         [reduce_ps [dict get $two cell_rise]] [reduce_ps [dict get $two cell_fall]]
 } -result {{{90 50}} {{11 20}} {{90 50}} {{80 70}}}
 
-test reduce-1.4 {a tie goes to the earlier state} -body {
+test reduce-1.4 {a tie in delay goes to the earlier state, in both orders} -body {
     set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
     set second [reduce_state {100 50} {12 22} {80 90} {32 42}]
-    dict get [etchar::reduce::propagation [list $first $second]] rise_transition
-} -result {{1e-11 2e-11}}
+    list [dict get [etchar::reduce::propagation [list $first $second]] source_rise] \
+        [reduce_ps [dict get [etchar::reduce::contamination [list $second $first]] rise_transition]]
+} -result {{{0 0}} {{12 22}}}
 
 test reduce-1.5 {negative entries are picked by value, not by size} -body {
     set first [reduce_state {-70 5} {10 20} {80 90} {30 40}]
@@ -65,9 +67,21 @@ test reduce-1.5 {negative entries are picked by value, not by size} -body {
 test reduce-1.6 {no states, or a state short of an entry, fails} -body {
     set first [reduce_state {100 50} {10 20} {80 90} {30 40}]
     set short [reduce_state {100} {10} {80} {30}]
+    set no_slew [dict replace $first rise_transition {{10}}]
     list [catch {etchar::reduce::propagation {}}] \
-        [catch {etchar::reduce::propagation [list $first $short]} message] $message
-} -result {1 1 {state 1 has no cell_rise entry at 0,1}}
+        [catch {etchar::reduce::propagation [list $first $short]} message] $message \
+        [catch {etchar::reduce::propagation [list $first $no_slew]} message] $message
+} -result {1 1 {state 1 has no cell_rise or rise_transition entry at 0,1} 1 {state 1 has no cell_rise or rise_transition entry at 0,1}}
+
+# xor2_1 A to X fall at the first input edge, as the first build wrote it: the slowest
+# state moves from !B to B across the loads, and its own transition jumped with it.
+test reduce-1.7 {the propagation transition does not jump where the slowest state changes} -body {
+    set not_b [reduce_state {10 20 30} {1 1 1} {300 350 400} {150 250 350}]
+    set b [reduce_state {10 20 30} {1 1 1} {290 360 420} {408 564 700}]
+    list [reduce_ps [dict get [etchar::reduce::propagation [list $not_b $b]] fall_transition]] \
+        [reduce_ps [dict get [etchar::reduce::propagation [list $b $not_b]] fall_transition]] \
+        [dict get [etchar::reduce::propagation [list $not_b $b]] source_fall]
+} -result {{{408 564 700}} {{408 564 700}} {{0 1 1}}}
 
 # RAW POINTS TO TABLES
 
@@ -156,21 +170,26 @@ test reduce-3.4 {below 40 ps the floor of 1.6 ps holds instead of the share} -bo
         [lrange [lindex [etchar::reduce::interpolation_misses [list $grid] [list $far] 0.04 1.6e-12] 0] 0 1]
 } -result {0 {0 0}}
 
-test reduce-3.5 {the propagation transition need only lie within the span of the states} -body {
+# Two states whose transitions cross inside one cell: each interpolates well on its
+# own, but the largest of them is 30 ps at every corner and 20 ps at the centre.
+proc reduce_crossing {first_slews second_slews} {
     set first [dict create cell_rise {{100e-12 100e-12} {100e-12 100e-12}} \
-        rise_transition {{10e-12 10e-12} {10e-12 10e-12}} \
+        rise_transition $first_slews \
         cell_fall {{100e-12 100e-12} {100e-12 100e-12}} fall_transition {{10e-12 10e-12} {10e-12 10e-12}}]
     set second [dict replace $first cell_rise {{99e-12 102e-12} {101e-12 100e-12}} \
-        rise_transition {{30e-12 30e-12} {30e-12 30e-12}}]
-    # the slower state changes from corner to corner, so the propagation transition
-    # interpolates to 20 ps at the centre, where the second state's 30 ps belongs
-    set first_inside [dict create cell_rise {{100e-12}} rise_transition {{10e-12}} cell_fall {{100e-12}} \
+        rise_transition $second_slews]
+    set first_inside [dict create cell_rise {{100e-12}} rise_transition {{20e-12}} cell_fall {{100e-12}} \
         fall_transition {{10e-12}}]
-    set second_inside [dict create cell_rise {{100.5e-12}} rise_transition {{30e-12}} cell_fall {{100e-12}} \
-        fall_transition {{10e-12}}]
-    llength [etchar::reduce::interpolation_misses [list $first $second] \
-        [list $first_inside $second_inside] 0.04 1.6e-12]
-} -result 0
+    set second_inside [dict replace $first_inside cell_rise {{100.5e-12}}]
+    etchar::reduce::interpolation_misses [list $first $second] [list $first_inside $second_inside] 0.04 1.6e-12
+}
+
+test reduce-3.5 {the propagation transition is held to the largest of the states at the centre} -body {
+    set crossing [reduce_crossing {{10e-12 30e-12} {30e-12 10e-12}} {{30e-12 10e-12} {10e-12 30e-12}}]
+    set parallel [reduce_crossing {{10e-12 30e-12} {10e-12 30e-12}} {{10e-12 30e-12} {10e-12 30e-12}}]
+    list [llength $crossing] [string match "propagation rise_transition: table 30 ps, simulated 20 ps" \
+        [lindex $crossing 0 4]] [llength $parallel]
+} -result {1 1 0}
 
 # PIN CAPACITANCE AND LEAKAGE
 

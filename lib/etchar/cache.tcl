@@ -8,6 +8,7 @@ namespace eval ::etchar::cache {
     variable sections       ;# {path section} -> the files it reads
     array set sections {}
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable build [file join $root build]
 }
 
 # MODEL FILES
@@ -112,12 +113,14 @@ proc ::etchar::cache::ngspice_version {} {
 }
 
 # The key covers the rendered deck (process section, supply and temperature are in its
-# text), every file the deck reads and the simulator's version. The project's own folder
-# is taken out of paths, so that a copy of the project finds the same entries.
+# text), every file the deck reads and the simulator's version. The build folder and the
+# project's own folder are taken out of paths, so that a copy of the project, or a build
+# folder elsewhere, finds the same entries.
 proc ::etchar::cache::key {deck files} {
     variable root
+    variable build
     set files [lsort -unique $files]
-    set map [list $root/ {$ROOT/}]
+    set map [list $build/ {$BUILD/} $root/ {$ROOT/}]
     set text [string map $map $deck]
     foreach path $files sum [digest $files] {
         append text \n "file [string map $map $path] $sum"
@@ -128,11 +131,17 @@ proc ::etchar::cache::key {deck files} {
 
 # ENTRIES
 
+proc ::etchar::cache::use_build {folder} {
+    variable build
+    set build [file normalize $folder]
+}
+
 proc ::etchar::cache::folder {} {
+    variable build
     if {[info exists ::env(ETCHAR_CACHE)] && $::env(ETCHAR_CACHE) ne ""} {
         return $::env(ETCHAR_CACHE)
     }
-    return [file join build cache]
+    file join $build cache
 }
 
 proc ::etchar::cache::path {key} {
@@ -140,21 +149,28 @@ proc ::etchar::cache::path {key} {
 }
 
 # Returns the stored result lines, or an empty string when there is no entry. An entry
-# whose first line does not name its own key is removed.
+# is its key, the SHA-256 of its result lines and the lines. One that does not name its
+# own key or whose lines fail their digest (a file cut short, a changed byte) is removed,
+# so that its point runs again.
 proc ::etchar::cache::fetch {key} {
     set path [path $key]
     if {![file exists $path]} {
         return ""
     }
-    set channel [open $path]
+    set channel [open $path rb]
     set text [read $channel]
     close $channel
-    set header "etchar result $key\n"
-    if {![string match $header* $text]} {
+    if {![regexp {^etchar result ([0-9a-f]+)\nsha256 ([0-9a-f]{64})\n} $text header named sum]
+            || $named ne $key} {
         discard $key
         return ""
     }
-    string range $text [string length $header] end
+    set lines [string range $text [string length $header] end]
+    if {[::sha2::sha256 -hex -- $lines] ne $sum} {
+        discard $key
+        return ""
+    }
+    return $lines
 }
 
 proc ::etchar::cache::discard {key} {
@@ -165,8 +181,8 @@ proc ::etchar::cache::store {key text} {
     set path [path $key]
     file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel "etchar result $key\n$text"
+    set channel [open $temporary wb]
+    puts -nonewline $channel "etchar result $key\nsha256 [::sha2::sha256 -hex -- $text]\n$text"
     close $channel
     file rename -force $temporary $path
 }

@@ -33,6 +33,19 @@ proc ::etchar::kit::PdkRoot {} {
     return $root
 }
 
+# A path under PDK_ROOT written as $PDK_ROOT/..., so that files written on two
+# machines compare equal; any other path as it is.
+proc ::etchar::kit::portable {path} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set root [file normalize $::env(PDK_ROOT)]
+        set full [file normalize $path]
+        if {[string first $root/ $full] == 0} {
+            return \$PDK_ROOT[string range $full [string length $root] end]
+        }
+    }
+    return $path
+}
+
 proc ::etchar::kit::library {name} {
     set short [ShortName $name]
     set prefix sky130_fd_sc_$short

@@ -253,9 +253,13 @@ proc ::etchar::liberty::merge {output paths} {
     if {![llength $paths]} {
         error "merge: no cell files for $output"
     }
+    if {[file isdirectory $output]} {
+        error "merge: output $output is a folder, not a file"
+    }
     set first ""
     set templates {}
     set bodies {}
+    set cells {}
     foreach path [lsort $paths] {
         lassign [Split $path] header names body
         if {$first eq ""} {
@@ -263,6 +267,12 @@ proc ::etchar::liberty::merge {output paths} {
             set from $path
         } elseif {$header ne $first} {
             error "merge: the header of $path differs from that of $from"
+        }
+        foreach {- cell} [regexp -all -inline -line {^  cell \("([^"]+)"\) \{$} $body] {
+            if {[dict exists $cells $cell]} {
+                error "merge: cell $cell stands in both $path and [dict get $cells $cell]"
+            }
+            dict set cells $cell $path
         }
         lappend templates {*}$names
         append bodies $body

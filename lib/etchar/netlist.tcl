@@ -3,7 +3,7 @@ package require etchar::kit 0.1
 package provide etchar::netlist 0.1
 
 namespace eval ::etchar::netlist {
-    namespace export hd_subckt cdl_subckt cdl_file_subckt devices check write
+    namespace export hd_subckt spice_file_subckt cdl_subckt cdl_file_subckt devices check write
 
     # MOS subcircuits that the combined sky130 ngspice library loads
     variable models {
@@ -18,6 +18,7 @@ namespace eval ::etchar::netlist {
     # fails, because dropping it unseen could change the device.
     variable kept_keys {w l m sa sb sd}
     variable dropped_keys {mult topography area perim ad as pd ps nrd nrs}
+    variable word_keys {topography}    ;# keys whose values are not numbers
 
     variable directions {I input O output B inout}
     variable lines        ;# cached file lines, keyed by path
@@ -44,6 +45,16 @@ proc ::etchar::netlist::Lines {path} {
 
 proc ::etchar::netlist::Words {text} {
     regexp -all -inline {\S+} $text
+}
+
+# Digits with an optional fraction and exponent, then an optional scale
+# suffix, such as 650000u, 1e+06u or 0.65.
+proc ::etchar::netlist::Number {value} {
+    regexp -nocase {^([0-9]+(\.[0-9]*)?|\.[0-9]+)(e[+-]?[0-9]+)?(meg|mil|[tgkmunpfa])?$} $value
+}
+
+proc ::etchar::netlist::NodeName {word} {
+    regexp {^[A-Za-z0-9_#!./:<>\[\]-]+$} $word
 }
 
 # Returns the indices of the .subckt and .ends lines of a cell.
@@ -84,7 +95,14 @@ proc ::etchar::netlist::Statements {source lines first last} {
     set statements {}
     for {set index $first} {$index <= $last} {incr index} {
         set number [expr {$index + 1}]
-        set text [string trim [lindex $lines $index]]
+        set text [lindex $lines $index]
+
+        # String trim takes a NUL off the ends, so control characters are
+        # looked for before it. A tab is plain white space.
+        if {[regexp {[[:cntrl:]]} [string map {\t " "} $text] character]} {
+            Fail $source $number [format "line has the control character 0x%02X" [scan $character %c]]
+        }
+        set text [string trim $text]
         if {$text eq ""} {
             continue
         }
@@ -113,12 +131,69 @@ proc ::etchar::netlist::Statements {source lines first last} {
     return $statements
 }
 
-proc ::etchar::netlist::SubcktPorts {statement} {
+proc ::etchar::netlist::SubcktPorts {source statement} {
+    set name [lindex $statement 2]
     set ports {}
     foreach {word number} [lrange $statement 4 end] {
+        if {![NodeName $word]} {
+            Fail $source $number "port '$word' of subckt $name is not a plain node name"
+        }
         lappend ports $word
     }
     return $ports
+}
+
+# Splits a MOS statement into its six fields and its parameters, as flat lists
+# of word and line pairs and of key, value and line triples.
+proc ::etchar::netlist::MosDevice {source statement} {
+    variable word_keys
+    set start [lindex $statement 1]
+    set name [lindex $statement 0]
+
+    # fields and parameters
+    set fields {}
+    set parameters {}
+    set seen [dict create]
+    foreach {word number} $statement {
+        set equals [string first = $word]
+        if {$equals < 0} {
+            if {[llength $parameters] > 0} {
+                Fail $source $number "device $name has field '$word' after its parameters"
+            }
+            lappend fields $word $number
+            continue
+        }
+        set key [string tolower [string range $word 0 $equals-1]]
+        set value [string range $word $equals+1 end]
+        if {$key eq ""} {
+            Fail $source $number "device $name has a value '$word' without a key"
+        }
+        if {$value eq ""} {
+            Fail $source $number "device $name has key '$key' without a value"
+        }
+        if {$key ni $word_keys && ![Number $value]} {
+            Fail $source $number "device $name has $key=$value, which is not a SPICE number"
+        }
+        lappend parameters $key $value $number
+        dict set seen $key 1
+    }
+    if {[llength $fields] != 12} {
+        Fail $source $start "device $name has [expr {[llength $fields] / 2}] fields where a MOS\
+            device needs six (name, drain, gate, source, bulk, model)"
+    }
+
+    # nodes and sizes
+    foreach {word number} [lrange $fields 2 9] {
+        if {![NodeName $word]} {
+            Fail $source $number "device $name has node '$word', which is not a plain node name"
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $seen $key]} {
+            Fail $source $start "device $name has no $key"
+        }
+    }
+    return [list $fields $parameters]
 }
 
 # SPICE AS SHIPPED
@@ -129,14 +204,47 @@ proc ::etchar::netlist::hd_subckt {lib cell} {
     if {$source eq ""} {
         error "library [dict get $library name] ships no SPICE netlist; use cdl_subckt"
     }
-    set name [::etchar::kit::full_name $lib $cell]
+    return [spice_file_subckt $source [::etchar::kit::full_name $lib $cell]]
+}
+
+# Records a device's source line; a name that stands twice fails at its second line.
+proc ::etchar::netlist::Once {source number name variable} {
+    upvar 1 $variable device_lines
+    if {[dict exists $device_lines $name]} {
+        Fail $source $number "device $name stands twice, first at line [dict get $device_lines $name]"
+    }
+    dict set device_lines $name $number
+}
+
+# The text is the source lines as they are, so each device is only checked.
+proc ::etchar::netlist::spice_file_subckt {source name} {
     set lines [Lines $source]
     lassign [Cut $source $lines $name] first last
 
-    set head [lindex [Statements $source $lines $first $last] 0]
-    return [dict create name $name ports [SubcktPorts $head] \
+    set statements [Statements $source $lines $first $last]
+    set ports [SubcktPorts $source [lindex $statements 0]]
+    set device_lines [dict create]
+    foreach statement [lrange $statements 1 end-1] {
+        set keyword [lindex $statement 0]
+        set number [lindex $statement 1]
+        switch -nocase -glob -- $keyword {
+            .* {
+                Fail $source $number "card $keyword is not expected inside a SPICE subckt"
+            }
+            x* {
+                MosDevice $source $statement
+                Once $source $number $keyword device_lines
+            }
+            default {
+                Fail $source $number "device $keyword has the unknown device letter\
+                    '[string index $keyword 0]'; only X instances of MOS devices are read"
+            }
+        }
+    }
+
+    return [dict create name $name ports $ports \
         text [join [lrange $lines $first $last] \n]\n \
-        source $source line [expr {$first + 1}]]
+        source $source line [expr {$first + 1}] lines $device_lines]
 }
 
 # CDL CONVERSION
@@ -155,52 +263,20 @@ proc ::etchar::netlist::ConvertMos {source statement} {
     variable dropped_keys
     set start [lindex $statement 1]
     set name [lindex $statement 0]
-
-    # fields and parameters
-    set fields {}
-    set parameters {}
-    foreach {word number} $statement {
-        set equals [string first = $word]
-        if {$equals < 0} {
-            if {[llength $parameters] > 0} {
-                Fail $source $number "device $name has field '$word' after its parameters"
-            }
-            lappend fields $word
-            continue
-        }
-        set key [string tolower [string range $word 0 $equals-1]]
-        set value [string range $word $equals+1 end]
-        if {$key eq ""} {
-            Fail $source $number "device $name has a value '$word' without a key"
-        }
-        if {$value eq ""} {
-            Fail $source $number "device $name has key '$key' without a value"
-        }
-        lappend parameters $key $value $number
-    }
-    if {[llength $fields] != 6} {
-        Fail $source $start "device $name has [llength $fields] fields where a MOS device\
-            needs six (name, drain, gate, source, bulk, model)"
-    }
+    lassign [MosDevice $source $statement] pairs parameters
+    set fields [lmap {word number} $pairs {set word}]
 
     set model [MapModel $source $start [lindex $fields 5]]
     set kept {}
-    set seen [dict create]
     foreach {key value number} $parameters {
         if {$key in $kept_keys} {
             lappend kept $key=$value
-            dict set seen $key 1
         } elseif {$key eq "mult" && $value != 1} {
             Fail $source $number "device $name has mult=$value, which has no sky130_fd_pr__\
                 equivalent; write it as m"
         } elseif {$key ni $dropped_keys} {
             Fail $source $number "device $name has key '$key', which the sky130_fd_pr__\
                 subcircuits do not take"
-        }
-    }
-    foreach key {w l} {
-        if {![dict exists $seen $key]} {
-            Fail $source $start "device $name has no $key"
         }
     }
 
@@ -218,9 +294,10 @@ proc ::etchar::netlist::cdl_file_subckt {source name} {
     lassign [Cut $source $lines $name] first last
 
     set statements [Statements $source $lines $first $last]
-    set ports [SubcktPorts [lindex $statements 0]]
+    set ports [SubcktPorts $source [lindex $statements 0]]
     set pins [dict create]
     set body {}
+    set device_lines [dict create]    ;# converted name to source line
 
     foreach statement [lrange $statements 1 end-1] {
         set keyword [lindex $statement 0]
@@ -247,6 +324,7 @@ proc ::etchar::netlist::cdl_file_subckt {source name} {
             }
             m* {
                 lappend body [ConvertMos $source $statement]
+                Once $source $number X[string range $keyword 1 end] device_lines
             }
             default {
                 Fail $source $number "device $keyword has the unknown device letter\
@@ -257,13 +335,14 @@ proc ::etchar::netlist::cdl_file_subckt {source name} {
 
     set text [join [list ".subckt $name [join $ports]" {*}$body .ends] \n]\n
     return [dict create name $name ports $ports directions $pins text $text \
-        source $source line [expr {$first + 1}]]
+        source $source line [expr {$first + 1}] lines $device_lines]
 }
 
 # CHECKS
 
 # Lists the devices of a netlist dict. The model of an X instance is its last
-# word without an equals sign, and a primitive device has an empty model.
+# word without an equals sign, and a primitive device has an empty model. A
+# device the readers did not record takes the line of the .subckt.
 proc ::etchar::netlist::devices {netlist} {
     set lines [split [dict get $netlist text] \n]
     set statements [Statements [dict get $netlist source] $lines 0 [expr {[llength $lines] - 1}]]
@@ -292,7 +371,12 @@ proc ::etchar::netlist::devices {netlist} {
             set model [lindex $fields end]
             set fields [lrange $fields 0 end-1]
         }
-        lappend result [dict create name $name nodes $fields model $model parameters $parameters]
+        set line [dict get $netlist line]
+        if {[dict exists $netlist lines $name]} {
+            set line [dict get $netlist lines $name]
+        }
+        lappend result [dict create name $name nodes $fields model $model \
+            parameters $parameters line $line]
     }
     return $result
 }
@@ -313,8 +397,8 @@ proc ::etchar::netlist::check {netlist pins} {
     set devices [devices $netlist]
     foreach device $devices {
         if {![string match sky130_fd_pr__* [dict get $device model]]} {
-            Fail $source $line "device [dict get $device name] of subckt $name has no\
-                sky130_fd_pr__ model"
+            Fail $source [dict get $device line] "device [dict get $device name] of subckt\
+                $name has no sky130_fd_pr__ model"
         }
     }
     return [llength $devices]
@@ -322,21 +406,11 @@ proc ::etchar::netlist::check {netlist pins} {
 
 # OUTPUT
 
-# The comment names the source under $PDK_ROOT when it lies there, so that
-# netlists written on two machines compare equal.
 proc ::etchar::netlist::write {netlist path} {
-    set source [dict get $netlist source]
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set root [file normalize $::env(PDK_ROOT)]
-        set full [file normalize $source]
-        if {[string first $root/ $full] == 0} {
-            set source \$PDK_ROOT[string range $full [string length $root] end]
-        }
-    }
-
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel "* generated by etchar from $source line [dict get $netlist line]"
+    puts $channel "* generated by etchar from [::etchar::kit::portable [dict get $netlist source]]\
+        line [dict get $netlist line]"
     puts -nonewline $channel [dict get $netlist text]
     close $channel
     return $path

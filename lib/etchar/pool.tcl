@@ -4,6 +4,9 @@ package provide etchar::pool 0.1
 namespace eval ::etchar::pool {
     variable running
     array set running {}
+    # Every run reads the kit's ngspice init from its own folder, where ngspice looks
+    # before HOME, so that a user's own .spiceinit cannot change the results.
+    variable init [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks spiceinit]
 }
 
 proc ::etchar::pool::workers {} {
@@ -57,11 +60,38 @@ proc ::etchar::pool::ResultLines {text} {
     join [lsearch -all -inline -glob [split $text \n] "@ *"] \n
 }
 
-# ngspice reports trouble in its log without always exiting non-zero.
-proc ::etchar::pool::LogError {text} {
+# ngspice reports trouble in its log without always exiting non-zero. The first such
+# line is quoted with the netlist line ngspice names just before it.
+proc ::etchar::pool::error_line {text} {
+    set previous ""
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|failed!} $line]} {
-            return [string trim $line]
+        set line [string trim $line]
+        if {[regexp -nocase {^(error|fatal)\y|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|failed!|^undefined\y|\ycannot\y|\ycould not\y|\yunknown\y} $line]} {
+            if {[regexp {^Netlist line no\. [0-9]+:$} $previous]} {
+                return "$previous $line"
+            }
+            return $line
+        }
+        if {$line ne ""} {
+            set previous $line
+        }
+    }
+    return ""
+}
+
+# The first point, in the order asked, without every expected measurement in the text.
+proc ::etchar::pool::FirstIncomplete {text expect} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^@ (\S+) (\S+) \S+$} $line -> id key]} {
+            dict set found $id $key 1
+        }
+    }
+    dict for {id keys} $expect {
+        foreach key $keys {
+            if {![dict exists $found $id $key]} {
+                return $id
+            }
         }
     }
     return ""
@@ -70,37 +100,43 @@ proc ::etchar::pool::LogError {text} {
 # RUN
 
 # jobs: list of dicts with name, deck, files (every file the deck reads) and expect
-# (point -> keys). Returns a dict name -> {ok RESULTS} or {failed MESSAGE}. Jobs with
-# the same key simulate once; a failed job is never cached.
-proc ::etchar::pool::run {jobs {folder build/run}} {
+# (point -> keys). Returns a dict name -> {ok RESULTS ORIGIN} or {failed MESSAGE fresh},
+# where ORIGIN is the cache entry the results came from or "fresh". Jobs with the same
+# key simulate once; a failed job is never cached. progress, when given, is a command
+# prefix called with the job's name, its point count and its origin as each job ends.
+proc ::etchar::pool::run {jobs {folder build/run} {progress ""}} {
     variable running
+    variable init
     set outcome {}
     set queue {}
     set keyed {}
     foreach job $jobs {
         set name [dict get $job name]
-        set key [::etchar::cache::key [dict get $job deck] [dict get $job files]]
+        set key [key $job]
         dict set job key $key
         set stored [::etchar::cache::fetch $key]
         if {$stored ne ""} {
             if {![catch {parse $stored [dict get $job expect]} results]} {
-                dict set outcome $name [list ok $results cached]
+                dict set outcome $name [list ok $results [::etchar::cache::path $key]]
+                Progress $progress $job [::etchar::cache::path $key]
                 continue
             }
             ::etchar::cache::discard $key
         }
         if {[dict exists $keyed $key]} {
-            dict lappend keyed $key $name
+            dict lappend keyed $key $job
             continue
         }
-        dict set keyed $key [list $name]
+        dict set keyed $key [list $job]
         lappend queue $job
     }
 
     set count [workers]
     set free {}
     for {set worker 1} {$worker <= $count} {incr worker} {
-        file mkdir [file join $folder w$worker]
+        set place [file join $folder w$worker]
+        file mkdir $place
+        file copy -force $init [file join $place .spiceinit]
         lappend free $worker
     }
     array unset running
@@ -117,11 +153,24 @@ proc ::etchar::pool::run {jobs {folder build/run}} {
         lassign $::etchar::pool::finished worker job status message
         incr active -1
         lappend free $worker
-        foreach name [dict get $keyed [dict get $job key]] {
-            dict set outcome $name [list $status $message fresh]
+        foreach same [dict get $keyed [dict get $job key]] {
+            dict set outcome [dict get $same name] [list $status $message fresh]
+            Progress $progress $same fresh
         }
     }
     return $outcome
+}
+
+# The cache key of a job: its deck, every file the deck reads and the ngspice init.
+proc ::etchar::pool::key {job} {
+    variable init
+    ::etchar::cache::key [dict get $job deck] [concat [dict get $job files] [list $init]]
+}
+
+proc ::etchar::pool::Progress {progress job origin} {
+    if {$progress ne ""} {
+        {*}$progress [dict get $job name] [dict size [dict get $job expect]] $origin
+    }
 }
 
 proc ::etchar::pool::Start {job folder worker} {
@@ -166,13 +215,28 @@ proc ::etchar::pool::Read {pipe} {
     set channel [open $log w]
     puts -nonewline $channel $text
     close $channel
+    set expect [dict get $job expect]
     set where "job [dict get $job name] (deck [dict get $state deck], log $log)"
+    set point [FirstIncomplete $text $expect]
+    if {$point ne ""} {
+        append where ", point $point"
+    }
+    set trouble [error_line $text]
     if {$exit ne ""} {
-        set result [list failed "$where: ngspice exited with $exit"]
-    } elseif {[catch {parse $text [dict get $job expect]} results]} {
+        set message "ngspice exited with $exit"
+        if {$trouble ne ""} {
+            append message ": $trouble"
+        }
+        set result [list failed "$where: $message"]
+    } elseif {[catch {parse $text $expect} results]} {
+        if {$trouble ne ""} {
+            append results "; ngspice says: $trouble"
+        }
         set result [list failed "$where: $results"]
-    } elseif {[set trouble [LogError $text]] ne ""} {
+    } elseif {$trouble ne ""} {
         set result [list failed "$where: ngspice says: $trouble"]
+    } elseif {![regexp -line {^Note: Compatibility modes selected: hs a\s*$} $text]} {
+        set result [list failed "$where: ngspice did not read the kit's init (ngbehavior=hsa)"]
     } else {
         ::etchar::cache::store [dict get $job key] [ResultLines $text]
         set result [list ok $results]

@@ -75,8 +75,11 @@ proc ::etchar::reduce::delay_id {pin state transition load} {
     format "d.%s.%d.%.6g.%.6g" $pin $state [expr {$transition * 1e12}] [expr {$load * 1e15}]
 }
 
-# Propagation: at each entry and output edge the slowest state, with the transition of
-# that state. Contamination: the fastest state. Ties go to the earlier state.
+# Propagation: at each entry and output edge the slowest state, and the largest
+# transition over the states. The transition is not taken from the state that set the
+# delay, because that state can change between neighbouring entries and the table would
+# jump there. Contamination: the fastest state with its own transition. Ties go to the
+# earlier state.
 proc ::etchar::reduce::propagation {state_tables} {
     Pick $state_tables max
 }
@@ -103,22 +106,27 @@ proc ::etchar::reduce::Pick {state_tables which} {
             set source_row {}
             for {set column 0} {$column < $columns} {incr column} {
                 set best ""
+                set largest ""
                 set state 0
                 foreach tables $state_tables {
                     set delay [lindex [dict get $tables cell_$edge] $row $column]
-                    if {$delay eq ""} {
-                        error "state $state has no cell_$edge entry at $row,$column"
+                    set transition [lindex [dict get $tables ${edge}_transition] $row $column]
+                    if {$delay eq "" || $transition eq ""} {
+                        error "state $state has no cell_$edge or ${edge}_transition entry at $row,$column"
                     }
                     if {$best eq "" || ($which eq "max" && $delay > $best)
                             || ($which eq "min" && $delay < $best)} {
                         set best $delay
-                        set slew [lindex [dict get $tables ${edge}_transition] $row $column]
+                        set slew $transition
                         set source $state
+                    }
+                    if {$largest eq "" || $transition > $largest} {
+                        set largest $transition
                     }
                     incr state
                 }
                 lappend delay_row $best
-                lappend slew_row $slew
+                lappend slew_row [expr {$which eq "max" ? $largest : $slew}]
                 lappend source_row $source
             }
             lappend delays $delay_row
@@ -145,11 +153,10 @@ proc ::etchar::reduce::midpoints {values} {
 
 # Compares the simulated value at the middle of each grid cell with the table's
 # bilinear interpolation there (the mean of its four corners), for every state and for
-# the propagation tables. The propagation delay is held to the slowest state; its
-# transition only to the span of the states' transitions, because it comes from
-# whichever state is slowest, which can change inside a cell. Returns
-# {row column error_s bound_s text} for each cell that misses the bound (share of the
-# value or the floor in seconds, whichever is larger), worst first.
+# the propagation tables, whose middle values are reduced from the states' middle
+# points as the grid's are. Returns {row column error_s bound_s text} for each cell
+# that misses the bound (share of the value or the floor in seconds, whichever is
+# larger), worst first.
 proc ::etchar::reduce::interpolation_misses {grid middle share floor} {
     set misses {}
     set rows [llength [dict get [lindex $grid 0] cell_rise]]
@@ -165,26 +172,12 @@ proc ::etchar::reduce::interpolation_misses {grid middle share floor} {
                 foreach kind {cell_rise rise_transition cell_fall fall_transition} {
                     set corners [Centre [dict get $tables $kind] $row $column]
                     set simulated [lindex [dict get $inside $kind] $row $column]
-                    set low $simulated
-                    set high $simulated
-                    if {$label eq "propagation" && [string match *_transition $kind]} {
-                        set values [lmap each $middle {lindex [dict get $each $kind] $row $column}]
-                        set low [tcl::mathfunc::min {*}$values]
-                        set high [tcl::mathfunc::max {*}$values]
-                    }
-                    if {$corners < $low} {
-                        set error [expr {$low - $corners}]
-                        set bound [expr {max($share * abs($low), $floor)}]
-                    } elseif {$corners > $high} {
-                        set error [expr {$corners - $high}]
-                        set bound [expr {max($share * abs($high), $floor)}]
-                    } else {
-                        continue
-                    }
+                    set error [expr {abs($corners - $simulated)}]
+                    set bound [expr {max($share * abs($simulated), $floor)}]
                     if {$error > $bound && ($worst eq "" || $error / $bound > [lindex $worst 0])} {
                         set worst [list [expr {$error / $bound}] $error $bound \
                             "$label $kind: table [format %.4g [expr {$corners * 1e12}]] ps,\
-                            simulated [format %.4g [expr {$low * 1e12}]] ps"]
+                            simulated [format %.4g [expr {$simulated * 1e12}]] ps"]
                     }
                 }
                 incr state

@@ -20,6 +20,7 @@ namespace eval ::etchar::stage {
     variable floor 1.6e-12
     variable rounds 3          ;# refinement rounds after the first grid
     variable largest_index 16  ;# entries an index may grow to
+    variable done {}           ;# progress of the running round, by cell, variant and corner
 }
 
 # VARIANTS
@@ -74,8 +75,10 @@ proc ::etchar::stage::settle_scale {corner} {
 
 # CELL CONTEXT
 
-proc ::etchar::stage::context {variant_name corner_name cell definition} {
-    variable root
+proc ::etchar::stage::context {variant_name corner_name cell definition {build ""}} {
+    if {$build eq ""} {
+        set build [default_build]
+    }
     set variant [variant $variant_name]
     set library [dict get $variant library]
     set corner [::etchar::corners::parse $corner_name]
@@ -86,7 +89,7 @@ proc ::etchar::stage::context {variant_name corner_name cell definition} {
     set inputs [dict get $definition inputs]
     set outputs [dict get $definition outputs]
     ::etchar::netlist::check $netlist [concat $inputs $outputs $::etchar::cells::supplies]
-    set path [file join $root build netlists $variant_name $cell.spice]
+    set path [file join $build netlists $variant_name $cell.spice]
     ::etchar::netlist::write $netlist $path
     dict set netlist path $path
 
@@ -345,7 +348,7 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
                 dict set scaled $kind [Scale [dict get $slowest $kind] $time]
             }
-            set comment "propagation delay, the slowest of [llength $states] side state(s)"
+            set comment "propagation delay, the slowest of [llength $states] side state(s), with their largest transition"
             lappend arcs [dict create related_pin $pin sense $sense when "" sdf_cond "" \
                 index_1 $transitions index_2 $loads tables $scaled comment $comment]
             if {[llength $states] > 1 || [dict size [dict get [lindex $states 0] side]]} {
@@ -371,7 +374,9 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
             max_capacitance [lindex $loads end] timing $arcs]
     }
 
-    set comment "[dict get $context cell]: etchar from [Relative [dict get $context netlist path]]"
+    set netlist [dict get $context netlist]
+    set comment "[dict get $context cell]: etchar, [dict get $context variant], from\
+        [::etchar::kit::portable [dict get $netlist source]] line [dict get $netlist line]"
     set cell [dict create name [dict get $context cell] area [dict get $context area] \
         comment $comment leakage $leakage pins $pins]
     list $cell [join $report \n]
@@ -379,14 +384,6 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
 
 proc ::etchar::stage::Scale {rows scale} {
     lmap row $rows {lmap value $row {expr {$value / $scale}}}
-}
-
-proc ::etchar::stage::Relative {path} {
-    variable root
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
 }
 
 proc ::etchar::stage::library_header {context} {
@@ -417,12 +414,25 @@ proc ::etchar::stage::Number {value} {
 
 # CHARACTERISATION
 
+proc ::etchar::stage::default_build {} {
+    variable root
+    file join $root build
+}
+
 # Characterises cells of one variant at one corner and writes one Liberty file a cell.
-# A cell whose runs fail gets no file; the failures are raised together at the end.
-proc ::etchar::stage::char {variant_name corner_name cell_names {out build/cells}} {
+# Everything it writes lies under build: netlists, run folders, cell files and, unless
+# ETCHAR_CACHE names another, the cache. A cell whose runs fail gets no file; the
+# failures are raised together at the end.
+proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
     variable root
     variable rounds
     variable largest_index
+    if {$build eq ""} {
+        set build [default_build]
+    }
+    set build [file normalize $build]
+    ::etchar::cache::use_build $build
+    set run [file join $build run]
     set definitions [::etchar::cells::load [file join $root cells cells.tcl]]
     set contexts {}
     set failures {}
@@ -432,7 +442,7 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {out build/cells
             lappend failures "$cell: three-state and sequential cells are not characterised yet"
             continue
         }
-        if {[catch {context $variant_name $corner_name $cell $definition} context]} {
+        if {[catch {context $variant_name $corner_name $cell $definition $build} context]} {
             lappend failures "$cell: $context"
             continue
         }
@@ -443,20 +453,22 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {out build/cells
     dict for {cell context} $contexts {
         lappend jobs [phase_one $context]
     }
-    set outcome [::etchar::pool::run $jobs [file join $root build run]]
+    set outcome [RunJobs $jobs $run truth]
 
     set logic {}
     set have {}
+    set origins {}
     dict for {cell context} $contexts {
         set name $cell.$variant_name.$corner_name.truth
-        lassign [dict get $outcome $name] status results
+        lassign [dict get $outcome $name] status results origin
         if {$status ne "ok"} {
             lappend failures "$cell: $results"
             dict unset contexts $cell
             continue
         }
+        dict set origins $cell [Origins {} $results $origin]
         if {[catch {logic $context $results} found]} {
-            lappend failures "$cell: $found"
+            lappend failures "$cell: [Traced $found [dict get $origins $cell]]"
             dict unset contexts $cell
             continue
         }
@@ -472,7 +484,7 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {out build/cells
             lappend jobs {*}[phase_two [dict get $contexts $cell] [lindex [dict get $logic $cell] 1] \
                 [dict get $have $cell] $round]
         }
-        set outcome [::etchar::pool::run $jobs [file join $root build run]]
+        set outcome [RunJobs $jobs $run "round [expr {$round + 1}]"]
         set still {}
         foreach cell $open {
             set context [dict get $contexts $cell]
@@ -481,16 +493,17 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {out build/cells
                 if {![string match $cell.$variant_name.$corner_name.delay$round.* $name]} {
                     continue
                 }
-                lassign $result status values
+                lassign $result status values origin
                 if {$status ne "ok"} {
                     set failed $values
                     break
                 }
                 dict set have $cell [dict merge [dict get $have $cell] $values]
+                dict set origins $cell [Origins [dict get $origins $cell] $values $origin]
             }
             if {$failed eq "" && [catch {refine $context [lindex [dict get $logic $cell] 1] \
                     [dict get $have $cell]} found]} {
-                set failed $found
+                set failed [Traced $found [dict get $origins $cell]]
             }
             if {$failed ne ""} {
                 lappend failures "$cell: $failed"
@@ -521,11 +534,11 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {out build/cells
     dict for {cell context} $contexts {
         lassign [dict get $logic $cell] rows arcs
         if {[catch {liberty_cell $context $rows $arcs [dict get $have $cell]} made]} {
-            lappend failures "$cell: $made"
+            lappend failures "$cell: [Traced $made [dict get $origins $cell]]"
             continue
         }
         lassign $made liberty_cell report
-        set folder [file join $out $variant_name $corner_name]
+        set folder [file join $build cells $variant_name $corner_name]
         ::etchar::liberty::write [file join $folder $cell.lib] [library_header $context] \
             [list $liberty_cell]
         Report [file join $folder $cell.contamination.txt] $context $report
@@ -536,6 +549,56 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {out build/cells
             $corner_name:\n[join $failures \n]"
     }
     return $written
+}
+
+# Pool runs with a progress line on stderr as each job ends: cell, variant, corner,
+# round, points done of the round's total and how many came from the cache.
+proc ::etchar::stage::RunJobs {jobs run round} {
+    variable done
+    set done {}
+    foreach job $jobs {
+        lassign [split [dict get $job name] .] cell variant corner
+        set key [list $cell $variant $corner]
+        if {![dict exists $done $key]} {
+            dict set done $key [dict create round $round total 0 finished 0 cached 0]
+        }
+        dict with done $key {
+            incr total [dict size [dict get $job expect]]
+        }
+    }
+    ::etchar::pool::run $jobs $run ::etchar::stage::Progress
+}
+
+proc ::etchar::stage::Progress {name count origin} {
+    variable done
+    lassign [split $name .] cell variant corner
+    set key [list $cell $variant $corner]
+    dict with done $key {
+        incr finished $count
+        if {$origin ne "fresh"} {
+            incr cached $count
+        }
+        puts stderr "etchar: $cell $variant $corner $round: $finished of $total points, $cached from the cache"
+    }
+}
+
+# Point id -> the cache entry its result came from, for the points that came from one.
+proc ::etchar::stage::Origins {origins results origin} {
+    if {$origin ne "fresh"} {
+        foreach id [dict keys $results] {
+            dict set origins $id $origin
+        }
+    }
+    return $origins
+}
+
+# A failure that names a point whose result came from the cache says so, because a bad
+# entry is then the first suspect.
+proc ::etchar::stage::Traced {message origins} {
+    if {[regexp {\ypoint (\S+)} $message -> id] && [dict exists $origins $id]} {
+        append message " (this result came from the cache entry [dict get $origins $id])"
+    }
+    return $message
 }
 
 proc ::etchar::stage::Report {path context lines} {

@@ -12,13 +12,14 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 | `make` | builds the default sample: inv_8 and xor2_1, both libraries, from the kit's plain netlists, at tt_025C_1v80 |
 | `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
 | `bin/etchar kit` | prints which views the kit ships for each release cell (doc/kit_cells.md holds its output) |
-| `bin/etchar char --variant V --corner C CELL ...` | characterises cells and writes `build/cells/V/C/CELL.lib` |
+| `bin/etchar char --variant V --corner C ?--build DIR? CELL ...` | characterises cells and writes `DIR/cells/V/C/CELL.lib` (DIR is the project's `build/` by default, and holds every file the run writes) |
 | `bin/etchar merge --output F FILE ...` | merges one corner's cell files into one library |
 | `bin/etchar slowest FILE ...` | fails where a default arc is not its slowest side state within 5% or 2 ps |
 | `bin/etchar gates signoff/pending` | fails where an accuracy gate stands on the pending list |
 
 `ETCHAR_JOBS` sets the number of ngspice workers (default 2) and `ETCHAR_CACHE` the
-result cache (default build/cache). `PDK_ROOT` must name the folder that holds
+result cache (default `cache/` in the build folder). Options go before the cell names;
+an unknown or repeated option is refused. `PDK_ROOT` must name the folder that holds
 sky130A and sky130_fd_sc_hdll.
 
 ## Tools

@@ -117,8 +117,9 @@ proc ::etchar::pool::run {jobs {folder build/run} {progress ""}} {
         set stored [::etchar::cache::fetch $key]
         if {$stored ne ""} {
             if {![catch {parse $stored [dict get $job expect]} results]} {
-                dict set outcome $name [list ok $results [::etchar::cache::path $key]]
-                Progress $progress $job [::etchar::cache::path $key]
+                set origin [::etchar::cache::path $key]
+                dict set outcome $name [list ok $results $origin]
+                Progress $progress $job $origin
                 continue
             }
             ::etchar::cache::discard $key
@@ -216,30 +217,33 @@ proc ::etchar::pool::Read {pipe} {
     puts -nonewline $channel $text
     close $channel
     set expect [dict get $job expect]
-    set where "job [dict get $job name] (deck [dict get $state deck], log $log)"
-    set point [FirstIncomplete $text $expect]
-    if {$point ne ""} {
-        append where ", point $point"
-    }
     set trouble [error_line $text]
+    set failure ""
     if {$exit ne ""} {
-        set message "ngspice exited with $exit"
+        set failure "ngspice exited with $exit"
         if {$trouble ne ""} {
-            append message ": $trouble"
+            append failure ": $trouble"
         }
-        set result [list failed "$where: $message"]
     } elseif {[catch {parse $text $expect} results]} {
+        set failure $results
         if {$trouble ne ""} {
-            append results "; ngspice says: $trouble"
+            append failure "; ngspice says: $trouble"
         }
-        set result [list failed "$where: $results"]
     } elseif {$trouble ne ""} {
-        set result [list failed "$where: ngspice says: $trouble"]
+        set failure "ngspice says: $trouble"
     } elseif {![regexp -line {^Note: Compatibility modes selected: hs a\s*$} $text]} {
-        set result [list failed "$where: ngspice did not read the kit's init (ngbehavior=hsa)"]
-    } else {
+        set failure "ngspice did not read the kit's init (ngbehavior=hsa)"
+    }
+    if {$failure eq ""} {
         ::etchar::cache::store [dict get $job key] [ResultLines $text]
         set result [list ok $results]
+    } else {
+        set where "job [dict get $job name] (deck [dict get $state deck], log $log)"
+        set point [FirstIncomplete $text $expect]
+        if {$point ne ""} {
+            append where ", point $point"
+        }
+        set result [list failed "$where: $failure"]
     }
     set ::etchar::pool::finished [list [dict get $state worker] $job {*}$result]
 }

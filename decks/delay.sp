@@ -1,4 +1,6 @@
 * {{ID}}
+delete all
+save v({{PIN}}) v({{OUT}})
 {{DRIVE}}
 {{LOAD}}
 tran 1p {{END}} 0 {{MAXSTEP}}

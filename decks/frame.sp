@@ -1,4 +1,4 @@
-* etchar {{KIND}} {{CELL}} {{CORNER}} {{JOB}}
+* etchar {{CELL}} {{VARIANT}} {{CORNER}}
 {{MODELS}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -13,6 +13,5 @@ xcell {{PORTS}} {{SUBCKT}}
 
 .control
 set num_threads=1
-{{POINTS}}
 .endc
 .end

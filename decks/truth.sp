@@ -1,4 +1,6 @@
 * {{ID}}
+delete all
+save {{SAVE}} i(vvpwr) i(vvpb)
 {{DRIVE}}
 option gmin={{GMIN}}
 op

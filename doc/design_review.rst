@@ -5,7 +5,8 @@ Each row is a case that fails the design as first planned, with its severity, th
 (or the reason there is none) and the test or run that covers it. Rows for parts that
 are not built yet name the signoff/pending row that holds them. Severity is high where
 a stage fails or a gate passes falsely, and medium where a fault escapes or a budget
-breaks.
+breaks. Rows 25 to 28 are the findings of the plan's design review, section "Review of
+the pool change", on loading the models once a worker and circuit.
 
 .. list-table::
    :header-rows: 1
@@ -73,9 +74,9 @@ breaks.
      - The budget left out model loads, dfrtp_1's clear states, pulse-width searches,
        the signoff configurations and the fault rebuilds.
      - medium
-     - One ngspice session per cell and corner, split by point count, a stated maximum step,
-       and CI prints its time per stage.
-     - .ci/run stage times
+     - The models are loaded once a worker and circuit, the maximum step is stated, and
+       CI prints its time per stage and each build's ngspice CPU and model-load share.
+     - .ci/run stage times; rows 25 to 28
    * - 10
      - Two-cell libraries (inv_8 and xor2_1) cannot map the flop design, so Yosys and
        the timed paths cannot run on them.
@@ -138,8 +139,10 @@ breaks.
        fast output edges of small loads up to 1 ps off, because ngspice's measurements
        interpolate linearly between time points.
      - medium
-     - The step is a sixtieth of the expected output slew, from 1 ps to 5 ps.
-     - measure-5.1, decks-3.1
+     - The step grows with both the input edge and the expected output slew, from
+       1 ps to 5 ps; a rule of the load alone still missed by up to 0.57 ps at fast
+       edges into large loads on hdll.
+     - measure-5.1 (three points of every CI cell against a 0.1 ps step), decks-3.1
    * - 19
      - The kit's grid leaves up to 3.4 times the arc bound between points (inv_8
        cell_fall at 1075 ps and 14.6 fF).
@@ -194,3 +197,39 @@ breaks.
        before HOME's. The init is part of the cache key, and a log without the ``hs a``
        mode fails the job.
      - cache-3.5; every CI build
+   * - 25
+     - (Review of the pool change, finding 12.) The budget cannot be met by loading the
+       models once alone: loads were 270 of the first build's 1,060 core-seconds, and
+       20 s of loads a circuit come back, so later cells overrun the 45-minute hold.
+     - medium
+     - Both levers are taken: the models are loaded once a worker and circuit, and the
+       step rule is made cheaper a point. A later cell enters hdll_plain in CI only where
+       the measured rates allow; the bench runs outside CI.
+     - CI stage times and the ngspice figures each ``etchar char`` prints;
+       ``make bench`` (doc/performance.rst)
+   * - 26
+     - (Review of the pool change, finding 13.) A session keeps every plot, so 400 inv_8
+       points in one ``ngspice -p`` grew from 77 MB to 1.97 GB, and a21oi_2 or the flop
+       searches would get ngspice killed.
+     - high
+     - Each point saves only the nodes it measures and ends with ``destroy all``.
+     - pool-3.1 (300 points stay under 40 MB; 84 MB without ``destroy all``); the largest
+       session each build prints
+   * - 27
+     - (Review of the pool change, finding 14.) A batch written whole before reading
+       fills the 64 KiB pipe after about 42 points; ngspice and the writer both block and
+       CI hangs with no message.
+     - high
+     - Points are sent one at a time after the previous marker is read, and the output
+       is read through ``fileevent`` as it comes. ngspice's parameter-error question,
+       which would wait on stdin, is turned off, so ngspice exits instead.
+     - pool-3.1 (300 points, 0.9 MB of output), pool-3.2 (one point printing over 2 MB),
+       pool-2.6 (a frame with a parameter error)
+   * - 28
+     - (Review of the pool change, finding 15.) ``make bench`` ran both ways through the
+       cache and the in-run sharing of equal points, so after any build the ratio
+       measured lookups.
+     - medium
+     - Both ways bypass the cache and the sharing, and the bench fails when a way ran
+       fewer transients than points or its CPU time could not be read.
+     - bench-1.1, bench-1.2, bench-2.1

@@ -53,23 +53,39 @@ side state, and measures on both output edges:
 * the output level before the first edge, between the edges and at the end, which must
   lie within 2% of the supply of the expected rail.
 
-A point without every measurement, a level off its rail, an ngspice error in the log or
-a non-zero exit fails the cell at that corner. The error names the deck, the first
-point without every measurement and the log, and quotes the first error line of the
-log (with the netlist line ngspice names before it). The job is not cached, and no
-value stands in.
+A point without every measurement, a level off its rail, an ngspice error in its
+output or an ngspice session that ends early fails the cell at that corner. The error
+names the point, the frame deck and the log, and quotes the first error line (with the
+netlist line ngspice names before it). Nothing is cached from the failed point on, and
+no value stands in.
 
-Every ngspice run reads the kit's init (``set ngbehavior=hsa`` and
+Every ngspice session reads the kit's init (``set ngbehavior=hsa`` and
 ``set ng_nomodcheck``, from ``decks/spiceinit``) as ``.spiceinit`` in its run folder,
 where ngspice looks before HOME, so a user's own init cannot change the results. A
-log that does not report the ``hs a`` compatibility mode fails the job.
+session that does not report the ``hs a`` compatibility mode fails.
 
-The transient maximum step is a sixtieth of the expected output slew, held between
-1 ps and 5 ps, where the expected slew is 1.5 ns times the load over the grid's
-largest load. ngspice interpolates its measurements linearly between time points and
-its error control here never shortens the step below the maximum, so a 5 ps step put
-the fast output edges of small loads up to 1 ps off. With this rule a few inv_8 points
-agree with a 1 ps step within 0.1 ps (test measure-5.1).
+The transient maximum step is
+
+    h = 0.446 ps (1 + T / 10 ps)^0.25 (1 + S / 1 ps)^0.15, held between 1 ps and 5 ps,
+
+for a table input edge T and an expected output slew S of 1.5 ns times the load over
+the grid's largest load (stretched at slower corners). ngspice interpolates its
+measurements linearly between time points. Just after a fast input edge a small voltage
+error turns into a long delay error on a slow output, so a fast input needs a step near
+1 ps at every load, while a slow input into a small load is held at 0.1 ps with 2.5 to
+5 ps. A rule that followed the load alone (a sixtieth of S, 1 to 5 ps) missed a 0.1 ps
+step by up to 0.57 ps at fast edges into large loads on hdll.
+
+The constants were set in a step study on tt_025C_1v80: every grid entry of inv_8,
+xor2_1, a21oi_2 and mux2_1 in both plain variants (first side state of each input,
+882 points) against a 0.1 ps step, with the constant the largest that keeps each point
+under 0.9 of the step it allows. The worst error there was 0.090 ps. On nand2_1,
+nor2_2, buf_4 and o21ai_1 (256 points that did not set the constants) it was 0.068 ps.
+The rule costs about 1.2 to 1.3 times the CPU a point of the load-only rule, and no rule
+of the maximum step alone halves it at this accuracy (a constant 5 ps halves the time
+points and misses by 1.4 ps). Test measure-5.1 holds a fast point, a slow point and a fast
+input edge into the largest load of every cell of the CI sample within 0.1 ps of a
+0.1 ps step.
 
 Pin capacitance is the charge drawn from the input source over the swing, on the
 rising and the falling edge apart, at the middle of the grid, at every state of the
@@ -109,31 +125,60 @@ axes. This repeats for at most three rounds and up to 16 entries an index; a cel
 still misses fails. The default group's tables are held to the same bound, against the
 slowest delay and the largest transition of the states' centre points.
 
-Jobs and cache
+Pool and cache
 --------------
 
-All decks go through one pool of ``ETCHAR_JOBS`` workers (default 2). A worker owns a
-run folder and runs one ngspice process at a time with one thread. One ngspice session
-loads the models once and loops over its points: the truth table, leakage and
-capacitance of a cell and corner in one ngspice session, then the delay points split
-into jobs of at most 200 points and into at least one job a worker.
+A circuit is one cell of one variant at one corner: the frame deck holds the models,
+the netlist, the supplies, the input sources and the output loads, and no analysis.
+Every point of a circuit (truth table and leakage, pin capacitance, delay) is a short
+list of ngspice commands that sets the sources and loads with ``alter``, runs one
+analysis, measures, prints its results and ends with ``destroy all``.
 
-Results are cached under the SHA-256 of the rendered deck, the digests of every file
+All points go through one pool of ``ETCHAR_JOBS`` workers (default 2). A worker owns a
+run folder and drives one ngspice process at a time, with one thread. It runs ngspice
+in pipe mode (``ngspice -p``), sources the frame deck once, and then sends the points
+one at a time, each followed by ``echo etchar-done N``; the next point is sent only
+after that marker has been read. Output is read through ``fileevent`` as it comes, so a
+full pipe never stalls ngspice. The session stays open for the circuit's later
+refinement rounds and is ended with ``quit`` after its last round, so the models (about
+10 s of CPU here) are loaded at most once a worker and circuit. A free worker keeps to
+a circuit it already has open. Otherwise it opens the circuit with the most points
+waiting that no worker serves, and joins a circuit that another worker serves only
+while at least 40 of its points wait, because a model load costs about as much as 30
+delay points.
+
+Each point saves only the nodes it measures (``delete all`` and ``save``), because a
+session that keeps every node of every plot grows by megabytes a point. ngspice asks on
+stdin whether to run a netlist with parameter errors anyway. The session unsets
+``interactive`` first, so ngspice exits instead of waiting for an answer.
+
+A point fails when it leaves a measurement out, when its output holds an ngspice error
+line, or when ngspice ends before its marker. The circuit then gets no Liberty, nothing
+is cached from that point on, and the message names the circuit, the point, the frame
+deck and the log and quotes the first error line. There is no time-out, because
+ngspice's own iteration limits end a transient that does not converge.
+
+Results are cached a point at a time. A point's key is the SHA-256 of its own command
+text and of the circuit's key, which covers the frame deck, the digests of every file
 the deck reads (the model files of its section, found through their ``.include`` and
 ``.lib`` lines, and the cell netlist), the ngspice init and the ngspice version line.
-The build folder and the project folder are taken out of paths, so a copy of the
-project, or a build folder elsewhere, finds the same entries. Files are digested once
-a run with ``sha256sum``. An entry holds its key, the SHA-256 of its result lines and
-the lines, and is written through a temporary file and renamed. An entry whose lines
-fail their digest (a file cut short, a changed byte) or do not parse is removed and
-its job run again. Where a cell fails on a point whose result came from the cache, the
+Keys therefore do not depend on ``ETCHAR_JOBS`` or on how points were shared among
+workers. The build folder and the project folder are taken out of paths, so a copy of
+the project, or a build folder elsewhere, finds the same entries. Files are digested
+once a run and point texts once a round, with ``sha256sum``. An entry holds its key,
+the SHA-256 of its result lines and the lines, and is written through a temporary file
+and renamed. An entry whose lines fail their digest (a file cut short, a changed byte)
+or do not parse is removed and its point run again. Two points with the same key in one
+run simulate once. Where a cell fails on a point whose result came from the cache, the
 message names the entry.
 
 ``etchar char`` writes everything under one build folder (``build/`` of the project,
 or ``--build``): netlists, run folders, cell files and, unless ``ETCHAR_CACHE`` names
-another, the cache. It prints a line on stderr as each job ends, with the cell,
-variant, corner, round, the points done of the round's total and how many came from
-the cache.
+another, the cache. As a round runs it prints a line on stderr at every tenth of a
+circuit's points, with the cell, variant, corner, round, the points done of the round's
+total and how many came from the cache. At the end it prints the sessions opened, the
+transients run, the ngspice CPU time, the share of it spent loading circuits and the
+largest resident size of a session.
 
 Rules for parts not built yet
 -----------------------------

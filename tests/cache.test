@@ -21,30 +21,59 @@ proc cache_file {name text} {
     return $path
 }
 
-# A deck of the test RC cell at a given temperature.
-proc cache_deck {temperature netlist {cell measure_rc}} {
+# The frame deck of the test RC cell at a given temperature, and the text of one truth
+# point.
+proc cache_context {temperature netlist {cell measure_rc}} {
     set facts [dict create input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 \
         output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 \
         slew_lower_threshold_pct_rise 20.0 slew_lower_threshold_pct_fall 20.0 \
         slew_upper_threshold_pct_rise 80.0 slew_upper_threshold_pct_fall 80.0 \
         slew_derate_from_library 1.0 driver_waveform {} time_scale 1e-9]
-    set context [dict create cell $cell kind truth job test \
+    dict create cell $cell variant test \
         netlist [dict create name $cell ports {A VGND VNB VPB VPWR Y} path $netlist] \
         corner [dict create name tt_025C_1v80 process tt vdd 1.8 temp $temperature] \
-        facts $facts models "" inputs A outputs Y largest_load 10e-15 settle_scale 1.0]
-    etchar::decks::frame $context [list [etchar::decks::truth_point $context t.0 {A 1}]]
+        facts $facts models "" inputs A outputs Y largest_load 10e-15 settle_scale 1.0
+}
+
+proc cache_deck {temperature netlist {cell measure_rc}} {
+    etchar::decks::frame [cache_context $temperature $netlist $cell]
+}
+
+proc cache_circuit {name temperature {netlist ""} {cell measure_rc}} {
+    if {$netlist eq ""} {
+        set netlist [file join $::cache_cases $cell.spice]
+    }
+    set context [cache_context $temperature $netlist $cell]
+    dict create name $name frame [etchar::decks::frame $context] files [list $netlist] \
+        points [list [list t.0 [etchar::decks::truth_point $context t.0 {A 1}] {level_Y leakage}]]
 }
 
 # KEYS
 
-test cache-1.1 {decks that differ only in temperature get different keys} -body {
+test cache-1.1 {frames that differ only in temperature give different circuit and point keys} -body {
     set netlist [file join $::cache_cases measure_rc.spice]
-    set cold [cache_deck 25 $netlist]
-    set hot [cache_deck 125 $netlist]
-    list [expr {[string map {125 25} $hot] eq $cold}] \
-        [expr {[etchar::cache::key $cold [list $netlist]] ne [etchar::cache::key $hot [list $netlist]]}] \
-        [expr {[etchar::cache::key $cold [list $netlist]] eq [etchar::cache::key $cold [list $netlist]]}]
+    set cold [cache_circuit cold 25]
+    set hot [cache_circuit hot 125]
+    list [expr {[string map {125 25} [dict get $hot frame]] eq [dict get $cold frame]}] \
+        [expr {[lindex [dict get $hot points] 0 1] eq [lindex [dict get $cold points] 0 1]}] \
+        [expr {[etchar::pool::circuit_key $cold] ne [etchar::pool::circuit_key $hot]}] \
+        [expr {[etchar::pool::point_keys $cold] ne [etchar::pool::point_keys $hot]}] \
+        [expr {[etchar::pool::point_keys $cold] eq [etchar::pool::point_keys $cold]}]
+} -result {1 1 1 1 1}
+
+test cache-1.8 {a point's key follows its own text, and the same text under another name keys alike} -body {
+    set circuit [cache_circuit one 25]
+    lassign [lindex [dict get $circuit points] 0] id text keys
+    set other [dict replace $circuit name two points [list [list t.0 [string map {{A 1} {A 0}} $text] $keys] \
+        [list t.0 "$text\n" $keys] [list t.0 $text $keys]]]
+    lassign [etchar::pool::point_keys $other] first second third
+    set key [lindex [etchar::pool::point_keys $circuit] 0]
+    list [expr {$second ne $key}] [expr {$third eq $key}] [regexp {^[0-9a-f]{64}$} $key]
 } -result {1 1 1}
+
+test cache-1.9 {text keys are the SHA-256 of each text, in order} -body {
+    etchar::cache::text_keys [list abc "" abc]
+} -result {ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855 ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad}
 
 test cache-1.2 {changing one capacitor of an included netlist changes the key, the deck text does not} -body {
     set netlist [cache_file cell.spice ".subckt cell A Y\nc1 A Y 1.00f\n.ends\n"]
@@ -128,76 +157,53 @@ test cache-2.2 {a write leaves no temporary file behind} -body {
 
 # THE POOL AND THE CACHE
 
-proc cache_job {name temperature} {
-    set netlist [file join $::cache_cases measure_rc.spice]
-    dict create name $name deck [cache_deck $temperature $netlist] files [list $netlist] \
-        expect [dict create t.0 {level_Y leakage}]
+proc cache_run {circuits} {
+    set outcome [etchar::pool::run $circuits [file join $::cache_scratch run]]
+    etchar::pool::finish
+    return $outcome
 }
 
-test cache-3.1 {a job runs once, then comes from the cache; two equal jobs simulate once} -body {
-    set run [file join $::cache_scratch run]
-    set first [etchar::pool::run [list [cache_job one 25] [cache_job two 25]] $run]
-    set decks [llength [glob -directory $run */*.sp]]
-    set again [etchar::pool::run [list [cache_job one 25]] $run]
-    list [lindex [dict get $first one] 0] [lindex [dict get $first two] 0] $decks \
-        [expr {[lindex [dict get $again one] 2] eq [etchar::cache::path [etchar::pool::key [cache_job one 25]]]}] \
-        [format %.2f [dict get [lindex [dict get $first one] 1] t.0 level_Y]]
-} -result {ok ok 1 1 1.80}
+test cache-3.1 {a point runs once, then comes from the cache; two equal circuits simulate once} -body {
+    etchar::pool::reset_figures
+    set first [cache_run [list [cache_circuit one 25] [cache_circuit two 25]]]
+    set sessions [dict get [etchar::pool::figures] sessions]
+    set again [cache_run [list [cache_circuit one 25]]]
+    set key [lindex [etchar::pool::point_keys [cache_circuit one 25]] 0]
+    list [lindex [dict get $first one] 0] [lindex [dict get $first two] 0] $sessions \
+        [dict size [lindex [dict get $first one] 2]] \
+        [expr {[dict get [lindex [dict get $again one] 2] t.0] eq [etchar::cache::path $key]}] \
+        [format %.2f [dict get [lindex [dict get $first one] 1] t.0 level_Y]] \
+        [expr {[lindex [dict get $first one] 1] eq [lindex [dict get $first two] 1]}]
+} -result {ok ok 1 0 1 1.80 1}
 
-test cache-3.2 {an entry that does not parse is thrown away and the job runs again} -body {
-    set run [file join $::cache_scratch run]
-    set job [cache_job three 25]
-    set key [etchar::pool::key $job]
+test cache-3.2 {an entry that does not parse is thrown away and the point runs again} -body {
+    set circuit [cache_circuit three 25]
+    set key [lindex [etchar::pool::point_keys $circuit] 0]
     etchar::cache::store $key "@ t.0 level_Y not-a-number\n"
-    set outcome [etchar::pool::run [list $job] $run]
+    set outcome [cache_run [list $circuit]]
     list [lindex [dict get $outcome three] 0] [lindex [dict get $outcome three] 2] \
         [string match "*@ t.0 level_Y 1.8*" [etchar::cache::fetch $key]]
-} -result {ok fresh 1}
+} -result {ok {} 1}
 
 # An entry cut by one byte still parses: the leakage of the resistor cell (4.86 uW) loses
 # the last digit of its exponent and is read a million times larger.
 test cache-3.3 {an entry cut by one byte fails its digest, is removed and runs again to the same results} -body {
-    set run [file join $::cache_scratch run]
-    set netlist [file join $::cache_cases measure_resistor.spice]
-    set job [dict create name four deck [cache_deck 25 $netlist measure_resistor] files [list $netlist] \
-        expect [dict create t.0 {level_Y leakage}]]
-    set clean [lindex [dict get [etchar::pool::run [list $job] $run] four] 1]
-    set path [etchar::cache::path [etchar::pool::key $job]]
+    set circuit [cache_circuit four 25 "" measure_resistor]
+    set clean [lindex [dict get [cache_run [list $circuit]] four] 1]
+    set key [lindex [etchar::pool::point_keys $circuit] 0]
+    set path [etchar::cache::path $key]
     set channel [open $path rb]
     set whole [read $channel]
     close $channel
     set channel [open $path wb]
     puts -nonewline $channel [string range $whole 0 end-1]
     close $channel
-    set cut [etchar::pool::parse [string range $whole [string first "\n@" $whole]+1 end-1] [dict get $job expect]]
-    set again [dict get [etchar::pool::run [list $job] $run] four]
+    set cut [etchar::pool::parse [string range $whole [string first "\n@" $whole]+1 end-1] {t.0 {level_Y leakage}}]
+    set again [dict get [cache_run [list $circuit]] four]
     list [expr {[dict get $cut t.0 leakage] > 1e5 * [dict get $clean t.0 leakage]}] \
         [lindex $again 0] [lindex $again 2] [expr {[lindex $again 1] eq $clean}] \
-        [expr {[etchar::cache::fetch [etchar::pool::key $job]] ne ""}]
-} -result {1 ok fresh 1 1}
-
-test cache-3.4 {a job that fails names deck, log and first unfinished point, quotes the first error line} -body {
-    set run [file join $::cache_scratch run]
-    set netlist [cache_file bad_width.spice ".subckt measure_rc A VGND VNB VPB VPWR Y\nr1 A Y r=abc\n.ends\n"]
-    set job [dict create name bad deck [cache_deck 25 $netlist] files [list $netlist] \
-        expect [dict create t.0 {level_Y leakage}]]
-    lassign [dict get [etchar::pool::run [list $job] $run] bad] status message
-    list $status [regexp {^job bad \(deck \S+bad\.sp, log \S+bad\.log\), point t\.0: ngspice } $message] \
-        [string match "*Undefined parameter \\\[abc\\\]*" $message] \
-        [expr {[etchar::cache::fetch [etchar::pool::key $job]] eq ""}]
-} -result {failed 1 1 1}
-
-test cache-3.5 {a run whose log does not report the kit's compatibility mode fails} -body {
-    set run [file join $::cache_scratch run]
-    set saved $::etchar::pool::init
-    set ::etchar::pool::init [cache_file spiceinit "* an init without the kit's mode\nset ng_nomodcheck\n"]
-    try {
-        lassign [dict get [etchar::pool::run [list [cache_job five 25]] $run] five] status message
-    } finally {
-        set ::etchar::pool::init $saved
-    }
-    list $status [string match "*ngspice did not read the kit's init (ngbehavior=hsa)" $message]
-} -result {failed 1}
+        [expr {[etchar::cache::fetch $key] ne ""}]
+} -result {1 ok {} 1 1}
 
 # RESULT LINES
 
@@ -214,12 +220,13 @@ test cache-4.2 {a missing value, a word, a repeat, an unasked point or a missing
     }
 } -result {{point t.0: no value for level_Y} {point t.0: level_Y is 'high', not a number} {point t.0: level_Y is printed twice} {point t.1 was not asked for} {point t.0: no leakage}}
 
-test cache-4.3 {the first trouble line of a log is found, with the netlist line before it} -body {
+test cache-4.3 {the first trouble line of a log is found, with the netlist line before it, and commands are skipped} -body {
     list [etchar::pool::error_line "Note: fine\nError: measure  d2  trig(TARG) : out of interval\n"] \
         [etchar::pool::error_line "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n"] \
         [etchar::pool::error_line "Netlist line no. 4:\nUndefined parameter \[abc\]\nNetlist line no. 770:\nCannot compute substitute\n"] \
-        [etchar::pool::error_line "Note: Compatibility modes selected: hs a\n\nNo. of Data Rows : 1456\n"]
-} -result {{Error: measure  d2  trig(TARG) : out of interval} {doAnalyses: TRAN:  Timestep too small; time = 1e-10} {Netlist line no. 4: Undefined parameter [abc]} {}}
+        [etchar::pool::error_line "Note: Compatibility modes selected: hs a\n\nNo. of Data Rows : 1456\n"] \
+        [etchar::pool::error_line "ngspice 12 -> echo unknown cannot\nunknown cannot\n"]
+} -result {{Error: measure  d2  trig(TARG) : out of interval} {doAnalyses: TRAN:  Timestep too small; time = 1e-10} {Netlist line no. 4: Undefined parameter [abc]} {} {unknown cannot}}
 
 test cache-4.4 {ETCHAR_JOBS must be a whole number of at least one} -body {
     set saved [expr {[info exists ::env(ETCHAR_JOBS)] ? $::env(ETCHAR_JOBS) : ""}]

@@ -86,10 +86,10 @@ proc command_cache {} {
     return $cache
 }
 
-proc command_char {build} {
+proc command_char {build {jobs 2}} {
     set elsewhere [file join $::command_scratch elsewhere]
     file mkdir $elsewhere
-    command_run $elsewhere [list ETCHAR_CACHE [command_cache]] \
+    command_run $elsewhere [list ETCHAR_CACHE [command_cache] ETCHAR_JOBS $jobs] \
         char --variant hd_plain --corner tt_025C_1v80 --build $build inv_8
 }
 
@@ -104,18 +104,17 @@ test command-2.1 {char run from another folder writes only under its build folde
 } -result [list 0 "wrote [file join $command_scratch first cells hd_plain tt_025C_1v80 inv_8.lib]" \
     {cells netlists run} {} 1 1]
 
-# The cut takes the last digit off the exponent of the first leakage value, which still
+# The cut takes the last digit off the exponent of the leakage of point t.0, which still
 # parses and would give a leakage many decades too large.
 test command-2.2 {a cache entry cut by one byte runs again and the Liberty equals the first run's} -body {
     set cut 0
     foreach path [glob -nocomplain -directory [command_cache] */*] {
         set text [command_read $path]
-        if {[string first "\n@ c.A.0 charge_rise" $text] < 0 || [string first "level_Y" $text] < 0} {
+        if {![regexp {\n@ t\.0 leakage \S+$} $text] || [string first "@ t.0 level_Y" $text] < 0} {
             continue
         }
-        set end [string first \n $text [string first "\n@ t.0 leakage" $text]+1]
         set channel [open $path wb]
-        puts -nonewline $channel [string replace $text $end-1 $end-1]
+        puts -nonewline $channel [string range $text 0 end-1]
         close $channel
         incr cut
     }
@@ -124,8 +123,18 @@ test command-2.2 {a cache entry cut by one byte runs again and the Liberty equal
     set first [command_read [file join $::command_scratch first cells hd_plain tt_025C_1v80 inv_8.lib]]
     set second [command_read [file join $build cells hd_plain tt_025C_1v80 inv_8.lib]]
     list [expr {$cut >= 1}] $status [expr {$first eq $second}] \
-        [regexp {inv_8 hd_plain tt_025C_1v80 truth: 3 of 3 points, 0 from the cache} $errors]
+        [regexp {inv_8 hd_plain tt_025C_1v80 truth: 3 of 3 points, 2 from the cache} $errors]
 } -result {1 0 1 1}
+
+test command-2.3 {a rerun with one worker after runs with two simulates nothing} -body {
+    set build [file join $::command_scratch third]
+    lassign [command_char $build 1] status output errors
+    set first [command_read [file join $::command_scratch first cells hd_plain tt_025C_1v80 inv_8.lib]]
+    set third [command_read [file join $build cells hd_plain tt_025C_1v80 inv_8.lib]]
+    set rounds [regexp -all -line {^etchar: inv_8 hd_plain tt_025C_1v80 (truth|round [0-9]+): ([0-9]+) of \2 points, \2 from the cache$} $errors]
+    list $status [expr {$first eq $third}] [expr {$rounds >= 3}] \
+        [regexp {ngspice: 0 session\(s\), 0 transient\(s\)} $errors]
+} -result {0 1 1 1}
 
 file delete -force $command_scratch
 

@@ -57,22 +57,28 @@ test decks-2.2 {a template that does not exist fails} -body {
 
 # MAXIMUM STEP
 
-test decks-3.1 {the maximum step runs from 1 ps to 5 ps with the load, just either side of each end} -body {
+# 0.446 ps (1 + T/10 ps)^0.25 (1 + S/1 ps)^0.15 with S = 1.5 ns times load over 1 pF:
+# 240 ps and no load give 0.446 x 2.236 = 0.997 ps, held at 1; 245 ps give 1.002 ps;
+# 10 ps into 1 pF give 0.446 x 1.189 x 2.996 = 1.589 ps; 1.95 ns into 1 pF give
+# 0.446 x 3.742 x 2.996 = 4.999 ps, and 1.96 ns are held at 5.
+test decks-3.1 {the maximum step grows with input edge and load from 1 ps to 5 ps, just either side of each end} -body {
     set context [dict create largest_load 1e-12 settle_scale 1.0]
-    lmap load {0.0 0.039e-12 0.041e-12 0.199e-12 0.201e-12 1e-12} {
-        format %.3g [expr {[etchar::decks::maxstep $context $load] * 1e12}]
+    lmap {transition load} {240e-12 0.0 245e-12 0.0 10e-12 1e-12 1.95e-9 1e-12 1.96e-9 1e-12} {
+        format %.4g [expr {[etchar::decks::maxstep $context $transition $load] * 1e12}]
     }
-} -result {1 1 1.03 4.98 5 5}
+} -result {1 1.002 1.589 4.999 5}
 
+# At 100 ps into 0.1 pF the slower corner doubles S from 150 to 300 ps, so the step
+# grows by (301/151)^0.15 = 1.109.
 test decks-3.2 {a slower corner stretches the step and the window alike} -body {
     set facts [dict create slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
         slew_derate_from_library 1.0 driver_waveform {} time_scale 1e-9]
     set tt [dict create largest_load 1e-12 settle_scale 1.0 facts $facts]
     set slow [dict replace $tt settle_scale 2.0]
-    list [format %.3g [expr {[etchar::decks::maxstep $slow 0.1e-12] / [etchar::decks::maxstep $tt 0.1e-12]}]] \
+    list [format %.3g [expr {[etchar::decks::maxstep $slow 100e-12 0.1e-12] / [etchar::decks::maxstep $tt 100e-12 0.1e-12]}]] \
         [format %.4g [expr {[etchar::decks::window $tt 60e-12 1e-12] * 1e9}]] \
         [format %.4g [expr {[etchar::decks::window $slow 60e-12 1e-12] * 1e9}]]
-} -result {2 8.4 16.4}
+} -result {1.11 8.4 16.4}
 
 if {[info script] eq $::argv0} {
     cleanupTests

@@ -34,10 +34,16 @@ proc measure_context {cell {derate 1.0}} {
         largest_load 10e-15 settle_scale 1.0 files [list $path]
 }
 
-proc measure_run {context kind points expect} {
-    set job [etchar::stage::Job $context $kind $points $expect]
-    set outcome [etchar::pool::run [list $job] [file join $::measure_scratch run]]
-    dict get $outcome [dict get $job name]
+# points: deck texts, in the order of expect (point -> keys).
+proc measure_run {context points expect} {
+    set triples {}
+    foreach text $points {id keys} $expect {
+        lappend triples [list $id $text $keys]
+    }
+    set circuit [etchar::stage::circuit $context $triples]
+    set outcome [etchar::pool::run [list $circuit] [file join $::measure_scratch run]]
+    etchar::pool::finish
+    dict get $outcome [dict get $circuit name]
 }
 
 # Step response of R into C through a ramp of full length ramp (seconds): the time
@@ -55,7 +61,7 @@ test measure-1.1 {RC delay and transition match the hand calculation, both edges
     set transition 1e-12
     set id [etchar::reduce::delay_id A 0 $transition 10e-15]
     set point [etchar::decks::delay_point $context $id A {A 0} positive_unate $transition 10e-15 Y]
-    lassign [measure_run $context delay [list $point] [dict create $id [etchar::decks::delay_keys]]] status results
+    lassign [measure_run $context [list $point] [dict create $id [etchar::decks::delay_keys]]] status results
     set tables [lindex [etchar::reduce::state_tables $results A {{side {} sense positive_unate}} \
         [list $transition] [list 10e-15] 1.0 1.8] 0]
     set ramp [expr {$transition / 0.6}]
@@ -74,7 +80,7 @@ test measure-1.2 {an inverting RC puts the rising input's delay in cell_fall} -b
     set transition 1e-12
     set id [etchar::reduce::delay_id A 0 $transition 10e-15]
     set point [etchar::decks::delay_point $context $id A {A 0} negative_unate $transition 10e-15 Y]
-    lassign [measure_run $context delay [list $point] [dict create $id [etchar::decks::delay_keys]]] status results
+    lassign [measure_run $context [list $point] [dict create $id [etchar::decks::delay_keys]]] status results
     set tables [lindex [etchar::reduce::state_tables $results A {{side {} sense negative_unate}} \
         [list $transition] [list 10e-15] 1.0 1.8] 0]
     set ramp [expr {$transition / 0.6}]
@@ -89,7 +95,7 @@ test measure-1.3 {with derate 0.75 the ramp is stretched and the transition divi
     set transition 10e-12
     set id [etchar::reduce::delay_id A 0 $transition 10e-15]
     set point [etchar::decks::delay_point $context $id A {A 0} positive_unate $transition 10e-15 Y]
-    lassign [measure_run $context delay [list $point] [dict create $id [etchar::decks::delay_keys]]] status results
+    lassign [measure_run $context [list $point] [dict create $id [etchar::decks::delay_keys]]] status results
     set tables [lindex [etchar::reduce::state_tables $results A {{side {} sense positive_unate}} \
         [list $transition] [list 10e-15] 0.75 1.8] 0]
     set ramp [expr {$transition * 0.75 / 0.6}]
@@ -104,7 +110,7 @@ test measure-1.3 {with derate 0.75 the ramp is stretched and the transition divi
 test measure-2.1 {charge over swing of a 5 fF capacitor, both edges} -body {
     set context [measure_context measure_capacitor]
     set point [etchar::decks::capacitance_point $context c.A.0 A {A 0} 50e-12 10e-15 Y]
-    lassign [measure_run $context capacitance [list $point] \
+    lassign [measure_run $context [list $point] \
         [dict create c.A.0 [etchar::decks::capacitance_keys]]] status results
     set capacitance [etchar::reduce::capacitance $results c.A.0 1.8]
     list $status [format %.3f [expr {[dict get $capacitance rise] * 1e15}]] \
@@ -114,7 +120,7 @@ test measure-2.1 {charge over swing of a 5 fF capacitor, both edges} -body {
 test measure-3.1 {leakage of 1 Mohm on VPWR and 2 Mohm on VPB at 1.8 V is 4.86 uW} -body {
     set context [measure_context measure_resistor]
     set point [etchar::decks::truth_point $context t.0 {A 0}]
-    lassign [measure_run $context truth [list $point] \
+    lassign [measure_run $context [list $point] \
         [dict create t.0 [etchar::decks::truth_keys Y]]] status results
     list $status [format %.4f [expr {[lindex [etchar::reduce::leakage $results t.0] 0] * 1e6}]] \
         [etchar::function::level [dict get $results t.0 level_Y] 1.8]
@@ -125,11 +131,12 @@ test measure-3.1 {leakage of 1 Mohm on VPWR and 2 Mohm on VPB at 1.8 V is 4.86 u
 test measure-4.1 {an ngspice run that cannot solve fails, names deck, point and log, and is not cached} -body {
     set context [measure_context measure_broken]
     set point [etchar::decks::truth_point $context t.0 {A 0}]
-    set job [etchar::stage::Job $context truth [list $point] [dict create t.0 [etchar::decks::truth_keys Y]]]
-    set outcome [etchar::pool::run [list $job] [file join $::measure_scratch run]]
-    lassign [dict get $outcome [dict get $job name]] status message
-    set key [etchar::cache::key [dict get $job deck] [dict get $job files]]
-    list $status [regexp {deck \S+\.sp, log \S+\.log} $message] [regexp {t\.0|ngspice} $message] \
+    set circuit [etchar::stage::circuit $context [list [list t.0 $point [etchar::decks::truth_keys Y]]]]
+    set outcome [etchar::pool::run [list $circuit] [file join $::measure_scratch run]]
+    etchar::pool::finish
+    lassign [dict get $outcome [dict get $circuit name]] status message
+    set key [lindex [etchar::pool::point_keys $circuit] 0]
+    list $status [regexp {\(deck \S+\.sp, log \S+\.log\)} $message] [regexp {t\.0|ngspice} $message] \
         [file exists [etchar::cache::path $key]]
 } -result {failed 1 1 0}
 
@@ -137,50 +144,87 @@ test measure-4.2 {a delay that is never reached is a missing measurement, not a 
     set context [measure_context measure_capacitor]
     set id [etchar::reduce::delay_id A 0 50e-12 10e-15]
     set point [etchar::decks::delay_point $context $id A {A 0} positive_unate 50e-12 10e-15 Y]
-    lassign [measure_run $context delay [list $point] [dict create $id [etchar::decks::delay_keys]]] status message
+    lassign [measure_run $context [list $point] [dict create $id [etchar::decks::delay_keys]]] status message
     list $status [string match "*point $id: no value for delay_first*" $message]
 } -result {failed 1}
 
 # MAXIMUM STEP
-# inv_8 points at the stated step and with every step held to 1 ps agree within 0.1 ps,
-# across the loads where the stated step moves from 1 ps to 5 ps.
+# A fast point (the grid's first input edge and load), a slow point (its last edge and
+# load) and a fast edge into the largest load, where a step that followed the load alone
+# missed by up to 0.38 ps, of every cell of the CI sample, on the first side state of
+# the cell's first input, at the stated step and at a 0.1 ps step. Delays and
+# transitions must agree within 0.1 ps.
 
-test measure-5.1 {the stated maximum step holds inv_8 within 0.1 ps of a 1 ps step} -body {
-    set definitions [etchar::cells::load [file join $::measure_root cells cells.tcl]]
-    set context [etchar::stage::context hd_plain tt_025C_1v80 inv_8 [etchar::cells::get $definitions inv_8]]
+proc measure_step_points {context} {
+    set definition [dict get $context definition]
+    set inputs [dict get $context inputs]
+    set output [lindex [dict get $context outputs] 0]
+    set truth [etchar::stage::circuit $context [etchar::stage::phase_one $context]]
+    set outcome [etchar::pool::run [list $truth] [file join $::measure_scratch run]]
+    lassign [dict get $outcome [dict get $truth name]] status results
+    if {$status ne "ok"} {
+        error "truth table of [dict get $context cell]: $results"
+    }
+    lassign [etchar::stage::logic $context $results] rows logic
+    set pin [lindex $inputs 0]
+    set entry [lindex [dict get $logic $output arcs $pin] 0]
+    set vector [dict merge [dict get $entry side] [dict create $pin 0]]
     set transitions [etchar::stage::seconds $context]
     set loads [etchar::stage::farads $context]
-    set jobs {}
-    set steps {}
-    foreach most {5e-12 1e-12} {
-        set ::etchar::decks::step_most $most
-        set points {}
-        set expect {}
-        foreach {row column} {0 0 2 1 3 4 1 5 6 6} {
-            set transition [lindex $transitions $row]
-            set load [lindex $loads $column]
-            set id [etchar::reduce::delay_id A 0 $transition $load]
-            lappend points [etchar::decks::delay_point $context $id A {A 0} negative_unate $transition $load Y]
-            dict set expect $id [etchar::decks::delay_keys]
-            if {$most == 5e-12} {
-                lappend steps [format %.2g [expr {[etchar::decks::maxstep $context $load] * 1e12}]]
+    set points {}
+    foreach {transition load} [list [lindex $transitions 0] [lindex $loads 0] \
+            [lindex $transitions end] [lindex $loads end] \
+            [lindex $transitions 0] [lindex $loads end]] {
+        set id [etchar::reduce::delay_id $pin 0 $transition $load]
+        set text [etchar::decks::delay_point $context $id $pin $vector [dict get $entry sense] \
+            $transition $load $output]
+        set reference [etchar::decks::delay_point $context $id.reference $pin $vector \
+            [dict get $entry sense] $transition $load $output]
+        set reference [regsub -line {^(tran \S+ \S+ 0) \S+$} $reference {\1 0.1e-12}]
+        lappend points [list $id $text [etchar::decks::delay_keys]] \
+            [list $id.reference $reference [etchar::decks::delay_keys]]
+    }
+    return $points
+}
+
+test measure-5.1 {the stated maximum step holds fast and slow points of every cell within 0.1 ps of a 0.1 ps step} -body {
+    set definitions [etchar::cells::load [file join $::measure_root cells cells.tcl]]
+    set build [file join $::measure_scratch build]
+    set circuits {}
+    foreach variant {hd_plain hdll_plain} {
+        foreach cell {inv_8 xor2_1 a21oi_2 mux2_1} {
+            set context [etchar::stage::context $variant tt_025C_1v80 $cell \
+                [etchar::cells::get $definitions $cell] $build]
+            lappend circuits [etchar::stage::circuit $context [measure_step_points $context]]
+        }
+    }
+    set outcome [etchar::pool::run $circuits [file join $::measure_scratch run]]
+    etchar::pool::finish
+    set misses {}
+    set compared 0
+    dict for {name result} $outcome {
+        lassign $result status values
+        if {$status ne "ok"} {
+            lappend misses "$name: $values"
+            continue
+        }
+        dict for {id measured} $values {
+            if {[string match *.reference $id]} {
+                continue
+            }
+            foreach key {delay_first slew_first delay_second slew_second} {
+                set error [expr {abs([dict get $measured $key] - [dict get $values $id.reference $key])}]
+                incr compared
+                if {$error > 0.1e-12} {
+                    lappend misses [format "%s %s %s %.3f ps" $name $id $key [expr {$error * 1e12}]]
+                }
             }
         }
-        lappend jobs [etchar::stage::Job $context step$most $points $expect]
     }
-    set ::etchar::decks::step_most 5e-12
-    set outcome [etchar::pool::run $jobs [file join $::measure_scratch run]]
-    lassign [dict values $outcome] coarse fine
-    set worst 0.0
-    dict for {id values} [lindex $coarse 1] {
-        foreach key {delay_first slew_first delay_second slew_second} {
-            set worst [expr {max($worst, abs([dict get $values $key] - [dict get [lindex $fine 1] $id $key]))}]
-        }
-    }
-    list [lindex $coarse 0] [lindex $fine 0] $steps [expr {$worst < 0.1e-12}]
+    list $compared $misses
 } -cleanup {
-    set ::etchar::decks::step_most 5e-12
-} -result {ok ok {1 1 2 5 5} 1}
+    etchar::pool::finish
+} -result {96 {}}
 
 # CLEANUP
 

@@ -55,10 +55,13 @@ proc sample_report {path} {
     return $result
 }
 
-foreach {number variant cell} {1 hd_plain sky130_fd_sc_hd__xor2_1 2 hdll_plain sky130_fd_sc_hdll__xor2_1} {
-    test sample-$number.1 "$variant xor2_1: the contamination report gives the least per-state delay of each edge" -body {
-        set least [sample_least [sample_path $variant xor2_1.lib] $cell]
-        set report [sample_report [sample_path $variant xor2_1.contamination.txt]]
+foreach {number variant short keys} {1 hd_plain xor2_1 4 2 hdll_plain xor2_1 4 3 hd_plain mux2_1 6
+        4 hdll_plain mux2_1 6} {
+    set library [string map {_plain ""} $variant]
+    set cell sky130_fd_sc_${library}__$short
+    test sample-$number.1 "$variant $short: the contamination report gives the least per-state delay of each edge" -body {
+        set least [sample_least [sample_path $variant $short.lib] $cell]
+        set report [sample_report [sample_path $variant $short.contamination.txt]]
         set result {}
         foreach key [lsort [dict keys $least]] {
             lassign [dict get $least $key] delay transition load state
@@ -67,10 +70,10 @@ foreach {number variant cell} {1 hd_plain sky130_fd_sc_hd__xor2_1 2 hdll_plain s
                 && abs($load - $reported_load) < 1e-5 && $state eq $reported_state}]
         }
         list [llength $result] [lsort -unique $result]
-    } -result {4 1}
+    } -result [list $keys 1]
 
-    test sample-$number.2 "$variant xor2_1: each default group gives its slowest side state" -body {
-        etchar::liberty::slowest_misses [sample_path $variant xor2_1.lib]
+    test sample-$number.2 "$variant $short: each default group gives its slowest side state" -body {
+        etchar::liberty::slowest_misses [sample_path $variant $short.lib]
     } -result {}
 }
 

@@ -7,8 +7,7 @@ package require etchar::stage
 # CACHE ORIGINS IN FAILURES
 
 test stage-1.1 {a failure on a point from the cache names the entry; a fresh point's does not} -body {
-    set origins [etchar::stage::Origins {} {d.A.0.10.1 {level_stop 1.4} d.A.0.10.2 {level_stop 1.8}} build/cache/ab/abc]
-    set origins [etchar::stage::Origins $origins {d.A.0.20.1 {level_stop 1.8}} fresh]
+    set origins {d.A.0.10.1 build/cache/ab/abc d.A.0.10.2 build/cache/cd/cde}
     list [etchar::stage::Traced "point d.A.0.10.1 after the falling input: output at 1.4 V" $origins] \
         [etchar::stage::Traced "point d.A.0.20.1 after the falling input: output at 1.4 V" $origins] \
         [etchar::stage::Traced "no point named here" $origins]

@@ -89,6 +89,50 @@ proc ::etchar::cache::digest {paths} {
     lmap path $paths {set digests($path)}
 }
 
+# SHA-256 of each text, in order. A run keys thousands of points, and tcllib takes about
+# 9 ms a point where one sha256sum over files written for it takes a few.
+proc ::etchar::cache::text_keys {texts} {
+    if {![llength $texts]} {
+        return {}
+    }
+    set place [file join [folder] tmp keys.[pid]]
+    file delete -force $place
+    file mkdir $place
+    try {
+        set paths {}
+        set index 0
+        foreach text $texts {
+            set path [file join $place $index]
+            set channel [open $path wb]
+            puts -nonewline $channel [encoding convertto utf-8 $text]
+            close $channel
+            lappend paths $path
+            incr index
+        }
+        set sums {}
+        for {set first 0} {$first < [llength $paths]} {incr first 500} {
+            set part [lrange $paths $first [expr {$first + 499}]]
+            if {[catch {exec sha256sum {*}$part} output]} {
+                error "sha256sum failed: $output"
+            }
+            foreach line [split $output \n] {
+                if {![regexp {^([0-9a-f]{64})\s+\*?(.+)$} $line -> sum path]} {
+                    error "sha256sum printed a line etchar cannot read: $line"
+                }
+                dict set sums $path $sum
+            }
+        }
+        lmap path $paths {
+            if {![dict exists $sums $path]} {
+                error "sha256sum gave no digest for $path"
+            }
+            dict get $sums $path
+        }
+    } finally {
+        file delete -force $place
+    }
+}
+
 proc ::etchar::cache::forget {} {
     variable digests
     variable sections

@@ -3,10 +3,13 @@ package provide etchar::decks 0.1
 
 namespace eval ::etchar::decks {
     variable folder [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks]
-    # Transient maximum step: a sixtieth of the expected output slew, from 1 ps to 5 ps.
-    # ngspice's measurements interpolate linearly between time points and its error
-    # control here never shortens the step below the maximum, so a fast output edge
-    # needs a short step.
+    # Transient maximum step: step_scale (1 + T / 10 ps)^0.25 (1 + S / 1 ps)^0.15 for an
+    # input edge T and an expected output slew S, from 1 ps to 5 ps. ngspice's
+    # measurements interpolate linearly between time points, and just after a fast input
+    # edge a small voltage error becomes a long delay error on a slow output, so a fast
+    # input needs a short step at every load while a slow input with a small load does
+    # not. The constants come from a step study against a 0.1 ps step (doc/method.rst).
+    variable step_scale 0.446e-12
     variable step_least 1e-12
     variable step_most 5e-12
     variable lead 50e-12       ;# quiet time before the first edge
@@ -115,9 +118,10 @@ proc ::etchar::decks::pulse {facts transition vdd start middle} {
 
 # DECK FRAME
 
-# context: cell (full name), netlist (dict with ports, path), corner (dict), facts,
-# models (the .lib line or empty), kind, job, inputs, outputs
-proc ::etchar::decks::frame {context points} {
+# The circuit of one cell at one corner, without points. context: cell (full name),
+# variant, netlist (dict with name, ports, path), corner (dict), models (the .lib line
+# or empty), inputs, outputs.
+proc ::etchar::decks::frame {context} {
     set sources {}
     foreach pin [dict get $context inputs] {
         lappend sources "v[string tolower $pin] [string tolower $pin] 0 pwl(0 0 1 0)"
@@ -129,10 +133,9 @@ proc ::etchar::decks::frame {context points} {
     set ports [lmap port [dict get $context netlist ports] {string tolower $port}]
     set corner [dict get $context corner]
     render frame [dict create \
-        KIND [dict get $context kind] \
         CELL [dict get $context cell] \
+        VARIANT [dict get $context variant] \
         CORNER [dict get $corner name] \
-        JOB [dict get $context job] \
         MODELS [dict get $context models] \
         NETLIST [dict get $context netlist path] \
         TEMP [dict get $corner temp] \
@@ -140,8 +143,7 @@ proc ::etchar::decks::frame {context points} {
         SOURCES [join $sources \n] \
         PORTS [join $ports] \
         SUBCKT [dict get $context netlist name] \
-        LOADS [join $loads \n] \
-        POINTS [join $points \n]]
+        LOADS [join $loads \n]]
 }
 
 # Every input held at the vector's level, one pin optionally given a pulse instead.
@@ -175,12 +177,14 @@ proc ::etchar::decks::truth_point {context id vector} {
     variable gmin_default
     variable gmin_leakage
     set levels {}
+    set nodes {}
     foreach output [dict get $context outputs] {
         set node [string tolower $output]
+        lappend nodes v($node)
         lappend levels "let level_$node = v($node)" "echo \"@ $id level_$output \$&level_$node\""
     }
     set text [render truth [dict create ID $id DRIVE [Drive $context $vector] \
-        GMIN $gmin_leakage LEVELS [join $levels \n]]]
+        GMIN $gmin_leakage SAVE [join $nodes] LEVELS [join $levels \n]]]
     append text \n [render leakage [dict create ID $id VDD [dict get $context corner vdd] \
         GMIN_DEFAULT $gmin_default]]
 }
@@ -203,10 +207,13 @@ proc ::etchar::decks::window {context transition load} {
     expr {$length + 0.3e-9 + [expected_slew $context $load] * 8.0 / 1.5}
 }
 
-proc ::etchar::decks::maxstep {context load} {
+proc ::etchar::decks::maxstep {context transition load} {
+    variable step_scale
     variable step_least
     variable step_most
-    expr {min($step_most, max($step_least, [expected_slew $context $load] / 60.0))}
+    set shape [expr {pow(1.0 + $transition / 10e-12, 0.25)
+        * pow(1.0 + [expected_slew $context $load] / 1e-12, 0.15)}]
+    expr {min($step_most, max($step_least, $step_scale * $shape))}
 }
 
 proc ::etchar::decks::Times {context transition load} {
@@ -225,7 +232,7 @@ proc ::etchar::decks::capacitance_point {context id pin vector transition load o
     set pwl [pulse [dict get $context facts] $transition $vdd $start $middle]
     render capacitance [dict create ID $id DRIVE [Drive $context $vector $pin $pwl] \
         LOAD [Loads $context $load] STOP [Time $stop] END [Time [expr {$stop + $tail}]] \
-        MAXSTEP [Time [maxstep $context $load]] PIN [string tolower $pin] OUT [string tolower $output] \
+        MAXSTEP [Time [maxstep $context $transition $load]] PIN [string tolower $pin] OUT [string tolower $output] \
         START [Time $start] MIDDLE [Time $middle]]
 }
 
@@ -250,7 +257,7 @@ proc ::etchar::decks::delay_point {context id pin vector sense transition load o
     }
     set values [dict create ID $id DRIVE [Drive $context $vector $pin $pwl] \
         LOAD [Loads $context $load] STOP [Time $stop] END [Time [expr {$stop + $tail}]] \
-        MAXSTEP [Time [maxstep $context $load]] PIN [string tolower $pin] OUT [string tolower $output] \
+        MAXSTEP [Time [maxstep $context $transition $load]] PIN [string tolower $pin] OUT [string tolower $output] \
         START [Time $start] MIDDLE [Time $middle] FIRST $first SECOND $second \
         IN_RISE [Level $facts input_threshold_pct_rise $vdd] \
         IN_FALL [Level $facts input_threshold_pct_fall $vdd] \

@@ -13,14 +13,13 @@ package provide etchar::stage 0.1
 
 namespace eval ::etchar::stage {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable largest_job 200   ;# points a job
     # Refinement target: 0.8 of the arc bound of 5% or 2 ps, which leaves room for the
     # few tenths of a percent between our runs and another simulation of the same point.
     variable share 0.04
     variable floor 1.6e-12
     variable rounds 3          ;# refinement rounds after the first grid
     variable largest_index 16  ;# entries an index may grow to
-    variable done {}           ;# progress of the running round, by cell, variant and corner
+    variable done {}           ;# progress of the running round, by circuit
 }
 
 # VARIANTS
@@ -138,12 +137,11 @@ proc ::etchar::stage::phase_one {context} {
     set load [lindex $loads [expr {[llength $loads] / 2}]]
 
     set points {}
-    set expect {}
     set index 0
     foreach vector [::etchar::function::vectors $inputs] {
         set id t.$index
-        lappend points [::etchar::decks::truth_point $context $id $vector]
-        dict set expect $id [::etchar::decks::truth_keys $outputs]
+        lappend points [list $id [::etchar::decks::truth_point $context $id $vector] \
+            [::etchar::decks::truth_keys $outputs]]
         incr index
     }
     foreach pin $inputs {
@@ -152,21 +150,22 @@ proc ::etchar::stage::phase_one {context} {
         foreach side [::etchar::function::vectors $others] {
             set vector [dict merge $side [dict create $pin 0]]
             set id c.$pin.$index
-            lappend points [::etchar::decks::capacitance_point $context $id $pin $vector \
-                $transition $load [lindex $outputs 0]]
-            dict set expect $id [::etchar::decks::capacitance_keys]
+            lappend points [list $id [::etchar::decks::capacitance_point $context $id $pin $vector \
+                $transition $load [lindex $outputs 0]] [::etchar::decks::capacitance_keys]]
             incr index
         }
     }
-    Job $context truth $points $expect
+    return $points
 }
 
-proc ::etchar::stage::Job {context kind points expect} {
-    set name [dict get $context short].[dict get $context variant].[dict get $context corner name].$kind
-    dict set context kind $kind
-    dict set context job $name
-    dict create name $name deck [::etchar::decks::frame $context $points] \
-        files [dict get $context files] expect $expect
+# The circuit of a cell context: its name, frame deck and the files the frame reads.
+proc ::etchar::stage::circuit {context {points {}}} {
+    dict create name [circuit_name $context] frame [::etchar::decks::frame $context] \
+        files [dict get $context files] points $points
+}
+
+proc ::etchar::stage::circuit_name {context} {
+    return [dict get $context short].[dict get $context variant].[dict get $context corner name]
 }
 
 # Truth table rows, functions and arcs from the phase-one results.
@@ -200,10 +199,9 @@ proc ::etchar::stage::logic {context results} {
 
 # PHASE TWO: DELAY POINTS
 
-# Jobs for every delay point of the grid and of the middle of each grid cell that is not
-# in have yet, at most largest_job points a job and at least one job a worker.
-proc ::etchar::stage::phase_two {context logic have round} {
-    variable largest_job
+# Every delay point of the grid and of the middle of each grid cell that is not in have
+# yet.
+proc ::etchar::stage::phase_two {context logic have} {
     set transitions [seconds $context]
     set loads [farads $context]
     set middle_transitions [::etchar::reduce::midpoints $transitions]
@@ -224,7 +222,8 @@ proc ::etchar::stage::phase_two {context logic have round} {
                             }
                             dict set seen $id 1
                             lappend points [list $id [::etchar::decks::delay_point $context $id \
-                                $pin $vector [dict get $entry sense] $transition $load $output]]
+                                $pin $vector [dict get $entry sense] $transition $load $output] \
+                                [::etchar::decks::delay_keys]]
                         }
                     }
                 }
@@ -232,23 +231,7 @@ proc ::etchar::stage::phase_two {context logic have round} {
             }
         }
     }
-    if {![llength $points]} {
-        return {}
-    }
-    set count [expr {max([::etchar::pool::workers], ([llength $points] + $largest_job - 1) / $largest_job)}]
-    set count [expr {min($count, [llength $points])}]
-    set jobs {}
-    for {set part 0} {$part < $count} {incr part} {
-        set blocks {}
-        set expect {}
-        for {set index $part} {$index < [llength $points]} {incr index $count} {
-            lassign [lindex $points $index] id block
-            lappend blocks $block
-            dict set expect $id [::etchar::decks::delay_keys]
-        }
-        lappend jobs [Job $context delay$round.[expr {$part + 1}] $blocks $expect]
-    }
-    return $jobs
+    return $points
 }
 
 # Where the table misses its own simulation at the middle of a grid cell by more than
@@ -422,16 +405,28 @@ proc ::etchar::stage::default_build {} {
 # Characterises cells of one variant at one corner and writes one Liberty file a cell.
 # Everything it writes lies under build: netlists, run folders, cell files and, unless
 # ETCHAR_CACHE names another, the cache. A cell whose runs fail gets no file; the
-# failures are raised together at the end.
+# failures are raised together at the end. Each cell is one circuit, whose ngspice
+# sessions stay open from the truth table through the last refinement round.
 proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
     variable root
-    variable rounds
-    variable largest_index
     if {$build eq ""} {
         set build [default_build]
     }
     set build [file normalize $build]
     ::etchar::cache::use_build $build
+    ::etchar::pool::reset_figures
+    try {
+        Characterise $variant_name $corner_name $cell_names $build
+    } finally {
+        ::etchar::pool::finish
+        Figures $variant_name $corner_name
+    }
+}
+
+proc ::etchar::stage::Characterise {variant_name corner_name cell_names build} {
+    variable root
+    variable rounds
+    variable largest_index
     set run [file join $build run]
     set definitions [::etchar::cells::load [file join $root cells cells.tcl]]
     set contexts {}
@@ -449,26 +444,27 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
         dict set contexts $cell $context
     }
 
-    set jobs {}
+    set circuits {}
     dict for {cell context} $contexts {
-        lappend jobs [phase_one $context]
+        lappend circuits [circuit $context [phase_one $context]]
     }
-    set outcome [RunJobs $jobs $run truth]
+    set outcome [RunPoints $circuits $run truth]
 
     set logic {}
     set have {}
     set origins {}
     dict for {cell context} $contexts {
-        set name $cell.$variant_name.$corner_name.truth
+        set name [circuit_name $context]
         lassign [dict get $outcome $name] status results origin
+        dict set origins $cell $origin
         if {$status ne "ok"} {
             lappend failures "$cell: $results"
             dict unset contexts $cell
             continue
         }
-        dict set origins $cell [Origins {} $results $origin]
         if {[catch {logic $context $results} found]} {
             lappend failures "$cell: [Traced $found [dict get $origins $cell]]"
+            ::etchar::pool::finish [list $name]
             dict unset contexts $cell
             continue
         }
@@ -479,39 +475,38 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
     # delay points, then rounds of grid refinement
     set open [dict keys $contexts]
     for {set round 0} {[llength $open] && $round <= $rounds} {incr round} {
-        set jobs {}
+        set circuits {}
         foreach cell $open {
-            lappend jobs {*}[phase_two [dict get $contexts $cell] [lindex [dict get $logic $cell] 1] \
-                [dict get $have $cell] $round]
+            set context [dict get $contexts $cell]
+            lappend circuits [circuit $context [phase_two $context \
+                [lindex [dict get $logic $cell] 1] [dict get $have $cell]]]
         }
-        set outcome [RunJobs $jobs $run "round [expr {$round + 1}]"]
+        set outcome [RunPoints $circuits $run "round [expr {$round + 1}]"]
         set still {}
         foreach cell $open {
             set context [dict get $contexts $cell]
+            set name [circuit_name $context]
+            lassign [dict get $outcome $name] status values origin
+            dict set origins $cell [dict merge [dict get $origins $cell] $origin]
             set failed ""
-            dict for {name result} $outcome {
-                if {![string match $cell.$variant_name.$corner_name.delay$round.* $name]} {
-                    continue
-                }
-                lassign $result status values origin
-                if {$status ne "ok"} {
-                    set failed $values
-                    break
-                }
+            if {$status ne "ok"} {
+                set failed $values
+            } else {
                 dict set have $cell [dict merge [dict get $have $cell] $values]
-                dict set origins $cell [Origins [dict get $origins $cell] $values $origin]
-            }
-            if {$failed eq "" && [catch {refine $context [lindex [dict get $logic $cell] 1] \
-                    [dict get $have $cell]} found]} {
-                set failed [Traced $found [dict get $origins $cell]]
+                if {[catch {refine $context [lindex [dict get $logic $cell] 1] \
+                        [dict get $have $cell]} found]} {
+                    set failed [Traced $found [dict get $origins $cell]]
+                }
             }
             if {$failed ne ""} {
                 lappend failures "$cell: $failed"
+                ::etchar::pool::finish [list $name]
                 dict unset contexts $cell
                 continue
             }
             lassign $found rows columns worst
             if {![llength $rows]} {
+                ::etchar::pool::finish [list $name]
                 continue
             }
             set transitions [Insert [dict get $context transitions] $rows]
@@ -520,6 +515,7 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
                     || [llength $loads] > $largest_index} {
                 lappend failures "$cell: the table misses its own simulation between grid\
                     points after $round refinement round(s): $worst"
+                ::etchar::pool::finish [list $name]
                 dict unset contexts $cell
                 continue
             }
@@ -551,45 +547,45 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
     return $written
 }
 
-# Pool runs with a progress line on stderr as each job ends: cell, variant, corner,
-# round, points done of the round's total and how many came from the cache.
-proc ::etchar::stage::RunJobs {jobs run round} {
+# Pool runs with progress on stderr: cell, variant, corner, round, points done of the
+# round's total and how many came from the cache, at every tenth of the round and at its
+# end.
+proc ::etchar::stage::RunPoints {circuits run round} {
     variable done
     set done {}
-    foreach job $jobs {
-        lassign [split [dict get $job name] .] cell variant corner
-        set key [list $cell $variant $corner]
-        if {![dict exists $done $key]} {
-            dict set done $key [dict create round $round total 0 finished 0 cached 0]
-        }
-        dict with done $key {
-            incr total [dict size [dict get $job expect]]
-        }
+    foreach circuit $circuits {
+        dict set done [dict get $circuit name] [dict create round $round \
+            total [llength [dict get $circuit points]] finished 0 cached 0 shown 0]
     }
-    ::etchar::pool::run $jobs $run ::etchar::stage::Progress
+    ::etchar::pool::run $circuits $run ::etchar::stage::Progress
 }
 
-proc ::etchar::stage::Progress {name count origin} {
+proc ::etchar::stage::Progress {name origin} {
     variable done
-    lassign [split $name .] cell variant corner
-    set key [list $cell $variant $corner]
-    dict with done $key {
-        incr finished $count
+    dict with done $name {
+        incr finished
         if {$origin ne "fresh"} {
-            incr cached $count
+            incr cached
         }
-        puts stderr "etchar: $cell $variant $corner $round: $finished of $total points, $cached from the cache"
+        if {$finished == $total || 10 * $finished >= ($shown + 1) * $total} {
+            set shown [expr {10 * $finished / $total}]
+            lassign [split $name .] cell variant corner
+            puts stderr "etchar: $cell $variant $corner $round: $finished of $total points, $cached from the cache"
+        }
     }
 }
 
-# Point id -> the cache entry its result came from, for the points that came from one.
-proc ::etchar::stage::Origins {origins results origin} {
-    if {$origin ne "fresh"} {
-        foreach id [dict keys $results] {
-            dict set origins $id $origin
-        }
-    }
-    return $origins
+# ngspice figures of the invocation, from the pool: sessions, transients, and the share
+# of ngspice CPU spent loading the circuit (models and netlist).
+proc ::etchar::stage::Figures {variant corner} {
+    set figures [::etchar::pool::figures]
+    set cpu [dict get $figures cpu]
+    set load [dict get $figures load_cpu]
+    set share [expr {$cpu > 0 ? 100.0 * $load / $cpu : 0.0}]
+    puts stderr [format "etchar: %s %s ngspice: %d session(s), %d transient(s), %.1f CPU s,\
+        %.1f s (%.1f%%) loading circuits, largest session %.0f MB" $variant $corner \
+        [dict get $figures sessions] [dict get $figures transients] $cpu $load $share \
+        [expr {[dict get $figures resident] / 1048576.0}]]
 }
 
 # A failure that names a point whose result came from the cache says so, because a bad

@@ -48,7 +48,7 @@ bench:
 # Everything built so far, judged by signoff, with each configuration's verdict and kit
 # median written to doc/release.rst. The CI sample holds every cell and variant built so
 # far, so the release judges the same libraries.
-RUN = make release, $(CORNER), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/release.rst' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), ETCHAR_JOBS=$(ETCHAR_JOBS)
+RUN = make release, $(CORNER), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- Makefile bin lib decks cells corners signoff || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), ETCHAR_JOBS=$(ETCHAR_JOBS)
 
 release: all slowest
 	@status=0; for variant in $(VARIANTS); do \

@@ -204,6 +204,21 @@ test pool-2.7 {a session whose init lacks the kit's compatibility mode fails} -b
     list $status [string match "*ngspice did not read the kit's init (ngbehavior=hsa)" $message]
 } -result {failed 1}
 
+test pool-2.8 {a point shared by two circuits fails both when it fails, and serves both when it passes} -body {
+    set run [pool_use shared 1]
+    set circuit [pool_circuit measure_rc 2]
+    set points [dict get $circuit points]
+    lassign [lindex $points 1] id text keys
+    set broken [dict replace $circuit points [lreplace $points 1 1 [list $id [regsub -line "^echo .* slew_second .*\$" $text ""] $keys]]]
+    set outcome [etchar::pool::run [list [dict replace $broken name first] [dict replace $broken name second]] $run]
+    set again [etchar::pool::run [list [dict replace $circuit name third] [dict replace $circuit name fourth]] $run]
+    etchar::pool::finish
+    list [lindex [dict get $outcome first] 0] [lindex [dict get $outcome second] 0] \
+        [lindex [dict get $again third] 0] [lindex [dict get $again fourth] 0] \
+        [expr {[lindex [dict get $again third] 1] eq [lindex [dict get $again fourth] 1]}] \
+        [dict size [lindex [dict get $again fourth] 1]]
+} -result {failed failed ok ok 1 2}
+
 # LONG SESSIONS
 # The maximum step is held at 1 ps, so that each transient keeps about 1,000 time points
 # whatever the step rule. 300 such points left a session at 18 MB; without destroy all

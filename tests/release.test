@@ -43,8 +43,8 @@ test release-1.2 {a missing, garbled or incomplete report fails} -body {
 
 # CONFIGURATIONS
 
-test release-2.1 {a configuration gives its file's name, its cells and its report} -body {
-    etchar::release::config [release_file hd_plain.toml "include = \"x\"\n\[library\]\ncells = \[\"a_1\", \"b_2\"\]\n"]
+test release-2.1 {a configuration gives its file's name, its cells and its report; names inside sections are not its own} -body {
+    etchar::release::config [release_file hd_plain.toml "include = \"x\"\n\[\[corner\]\]\nname = \"tt\"\n\[library\]\ncells = \[\"a_1\",\n    \"b_2\"\]\n"]
 } -result {name hd_plain cells {a_1 b_2} report build/signoff/hd_plain/report.json}
 
 test release-2.2 {a configuration without cells, with its own name, or missing fails} -body {

@@ -121,16 +121,16 @@ proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1}} {
     variable init
     variable event
     variable sessions
-    variable tick
     set serial 0
     set folder [file normalize $folder]
-    set count [workers]
     set places {}
-    for {set worker 1} {$worker <= $count} {incr worker} {
+    set free {}
+    for {set worker 1} {$worker <= [workers]} {incr worker} {
         set place [file join $folder w$worker]
         file mkdir $place
         file copy -force $init [file join $place .spiceinit]
         lappend places $place
+        lappend free $worker
     }
 
     # cached points, and one simulation a key
@@ -172,7 +172,6 @@ proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1}} {
     }
 
     # one point at a time a worker
-    set free [lsort -integer [lmap place $places {string range [file tail $place] 1 end}]]
     set active 0
     while 1 {
         set idle {}
@@ -197,24 +196,29 @@ proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1}} {
         incr active -1
         lappend free $worker
         lassign $point id text keys key
-        if {[dict get $outcome $name status] ne "ok"} {
-            continue
-        }
+
+        # a failed circuit caches nothing more; a point failed fails every circuit that
+        # waits on it
         if {$status eq "ok"} {
-            if {$cache} {
+            if {$cache && [dict get $outcome $name status] eq "ok"} {
                 ::etchar::cache::store $key [ResultLines $payload]
             }
             set values [parse $payload [dict create $id $keys]]
-            foreach same [dict get $waiting $key] {
-                lassign $same other other_id
+        }
+        foreach same [dict get $waiting $key] {
+            lassign $same other other_id
+            if {[dict get $outcome $other status] ne "ok"} {
+                continue
+            }
+            if {$status eq "ok"} {
                 dict set outcome $other results $other_id [dict get $values $id]
                 Progress $progress $other fresh
+            } else {
+                dict set outcome $other status failed
+                dict set outcome $other message $payload
+                dict set queues $other {}
             }
-            continue
         }
-        dict set outcome $name status failed
-        dict set outcome $name message $payload
-        dict set queues $name {}
     }
     dict map {name result} $outcome {
         if {[dict get $result status] eq "ok"} {
@@ -239,11 +243,7 @@ proc ::etchar::pool::Choose {worker queues} {
     variable share_least
     set served {}
     foreach pipe [array names sessions] {
-        set session $sessions($pipe)
-        if {[dict get $session state] eq "dead"} {
-            continue
-        }
-        dict lappend served [dict get $session name] [dict get $session worker]
+        dict lappend served [dict get $sessions($pipe) name] [dict get $sessions($pipe) worker]
     }
     set best ""
     set most 0

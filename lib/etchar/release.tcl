@@ -14,13 +14,14 @@ proc ::etchar::release::Read {path what} {
 }
 
 # Name, cells and report path of a signoff configuration. The name is the file's, as
-# signoff names a configuration without a name key.
+# signoff names a configuration without a top-level name key.
 proc ::etchar::release::config {path} {
     set text [Read $path "signoff configuration"]
-    if {[regexp -line {^\s*name\s*=} $text]} {
+    set top [lindex [regexp -inline {^[^\[]*} $text] 0]
+    if {[regexp -line {^\s*name\s*=} $top]} {
         error "signoff configuration $path sets its own name, which the release note does not follow"
     }
-    if {![regexp {(?n)^\s*cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+    if {![regexp -lineanchor {^\s*cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
         error "signoff configuration $path lists no cells"
     }
     set cells [lmap cell [regexp -all -inline {"[^"]*"} $list] {string trim $cell \"}]

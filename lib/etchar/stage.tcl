@@ -408,7 +408,6 @@ proc ::etchar::stage::default_build {} {
 # failures are raised together at the end. Each cell is one circuit, whose ngspice
 # sessions stay open from the truth table through the last refinement round.
 proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
-    variable root
     if {$build eq ""} {
         set build [default_build]
     }

@@ -76,7 +76,8 @@ error turns into a long delay error on a slow output, so a fast input needs a st
 5 ps. A rule that followed the load alone (a sixtieth of S, 1 to 5 ps) missed a 0.1 ps
 step by up to 0.57 ps at fast edges into large loads on hdll.
 
-The constants were set in a step study on tt_025C_1v80: every grid entry of inv_8,
+The constants were set in a step study at tt_025C_1v80, run on 2026-12-20 with the
+deck code of commit 4b622a3 and each candidate rule swapped in: every grid entry of inv_8,
 xor2_1, a21oi_2 and mux2_1 in both plain variants (first side state of each input,
 882 points) against a 0.1 ps step, with the constant the largest that keeps each point
 under 0.9 of the step it allows. The worst error there was 0.090 ps. On nand2_1,

@@ -100,8 +100,10 @@ proc ::etchar::pool::circuit_key {circuit} {
     ::etchar::cache::key [dict get $circuit frame] [concat [dict get $circuit files] [list $init]]
 }
 
-proc ::etchar::pool::point_keys {circuit} {
-    set key [circuit_key $circuit]
+proc ::etchar::pool::point_keys {circuit {key ""}} {
+    if {$key eq ""} {
+        set key [circuit_key $circuit]
+    }
     ::etchar::cache::text_keys [lmap point [dict get $circuit points] {
         string cat "circuit $key\n" [lindex $point 1]
     }]
@@ -144,9 +146,10 @@ proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1}} {
             error "circuit $name is given twice"
         }
         dict set outcome $name [dict create status ok results {} origins {} message ""]
-        dict set details $name [dict create key [circuit_key $circuit] frame [dict get $circuit frame]]
+        set frame_key [circuit_key $circuit]
+        dict set details $name [dict create key $frame_key frame [dict get $circuit frame]]
         dict set queues $name {}
-        set hashes [point_keys $circuit]
+        set hashes [point_keys $circuit $frame_key]
         if {!$cache} {
             set hashes [lmap key $hashes {string cat $key . [incr serial]}]
         }
@@ -155,9 +158,10 @@ proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1}} {
             set stored [expr {$cache ? [::etchar::cache::fetch $key] : ""}]
             if {$stored ne ""} {
                 if {![catch {parse $stored [dict create $id $keys]} values]} {
+                    set entry [::etchar::cache::path $key]
                     dict set outcome $name results $id [dict get $values $id]
-                    dict set outcome $name origins $id [::etchar::cache::path $key]
-                    Progress $progress $name [::etchar::cache::path $key]
+                    dict set outcome $name origins $id $entry
+                    Progress $progress $name $entry
                     continue
                 }
                 ::etchar::cache::discard $key

@@ -180,9 +180,6 @@ proc ::etchar::bench::run {{build ""}} {
         set build [::etchar::stage::default_build]
     }
     set build [file normalize $build]
-    # Bypassed or not, the pool keys every point and writes the texts it hashes under
-    # the cache folder, which belongs under this build.
-    ::etchar::cache::use_build $build
 
     set definitions [::etchar::cells::load [file join $root cells cells.tcl]]
     set context [::etchar::stage::context $variant $corner $cell \

@@ -75,16 +75,8 @@ proc ::etchar::cache::digest {paths} {
             lappend missing $path
         }
     }
-    if {[llength $missing]} {
-        if {[catch {exec sha256sum {*}$missing} output]} {
-            error "sha256sum failed: $output"
-        }
-        foreach line [split $output \n] {
-            if {![regexp {^([0-9a-f]{64})\s+\*?(.+)$} $line -> sum path]} {
-                error "sha256sum printed a line etchar cannot read: $line"
-            }
-            set digests($path) $sum
-        }
+    dict for {path sum} [Sums $missing] {
+        set digests($path) $sum
     }
     lmap path $paths {set digests($path)}
 }
@@ -109,28 +101,34 @@ proc ::etchar::cache::text_keys {texts} {
             lappend paths $path
             incr index
         }
-        set sums {}
-        for {set first 0} {$first < [llength $paths]} {incr first 500} {
-            set part [lrange $paths $first [expr {$first + 499}]]
-            if {[catch {exec sha256sum {*}$part} output]} {
-                error "sha256sum failed: $output"
-            }
-            foreach line [split $output \n] {
-                if {![regexp {^([0-9a-f]{64})\s+\*?(.+)$} $line -> sum path]} {
-                    error "sha256sum printed a line etchar cannot read: $line"
-                }
-                dict set sums $path $sum
-            }
-        }
-        lmap path $paths {
-            if {![dict exists $sums $path]} {
-                error "sha256sum gave no digest for $path"
-            }
-            dict get $sums $path
-        }
+        set sums [Sums $paths]
+        lmap path $paths {dict get $sums $path}
     } finally {
         file delete -force $place
     }
+}
+
+# path -> SHA-256 from sha256sum, 500 files a call; every path must come back.
+proc ::etchar::cache::Sums {paths} {
+    set sums {}
+    for {set first 0} {$first < [llength $paths]} {incr first 500} {
+        set part [lrange $paths $first [expr {$first + 499}]]
+        if {[catch {exec sha256sum {*}$part} output]} {
+            error "sha256sum failed: $output"
+        }
+        foreach line [split $output \n] {
+            if {![regexp {^([0-9a-f]{64})\s+\*?(.+)$} $line -> sum path]} {
+                error "sha256sum printed a line etchar cannot read: $line"
+            }
+            dict set sums $path $sum
+        }
+    }
+    foreach path $paths {
+        if {![dict exists $sums $path]} {
+            error "sha256sum gave no digest for $path"
+        }
+    }
+    return $sums
 }
 
 proc ::etchar::cache::forget {} {

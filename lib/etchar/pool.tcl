@@ -10,7 +10,6 @@ namespace eval ::etchar::pool {
     variable share_least 40
     variable sessions        ;# pipe -> session dict, kept across runs until finish
     array set sessions {}
-    variable serial 0
     variable event ""
     variable stats {}
     variable tick ""
@@ -149,9 +148,10 @@ proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1}} {
         set frame_key [circuit_key $circuit]
         dict set details $name [dict create key $frame_key frame [dict get $circuit frame]]
         dict set queues $name {}
-        set hashes [point_keys $circuit $frame_key]
-        if {!$cache} {
-            set hashes [lmap key $hashes {string cat $key . [incr serial]}]
+        if {$cache} {
+            set hashes [point_keys $circuit $frame_key]
+        } else {
+            set hashes [lmap point [dict get $circuit points] {string cat uncached. [incr serial]}]
         }
         foreach point [dict get $circuit points] key $hashes {
             lassign $point id text keys

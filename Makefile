@@ -1,13 +1,13 @@
-# The CI sample: the release's combinational cells from the kit's plain netlists, both
-# libraries, at tt_025C_1v80. ETCHAR_JOBS sets the ngspice workers.
+# The CI sample: the release's combinational and three-state cells from the kit's plain
+# netlists, both libraries, at tt_025C_1v80. ETCHAR_JOBS sets the ngspice workers.
 
 ETCHAR_JOBS ?= 2
 export ETCHAR_JOBS
 
 CORNER := tt_025C_1v80
 VARIANTS := hd_plain hdll_plain
-CELLS_hd_plain := inv_8 xor2_1 a21oi_2 mux2_1
-CELLS_hdll_plain := inv_8 xor2_1 a21oi_2 mux2_1
+CELLS_hd_plain := inv_8 xor2_1 a21oi_2 mux2_1 ebufn_2
+CELLS_hdll_plain := inv_8 xor2_1 a21oi_2 mux2_1 ebufn_2
 SOURCES := Makefile bin/etchar decks/spiceinit $(wildcard lib/etchar/*.tcl decks/*.sp cells/*.tcl corners/*.tcl)
 LIBRARIES := $(foreach variant,$(VARIANTS),build/lib/$(variant)/$(CORNER).lib)
 

@@ -2,6 +2,6 @@
 delete all
 save {{SAVE}} i(vvpwr) i(vvpb)
 {{DRIVE}}
-option gmin={{GMIN}}
+option gmin={{GMIN}} abstol={{ABSTOL}}
 op
 {{LEVELS}}

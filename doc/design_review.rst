@@ -6,7 +6,8 @@ Each row is a case that fails the design as first planned, with its severity, th
 are not built yet name the signoff/pending row that holds them. Severity is high where
 a stage fails or a gate passes falsely, and medium where a fault escapes or a budget
 breaks. Rows 25 to 28 are the findings of the plan's design review, section "Review of
-the pool change", on loading the models once a worker and circuit.
+the pool change", on loading the models once a worker and circuit. Rows 29 to 34 came
+up while ebufn_2 was built.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +64,13 @@ the pool change", on loading the models once a worker and circuit.
      - ebufn_2's Z tables index total capacitance, so placing the index as the external
        load makes every Z arc about 2.75 fF slow.
      - high
-     - The external load is the index less Z's own capacitance. Not built.
-     - pending ``etchar:cell:ebufn_2``
+     - The external load is the index less Z's own capacitance, which Liberty gets as
+       Z's only ``capacitance``. OpenSTA adds that value to the net (0.00275 pF on the
+       kit's ebufn_2 driving inv_8). signoff places the index itself as the external
+       load, so its Z arc items stand in signoff/pending as ``tool:`` rows.
+     - threestate-1.1, threestate-2.1 (a deck with the external load as a number is
+       within 5% or 2 ps), threestate-1.2, threestate-2.2 (the index as the load
+       misses); decks-6.1, decks-6.2
    * - 8
      - tcllib's SHA-256 takes about 9 s on the 2 MB FET model file, paid for every key.
      - medium
@@ -233,3 +239,50 @@ the pool change", on loading the models once a worker and circuit.
      - Both ways bypass the cache and the sharing, and the bench fails when a way ran
        fewer transients than points or its CPU time could not be read.
      - bench-1.1, bench-1.2, bench-2.1
+   * - 29
+     - A three-state output that floats during a DC operating point settles wherever its
+       leakage puts it (hd ebufn_2 Z at 0.35 V), so a truth table read without a pull
+       fails as undecided or reads a false level.
+     - high
+     - Z is read under a 1 Mohm pull to each rail. It is driven where both readings
+       agree, and floats where each follows its pull.
+     - function-9.x, function-10.x; ebufn_2 in hd_plain and hdll_plain in CI
+   * - 30
+     - An enable measured from a Z that the cell itself drove and then let float starts
+       away from the rail, because A changing while TE_B is high shares charge from the
+       output stack into Z.
+     - high
+     - Z is held at the other rail through the pull until 20 ps before the enabling
+       edge.
+     - threestate-1.4, threestate-2.4 (a second deck that starts Z with ``.ic``)
+   * - 31
+     - A three_state_disable group without transition tables makes OpenSTA warn
+       "missing rise_transition" and "missing fall_transition", and signoff's liberty
+       check fails.
+     - medium
+     - The disable transition is measured, as Z's slew under the pull through the slew
+       thresholds.
+     - liberty-5.3; signoff liberty item on hd_plain and hdll_plain
+   * - 32
+     - Leakage read at ngspice's default abstol of 1 pA settles within about 1 pA of its
+       value, depending on the operating point before it: hdll ebufn_2 with Z floating
+       read 2.61 pW against 3.47 pW from a second deck.
+     - medium
+     - Leakage operating points lower abstol to 1e-16 A with gmin.
+     - threestate-1.9, threestate-2.9
+   * - 33
+     - A slow disabling edge lets Z move 10% before TE_B reaches its threshold, so a
+       disable delay can be negative, and a check that wants it positive fails the cell
+       (hd e.TE_B.1 at 650.7 ps read -26.3 ps).
+     - medium
+     - A negative disable delay is kept, as a negative delay is.
+     - reduce-6.x
+   * - 34
+     - The step rule lets the step grow with the expected output slew, but a disabling
+       edge turns the driver off within a few ps and the slow move after it carries any
+       error: hd state 1 at the fastest edge into the largest load read a disable delay
+       0.14 ps off a 0.1 ps step at the rule's 1.59 ps.
+     - medium
+     - Enable and disable points hold the step to the rule's least step of 1 ps (0.05 ps
+       off there).
+     - measure-5.1 (every enable state of ebufn_2 at three places, both variants)

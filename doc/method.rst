@@ -93,7 +93,11 @@ rising and the falling edge apart, at the middle of the grid, at every state of 
 other inputs; the pin takes the largest state, and ``capacitance`` is the mean of rise
 and fall. Leakage is the power delivered by VPWR and VPB at every input vector, from an
 operating point with gmin lowered to 1e-15, because ngspice's default of 1 pS across
-every junction carries more current than an off inverter leaks.
+every junction carries more current than an off inverter leaks. abstol is lowered to
+1e-16 A for the same operating point. At the default of 1 pA a leakage of a few pA
+settles anywhere within about 1 pA of its value, depending on the operating point
+before it: hdll ebufn_2 read 2.61 pW with Z held low after an operating point with Z
+floating, and 3.47 pW alone or with abstol lowered (threestate-2.9).
 
 Arcs
 ----
@@ -115,6 +119,93 @@ loads in the first build, where the slowest state changed from !B to B).
 The contamination delay, the fastest state, stays in the per-state groups and in the
 per-arc report written beside each Liberty file. There is no minimum library.
 
+Three-state outputs
+-------------------
+
+A three-state output (ebufn_2's Z) carries a pull branch in its frame deck: a
+voltage-controlled switch, a resistor and a rail source, set by every point.
+
+* **Truth table.** At each input vector Z is read three times: free, under a 1 Mohm
+  pull to ground and under a 1 Mohm pull to the supply. Z is driven where both pulled
+  readings give the same logic level, and floats where each follows its pull. The
+  function is the minimal sum of products of the driven rows, with the floating rows
+  as don't-cares, and ``three_state`` is that of the floating rows. Both must agree
+  with ``cells/cells.tcl`` (``-three_state {Z TE_B}``).
+* **Leakage** at a vector where Z floats is the larger of the readings with Z held at
+  either rail, because another driver of the net holds it there.
+* **Z's capacitance** is measured with the driver off (TE_B high) and no external load,
+  from the rail source driven straight onto Z through the closed switch. It is charge
+  over swing, rise and fall apart, at each state of A, and the pin takes the largest
+  state. Liberty gets one ``capacitance`` for Z, the mean of rise and fall, with no
+  rise and fall values, so that OpenSTA adds the very value that the decks subtract.
+* **Input capacitance** of a pin at a state where Z floats at both of its levels (A
+  with TE_B high) is measured with Z held at ground through the closed switch, as
+  another driver would hold the net. Under the weak pull alone Z follows the input's
+  coupling to below ground (hd A: -0.13 V). Where Z is driven at either level, Z has
+  only the 1 Mohm pull to ground, because a held Z would short its own driver. Z's
+  levels in these points are held only to the logic levels (10% of a rail), because a
+  floating Z moves with the input's coupling (hd TE_B with A low: -0.05 V).
+
+The load index of every Z table is a total capacitance, because OpenSTA adds a
+three-state pin's own capacitance to its net: with the kit's hd library, OpenSTA gives
+the net from ebufn_2 to inv_8 0.01959 to 0.02122 pF, inv_8's A pin (0.01684 to
+0.01847 pF) plus Z (0.00275 pF). Every Z deck therefore places an external load of the
+index less Z's capacitance, and an index below that capacitance is an error. The kit's
+hd and hdll indices start at 0.0005 pF plus their own Z capacitance.
+
+The data arc A to Z is measured as any combinational arc, with TE_B at its enabling
+level. TE_B is left out of the arc's ``when``, because it holds that level in every
+state.
+
+Each TE_B point measures one enable and one disable in one transient, at each state of
+A:
+
+#. Z is held at the other rail through the pull (100 kohm) until 20 ps before TE_B
+   falls, and is then left free.
+#. The enable delay runs from TE_B's input threshold to Z's output threshold, and the
+   enable transition is Z's slew, as for any arc (``three_state_enable``, Liberty's
+   cell_rise for Z to 1 and cell_fall for Z to 0).
+#. Once Z has settled, the pull closes again and Z settles at its driven level V_d
+   under the pull.
+#. TE_B rises. The disable delay runs from its input threshold to Z moving 10% of the
+   supply from V_d towards the other rail, and the disable transition is Z's slew
+   under the pull through the library's slew thresholds (``three_state_disable``,
+   cell_rise for 0 to Z and cell_fall for 1 to Z, as OpenSTA reads them). A slow
+   disabling edge can let Z move before TE_B reaches its threshold, so a disable delay
+   may be negative.
+
+The pull is 100 kohm. Once the driver is off, Z and its load C (the total, Z's own
+capacitance included) move through the pull alone, and a 10% move takes
+
+    t = R C ln(dV / (dV - 0.1 vdd))
+
+where dV is V_d's distance from the other rail. From the rail itself this is
+ln(1/0.9) R C = 0.105 R C. The measured disable delay is t plus the time the driver
+takes to let go. The value is a compromise:
+
+* **Small enough** that R C stays a bounded share of the table. 100 kohm gives 0.105 R C
+  of 0.34 ps a fF of load, 44 ps at hd's largest index of 0.128 pF.
+* **Large enough** that the driver holds its level. ebufn_2 drives Z high through two
+  series high-Vt PFETs with about 5 kohm at small Vds. At tt_025C_1v80, 100 kohm moves
+  Z to 1.723 V driven high and 0.025 V driven low. A 10 kohm pull moves it to 1.03 V,
+  and at 1 kohm the move of 10% of the supply does not exist.
+
+A point fails when the driver holds Z less than half the supply from its rail under the
+pull. At ss_n40C_1v28 the 100 kohm pull moves a high Z to 0.897 V of 1.28 V (a single
+operating point, not a characterisation), so that corner still passes this rule, but
+its disable delays will carry more of R C.
+
+The step of an enable and disable point is held to the step rule's least step of 1 ps,
+because the disabling edge turns the driver off within a few ps and the slow move after
+it carries any error (hd, fastest edge into the largest load: 0.14 ps off a 0.1 ps step
+at the rule's 1.59 ps, 0.05 ps at 1 ps). Test measure-5.1 holds every enable state at
+three places within 0.1 ps of a 0.1 ps step.
+
+The transition under the pull is R C ln 4 (1.386 R C) between 20% and 80%, about 17.7 ns
+at hd's largest index. It describes a net that only a keeper of that strength holds, and
+it is what OpenSTA passes on to the loads of Z along a disable path. The kit writes zero
+for these transitions.
+
 Grid
 ----
 
@@ -124,7 +215,8 @@ mean of the four corners) misses the simulation by more than 0.8 of the arc boun
 or 1.6 ps, whichever is larger), the index gains that interval's midpoint, on both
 axes. This repeats for at most three rounds and up to 16 entries an index; a cell that
 still misses fails. The default group's tables are held to the same bound, against the
-slowest delay and the largest transition of the states' centre points.
+slowest delay and the largest transition of the states' centre points. The enable and
+disable tables of a three-state output are held to it state by state.
 
 Pool and cache
 --------------

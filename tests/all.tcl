@@ -18,5 +18,10 @@ if {$skipped > 0} {
     puts "$skipped tests were skipped, which the suite does not allow"
     incr failed $skipped
 }
+# A file that resets the shared totals, or a suite that ran nothing, must not pass.
+if {$passed + $failed == 0} {
+    puts "no test was counted"
+    incr failed
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

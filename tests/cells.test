@@ -123,24 +123,24 @@ test cells-3.3 {get from an empty set fails} -body {
     etchar::cells::get {} inv_8
 } -returnCodes error -result "cell inv_8 has no define_cell entry"
 
-# COMBINATIONAL OR NOT
+# SEQUENTIAL OR NOT
 
-test cells-4.1 {xor2_1 is combinational} -body {
-    etchar::cells::is_combinational [etchar::cells::get [etchar::cells::load $cells_file] xor2_1]
+test cells-4.1 {xor2_1 is not sequential} -body {
+    etchar::cells::is_sequential [etchar::cells::get [etchar::cells::load $cells_file] xor2_1]
+} -result 0
+
+test cells-4.2 {ebufn_2, a three-state buffer, is not sequential} -body {
+    etchar::cells::is_sequential [etchar::cells::get [etchar::cells::load $cells_file] ebufn_2]
+} -result 0
+
+test cells-4.3 {dfrtp_1, a flip-flop, is} -body {
+    etchar::cells::is_sequential [etchar::cells::get [etchar::cells::load $cells_file] dfrtp_1]
 } -result 1
-
-test cells-4.2 {ebufn_2, a three-state buffer, is not} -body {
-    etchar::cells::is_combinational [etchar::cells::get [etchar::cells::load $cells_file] ebufn_2]
-} -result 0
-
-test cells-4.3 {dfrtp_1, a flip-flop, is not} -body {
-    etchar::cells::is_combinational [etchar::cells::get [etchar::cells::load $cells_file] dfrtp_1]
-} -result 0
 
 test cells-4.4 {every cell of the file} -body {
     set cells [etchar::cells::load $cells_file]
-    lmap name [dict keys $cells] {etchar::cells::is_combinational [dict get $cells $name]}
-} -result {1 1 1 1 0 0}
+    lmap name [dict keys $cells] {etchar::cells::is_sequential [dict get $cells $name]}
+} -result {0 0 0 0 0 1}
 
 if {[info script] eq $::argv0} {
     cleanupTests

@@ -80,6 +80,127 @@ test decks-3.2 {a slower corner stretches the step and the window alike} -body {
         [format %.4g [expr {[etchar::decks::window $slow 60e-12 1e-12] * 1e9}]]
 } -result {1.11 8.4 16.4}
 
+# THREE-STATE FRAME
+# Contexts as stage builds them, without the kit: an inverter and ebufn_2 at tt 1.8 V.
+
+proc decks_cell {name inputs outputs {three_state {}}} {
+    set facts [dict merge [decks_facts {} 1.0] {
+        input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0
+        output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0
+        slew_lower_threshold_pct_fall 20.0 slew_upper_threshold_pct_fall 80.0
+    }]
+    dict create cell $name variant test definition [dict create three_state $three_state] \
+        netlist [dict create name $name ports [concat $inputs VGND VNB VPB VPWR $outputs] path $name.spice] \
+        corner {name tt_025C_1v80 process tt vdd 1.8 temp 25} facts $facts models "" \
+        inputs $inputs outputs $outputs largest_load 10e-15 settle_scale 1.0
+}
+
+set decks_inv [decks_cell inv_1 A Y]
+set decks_ebufn [decks_cell ebufn_2 {A TE_B} Z {Z TE_B}]
+
+# First matching deck line
+proc decks_line {text pattern} {
+    lsearch -inline -glob [split $text \n] $pattern
+}
+
+test decks-4.1 {a frame without three-state outputs has no pull branch} -body {
+    set frame [etchar::decks::frame $::decks_inv]
+    list [regexp {vhold_|spull_|etchar_pull} $frame] \
+        [string match "*xcell a vgnd vnb vpb vpwr y inv_1\ncload_y y 0 1f\n\n.control*" $frame] \
+        [expr {$frame eq [etchar::decks::frame [dict remove $::decks_inv definition]]}]
+} -result {0 1 1}
+
+test decks-4.2 {a three-state frame holds the four pull lines and the switch model once} -body {
+    set lines [split [etchar::decks::frame $::decks_ebufn] \n]
+    list [lsearch -all -inline -regexp $lines {^(vhold|spull|rpull|vrail)_}] \
+        [lsearch -all -inline -glob $lines .model*]
+} -result {{{vhold_z hold_z 0 pwl(0 0 1 0)} {spull_z z pull_z hold_z 0 etchar_pull} {rpull_z pull_z rail_z 1e6} {vrail_z rail_z 0 pwl(0 0 1 0)}} {{.model etchar_pull sw vt=0.5 vh=0 ron=1 roff=1e15}}}
+
+# PULL BRANCH
+
+test decks-5.1 {open: the switch control low, the weak resistor and the rail at 0} -body {
+    split [etchar::decks::Pull $::decks_ebufn open] \n
+} -result {{alter @vhold_z[pwl] = [ 0 0 1 0 ]} {alter rpull_z 1.000000e+06} {alter @vrail_z[pwl] = [ 0 0 1 0 ]}}
+
+test decks-5.2 {low and high: the switch closed through the weak resistor to either rail} -body {
+    list [split [etchar::decks::Pull $::decks_ebufn low] \n] [split [etchar::decks::Pull $::decks_ebufn high] \n]
+} -result {{{alter @vhold_z[pwl] = [ 0 1 1 1 ]} {alter rpull_z 1.000000e+06} {alter @vrail_z[pwl] = [ 0 0 1 0 ]}} {{alter @vhold_z[pwl] = [ 0 1 1 1 ]} {alter rpull_z 1.000000e+06} {alter @vrail_z[pwl] = [ 0 1.8 1 1.8 ]}}}
+
+test decks-5.3 {drive: the given PWL through the hold resistance} -body {
+    split [etchar::decks::Pull $::decks_ebufn drive {0 0 1e-10 1.8}] \n
+} -result {{alter @vhold_z[pwl] = [ 0 1 1 1 ]} {alter rpull_z 1.000000e+00} {alter @vrail_z[pwl] = [ 0 0 1e-10 1.8 ]}}
+
+test decks-5.4 {hold: the pull resistance to the level, open from release to close} -body {
+    split [etchar::decks::Pull $::decks_ebufn hold 1.8 30e-12 2e-9] \n
+} -result {{alter @vhold_z[pwl] = [ 0 1 3.000000e-11 1 3.100000e-11 0 2.000000e-09 0 2.001000e-09 1 ]} {alter rpull_z 1.000000e+05} {alter @vrail_z[pwl] = [ 0 1.8 1 1.8 ]}}
+
+test decks-5.5 {an unknown pull mode fails, and a cell without three-state outputs gets no lines} -body {
+    list [catch {etchar::decks::Pull $::decks_ebufn weak} message] $message \
+        [etchar::decks::Pull $::decks_inv high]
+} -result {1 {unknown pull mode weak} {}}
+
+# LOADS
+
+test decks-6.1 {the load of a three-state output is the index less its own capacitance} -body {
+    set context [dict replace $::decks_ebufn own_capacitance {Z 3e-15}]
+    list [etchar::decks::Loads $context 10e-15] [etchar::decks::Loads $context 3e-15] \
+        [etchar::decks::Loads $::decks_inv 10e-15]
+} -result {{alter cload_z 7.000000e-15} {alter cload_z 0.000000e+00} {alter cload_y 1.000000e-14}}
+
+test decks-6.2 {an index just below the own capacitance fails} -body {
+    etchar::decks::Loads [dict replace $::decks_ebufn own_capacitance {Z 3e-15}] [expr {3e-15 - 1e-18}]
+} -returnCodes error -result {load index 2.999e-15 F lies below Z's own capacitance 3e-15 F}
+
+# ENABLE AND DISABLE POINTS
+
+test decks-7.1 {driven 1: Z rises when enabled and falls from level_pulled under a pull to 0} -body {
+    set text [etchar::decks::three_state_point $::decks_ebufn e.TE_B.1.50.5 TE_B {A 1 TE_B 1} \
+        1 0 50e-12 5e-15 Z]
+    list [regexp {\{\{} $text] \
+        [decks_line $text "meas tran enable_delay *"] \
+        [decks_line $text "let disable_level *"] \
+        [string match "* targ v(z) val=\$&disable_level fall=1 *" [decks_line $text "meas tran disable_delay *"]] \
+        [decks_line $text "alter @vrail_z*"] \
+        [string match {alter @vte_b[[]pwl] = [[] 0 1.8 5.000000e-11 1.8 * 0 * 0 * 1.8 ]} \
+            [decks_line $text "alter @vte_b*"]]
+} -result {0 {meas tran enable_delay trig v(te_b) val=0.9 fall=1 td=5.000000e-11 targ v(z) val=0.9 rise=1 td=5.000000e-11} {let disable_level = level_pulled - 0.18} 1 {alter @vrail_z[pwl] = [ 0 0 1 0 ]} 1}
+
+test decks-7.2 {driven 0: Z falls when enabled and rises from level_pulled under a pull to vdd} -body {
+    set text [etchar::decks::three_state_point $::decks_ebufn e.TE_B.0.50.5 TE_B {A 0 TE_B 1} \
+        0 0 50e-12 5e-15 Z]
+    list [regexp {\{\{} $text] \
+        [decks_line $text "meas tran enable_delay *"] \
+        [decks_line $text "let disable_level *"] \
+        [string match "* targ v(z) val=\$&disable_level rise=1 *" [decks_line $text "meas tran disable_delay *"]] \
+        [decks_line $text "alter @vrail_z*"] \
+        [decks_line $text "alter @va?pwl*"]
+} -result {0 {meas tran enable_delay trig v(te_b) val=0.9 fall=1 td=5.000000e-11 targ v(z) val=0.9 fall=1 td=5.000000e-11} {let disable_level = level_pulled + 0.18} 1 {alter @vrail_z[pwl] = [ 0 1.8 1 1.8 ]} {alter @va[pwl] = [ 0 0 1 0 ]}}
+
+test decks-7.3 {an enable pin that enables high starts low} -body {
+    set context [decks_cell ebufn_test {A EN} Z {Z !EN}]
+    set text [etchar::decks::three_state_point $context e.EN.1.50.5 EN {A 1 EN 0} 1 1 50e-12 5e-15 Z]
+    list [string match {alter @ven[[]pwl] = [[] 0 0 5.000000e-11 0 * 1.8 * 1.8 * 0 ]} \
+            [decks_line $text "alter @ven*"]] \
+        [decks_line $text "meas tran enable_delay *"]
+} -result {1 {meas tran enable_delay trig v(en) val=0.9 rise=1 td=5.000000e-11 targ v(z) val=0.9 rise=1 td=5.000000e-11}}
+
+test decks-7.4 {the inverted pulse starts at vdd, falls at start, rises at the middle, mirroring the plain one} -body {
+    set facts [decks_facts $::decks_waveform 1.0]
+    set plain [etchar::decks::pulse $facts 0.1e-9 1.8 50e-12 1e-9]
+    set inverted [etchar::decks::pulse $facts 0.1e-9 1.8 50e-12 1e-9 1]
+    list [lmap value $inverted {format %.4g $value}] \
+        [lsort -unique [lmap {time level} $plain {mirror_time mirror_level} $inverted {
+            list [expr {$time == $mirror_time}] [format %.4g [expr {$level + $mirror_level}]]
+        }]]
+} -result {{0 1.8 5e-11 1.8 1.333e-10 0.9 2.167e-10 0 1e-09 0 1.083e-09 0.9 1.167e-09 1.8} {{1 1.8}}}
+
+# 60 ps with no waveform is a 100 ps ramp; 1.7 x 100 kohm gives 0.85 ns at the 5 fF floor.
+test decks-7.5 {the disable window grows with 1.7 R times the load above a 5 fF floor} -body {
+    lmap load {1e-15 4.99e-15 5.01e-15 10e-15 20e-15} {
+        format %.5g [expr {[etchar::decks::disable_window $::decks_ebufn 60e-12 $load] * 1e9}]
+    }
+} -result {1.25 1.25 1.2517 2.1 3.8}
+
 if {[info script] eq $::argv0} {
     cleanupTests
 }

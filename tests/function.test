@@ -298,6 +298,123 @@ test function-8.6 {a garbled stated function fails} -body {
     etchar::function::agree inv_8 Y "!A)" $fn_inv
 } -returnCodes error -result "function '!A)' does not parse"
 
+# THREE-STATE LEVELS
+
+# Truth table rows of an output that floats (Z) where floats holds and follows body
+# elsewhere, both Tcl expressions over the inputs.
+proc fn_three_state {inputs output body floats} {
+    set rows {}
+    foreach vector [etchar::function::vectors $inputs] {
+        set levels [dict values $vector]
+        if {[apply [list $inputs "expr {$floats}"] {*}$levels]} {
+            set value Z
+        } else {
+            set value [apply [list $inputs "expr {($body) ? 1 : 0}"] {*}$levels]
+        }
+        lappend rows [list $vector [dict create $output $value]]
+    }
+    return $rows
+}
+
+set fn_ebufn [fn_three_state {A TE_B} Z {$A} {$TE_B}]
+
+test function-9.1 {both readings low give 0, both high give 1, low then high float} -body {
+    list [etchar::function::three_state_level 0.0 0.009 1.8] \
+        [etchar::function::three_state_level 1.791 1.8 1.8] \
+        [etchar::function::three_state_level 0.0 1.8 1.8] \
+        [etchar::function::three_state_level 0.179 1.621 1.8]
+} -result {0 1 Z Z}
+
+test function-9.2 {a reading pulled low just past 0.1*vdd is undecided} -body {
+    etchar::function::three_state_level 0.181 1.8 1.8 "ebufn_2 at A 0 TE_B 1"
+} -returnCodes error \
+    -result "ebufn_2 at A 0 TE_B 1, pulled low: output settles at 0.181 V, within neither 10% of a rail (vdd 1.8 V)"
+
+test function-9.3 {a reading pulled high just short of 0.9*vdd is undecided} -body {
+    etchar::function::three_state_level 0.0 1.619 1.8 "ebufn_2 at A 0 TE_B 1"
+} -returnCodes error \
+    -result "ebufn_2 at A 0 TE_B 1, pulled high: output settles at 1.619 V, within neither 10% of a rail (vdd 1.8 V)"
+
+test function-9.4 {high when pulled low and low when pulled high fails} -body {
+    etchar::function::three_state_level 1.8 0.0 1.8 "ebufn_2 at A 1 TE_B 1"
+} -returnCodes error \
+    -result "ebufn_2 at A 1 TE_B 1: output reads 1.8 V pulled low and 0.0 V pulled high, against both pulls"
+
+test function-9.5 {a driven reading just past 10% of vdd from its rail is undecided, either pull} -body {
+    list [catch {etchar::function::three_state_level 1.619 1.8 1.8 "ebufn_2 at A 1 TE_B 0"} message] \
+        $message \
+        [catch {etchar::function::three_state_level 0.0 0.181 1.8 "ebufn_2 at A 0 TE_B 0"} message] \
+        $message
+} -result {1 {ebufn_2 at A 1 TE_B 0, pulled low: output settles at 1.619 V, within neither 10% of a rail (vdd 1.8 V)} 1 {ebufn_2 at A 0 TE_B 0, pulled high: output settles at 0.181 V, within neither 10% of a rail (vdd 1.8 V)}}
+
+# THREE-STATE EXPRESSIONS
+
+test function-10.1 {ebufn_2: floating rows are don't-cares of the function} -body {
+    etchar::function::expression {A TE_B} Z $fn_ebufn
+} -result "(A)"
+
+test function-10.2 {ebufn_2: the floating rows give the three_state condition} -body {
+    etchar::function::expression {A TE_B} Z $fn_ebufn 1
+} -result "(TE_B)"
+
+test function-10.3 {an output that always floats has function 0} -body {
+    set rows [fn_three_state {A TE_B} Z {$A} 1]
+    list [etchar::function::expression {A TE_B} Z $rows] [etchar::function::expression {A TE_B} Z $rows 1]
+} -result {0 1}
+
+test function-10.4 {an output driven 1 wherever it is driven has function 1} -body {
+    etchar::function::expression {A TE_B} Z [fn_three_state {A TE_B} Z 1 {$TE_B}]
+} -result 1
+
+# DATA AND ENABLE ARCS
+
+test function-11.1 {ebufn_2: A has one data state and TE_B none} -body {
+    etchar::function::arcs {A TE_B} Z $fn_ebufn
+} -result {A {{side {TE_B 0} sense positive_unate}}}
+
+test function-11.2 {ebufn_2: TE_B enables low, driving 0 and 1} -body {
+    etchar::function::enable_arcs {A TE_B} Z $fn_ebufn
+} -result {TE_B {{side {A 0} driven 0 enabling 0} {side {A 1} driven 1 enabling 0}}}
+
+test function-11.3 {a pin that enables high in one state and low in another fails} -body {
+    etchar::function::enable_arcs {EN S} Z [fn_three_state {EN S} Z 1 {$EN ^ $S}]
+} -returnCodes error -result "EN enables Z when high in some states and when low in others"
+
+test function-11.4 {an active-high enable} -body {
+    etchar::function::enable_arcs {A EN} Z [fn_three_state {A EN} Z {$A} {!$EN}]
+} -result {EN {{side {A 0} driven 0 enabling 1} {side {A 1} driven 1 enabling 1}}}
+
+# AGREEMENT OF A THREE-STATE OUTPUT
+
+test function-12.1 {functions that differ only where the output floats agree} -body {
+    list [etchar::function::agree ebufn_2 Z A $fn_ebufn] \
+        [etchar::function::agree ebufn_2 Z "A&!TE_B" $fn_ebufn] \
+        [etchar::function::agree ebufn_2 Z "A|TE_B" $fn_ebufn]
+} -result {{} {} {}}
+
+test function-12.2 {a function wrong where the output is driven fails} -body {
+    etchar::function::agree ebufn_2 Z "!A" $fn_ebufn
+} -returnCodes error \
+    -result "ebufn_2: stated function Z = !A gives 1 at A 0 TE_B 0, the netlist gives 0"
+
+test function-12.3 {the stated three_state condition agrees} -body {
+    etchar::function::agree_three_state ebufn_2 Z TE_B $fn_ebufn
+} -result {}
+
+test function-12.4 {an inverted three_state condition fails where the output is driven} -body {
+    etchar::function::agree_three_state ebufn_2 Z "!TE_B" $fn_ebufn
+} -returnCodes error \
+    -result "ebufn_2: stated three_state Z = !TE_B gives 1 at A 0 TE_B 0, the netlist drives there"
+
+test function-12.5 {a narrow three_state condition fails where the output floats} -body {
+    etchar::function::agree_three_state ebufn_2 Z "TE_B&A" $fn_ebufn
+} -returnCodes error \
+    -result "ebufn_2: stated three_state Z = TE_B&A gives 0 at A 0 TE_B 1, the netlist floats there"
+
+test function-12.6 {a three_state condition naming a pin that is not an input fails} -body {
+    etchar::function::agree_three_state ebufn_2 Z "EN" $fn_ebufn
+} -returnCodes error -result "function 'EN' names EN, which is not an input"
+
 if {[info script] eq $::argv0} {
     cleanupTests
 }

@@ -197,6 +197,58 @@ test liberty-4.6 {a state on another index, or a file with no cell, fails} -body
         [catch {etchar::liberty::slowest_misses [file join $::liberty_scratch nothing.lib]}]
 } -result {1 1 1 1}
 
+# THREE-STATE OUTPUTS
+# ebufn_2 on a 1 by 2 grid: A to Z, and the enable and disable groups of TE_B.
+
+proc liberty_enable {type when delays} {
+    set arc [dict replace [liberty_arc $when $delays] related_pin TE_B timing_type $type \
+        sense [expr {$type eq "three_state_enable" ? "negative_unate" : "positive_unate"}]]
+    if {$when ne ""} {
+        dict set arc sdf_cond [expr {$when eq "A" ? "A == 1'b1" : "A == 1'b0"}]
+    }
+    return $arc
+}
+
+proc liberty_ebufn {name arcs} {
+    set cell [liberty_cell $name 1]
+    lassign [dict get $cell pins] input output
+    set data [dict replace [liberty_arc "" {0.1 0.2}] sense positive_unate]
+    dict set cell pins [list $input [dict replace $input name TE_B] \
+        [dict replace $output name Z function "(A)" three_state "(TE_B)" capacitance 0.0025 \
+            timing [concat [list $data] $arcs]]]
+    return $cell
+}
+
+test liberty-5.1 {a three-state output writes its three_state condition and capacitance} -body {
+    set text [etchar::liberty::cell [liberty_ebufn test_ebufn {}]]
+    set output [string range $text [string first {pin ("Z")} $text] end]
+    list [regexp -line {^      three_state : "\(TE_B\)";$} $output] \
+        [regexp -line {^      capacitance : 0.0025;$} $output] \
+        [regexp {three_state :} [etchar::liberty::cell [liberty_cell test_inv]]]
+} -result {1 1 0}
+
+test liberty-5.2 {an arc writes its timing_type, combinational when it has none} -body {
+    set text [etchar::liberty::cell [liberty_ebufn test_ebufn [list \
+        [liberty_enable three_state_enable "" {0.1 0.2}] [liberty_enable three_state_disable "" {0.3 0.4}]]]]
+    lmap {- type} [regexp -all -inline {timing_type : "([a-z_]+)";} $text] {set type}
+} -result {combinational three_state_enable three_state_disable}
+
+test liberty-5.3 {an arc whose tables hold only cell_rise and cell_fall writes only those} -body {
+    set arc [liberty_enable three_state_disable "" {0.3 0.4}]
+    dict set arc tables [dict remove [dict get $arc tables] rise_transition fall_transition]
+    set text [etchar::liberty::Timing $arc]
+    lmap {- kind} [regexp -all -inline {(cell_rise|rise_transition|cell_fall|fall_transition) \(} $text] {set kind}
+} -result {cell_rise cell_fall}
+
+test liberty-5.4 {enable and disable groups of one pin are kept apart by timing_type} -body {
+    set defaults [liberty_write defaults_only [liberty_ebufn defaults_only [list \
+        [liberty_enable three_state_enable "" {0.1 0.2}] [liberty_enable three_state_disable "" {0.3 0.4}]]] 1]
+    set states [liberty_write enable_states [liberty_ebufn enable_states [list \
+        [liberty_enable three_state_enable "" {0.1 0.2}] [liberty_enable three_state_enable !A {0.1 0.15}] \
+        [liberty_enable three_state_enable A {0.09 0.2}] [liberty_enable three_state_disable "" {0.3 0.4}]]] 1]
+    list [etchar::liberty::slowest_misses $defaults] [etchar::liberty::slowest_misses $states]
+} -result {{} {}}
+
 file delete -force $liberty_scratch
 
 if {[info script] eq $::argv0} {

@@ -226,6 +226,14 @@ test reduce-4.4 {leakage is kept per state; a negative power or a missing one fa
         [catch {etchar::reduce::leakage {} t.0} message] $message
 } -result {{3e-12 2e-12} 1 1 {point t.0 has no leakage}}
 
+test reduce-4.5 {a floating output may lie within 10% of a rail, and just past it fails} -body {
+    set near [dict create c.A.0 [dict replace [reduce_charge 3e-15 5e-15] level_middle -0.051]]
+    set far [dict create c.A.0 [dict replace [reduce_charge 3e-15 5e-15] level_middle 1.619]]
+    list [catch {etchar::reduce::capacitance $near c.A.0 1.8}] \
+        [format %.3g [expr {[dict get [etchar::reduce::capacitance $near c.A.0 1.8 1] rise] * 1e15}]] \
+        [catch {etchar::reduce::capacitance $far c.A.0 1.8 1} message] $message
+} -result {1 3 1 {point c.A.0 level_middle: output at 1.619 V, not settled at a rail}}
+
 # CONTAMINATION REPORT
 
 test reduce-5.1 {the report gives the least delay of each edge, where it lies and its state} -body {
@@ -235,6 +243,165 @@ test reduce-5.1 {the report gives the least delay of each edge, where it lies an
     set lines [split [etchar::reduce::contamination_report cell A X {!B B} $fastest {0.01} {0.001 0.002} 1e-9] \n]
     lmap line $lines {lrange $line 3 end}
 } -result {{rise 0.05000 0.01000 0.00200 !B} {fall 0.07000 0.01000 0.00200 B}}
+
+# THREE-STATE TABLES
+
+# One enable point, times in ps
+proc reduce_enable_point {enable enable_slew disable disable_slew} {
+    set scale 1e-12
+    dict create enable_delay [expr {$enable * $scale}] enable_slew [expr {$enable_slew * $scale}] \
+        disable_delay [expr {$disable * $scale}] disable_slew [expr {$disable_slew * $scale}] \
+        level_start 0.0 level_enabled 1.8 level_pulled 1.75 level_stop 0.0
+}
+
+# A one-point grid
+proc reduce_enable_one {changes {driven 1}} {
+    set id [etchar::reduce::enable_id TE_B 0 10e-12 1e-15]
+    set values [dict merge [reduce_enable_point 11 15 71 33] $changes]
+    etchar::reduce::three_state_tables [dict create $id $values] TE_B \
+        [list [dict create side {A 1} driven $driven enabling 0]] {10e-12} {1e-15} 1.0 1.8
+}
+
+test reduce-6.1 {a state driven 1 fills enable rise and disable fall tables, rows over transitions} -body {
+    set points {}
+    foreach {transition load values} {
+        10e-12 1e-15 {11 15 71 33} 10e-12 10e-15 {12 30 72 66}
+        100e-12 1e-15 {13 45 73 99} 100e-12 10e-15 {14 60 74 132}
+    } {
+        dict set points [etchar::reduce::enable_id TE_B 0 $transition $load] [reduce_enable_point {*}$values]
+    }
+    set tables [lindex [etchar::reduce::three_state_tables $points TE_B \
+        {{side {A 1} driven 1 enabling 0}} {10e-12 100e-12} {1e-15 10e-15} 0.75 1.8] 0]
+    list [dict keys $tables] [reduce_ps [dict get $tables enable_cell_rise]] \
+        [reduce_ps [dict get $tables enable_rise_transition]] \
+        [reduce_ps [dict get $tables disable_cell_fall]] \
+        [reduce_ps [dict get $tables disable_fall_transition]]
+} -result {{enable_cell_rise enable_rise_transition disable_cell_fall disable_fall_transition} {{11 12} {13 14}} {{20 40} {60 80}} {{71 72} {73 74}} {{44 88} {132 176}}}
+
+test reduce-6.2 {a missing point or a missing key fails, naming the point} -body {
+    list [catch {etchar::reduce::three_state_tables {} TE_B {{side {A 1} driven 1 enabling 0}} \
+            {10e-12} {1e-15} 1.0 1.8} message] $message \
+        [catch {etchar::reduce::three_state_tables \
+            [dict create e.TE_B.0.10.1 [dict remove [reduce_enable_point 11 15 71 33] disable_slew]] \
+            TE_B {{side {A 1} driven 1 enabling 0}} {10e-12} {1e-15} 1.0 1.8} message] $message
+} -result {1 {point e.TE_B.0.10.1 has no result} 1 {point e.TE_B.0.10.1 has no disable_slew}}
+
+test reduce-6.3 {the output starts within 2% of the supply of the other rail, for either driven level} -body {
+    set low {level_start 1.8 level_enabled 0.0 level_pulled 0.05}
+    list [catch {reduce_enable_one {level_start 0.0359}}] \
+        [catch {reduce_enable_one {level_start 0.0361}} message] \
+        [string match "point e.TE_B.0.10.1 before the enabling edge: output at 0.0361 V, not within 2% of the low rail" $message] \
+        [catch {reduce_enable_one [dict replace $low level_start 1.7641] 0}] \
+        [catch {reduce_enable_one [dict replace $low level_start 1.7639] 0} message] \
+        [string match "*before the enabling edge*not within 2% of the high rail" $message]
+} -result {0 1 1 0 1 1}
+
+test reduce-6.4 {under the disable pull the output stays within half the supply of its driven rail} -body {
+    list [catch {reduce_enable_one {level_pulled 0.901}}] \
+        [catch {reduce_enable_one {level_pulled 0.899}} message] $message \
+        [catch {reduce_enable_one {level_start 1.8 level_enabled 0.0 level_pulled 0.899} 0}] \
+        [catch {reduce_enable_one {level_start 1.8 level_enabled 0.0 level_pulled 0.901} 0}]
+} -result {0 1 {point e.TE_B.0.10.1: under the disable pull the output is driven to only 0.899 V, nearer the other rail} 0 1}
+
+test reduce-6.5 {a zero or negative enable or disable slew fails} -body {
+    list [catch {reduce_enable_one {enable_slew 0.0}} message] $message \
+        [catch {reduce_enable_one {enable_slew -1e-12}}] \
+        [catch {reduce_enable_one {disable_slew 0.0}}] \
+        [catch {reduce_enable_one {disable_slew -1e-12}}]
+} -result {1 {point e.TE_B.0.10.1: enable slew 0.0 and disable slew 3.3e-11 must be positive} 1 1 1}
+
+test reduce-6.6 {a negative disable delay is kept} -body {
+    reduce_ps [dict get [lindex [reduce_enable_one {disable_delay -5e-12}] 0] disable_cell_fall]
+} -result {-5}
+
+# THREE-STATE ARCS
+
+# One state's tables, in ps
+proc reduce_enable_state {driven enable enable_slew disable disable_slew} {
+    set edge [expr {$driven ? "rise" : "fall"}]
+    set away [expr {$driven ? "fall" : "rise"}]
+    set tables {}
+    foreach kind [list enable_cell_$edge enable_${edge}_transition disable_cell_$away \
+            disable_${away}_transition] values [list $enable $enable_slew $disable $disable_slew] {
+        dict set tables $kind [list [lmap value $values {expr {$value * 1e-12}}]]
+    }
+    return $tables
+}
+
+proc reduce_ps_tables {tables} {
+    set result {}
+    dict for {kind rows} $tables {
+        lappend result $kind [reduce_ps $rows]
+    }
+    return $result
+}
+
+test reduce-7.1 {two states with one edge: the larger value wins at each entry, in both orders} -body {
+    set first [reduce_enable_state 1 {100 50} {10 20} {80 90} {30 40}]
+    set second [reduce_enable_state 1 {90 60} {11 19} {85 70} {31 39}]
+    lassign [etchar::reduce::three_state_arcs [list $first $second]] enable disable
+    lassign [etchar::reduce::three_state_arcs [list $second $first]] swapped_enable swapped_disable
+    list [reduce_ps_tables $enable] [reduce_ps_tables $disable] \
+        [expr {$swapped_enable eq $enable}] [expr {$swapped_disable eq $disable}]
+} -result {{cell_rise {{100 60}} rise_transition {{11 20}}} {cell_fall {{85 90}} fall_transition {{31 40}}} 1 1}
+
+test reduce-7.2 {states driven to 0 and 1 each give their own edge} -body {
+    set low [reduce_enable_state 0 {100 50} {10 20} {80 90} {30 40}]
+    set high [reduce_enable_state 1 {90 60} {11 19} {85 70} {31 39}]
+    lassign [etchar::reduce::three_state_arcs [list $low $high]] enable disable
+    list [reduce_ps_tables $enable] [reduce_ps_tables $disable]
+} -result {{cell_rise {{90 60}} rise_transition {{11 19}} cell_fall {{100 50}} fall_transition {{10 20}}} {cell_rise {{80 90}} rise_transition {{30 40}} cell_fall {{85 70}} fall_transition {{31 39}}}}
+
+test reduce-7.3 {no states fail} -body {
+    etchar::reduce::three_state_arcs {}
+} -returnCodes error -result {no state tables to reduce}
+
+# LEAKAGE OF A FLOATING OUTPUT
+
+test reduce-8.1 {the larger of the two held readings, in both orders} -body {
+    list [etchar::reduce::floating_leakage {t.1 {leakage 1e-12 leakage_low 2e-12 leakage_high 5e-12}} t.1] \
+        [etchar::reduce::floating_leakage {t.1 {leakage 1e-12 leakage_low 5e-12 leakage_high 2e-12}} t.1]
+} -result {5e-12 5e-12}
+
+test reduce-8.2 {a missing or negative reading fails} -body {
+    list [catch {etchar::reduce::floating_leakage {t.1 {leakage 1e-12 leakage_low 2e-12}} t.1} message] $message \
+        [catch {etchar::reduce::floating_leakage {} t.1} message] $message \
+        [catch {etchar::reduce::floating_leakage {t.1 {leakage_low 2e-12 leakage_high -1e-15}} t.1} message] \
+        $message
+} -result {1 {point t.1 has no leakage_high} 1 {point t.1 has no leakage_low} 1 {point t.1: supplies deliver -1e-15 W, less than nothing}}
+
+# GRID REFINEMENT WITH LABELS
+# Two states holding only cell_rise and cell_fall on a 2 by 2 grid whose delays cross:
+# each state interpolates well, the slowest of them would not.
+
+proc reduce_labelled {second_fall {labels {{state 0} {state 1}}} {slews 0}} {
+    set first [dict create cell_rise {{80e-12 120e-12} {120e-12 80e-12}} \
+        cell_fall {{80e-12 90e-12} {110e-12 120e-12}}]
+    set second [dict create cell_rise {{120e-12 80e-12} {80e-12 120e-12}} \
+        cell_fall {{80e-12 90e-12} {110e-12 120e-12}}]
+    set first_inside {cell_rise {{100e-12}} cell_fall {{100e-12}}}
+    set second_inside [dict create cell_rise {{100e-12}} cell_fall [list [list $second_fall]]]
+    if {$slews} {
+        set flat {{10e-12 10e-12} {10e-12 10e-12}}
+        foreach name {first second} {
+            dict set $name rise_transition $flat
+            dict set $name fall_transition $flat
+            dict set ${name}_inside rise_transition {{10e-12}}
+            dict set ${name}_inside fall_transition {{10e-12}}
+        }
+    }
+    etchar::reduce::interpolation_misses [list $first $second] [list $first_inside $second_inside] \
+        0.04 1.6e-12 $labels
+}
+
+test reduce-9.1 {with labels the tables are compared as given, with no propagation entry} -body {
+    list [reduce_labelled 100e-12] [lindex [reduce_labelled 100e-12 {} 1] 0 4]
+} -result {{} {propagation cell_rise: table 120 ps, simulated 100 ps}}
+
+test reduce-9.2 {a miss names the label of its table} -body {
+    set misses [reduce_labelled 110e-12]
+    list [llength $misses] [lrange [lindex $misses 0] 0 1] [lindex $misses 0 4]
+} -result {1 {0 0} {state 1 cell_fall: table 100 ps, simulated 110 ps}}
 
 if {[info script] eq $::argv0} {
     cleanupTests

@@ -14,10 +14,23 @@ proc sample_path {variant name} {
 }
 
 # Least delay of each related pin and edge over the per-state groups, from the tables.
+# A data arc with one state and no condition has only its default group, whose state
+# the report writes as "-". Three-state enable and disable groups are not in the report.
 proc sample_least {path cell} {
     set result {}
-    foreach arc [etchar::header::cell_timing $path $cell] {
-        if {[dict get $arc when] eq ""} {
+    set arcs [etchar::header::cell_timing $path $cell]
+    set conditioned {}
+    foreach arc $arcs {
+        if {[dict get $arc when] ne ""} {
+            dict set conditioned [dict get $arc related_pin] 1
+        }
+    }
+    foreach arc $arcs {
+        if {[dict get $arc timing_type] ni {"" combinational}} {
+            continue
+        }
+        set pin [dict get $arc related_pin]
+        if {([dict get $arc when] eq "") == [dict exists $conditioned $pin]} {
             continue
         }
         foreach edge {rise fall} {
@@ -28,8 +41,9 @@ proc sample_least {path cell} {
                 foreach value $values {
                     set key [list [dict get $arc related_pin] $edge]
                     if {![dict exists $result $key] || $value < [lindex [dict get $result $key] 0]} {
+                        set state [expr {[dict get $arc when] eq "" ? "-" : [dict get $arc when]}]
                         dict set result $key [list $value [lindex [dict get $table index_1] $row] \
-                            [lindex [dict get $table index_2] $column] [dict get $arc when]]
+                            [lindex [dict get $table index_2] $column] $state]
                     }
                     incr column
                 }
@@ -56,7 +70,7 @@ proc sample_report {path} {
 }
 
 foreach {number variant short keys} {1 hd_plain xor2_1 4 2 hdll_plain xor2_1 4 3 hd_plain mux2_1 6
-        4 hdll_plain mux2_1 6} {
+        4 hdll_plain mux2_1 6 5 hd_plain ebufn_2 2 6 hdll_plain ebufn_2 2} {
     set library [string map {_plain ""} $variant]
     set cell sky130_fd_sc_${library}__$short
     test sample-$number.1 "$variant $short: the contamination report gives the least per-state delay of each edge" -body {

@@ -64,6 +64,6 @@ proc ::etchar::cells::get {cells name} {
     return [dict get $cells $name]
 }
 
-proc ::etchar::cells::is_combinational {cell} {
-    expr {[dict get $cell ff] eq "" && [dict get $cell three_state] eq ""}
+proc ::etchar::cells::is_sequential {cell} {
+    expr {[dict get $cell ff] ne ""}
 }

@@ -16,8 +16,23 @@ namespace eval ::etchar::decks {
     variable tail 20e-12       ;# simulated past the last measurement, which must lie inside
     variable gmin_default 1e-12
     # Leakage is taken with gmin lowered, because the default 1 pS across every junction
-    # carries more current than an off sky130 inverter leaks.
+    # carries more current than an off sky130 inverter leaks, and with abstol lowered,
+    # because the default 1 pA lets a leakage of a few pA settle anywhere within about
+    # 1 pA of its value (ebufn_2 hdll read 2.61 pW at one vector after another operating
+    # point and 3.47 pW alone).
     variable gmin_leakage 1e-15
+    variable abstol_default 1e-12
+    variable abstol_leakage 1e-16
+    # Three-state outputs carry a pull branch: a switch, a resistor and a rail source. The
+    # disable pull is chosen in doc/method.rst (Three-state outputs). The weak pull reads
+    # a floating output in DC and moves a driven one by about 0.5% of the supply.
+    variable pull_resistance 1e5
+    variable weak_resistance 1e6
+    variable hold_resistance 1.0
+    variable release 20e-12    ;# the hold lets go this long before the enabling edge
+}
+
+namespace eval ::etchar::decks {
     variable templates
     array set templates {}
 }
@@ -103,15 +118,18 @@ proc ::etchar::decks::edge_length {facts transition} {
     lindex [edge $facts $transition] end-1
 }
 
-# A PWL that rises at start and falls at middle, both with the driver waveform.
-proc ::etchar::decks::pulse {facts transition vdd start middle} {
+# A PWL that rises at start and falls at middle, both with the driver waveform, or
+# falls first and rises again when inverted.
+proc ::etchar::decks::pulse {facts transition vdd start middle {inverted 0}} {
     set shape [edge $facts $transition]
-    set points [list 0 0]
+    set points [list 0 [expr {$inverted ? $vdd : 0}]]
     foreach {time share} $shape {
-        lappend points [Time [expr {$start + $time}]] [format %.6g [expr {$share * $vdd}]]
+        set level [expr {$inverted ? 1.0 - $share : $share}]
+        lappend points [Time [expr {$start + $time}]] [format %.6g [expr {$level * $vdd}]]
     }
     foreach {time share} $shape {
-        lappend points [Time [expr {$middle + $time}]] [format %.6g [expr {(1.0 - $share) * $vdd}]]
+        set level [expr {$inverted ? $share : 1.0 - $share}]
+        lappend points [Time [expr {$middle + $time}]] [format %.6g [expr {$level * $vdd}]]
     }
     return $points
 }
@@ -129,6 +147,17 @@ proc ::etchar::decks::frame {context} {
     set loads {}
     foreach pin [dict get $context outputs] {
         lappend loads "cload_[string tolower $pin] [string tolower $pin] 0 1f"
+    }
+    set pulled [ThreeState $context]
+    foreach pin $pulled {
+        set node [string tolower $pin]
+        lappend loads "vhold_$node hold_$node 0 pwl(0 0 1 0)" \
+            "spull_$node $node pull_$node hold_$node 0 etchar_pull" \
+            "rpull_$node pull_$node rail_$node 1e6" \
+            "vrail_$node rail_$node 0 pwl(0 0 1 0)"
+    }
+    if {[llength $pulled]} {
+        lappend loads ".model etchar_pull sw vt=0.5 vh=0 ron=1 roff=1e15"
     }
     set ports [lmap port [dict get $context netlist ports] {string tolower $port}]
     set corner [dict get $context corner]
@@ -162,10 +191,95 @@ proc ::etchar::decks::Drive {context vector {pin ""} {pwl ""}} {
     join $lines \n
 }
 
+# The load index of a three-state output is a total capacitance, because OpenSTA adds
+# the pin's own capacitance to its net: the deck places the index less that capacitance.
 proc ::etchar::decks::Loads {context farads} {
     set lines {}
     foreach output [dict get $context outputs] {
-        lappend lines "alter cload_[string tolower $output] [format %.6e $farads]"
+        set external [expr {$farads - [Own $context $output]}]
+        if {$external < 0} {
+            error "load index [format %.6g $farads] F lies below $output's own capacitance\
+                [format %.6g [Own $context $output]] F"
+        }
+        lappend lines "alter cload_[string tolower $output] [format %.6e $external]"
+    }
+    join $lines \n
+}
+
+proc ::etchar::decks::Own {context output} {
+    if {[dict exists $context own_capacitance $output]} {
+        return [dict get $context own_capacitance $output]
+    }
+    return 0.0
+}
+
+# Outputs with a pull branch: the three-state outputs of the cell definition.
+proc ::etchar::decks::ThreeState {context} {
+    set result {}
+    if {[dict exists $context definition three_state]} {
+        foreach {pin condition} [dict get $context definition three_state] {
+            lappend result $pin
+        }
+    }
+    return $result
+}
+
+# Whether every three-state output floats, by the cell definition, at both levels of pin.
+proc ::etchar::decks::Floats {context vector pin} {
+    foreach {output condition} [dict get $context definition three_state] {
+        foreach level {0 1} {
+            set assigned [dict merge $vector [dict create $pin $level]]
+            if {![::etchar::function::evaluate $condition $assigned]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Settings of every pull branch for one point. Each point sets all of them, because a
+# session keeps what the point before it altered. mode: open, low or high (the weak
+# pull), drive PWL (the rail source straight onto the pin), or hold LEVEL RELEASE CLOSE
+# (the disable pull to LEVEL, open from RELEASE to CLOSE).
+proc ::etchar::decks::Pull {context mode args} {
+    variable pull_resistance
+    variable weak_resistance
+    variable hold_resistance
+    set vdd [dict get $context corner vdd]
+    set lines {}
+    foreach output [ThreeState $context] {
+        set node [string tolower $output]
+        switch -- $mode {
+            open {
+                set hold {0 0 1 0}
+                set resistance $weak_resistance
+                set rail {0 0 1 0}
+            }
+            low - high {
+                set hold {0 1 1 1}
+                set resistance $weak_resistance
+                set level [expr {$mode eq "high" ? $vdd : 0}]
+                set rail [list 0 $level 1 $level]
+            }
+            drive {
+                set hold {0 1 1 1}
+                set resistance $hold_resistance
+                set rail [lindex $args 0]
+            }
+            hold {
+                lassign $args level release close
+                set hold [list 0 1 [Time $release] 1 [Time [expr {$release + 1e-12}]] 0 \
+                    [Time $close] 0 [Time [expr {$close + 1e-12}]] 1]
+                set resistance $pull_resistance
+                set rail [list 0 $level 1 $level]
+            }
+            default {
+                error "unknown pull mode $mode"
+            }
+        }
+        lappend lines "alter @vhold_$node\[pwl\] = \[ [join $hold] \]" \
+            "alter rpull_$node [format %.6e $resistance]" \
+            "alter @vrail_$node\[pwl\] = \[ [join $rail] \]"
     }
     join $lines \n
 }
@@ -176,6 +290,8 @@ proc ::etchar::decks::Loads {context farads} {
 proc ::etchar::decks::truth_point {context id vector} {
     variable gmin_default
     variable gmin_leakage
+    variable abstol_default
+    variable abstol_leakage
     set levels {}
     set nodes {}
     foreach output [dict get $context outputs] {
@@ -183,14 +299,45 @@ proc ::etchar::decks::truth_point {context id vector} {
         lappend nodes v($node)
         lappend levels "let level_$node = v($node)" "echo \"@ $id level_$output \$&level_$node\""
     }
-    set text [render truth [dict create ID $id DRIVE [Drive $context $vector] \
-        GMIN $gmin_leakage SAVE [join $nodes] LEVELS [join $levels \n]]]
-    append text \n [render leakage [dict create ID $id VDD [dict get $context corner vdd] \
-        GMIN_DEFAULT $gmin_default]]
+    set drive [Drive $context $vector]
+    set pulled [ThreeState $context]
+    if {[llength $pulled]} {
+        append drive \n [Pull $context open]
+    }
+    set text [render truth [dict create ID $id DRIVE $drive GMIN $gmin_leakage \
+        ABSTOL $abstol_leakage SAVE [join $nodes] LEVELS [join $levels \n]]]
+    append text \n [render leakage [dict create ID $id SIDE "" VDD [dict get $context corner vdd] \
+        GMIN_DEFAULT $gmin_default ABSTOL_DEFAULT $abstol_default]]
+
+    # a three-state output read again under the weak pull to each rail
+    foreach side {low high} {
+        if {![llength $pulled]} {
+            break
+        }
+        set levels {}
+        foreach output $pulled {
+            set node [string tolower $output]
+            lappend levels "let level_$node = v($node)" \
+                "echo \"@ $id level_${output}_$side \$&level_$node\""
+        }
+        append text \n [render pulled [dict create ID $id PULL [Pull $context $side] \
+            GMIN $gmin_leakage ABSTOL $abstol_leakage LEVELS [join $levels \n]]]
+        append text \n [render leakage [dict create ID $id SIDE _$side \
+            VDD [dict get $context corner vdd] GMIN_DEFAULT $gmin_default \
+            ABSTOL_DEFAULT $abstol_default]]
+    }
+    return $text
 }
 
-proc ::etchar::decks::truth_keys {outputs} {
-    concat [lmap output $outputs {string cat level_ $output}] leakage
+proc ::etchar::decks::truth_keys {outputs {pulled {}}} {
+    set keys [concat [lmap output $outputs {string cat level_ $output}] leakage]
+    foreach output $pulled {
+        lappend keys level_${output}_low level_${output}_high
+    }
+    if {[llength $pulled]} {
+        lappend keys leakage_low leakage_high
+    }
+    return $keys
 }
 
 # Expected output slew: the kit sizes the largest load of a cell's grid for an output
@@ -225,14 +372,47 @@ proc ::etchar::decks::Times {context transition load} {
     list $start $middle $stop
 }
 
+# A three-state output that floats at both levels of the pin is held at ground through
+# the closed switch, as another driver of its net would hold it. Held only weakly, it
+# follows the input's coupling to below ground. One that is driven at either level gets
+# the weak pull, because a held output would short its own driver.
 proc ::etchar::decks::capacitance_point {context id pin vector transition load output} {
     variable tail
     lassign [Times $context $transition $load] start middle stop
     set vdd [dict get $context corner vdd]
     set pwl [pulse [dict get $context facts] $transition $vdd $start $middle]
-    render capacitance [dict create ID $id DRIVE [Drive $context $vector $pin $pwl] \
+    set drive [Drive $context $vector $pin $pwl]
+    if {[llength [ThreeState $context]]} {
+        if {[Floats $context $vector $pin]} {
+            append drive \n [Pull $context drive {0 0 1 0}]
+        } else {
+            append drive \n [Pull $context low]
+        }
+    }
+    render capacitance [dict create ID $id DRIVE $drive \
         LOAD [Loads $context $load] STOP [Time $stop] END [Time [expr {$stop + $tail}]] \
         MAXSTEP [Time [maxstep $context $transition $load]] PIN [string tolower $pin] OUT [string tolower $output] \
+        START [Time $start] MIDDLE [Time $middle]]
+}
+
+# The capacitance of a three-state output with its driver off: no external load, and the
+# rail source driven straight onto the pin through the closed switch.
+proc ::etchar::decks::output_capacitance_point {context id output vector transition} {
+    variable tail
+    set load [lindex [dict get $context loads] [expr {[llength [dict get $context loads]] / 2}]]
+    set load [expr {$load * [dict get $context facts capacitance_scale]}]
+    lassign [Times $context $transition $load] start middle stop
+    set vdd [dict get $context corner vdd]
+    set node [string tolower $output]
+    set pwl [pulse [dict get $context facts] $transition $vdd $start $middle]
+    set lines {}
+    foreach name [dict get $context outputs] {
+        lappend lines "alter cload_[string tolower $name] 0"
+    }
+    render capacitance [dict create ID $id \
+        DRIVE "[Drive $context $vector]\n[Pull $context drive $pwl]" \
+        LOAD [join $lines \n] STOP [Time $stop] END [Time [expr {$stop + $tail}]] \
+        MAXSTEP [Time [maxstep $context $transition $load]] PIN rail_$node OUT $node \
         START [Time $start] MIDDLE [Time $middle]]
 }
 
@@ -248,6 +428,10 @@ proc ::etchar::decks::delay_point {context id pin vector sense transition load o
     set facts [dict get $context facts]
     set vdd [dict get $context corner vdd]
     set pwl [pulse $facts $transition $vdd $start $middle]
+    set drive [Drive $context $vector $pin $pwl]
+    if {[llength [ThreeState $context]]} {
+        append drive \n [Pull $context open]
+    }
     if {$sense eq "positive_unate"} {
         set first rise
         set second fall
@@ -255,7 +439,7 @@ proc ::etchar::decks::delay_point {context id pin vector sense transition load o
         set first fall
         set second rise
     }
-    set values [dict create ID $id DRIVE [Drive $context $vector $pin $pwl] \
+    set values [dict create ID $id DRIVE $drive \
         LOAD [Loads $context $load] STOP [Time $stop] END [Time [expr {$stop + $tail}]] \
         MAXSTEP [Time [maxstep $context $transition $load]] PIN [string tolower $pin] OUT [string tolower $output] \
         START [Time $start] MIDDLE [Time $middle] FIRST $first SECOND $second \
@@ -283,4 +467,67 @@ proc ::etchar::decks::delay_keys {} {
 
 proc ::etchar::decks::Level {facts name vdd} {
     format %.6g [expr {[dict get $facts $name] / 100.0 * $vdd}]
+}
+
+# One enable and disable point of a three-state output. The output is held at the other
+# rail through the disable pull until just before the enabling edge, so that it starts
+# there, and is left free while it is driven. The pull closes again once the output has
+# settled, and the disabling edge then lets it move 10% of the supply from its driven
+# level towards the other rail, and on through the slew thresholds. driven: the level the output is driven to in this state;
+# enabling: the pin level that drives it.
+proc ::etchar::decks::three_state_point {context id pin vector driven enabling transition load output} {
+    variable tail
+    variable release
+    variable pull_resistance
+    set facts [dict get $context facts]
+    set vdd [dict get $context corner vdd]
+    set length [edge_length $facts $transition]
+    set start 50e-12
+    set close [expr {$start + [window $context $transition $load]}]
+    set middle [expr {$close + [window $context $transition $load] - $length}]
+    set stop [expr {$middle + [disable_window $context $transition $load]}]
+    set pwl [pulse $facts $transition $vdd $start $middle [expr {!$enabling}]]
+    set other [expr {$driven ? 0 : $vdd}]
+    set enable [expr {$enabling ? "rise" : "fall"}]
+    set disable [expr {$enabling ? "fall" : "rise"}]
+    set edge [expr {$driven ? "rise" : "fall"}]
+    set away [expr {$driven ? "fall" : "rise"}]
+    set lower [Level $facts slew_lower_threshold_pct_$edge $vdd]
+    set upper [Level $facts slew_upper_threshold_pct_$edge $vdd]
+    set away_lower [Level $facts slew_lower_threshold_pct_$away $vdd]
+    set away_upper [Level $facts slew_upper_threshold_pct_$away $vdd]
+    set move [format %.6g [expr {0.1 * $vdd}]]
+    # The disabling edge turns the driver off within a few ps, and the slow move that
+    # follows carries any error from then on: at 1.59 ps the disable delay of hd state 1
+    # at the fastest edge into the largest load moved by 0.14 ps against a 0.1 ps step,
+    # at 1 ps by 0.05 ps. So the step is held to the rule's least step.
+    variable step_least
+    render tristate [dict create ID $id \
+        DRIVE "[Drive $context $vector $pin $pwl]\n[Pull $context hold $other [expr {$start - $release}] $close]" \
+        LOAD [Loads $context $load] END [Time [expr {$stop + $tail}]] \
+        MAXSTEP [Time [expr {min($step_least, [maxstep $context $transition $load])}]] \
+        PIN [string tolower $pin] OUT [string tolower $output] \
+        START [Time $start] CLOSE [Time $close] MIDDLE [Time $middle] \
+        ENABLE $enable DISABLE $disable EDGE $edge AWAY $away \
+        IN_ENABLE [Level $facts input_threshold_pct_$enable $vdd] \
+        IN_DISABLE [Level $facts input_threshold_pct_$disable $vdd] \
+        OUT_LEVEL [Level $facts output_threshold_pct_$edge $vdd] \
+        SLEW_FROM [expr {$driven ? $lower : $upper}] SLEW_TO [expr {$driven ? $upper : $lower}] \
+        AWAY_FROM [expr {$driven ? $away_upper : $away_lower}] \
+        AWAY_TO [expr {$driven ? $away_lower : $away_upper}] \
+        MOVE [expr {$driven ? "- $move" : "+ $move"}]]
+}
+
+proc ::etchar::decks::three_state_keys {} {
+    list enable_delay enable_slew disable_delay disable_slew level_start level_enabled level_pulled
+}
+
+# Time for the disable measurement: the input edge, 0.3 ns, and 1.7 R C of the pull,
+# with C at least 5 fF for the output's inner nodes. Through the pull alone, the output
+# moves 10% of the supply from the rail in 0.105 R C and from 20% to 80% in 1.386 R C.
+proc ::etchar::decks::disable_window {context transition load} {
+    variable pull_resistance
+    set length [edge_length [dict get $context facts] $transition]
+    expr {$length + (0.3e-9 + 1.7 * $pull_resistance * max($load, 5e-15))
+        * [dict get $context settle_scale]}
 }

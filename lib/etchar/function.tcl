@@ -32,6 +32,20 @@ proc ::etchar::function::level {volts vdd {where ""}} {
     error "$where: output settles at $volts V, within neither 10% of a rail (vdd $vdd V)"
 }
 
+# A three-state output is read twice, under a weak pull to each rail. It is driven where
+# both readings agree on a level and floats (Z) where each follows its pull.
+proc ::etchar::function::three_state_level {low high vdd {where ""}} {
+    set pulled_low [level $low $vdd "$where, pulled low"]
+    set pulled_high [level $high $vdd "$where, pulled high"]
+    if {$pulled_low == $pulled_high} {
+        return $pulled_low
+    }
+    if {!$pulled_low && $pulled_high} {
+        return Z
+    }
+    error "$where: output reads $low V pulled low and $high V pulled high, against both pulls"
+}
+
 # rows: list of {vector outputs}, outputs a dict pin -> 0/1
 proc ::etchar::function::lookup {rows vector output} {
     foreach row $rows {
@@ -46,7 +60,8 @@ proc ::etchar::function::lookup {rows vector output} {
 # SENSITISING SIDE STATES
 
 # For each input, the assignments of the other inputs under which the input toggles the
-# output, with the sense in that state.
+# output between 0 and 1, with the sense in that state. A floating output (Z) toggles
+# nothing here; enable_arcs takes those.
 proc ::etchar::function::arcs {inputs output rows} {
     set result {}
     foreach pin $inputs {
@@ -55,13 +70,41 @@ proc ::etchar::function::arcs {inputs output rows} {
         foreach side [vectors $others] {
             set low [lookup $rows [Assign $inputs $side $pin 0] $output]
             set high [lookup $rows [Assign $inputs $side $pin 1] $output]
-            if {$low == $high} {
+            if {$low eq $high || "Z" in [list $low $high]} {
                 continue
             }
             set sense [expr {$high ? "positive_unate" : "negative_unate"}]
             lappend states [dict create side $side sense $sense]
         }
         if {[llength $states]} {
+            dict set result $pin $states
+        }
+    }
+    return $result
+}
+
+# For each input, the assignments of the other inputs under which the input switches the
+# output between driven and floating: the level it is driven to and the pin level that
+# drives it (0 when the pin enables low, as TE_B does).
+proc ::etchar::function::enable_arcs {inputs output rows} {
+    set result {}
+    foreach pin $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $pin]
+        set states {}
+        foreach side [vectors $others] {
+            set low [lookup $rows [Assign $inputs $side $pin 0] $output]
+            set high [lookup $rows [Assign $inputs $side $pin 1] $output]
+            if {$low eq "Z" && $high ne "Z"} {
+                lappend states [dict create side $side driven $high enabling 1]
+            } elseif {$high eq "Z" && $low ne "Z"} {
+                lappend states [dict create side $side driven $low enabling 0]
+            }
+        }
+        if {[llength $states]} {
+            set levels [lsort -unique [lmap state $states {dict get $state enabling}]]
+            if {[llength $levels] > 1} {
+                error "$pin enables $output when high in some states and when low in others"
+            }
             dict set result $pin $states
         }
     }
@@ -109,22 +152,33 @@ proc ::etchar::function::sdf_cond {side} {
 # MINIMAL SUM OF PRODUCTS
 
 # Quine-McCluskey prime implicants, essential ones first, then a greedy cover.
-# A cube is a string over 0, 1 and - in input order.
-proc ::etchar::function::expression {inputs output rows} {
+# A cube is a string over 0, 1 and - in input order. Rows where the output floats are
+# don't-cares of the function. With floating set, the expression is that of the
+# floating rows instead (Liberty's three_state).
+proc ::etchar::function::expression {inputs output rows {floating 0}} {
     set ones {}
+    set free {}
     foreach row $rows {
         lassign $row vector values
-        if {[dict get $values $output]} {
-            lappend ones [join [dict values $vector] ""]
+        set value [dict get $values $output]
+        set cube [join [dict values $vector] ""]
+        if {$floating} {
+            if {$value eq "Z"} {
+                lappend ones $cube
+            }
+        } elseif {$value eq "Z"} {
+            lappend free $cube
+        } elseif {$value} {
+            lappend ones $cube
         }
     }
     if {![llength $ones]} {
         return 0
     }
-    if {[llength $ones] == (1 << [llength $inputs])} {
+    if {[llength $ones] + [llength $free] == (1 << [llength $inputs])} {
         return 1
     }
-    set primes [Primes $ones]
+    set primes [Primes [concat $ones $free]]
     set cover [Cover $primes $ones]
     set terms {}
     # Terms with positive literals first and don't-cares last, as the kit orders them
@@ -278,15 +332,33 @@ proc ::etchar::function::evaluate {expression vector} {
     expr {$value ? 1 : 0}
 }
 
-# Fails on the first vector where the stated function and the simulation differ.
+# Fails on the first vector where the stated function and the simulation differ. Rows
+# where the output floats are not compared.
 proc ::etchar::function::agree {cell output stated rows} {
     foreach row $rows {
         lassign $row vector values
-        set expected [evaluate $stated $vector]
         set simulated [dict get $values $output]
+        if {$simulated eq "Z"} {
+            continue
+        }
+        set expected [evaluate $stated $vector]
         if {$expected != $simulated} {
             error "$cell: stated function $output = $stated gives $expected at $vector,\
                 the netlist gives $simulated"
+        }
+    }
+}
+
+# Fails on the first vector where the stated three-state condition and the simulation
+# differ.
+proc ::etchar::function::agree_three_state {cell output stated rows} {
+    foreach row $rows {
+        lassign $row vector values
+        set floats [expr {[dict get $values $output] eq "Z"}]
+        set expected [evaluate $stated $vector]
+        if {$expected != $floats} {
+            error "$cell: stated three_state $output = $stated gives $expected at $vector,\
+                the netlist [expr {$floats ? "floats" : "drives"}] there"
         }
     }
 }

@@ -125,8 +125,10 @@ proc ::etchar::liberty::Template {name} {
 
 # cell: dict with name, area, comment, leakage (list of {when watts-in-unit}), pins (list of
 # pin dicts: name direction capacitance rise fall max_transition | function max_capacitance
-# timing), where timing is a list of arcs: related_pin sense when sdf_cond index_1 index_2
-# tables (cell_rise rise_transition cell_fall fall_transition, library units).
+# timing, and three_state with capacitance for a three-state output), where timing is a
+# list of arcs: related_pin sense when sdf_cond index_1 index_2 tables (cell_rise
+# rise_transition cell_fall fall_transition, library units, any of them absent) and an
+# optional timing_type (default combinational).
 proc ::etchar::liberty::cell {cell} {
     set text "  /* [dict get $cell comment] */\n"
     append text "  cell (\"[dict get $cell name]\") \{\n"
@@ -174,6 +176,10 @@ proc ::etchar::liberty::Pin {pin} {
         append text "      max_transition : [Number [dict get $pin max_transition]];\n"
     } else {
         append text "      function : \"[dict get $pin function]\";\n"
+        if {[dict exists $pin three_state]} {
+            append text "      three_state : \"[dict get $pin three_state]\";\n"
+            append text "      capacitance : [Number [dict get $pin capacitance]];\n"
+        }
         append text "      max_capacitance : [Number [dict get $pin max_capacitance]];\n"
         append text "      power_down_function : \"(!VPWR + VGND)\";\n"
         foreach arc [dict get $pin timing] {
@@ -189,7 +195,11 @@ proc ::etchar::liberty::Timing {arc} {
         append text "        /* [dict get $arc comment] */\n"
     }
     append text "        related_pin : \"[dict get $arc related_pin]\";\n"
-    append text "        timing_type : \"combinational\";\n"
+    set type combinational
+    if {[dict exists $arc timing_type]} {
+        set type [dict get $arc timing_type]
+    }
+    append text "        timing_type : \"$type\";\n"
     append text "        timing_sense : \"[dict get $arc sense]\";\n"
     if {[dict get $arc when] ne ""} {
         append text "        when : \"[dict get $arc when]\";\n"
@@ -199,6 +209,9 @@ proc ::etchar::liberty::Timing {arc} {
     set index_2 [dict get $arc index_2]
     set template [template_name [llength $index_1] [llength $index_2]]
     foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+        if {![dict exists $arc tables $kind]} {
+            continue
+        }
         append text "        $kind (\"$template\") \{\n"
         append text "          index_1 ([Vector $index_1]);\n"
         append text "          index_2 ([Vector $index_2]);\n"
@@ -310,7 +323,8 @@ proc ::etchar::liberty::slowest_misses {path {share 0.05} {floor_seconds 2e-12}}
     foreach {- cell} $cells {
         set pairs {}
         foreach arc [::etchar::header::cell_timing $path $cell] {
-            dict lappend pairs [list [dict get $arc pin] [dict get $arc related_pin]] $arc
+            dict lappend pairs [list [dict get $arc pin] [dict get $arc related_pin] \
+                [dict get $arc timing_type]] $arc
         }
         dict for {pair arcs} $pairs {
             lassign $pair pin related

@@ -15,9 +15,12 @@ proc ::etchar::reduce::AtRail {volts vdd expected where} {
     }
 }
 
-proc ::etchar::reduce::AtEitherRail {volts vdd where} {
+proc ::etchar::reduce::AtEitherRail {volts vdd where {share ""}} {
     variable settle_share
-    if {abs($volts) > $settle_share * $vdd && abs($volts - $vdd) > $settle_share * $vdd} {
+    if {$share eq ""} {
+        set share $settle_share
+    }
+    if {abs($volts) > $share * $vdd && abs($volts - $vdd) > $share * $vdd} {
         error "$where: output at $volts V, not settled at a rail"
     }
 }
@@ -73,6 +76,103 @@ proc ::etchar::reduce::state_tables {points pin states transitions loads derate 
 # gains points keeps the names of those it had.
 proc ::etchar::reduce::delay_id {pin state transition load} {
     format "d.%s.%d.%.6g.%.6g" $pin $state [expr {$transition * 1e12}] [expr {$load * 1e15}]
+}
+
+proc ::etchar::reduce::enable_id {pin state transition load} {
+    format "e.%s.%d.%.6g.%.6g" $pin $state [expr {$transition * 1e12}] [expr {$load * 1e15}]
+}
+
+# THREE-STATE TABLES
+
+# Per enable state, in seconds: the enable delay and transition of the edge the output
+# is driven on, and the disable delay and transition of the opposite move under the pull
+# (Liberty and OpenSTA take the rise tables of a disable arc as 0 to Z and the fall
+# tables as 1 to Z). states: dicts with driven, from function::enable_arcs.
+proc ::etchar::reduce::three_state_tables {points pin states transitions loads derate vdd} {
+    variable settle_share
+    set result {}
+    set state 0
+    foreach entry $states {
+        set driven [dict get $entry driven]
+        set edge [expr {$driven ? "rise" : "fall"}]
+        set away [expr {$driven ? "fall" : "rise"}]
+        set tables [dict create enable_cell_$edge {} enable_${edge}_transition {} \
+            disable_cell_$away {} disable_${away}_transition {}]
+        foreach transition $transitions {
+            set rows [dict create enable_cell_$edge {} enable_${edge}_transition {} \
+                disable_cell_$away {} disable_${away}_transition {}]
+            foreach load $loads {
+                set id [enable_id $pin $state $transition $load]
+                if {![dict exists $points $id]} {
+                    error "point $id has no result"
+                }
+                set values [dict get $points $id]
+                foreach key {enable_delay enable_slew disable_delay disable_slew level_start
+                        level_enabled level_pulled} {
+                    if {![dict exists $values $key]} {
+                        error "point $id has no $key"
+                    }
+                }
+                AtRail [dict get $values level_start] $vdd [expr {!$driven}] "point $id before the enabling edge"
+                AtRail [dict get $values level_enabled] $vdd $driven "point $id after the enabling edge"
+                set pulled [dict get $values level_pulled]
+                set rail [expr {$driven ? $vdd : 0.0}]
+                if {abs($pulled - $rail) > 0.5 * $vdd} {
+                    error "point $id: under the disable pull the output is driven to only $pulled V,\
+                        nearer the other rail"
+                }
+                # A slow disabling edge can let the output move before the edge reaches its
+                # threshold, so a disable delay may be negative, as a delay may be.
+                set slew [dict get $values enable_slew]
+                set pulled_slew [dict get $values disable_slew]
+                if {$slew <= 0 || $pulled_slew <= 0} {
+                    error "point $id: enable slew $slew and disable slew $pulled_slew must be positive"
+                }
+                dict lappend rows enable_cell_$edge [dict get $values enable_delay]
+                dict lappend rows enable_${edge}_transition [expr {$slew / $derate}]
+                dict lappend rows disable_cell_$away [dict get $values disable_delay]
+                dict lappend rows disable_${away}_transition [expr {$pulled_slew / $derate}]
+            }
+            dict for {kind values} $rows {
+                dict lappend tables $kind $values
+            }
+        }
+        lappend result $tables
+        incr state
+    }
+    return $result
+}
+
+# The enable and the disable arc of a pin: at each entry the slowest state with that
+# edge, and the largest transition. An edge no state has is left out.
+proc ::etchar::reduce::three_state_arcs {state_tables} {
+    if {![llength $state_tables]} {
+        error "no state tables to reduce"
+    }
+    set enable {}
+    set disable {}
+    foreach arc {enable disable} {
+        set kinds {cell_rise rise_transition cell_fall fall_transition}
+        foreach kind $kinds {
+            set found {}
+            foreach tables $state_tables {
+                if {[dict exists $tables ${arc}_$kind]} {
+                    lappend found [dict get $tables ${arc}_$kind]
+                }
+            }
+            if {![llength $found]} {
+                continue
+            }
+            set result [lindex $found 0]
+            foreach table [lrange $found 1 end] {
+                set result [lmap mine $result theirs $table {
+                    lmap a $mine b $theirs {expr {max($a, $b)}}
+                }]
+            }
+            dict set $arc $kind $result
+        }
+    }
+    list $enable $disable
 }
 
 # Propagation: at each entry and output edge the slowest state, and the largest
@@ -157,19 +257,33 @@ proc ::etchar::reduce::midpoints {values} {
 # points as the grid's are. Returns {row column error_s bound_s text} for each cell
 # that misses the bound (share of the value or the floor in seconds, whichever is
 # larger), worst first.
-proc ::etchar::reduce::interpolation_misses {grid middle share floor} {
+# With labels given, the tables are taken as they are, each named by its label, and no
+# propagation tables are reduced from them; a table may then hold only some kinds.
+proc ::etchar::reduce::interpolation_misses {grid middle share floor {labels {}}} {
     set misses {}
-    set rows [llength [dict get [lindex $grid 0] cell_rise]]
-    set columns [llength [lindex [dict get [lindex $grid 0] cell_rise] 0]]
-    set slowest_grid [propagation $grid]
-    set slowest_middle [propagation $middle]
+    set first [lindex $grid 0]
+    set any [lindex [dict keys $first] 0]
+    set rows [llength [dict get $first $any]]
+    set columns [llength [lindex [dict get $first $any] 0]]
+    if {[llength $labels]} {
+        set all_grid $grid
+        set all_middle $middle
+    } else {
+        set all_grid [concat $grid [list [propagation $grid]]]
+        set all_middle [concat $middle [list [propagation $middle]]]
+        for {set state 0} {$state < [llength $grid]} {incr state} {
+            lappend labels "state $state"
+        }
+        lappend labels propagation
+    }
     for {set row 0} {$row < $rows - 1} {incr row} {
         for {set column 0} {$column < $columns - 1} {incr column} {
             set worst ""
-            set state 0
-            foreach tables [concat $grid [list $slowest_grid]] inside [concat $middle [list $slowest_middle]] {
-                set label [expr {$state < [llength $grid] ? "state $state" : "propagation"}]
-                foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+            foreach tables $all_grid inside $all_middle label $labels {
+                foreach kind [dict keys $tables] {
+                    if {[string match source_* $kind]} {
+                        continue
+                    }
                     set corners [Centre [dict get $tables $kind] $row $column]
                     set simulated [lindex [dict get $inside $kind] $row $column]
                     set error [expr {abs($corners - $simulated)}]
@@ -180,7 +294,6 @@ proc ::etchar::reduce::interpolation_misses {grid middle share floor} {
                             simulated [format %.4g [expr {$simulated * 1e12}]] ps"]
                     }
                 }
-                incr state
             }
             if {$worst ne ""} {
                 lappend misses [list [lindex $worst 0] $row $column {*}[lrange $worst 1 end]]
@@ -201,7 +314,9 @@ proc ::etchar::reduce::Centre {table row column} {
 
 # Charge over swing, rise and fall apart, at each side state; the pin takes the
 # largest of its states.
-proc ::etchar::reduce::capacitance {points ids vdd} {
+# With floating set, the output may float during the point and is held only to within
+# 10% of a rail, the logic levels, because an input's coupling moves a floating output.
+proc ::etchar::reduce::capacitance {points ids vdd {floating 0}} {
     set rise ""
     set fall ""
     foreach id $ids {
@@ -210,7 +325,8 @@ proc ::etchar::reduce::capacitance {points ids vdd} {
         }
         set values [dict get $points $id]
         foreach level {level_start level_middle level_stop} {
-            AtEitherRail [dict get $values $level] $vdd "point $id $level"
+            AtEitherRail [dict get $values $level] $vdd "point $id $level" \
+                [expr {$floating ? 0.1 : ""}]
         }
         set up [expr {-[dict get $values charge_rise] / $vdd}]
         set down [expr {[dict get $values charge_fall] / $vdd}]
@@ -243,6 +359,25 @@ proc ::etchar::reduce::leakage {points ids} {
             error "point $id: supplies deliver $watts W, less than nothing"
         }
         lappend result $watts
+    }
+    return $result
+}
+
+# A floating output is held at either rail by whatever else drives its net, so its
+# leakage is the larger of the two held readings.
+proc ::etchar::reduce::floating_leakage {points id} {
+    set result ""
+    foreach key {leakage_low leakage_high} {
+        if {![dict exists $points $id $key]} {
+            error "point $id has no $key"
+        }
+        set watts [dict get $points $id $key]
+        if {$watts < 0} {
+            error "point $id: supplies deliver $watts W, less than nothing"
+        }
+        if {$result eq "" || $watts > $result} {
+            set result $watts
+        }
     }
     return $result
 }

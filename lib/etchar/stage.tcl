@@ -136,13 +136,27 @@ proc ::etchar::stage::phase_one {context} {
     set transition [lindex $transitions [expr {[llength $transitions] / 2}]]
     set load [lindex $loads [expr {[llength $loads] / 2}]]
 
+    set pulled [ThreeStatePins $context]
     set points {}
     set index 0
     foreach vector [::etchar::function::vectors $inputs] {
         set id t.$index
         lappend points [list $id [::etchar::decks::truth_point $context $id $vector] \
-            [::etchar::decks::truth_keys $outputs]]
+            [::etchar::decks::truth_keys $outputs [dict keys $pulled]]]
         incr index
+    }
+
+    # a three-state output's own capacitance, at every vector where it is stated to float
+    dict for {output condition} $pulled {
+        set index 0
+        foreach vector [::etchar::function::vectors $inputs] {
+            if {[::etchar::function::evaluate $condition $vector]} {
+                set id o.$output.$index
+                lappend points [list $id [::etchar::decks::output_capacitance_point $context $id \
+                    $output $vector $transition] [::etchar::decks::capacitance_keys]]
+            }
+            incr index
+        }
     }
     foreach pin $inputs {
         set others [lsearch -all -inline -exact -not $inputs $pin]
@@ -156,6 +170,11 @@ proc ::etchar::stage::phase_one {context} {
         }
     }
     return $points
+}
+
+# Three-state outputs of the cell definition and the condition stated for each.
+proc ::etchar::stage::ThreeStatePins {context} {
+    dict get $context definition three_state
 }
 
 # The circuit of a cell context: its name, frame deck and the files the frame reads.
@@ -172,14 +191,21 @@ proc ::etchar::stage::circuit_name {context} {
 proc ::etchar::stage::logic {context results} {
     set inputs [dict get $context inputs]
     set vdd [dict get $context corner vdd]
+    set pulled [ThreeStatePins $context]
     set rows {}
     set index 0
     foreach vector [::etchar::function::vectors $inputs] {
         set values {}
         foreach output [dict get $context outputs] {
-            set volts [dict get $results t.$index level_$output]
-            dict set values $output [::etchar::function::level $volts $vdd \
-                "[dict get $context cell] at $vector"]
+            set where "[dict get $context cell] at $vector"
+            if {[dict exists $pulled $output]} {
+                dict set values $output [::etchar::function::three_state_level \
+                    [dict get $results t.$index level_${output}_low] \
+                    [dict get $results t.$index level_${output}_high] $vdd $where]
+            } else {
+                dict set values $output [::etchar::function::level \
+                    [dict get $results t.$index level_$output] $vdd $where]
+            }
         }
         lappend rows [list $vector $values]
         incr index
@@ -191,10 +217,42 @@ proc ::etchar::stage::logic {context results} {
         if {[dict exists $stated $output]} {
             ::etchar::function::agree [dict get $context cell] $output [dict get $stated $output] $rows
         }
-        dict set logic $output [dict create function $expression \
-            arcs [::etchar::function::arcs $inputs $output $rows]]
+        set entry [dict create function $expression \
+            arcs [::etchar::function::arcs $inputs $output $rows] three_state "" enables {}]
+        set floating [::etchar::function::expression $inputs $output $rows 1]
+        if {[dict exists $pulled $output]} {
+            ::etchar::function::agree_three_state [dict get $context cell] $output \
+                [dict get $pulled $output] $rows
+            dict set entry three_state $floating
+            dict set entry enables [::etchar::function::enable_arcs $inputs $output $rows]
+        } elseif {$floating ne "0"} {
+            error "[dict get $context cell]: $output floats where $floating, but the cell\
+                definition states no -three_state for it"
+        }
+        dict set logic $output $entry
     }
     list $rows $logic
+}
+
+# The own capacitance of each three-state output in farads: charge over swing with the
+# driver off, the largest of its states, rise and fall averaged, because Liberty gets
+# one capacitance for the pin and the deck subtracts that same value from the load index.
+proc ::etchar::stage::own_capacitance {context results} {
+    set inputs [dict get $context inputs]
+    set result {}
+    dict for {output condition} [ThreeStatePins $context] {
+        set ids {}
+        set index 0
+        foreach vector [::etchar::function::vectors $inputs] {
+            if {[::etchar::function::evaluate $condition $vector]} {
+                lappend ids o.$output.$index
+            }
+            incr index
+        }
+        set capacitance [::etchar::reduce::capacitance $results $ids [dict get $context corner vdd]]
+        dict set result $output [expr {([dict get $capacitance rise] + [dict get $capacitance fall]) / 2.0}]
+    }
+    return $result
 }
 
 # PHASE TWO: DELAY POINTS
@@ -230,6 +288,28 @@ proc ::etchar::stage::phase_two {context logic have} {
                 incr state
             }
         }
+        dict for {pin states} [dict get $logic $output enables] {
+            set state 0
+            foreach entry $states {
+                set enabling [dict get $entry enabling]
+                set vector [dict merge [dict get $entry side] [dict create $pin [expr {!$enabling}]]]
+                foreach {edges columns} [list $transitions $loads $middle_transitions $middle_loads] {
+                    foreach transition $edges {
+                        foreach load $columns {
+                            set id [::etchar::reduce::enable_id $pin $state $transition $load]
+                            if {[dict exists $have $id] || [dict exists $seen $id]} {
+                                continue
+                            }
+                            dict set seen $id 1
+                            lappend points [list $id [::etchar::decks::three_state_point $context $id \
+                                $pin $vector [dict get $entry driven] $enabling $transition $load $output] \
+                                [::etchar::decks::three_state_keys]]
+                        }
+                    }
+                }
+                incr state
+            }
+        }
     }
     return $points
 }
@@ -253,6 +333,23 @@ proc ::etchar::stage::refine {context logic results} {
             set middle [::etchar::reduce::state_tables $results $pin $states \
                 [::etchar::reduce::midpoints $transitions] [::etchar::reduce::midpoints $loads] $derate $vdd]
             foreach miss [::etchar::reduce::interpolation_misses $grid $middle $share $floor] {
+                lassign $miss row column error bound text
+                lappend new_transitions $row
+                lappend new_loads $column
+                if {$worst eq ""} {
+                    set worst "$pin to $output $text"
+                }
+            }
+        }
+        dict for {pin states} [dict get $logic $output enables] {
+            set grid [::etchar::reduce::three_state_tables $results $pin $states $transitions $loads $derate $vdd]
+            set middle [::etchar::reduce::three_state_tables $results $pin $states \
+                [::etchar::reduce::midpoints $transitions] [::etchar::reduce::midpoints $loads] $derate $vdd]
+            set labels {}
+            for {set state 0} {$state < [llength $states]} {incr state} {
+                lappend labels "state $state"
+            }
+            foreach miss [::etchar::reduce::interpolation_misses $grid $middle $share $floor $labels] {
                 lassign $miss row column error bound text
                 lappend new_transitions $row
                 lappend new_loads $column
@@ -297,7 +394,18 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
         lappend ids t.$index
     }
     set leakage {}
-    foreach row $rows watts [::etchar::reduce::leakage $results $ids] {
+    foreach row $rows id $ids {
+        set floating 0
+        dict for {output value} [lindex $row 1] {
+            if {$value eq "Z"} {
+                set floating 1
+            }
+        }
+        if {$floating} {
+            set watts [::etchar::reduce::floating_leakage $results $id]
+        } else {
+            set watts [lindex [::etchar::reduce::leakage $results [list $id]] 0]
+        }
         lappend leakage [list [::etchar::function::when [lindex $row 0]] [expr {$watts / $watt}]]
     }
 
@@ -309,7 +417,8 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
         for {set index 0} {$index < $count} {incr index} {
             lappend ids c.$pin.$index
         }
-        set capacitance [::etchar::reduce::capacitance $results $ids $vdd]
+        set capacitance [::etchar::reduce::capacitance $results $ids $vdd \
+            [expr {[dict size [ThreeStatePins $context]] > 0}]]
         set rise [expr {[dict get $capacitance rise] / $farad}]
         set fall [expr {[dict get $capacitance fall] / $farad}]
         lappend pins [dict create name $pin direction input \
@@ -321,6 +430,7 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
     set report {}
     foreach output [dict get $context outputs] {
         set arcs {}
+        set enable_pins [Names [dict get $logic $output three_state]]
         dict for {pin states} [dict get $logic $output arcs] {
             set per_state [::etchar::reduce::state_tables $results $pin $states \
                 [seconds $context] [farads $context] $derate $vdd]
@@ -334,27 +444,54 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
             set comment "propagation delay, the slowest of [llength $states] side state(s), with their largest transition"
             lappend arcs [dict create related_pin $pin sense $sense when "" sdf_cond "" \
                 index_1 $transitions index_2 $loads tables $scaled comment $comment]
-            if {[llength $states] > 1 || [dict size [dict get [lindex $states 0] side]]} {
-                foreach entry $states tables $per_state {
+            # the enable pins of a three-state output hold their enabling level in every
+            # state of a data arc, so they stay out of its conditions
+            set sides [lmap entry $states {Without [dict get $entry side] $enable_pins}]
+            if {[llength $states] > 1 || [dict size [lindex $sides 0]]} {
+                foreach entry $states tables $per_state side $sides {
                     set scaled {}
                     foreach kind {cell_rise rise_transition cell_fall fall_transition} {
                         dict set scaled $kind [Scale [dict get $tables $kind] $time]
                     }
-                    set side [dict get $entry side]
                     lappend arcs [dict create related_pin $pin sense [dict get $entry sense] \
                         when [::etchar::function::when $side] \
                         sdf_cond [::etchar::function::sdf_cond $side] \
                         index_1 $transitions index_2 $loads tables $scaled]
                 }
             }
-            set labels [lmap entry $states {::etchar::function::when [dict get $entry side]}]
+            set labels [lmap side $sides {::etchar::function::when $side}]
             lappend report [::etchar::reduce::contamination_report [dict get $context cell] \
                 $pin $output $labels $fastest [dict get $context transitions] \
                 [dict get $context loads] $time]
         }
-        lappend pins [dict create name $output direction output \
+        dict for {pin states} [dict get $logic $output enables] {
+            set per_state [::etchar::reduce::three_state_tables $results $pin $states \
+                [seconds $context] [farads $context] $derate $vdd]
+            lassign [::etchar::reduce::three_state_arcs $per_state] enable disable
+            set enabling [dict get [lindex $states 0] enabling]
+            foreach {type tables sense comment} [list \
+                    three_state_enable $enable [expr {$enabling ? "positive_unate" : "negative_unate"}] \
+                    "enable: the output starts at the other rail, the slowest of [llength $states] state(s)" \
+                    three_state_disable $disable [expr {$enabling ? "negative_unate" : "positive_unate"}] \
+                    "disable: the output moves 10% of the supply from its driven level under a\
+                    [Number [expr {$::etchar::decks::pull_resistance / 1e3}]] kohm pull to the other\
+                    rail, and its transition is taken under that pull"] {
+                set scaled {}
+                dict for {kind values} $tables {
+                    dict set scaled $kind [Scale $values $time]
+                }
+                lappend arcs [dict create related_pin $pin sense $sense when "" sdf_cond "" \
+                    timing_type $type index_1 $transitions index_2 $loads tables $scaled comment $comment]
+            }
+        }
+        set pin [dict create name $output direction output \
             function [dict get $logic $output function] \
             max_capacitance [lindex $loads end] timing $arcs]
+        if {[dict get $logic $output three_state] ne ""} {
+            dict set pin three_state [dict get $logic $output three_state]
+            dict set pin capacitance [expr {[dict get $context own_capacitance $output] / $farad}]
+        }
+        lappend pins $pin
     }
 
     set netlist [dict get $context netlist]
@@ -363,6 +500,15 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
     set cell [dict create name [dict get $context cell] area [dict get $context area] \
         comment $comment leakage $leakage pins $pins]
     list $cell [join $report \n]
+}
+
+# Pin names in a function string.
+proc ::etchar::stage::Names {expression} {
+    lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression]
+}
+
+proc ::etchar::stage::Without {side pins} {
+    dict remove $side {*}$pins
 }
 
 proc ::etchar::stage::Scale {rows scale} {
@@ -432,8 +578,8 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build} {
     set failures {}
     foreach cell $cell_names {
         set definition [::etchar::cells::get $definitions $cell]
-        if {![::etchar::cells::is_combinational $definition]} {
-            lappend failures "$cell: three-state and sequential cells are not characterised yet"
+        if {[::etchar::cells::is_sequential $definition]} {
+            lappend failures "$cell: sequential cells are not characterised yet"
             continue
         }
         if {[catch {context $variant_name $corner_name $cell $definition $build} context]} {
@@ -461,12 +607,16 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build} {
             dict unset contexts $cell
             continue
         }
-        if {[catch {logic $context $results} found]} {
-            lappend failures "$cell: [Traced $found [dict get $origins $cell]]"
+        if {[catch {
+            set found [logic $context $results]
+            set own [own_capacitance $context $results]
+        } message]} {
+            lappend failures "$cell: [Traced $message [dict get $origins $cell]]"
             ::etchar::pool::finish [list $name]
             dict unset contexts $cell
             continue
         }
+        dict set contexts $cell own_capacitance $own
         dict set logic $cell $found
         dict set have $cell $results
     }

@@ -1,0 +1,5 @@
+* {{ID}} pulled
+{{PULL}}
+option gmin={{GMIN}} abstol={{ABSTOL}}
+op
+{{LEVELS}}

@@ -9,7 +9,7 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 
 | command | what it does |
 |---|---|
-| `make` | builds the CI sample: inv_8, xor2_1, a21oi_2 and mux2_1, both libraries, from the kit's plain netlists, at tt_025C_1v80 |
+| `make` | builds the CI sample: inv_8, xor2_1, a21oi_2, mux2_1 and the three-state buffer ebufn_2, both libraries, from the kit's plain netlists, at tt_025C_1v80 |
 | `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
 | `make bench` | runs 12 inv_8 delay points one ngspice process a point and through the pool, and prints what each way cost (doc/performance.rst holds a run) |
 | `make release` | builds and judges everything built so far and writes the verdicts and kit medians to doc/release.rst |

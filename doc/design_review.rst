@@ -6,7 +6,7 @@ Each row is a case that fails the design as first planned, with its severity, th
 are not built yet name the signoff/pending row that holds them. Severity is high where
 a stage fails or a gate passes falsely, and medium where a fault escapes or a budget
 breaks. Rows 25 to 28 are the findings of the plan's design review, section "Review of
-the pool change", on loading the models once a worker and circuit. Rows 29 to 34 came
+the pool change", on loading the models once a worker and circuit. Rows 29 to 35 came
 up while ebufn_2 was built.
 
 .. list-table::
@@ -286,3 +286,11 @@ up while ebufn_2 was built.
      - Enable and disable points hold the step to the rule's least step of 1 ps (0.05 ps
        off there).
      - measure-5.1 (every enable state of ebufn_2 at three places, both variants)
+   * - 35
+     - A test file that calls ``cleanupTests`` outside its own run resets the totals that
+       tests/all.tcl shares between files, so the suite printed ``0 passed, 0 failed``
+       after 381 passing tests and ``make check`` passed.
+     - medium
+     - Every test file calls ``cleanupTests`` only when run alone, and tests/all.tcl
+       fails when it counted no test.
+     - the suite's last line in every CI run

@@ -70,6 +70,35 @@ Builds
      - 720.6
      - 7.3%
 
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cells
+     - sessions
+     - transients
+     - ngspice CPU s
+     - loading share
+   * - ``bin/etchar char`` hd_plain, fresh cache, ``ETCHAR_JOBS=2``, the code of commit
+       aa80c1f, 2026-12-20
+     - ebufn_2
+     - 2
+     - 603
+     - 323.6
+     - 4.0%
+   * - the same, hdll_plain
+     - ebufn_2
+     - 2
+     - 489
+     - 205.2
+     - 6.3%
+
+ebufn_2 costs 528.8 core-seconds in the two plain variants, about as much as inv_8
+and xor2_1 together in hd_plain. Most of it is in the enable and disable points: each
+simulates the disable through 1.7 R C of the 100 kohm pull (22 ns at hd's largest
+index) at a step of at most 1 ps (doc/method.rst, Three-state outputs). The same
+machine was running the test suite at the time.
+
 That CI run took 1,525 s in all: 1,093 s to build, 428 s to check (tests, the slowest
 side state check, signoff and its fault copy) and 4 s to install. The same machine ran
 the benchmark and the two ``bin/etchar char`` runs above at the time, so every figure

@@ -229,11 +229,14 @@ proc three_results {variant} {
             "meas tran down integ i(vside) from=3.5n to=6.5n" \
             "echo \"@ charge_up_$a \$&up\"" "echo \"@ charge_down_$a \$&down\"" "destroy all"] \n]
     }
-    append control \n [join [list "alter @va\[pwl\] = \[ 0 0 1 0 \]" "option gmin=1e-15 abstol=1e-16"] \n]
-    foreach level {0 1.8} tag {low high} {
-        append control \n [join [list "alter @vside\[pwl\] = \[ 0 $level 1 $level \]" "op" \
-            "let power = -1.8 * (i(vvpwr) + i(vvpb))" "echo \"@ leakage_$tag \$&power\"" \
-            "destroy all"] \n]
+    append control \n "option gmin=1e-15 abstol=1e-16"
+    foreach a {0 1} {
+        append control \n "alter @va\[pwl\] = \[ 0 [expr {1.8 * $a}] 1 [expr {1.8 * $a}] \]"
+        foreach level {0 1.8} tag {low high} {
+            append control \n [join [list "alter @vside\[pwl\] = \[ 0 $level 1 $level \]" "op" \
+                "let power = -1.8 * (i(vvpwr) + i(vvpb))" "echo \"@ leakage_${tag}_$a \$&power\"" \
+                "destroy all"] \n]
+        }
     }
     set results [dict merge $results [three_run $variant side "" $control]]
     set ::three_done($variant) [list $sample $results]
@@ -360,10 +363,15 @@ foreach variant {hd_plain hdll_plain} number {1 2} {
 
     test threestate-$number.9 "$variant: leakage with Z floating is the larger of Z held at each rail" -body {
         lassign [three_results $variant] sample
-        set simulated [expr {max([three_value $variant leakage_low], [three_value $variant leakage_high])}]
-        set ratio [expr {[dict get $sample leakage !A&TE_B] / $simulated}]
-        expr {$ratio > 0.98 && $ratio < 1.02 ? "within" : "ratio $ratio"}
-    } -result within
+        set result {}
+        foreach a {0 1} when {!A&TE_B A&TE_B} {
+            set simulated [expr {max([three_value $variant leakage_low_$a],
+                [three_value $variant leakage_high_$a])}]
+            set ratio [expr {[dict get $sample leakage $when] / $simulated}]
+            lappend result [expr {$ratio > 0.98 && $ratio < 1.02 ? "within" : "ratio $ratio"}]
+        }
+        set result
+    } -result {within within}
 }
 
 # CLEAN-UP

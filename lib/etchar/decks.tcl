@@ -30,9 +30,6 @@ namespace eval ::etchar::decks {
     variable weak_resistance 1e6
     variable hold_resistance 1.0
     variable release 20e-12    ;# the hold lets go this long before the enabling edge
-}
-
-namespace eval ::etchar::decks {
     variable templates
     array set templates {}
 }
@@ -473,16 +470,17 @@ proc ::etchar::decks::Level {facts name vdd} {
 # rail through the disable pull until just before the enabling edge, so that it starts
 # there, and is left free while it is driven. The pull closes again once the output has
 # settled, and the disabling edge then lets it move 10% of the supply from its driven
-# level towards the other rail, and on through the slew thresholds. driven: the level the output is driven to in this state;
-# enabling: the pin level that drives it.
+# level towards the other rail, and on through the slew thresholds. driven: the level
+# the output is driven to in this state; enabling: the pin level that drives it.
 proc ::etchar::decks::three_state_point {context id pin vector driven enabling transition load output} {
     variable tail
+    variable lead
     variable release
-    variable pull_resistance
+    variable step_least
     set facts [dict get $context facts]
     set vdd [dict get $context corner vdd]
     set length [edge_length $facts $transition]
-    set start 50e-12
+    set start $lead
     set close [expr {$start + [window $context $transition $load]}]
     set middle [expr {$close + [window $context $transition $load] - $length}]
     set stop [expr {$middle + [disable_window $context $transition $load]}]
@@ -501,7 +499,6 @@ proc ::etchar::decks::three_state_point {context id pin vector driven enabling t
     # follows carries any error from then on: at 1.59 ps the disable delay of hd state 1
     # at the fastest edge into the largest load moved by 0.14 ps against a 0.1 ps step,
     # at 1 ps by 0.05 ps. So the step is held to the rule's least step.
-    variable step_least
     render tristate [dict create ID $id \
         DRIVE "[Drive $context $vector $pin $pwl]\n[Pull $context hold $other [expr {$start - $release}] $close]" \
         LOAD [Loads $context $load] END [Time [expr {$stop + $tail}]] \

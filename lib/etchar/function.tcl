@@ -64,21 +64,12 @@ proc ::etchar::function::lookup {rows vector output} {
 # nothing here; enable_arcs takes those.
 proc ::etchar::function::arcs {inputs output rows} {
     set result {}
-    foreach pin $inputs {
-        set others [lsearch -all -inline -exact -not $inputs $pin]
-        set states {}
-        foreach side [vectors $others] {
-            set low [lookup $rows [Assign $inputs $side $pin 0] $output]
-            set high [lookup $rows [Assign $inputs $side $pin 1] $output]
-            if {$low eq $high || "Z" in [list $low $high]} {
-                continue
-            }
-            set sense [expr {$high ? "positive_unate" : "negative_unate"}]
-            lappend states [dict create side $side sense $sense]
+    foreach {pin side low high} [Pairs $inputs $output $rows] {
+        if {$low eq $high || "Z" in [list $low $high]} {
+            continue
         }
-        if {[llength $states]} {
-            dict set result $pin $states
-        }
+        set sense [expr {$high ? "positive_unate" : "negative_unate"}]
+        dict lappend result $pin [dict create side $side sense $sense]
     }
     return $result
 }
@@ -88,24 +79,32 @@ proc ::etchar::function::arcs {inputs output rows} {
 # drives it (0 when the pin enables low, as TE_B does).
 proc ::etchar::function::enable_arcs {inputs output rows} {
     set result {}
+    foreach {pin side low high} [Pairs $inputs $output $rows] {
+        if {$low eq "Z" && $high ne "Z"} {
+            dict lappend result $pin [dict create side $side driven $high enabling 1]
+        } elseif {$high eq "Z" && $low ne "Z"} {
+            dict lappend result $pin [dict create side $side driven $low enabling 0]
+        }
+    }
+    dict for {pin states} $result {
+        set levels [lsort -unique [lmap state $states {dict get $state enabling}]]
+        if {[llength $levels] > 1} {
+            error "$pin enables $output when high in some states and when low in others"
+        }
+    }
+    return $result
+}
+
+# The output with each input low and high, at every assignment of the other inputs:
+# a flat list of pin, side, low and high.
+proc ::etchar::function::Pairs {inputs output rows} {
+    set result {}
     foreach pin $inputs {
         set others [lsearch -all -inline -exact -not $inputs $pin]
-        set states {}
         foreach side [vectors $others] {
-            set low [lookup $rows [Assign $inputs $side $pin 0] $output]
-            set high [lookup $rows [Assign $inputs $side $pin 1] $output]
-            if {$low eq "Z" && $high ne "Z"} {
-                lappend states [dict create side $side driven $high enabling 1]
-            } elseif {$high eq "Z" && $low ne "Z"} {
-                lappend states [dict create side $side driven $low enabling 0]
-            }
-        }
-        if {[llength $states]} {
-            set levels [lsort -unique [lmap state $states {dict get $state enabling}]]
-            if {[llength $levels] > 1} {
-                error "$pin enables $output when high in some states and when low in others"
-            }
-            dict set result $pin $states
+            lappend result $pin $side \
+                [lookup $rows [Assign $inputs $side $pin 0] $output] \
+                [lookup $rows [Assign $inputs $side $pin 1] $output]
         }
     }
     return $result

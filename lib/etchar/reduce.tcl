@@ -89,7 +89,6 @@ proc ::etchar::reduce::enable_id {pin state transition load} {
 # (Liberty and OpenSTA take the rise tables of a disable arc as 0 to Z and the fall
 # tables as 1 to Z). states: dicts with driven, from function::enable_arcs.
 proc ::etchar::reduce::three_state_tables {points pin states transitions loads derate vdd} {
-    variable settle_share
     set result {}
     set state 0
     foreach entry $states {
@@ -152,8 +151,7 @@ proc ::etchar::reduce::three_state_arcs {state_tables} {
     set enable {}
     set disable {}
     foreach arc {enable disable} {
-        set kinds {cell_rise rise_transition cell_fall fall_transition}
-        foreach kind $kinds {
+        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
             set found {}
             foreach tables $state_tables {
                 if {[dict exists $tables ${arc}_$kind]} {

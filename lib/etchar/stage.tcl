@@ -262,8 +262,15 @@ proc ::etchar::stage::own_capacitance {context results} {
 proc ::etchar::stage::phase_two {context logic have} {
     set transitions [seconds $context]
     set loads [farads $context]
-    set middle_transitions [::etchar::reduce::midpoints $transitions]
-    set middle_loads [::etchar::reduce::midpoints $loads]
+    set places {}
+    foreach {edges columns} [list $transitions $loads [::etchar::reduce::midpoints $transitions] \
+            [::etchar::reduce::midpoints $loads]] {
+        foreach transition $edges {
+            foreach load $columns {
+                lappend places $transition $load
+            }
+        }
+    }
     set points {}
     set seen {}
     foreach output [dict get $context outputs] {
@@ -271,19 +278,14 @@ proc ::etchar::stage::phase_two {context logic have} {
             set state 0
             foreach entry $states {
                 set vector [dict merge [dict get $entry side] [dict create $pin 0]]
-                foreach {edges columns} [list $transitions $loads $middle_transitions $middle_loads] {
-                    foreach transition $edges {
-                        foreach load $columns {
-                            set id [::etchar::reduce::delay_id $pin $state $transition $load]
-                            if {[dict exists $have $id] || [dict exists $seen $id]} {
-                                continue
-                            }
-                            dict set seen $id 1
-                            lappend points [list $id [::etchar::decks::delay_point $context $id \
-                                $pin $vector [dict get $entry sense] $transition $load $output] \
-                                [::etchar::decks::delay_keys]]
-                        }
+                foreach {transition load} $places {
+                    set id [::etchar::reduce::delay_id $pin $state $transition $load]
+                    if {![New $id $have seen]} {
+                        continue
                     }
+                    lappend points [list $id [::etchar::decks::delay_point $context $id \
+                        $pin $vector [dict get $entry sense] $transition $load $output] \
+                        [::etchar::decks::delay_keys]]
                 }
                 incr state
             }
@@ -293,25 +295,30 @@ proc ::etchar::stage::phase_two {context logic have} {
             foreach entry $states {
                 set enabling [dict get $entry enabling]
                 set vector [dict merge [dict get $entry side] [dict create $pin [expr {!$enabling}]]]
-                foreach {edges columns} [list $transitions $loads $middle_transitions $middle_loads] {
-                    foreach transition $edges {
-                        foreach load $columns {
-                            set id [::etchar::reduce::enable_id $pin $state $transition $load]
-                            if {[dict exists $have $id] || [dict exists $seen $id]} {
-                                continue
-                            }
-                            dict set seen $id 1
-                            lappend points [list $id [::etchar::decks::three_state_point $context $id \
-                                $pin $vector [dict get $entry driven] $enabling $transition $load $output] \
-                                [::etchar::decks::three_state_keys]]
-                        }
+                foreach {transition load} $places {
+                    set id [::etchar::reduce::enable_id $pin $state $transition $load]
+                    if {![New $id $have seen]} {
+                        continue
                     }
+                    lappend points [list $id [::etchar::decks::three_state_point $context $id \
+                        $pin $vector [dict get $entry driven] $enabling $transition $load $output] \
+                        [::etchar::decks::three_state_keys]]
                 }
                 incr state
             }
         }
     }
     return $points
+}
+
+# Whether a point is neither simulated yet nor already listed, and lists it.
+proc ::etchar::stage::New {id have seen_name} {
+    upvar 1 $seen_name seen
+    if {[dict exists $have $id] || [dict exists $seen $id]} {
+        return 0
+    }
+    dict set seen $id 1
+    return 1
 }
 
 # Where the table misses its own simulation at the middle of a grid cell by more than

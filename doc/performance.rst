@@ -70,6 +70,14 @@ Builds
      - 720.6
      - 7.3%
 
+That CI run took 1,525 s in all: 1,093 s to build, 428 s to check (tests, the slowest
+side state check, signoff and its fault copy) and 4 s to install. The same machine ran
+the benchmark and the two ``bin/etchar char`` runs above at the time, so every figure
+here carries some contention.
+
+ebufn_2
+-------
+
 .. list-table::
    :header-rows: 1
 
@@ -92,26 +100,44 @@ Builds
      - 489
      - 205.2
      - 6.3%
+   * - CI build (``.ci/run`` on a clean clone, ``ETCHAR_JOBS=2``, commit aa80c1f),
+       hd_plain
+     - inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2
+     - 7
+     - 5,120
+     - 1,966.6
+     - 3.4%
+   * - the same CI build, hdll_plain
+     - inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2
+     - 8
+     - 3,932
+     - 1,075.0
+     - 7.5%
 
 ebufn_2 costs 528.8 core-seconds in the two plain variants, about as much as inv_8
-and xor2_1 together in hd_plain. Most of it is in the enable and disable points: each
-simulates the disable through 1.7 R C of the 100 kohm pull (22 ns at hd's largest
-index) at a step of at most 1 ps (doc/method.rst, Three-state outputs). The same
-machine was running the test suite at the time.
+and xor2_1 together in hd_plain. Most of it is in the enable and disable points, each
+of which simulates the disable through 1.7 R C of the 100 kohm pull (22 ns at hd's
+largest index) at a step of at most 1 ps (doc/method.rst, Three-state outputs). The
+test suite was running on the same machine at the time.
 
-That CI run took 1,525 s in all: 1,093 s to build, 428 s to check (tests, the slowest
-side state check, signoff and its fault copy) and 4 s to install. The same machine ran
-the benchmark and the two ``bin/etchar char`` runs above at the time, so every figure
-here carries some contention.
+That CI run took 2,310 s in all: 1,612 s to build, 692 s to check and 6 s to install.
+Its build spent 950 ngspice CPU-seconds more than the run at 986b457, against the 529
+that ebufn_2 took alone. The rest is contention, because further builds and tests were
+running on the same machine during it.
 
 The CI sample
 -------------
 
 The plan puts every later cell in hd_plain, and in hdll_plain only where the whole
-sample stays within 90 core-minutes (45 minutes on two workers). With a21oi_2 and
-mux2_1 in both plain variants the CI run above used at most 51 core-minutes (the build
-36.4 on two workers, the check at most 14.3), so both cells are in both variants of the
-CI sample, and ``make release`` judges the same libraries (doc/release.rst).
+sample stays within 90 core-minutes (45 minutes on two workers).
+
+* **a21oi_2 and mux2_1.** The CI run at 986b457 used at most 51 core-minutes (the build
+  36.4 on two workers, the check at most 14.3), so both cells are in both variants.
+* **ebufn_2.** The CI run at aa80c1f used at most 77 core-minutes (the build 53.7 on two
+  workers, the check at most 23.1) and 38.5 minutes, so ebufn_2 is in both variants too.
+  That leaves about 13 core-minutes for later cells.
+
+``make release`` judges the same libraries (doc/release.rst).
 
 Targets
 -------
@@ -123,7 +149,8 @@ Targets
      - measured
      - met
    * - model loads at most 10% of ngspice CPU in the CI build
-     - 107.6 of 2,091.7 s (5.1%) in the CI build above
+     - 147.6 of 3,041.6 s (4.9%) in the CI build at aa80c1f; 107.6 of 2,091.7 s (5.1%)
+       at 986b457
      - yes
    * - inv_8 and xor2_1 in both plain variants in at most 530 core-seconds (half the
        first build's 1,060)
@@ -133,7 +160,7 @@ Targets
      - 9.11 with every CPU second counted, 37.12 with the pool's one load left out
      - no, with every second counted
    * - CI within 45 minutes with ``ETCHAR_JOBS=2``
-     - 1,525 s (25.4 minutes), the CI run above
+     - 2,310 s (38.5 minutes), the CI run at aa80c1f; 1,525 s (25.4 minutes) at 986b457
      - yes
 
 The loads are no longer the cost. What is left is the simulation itself, and the step

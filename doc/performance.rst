@@ -113,6 +113,19 @@ ebufn_2
      - 3,932
      - 1,075.0
      - 7.5%
+   * - CI build (``.ci/run`` on a clean clone, ``ETCHAR_JOBS=2``, commit 851db98, with
+       nothing else running), hd_plain
+     - inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2
+     - 7
+     - 5,120
+     - 1,495.6
+     - 3.5%
+   * - the same CI build, hdll_plain
+     - inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2
+     - 8
+     - 3,932
+     - 887.3
+     - 8.2%
 
 ebufn_2 costs 528.8 core-seconds in the two plain variants, about as much as inv_8
 and xor2_1 together in hd_plain. Most of it is in the enable and disable points, each
@@ -120,10 +133,12 @@ of which simulates the disable through 1.7 R C of the 100 kohm pull (22 ns at hd
 largest index) at a step of at most 1 ps (doc/method.rst, Three-state outputs). The
 test suite was running on the same machine at the time.
 
-That CI run took 2,310 s in all: 1,612 s to build, 692 s to check and 6 s to install.
-Its build spent 950 ngspice CPU-seconds more than the run at 986b457, against the 529
-that ebufn_2 took alone. The rest is contention, because further builds and tests were
-running on the same machine during it.
+The CI run at aa80c1f took 2,310 s in all: 1,612 s to build, 692 s to check and 6 s to
+install. Further builds and tests were running on the same machine during its build,
+which spent 950 ngspice CPU-seconds more than the run at 986b457. The run at 851db98
+had the machine to itself. It took 1,863 s: 1,234 s to build, 624 s to check and 5 s
+to install. Its build spent 291 ngspice CPU-seconds more than the run at 986b457, which
+shared the machine with the benchmark, so neither difference is ebufn_2's cost alone.
 
 The CI sample
 -------------
@@ -133,9 +148,9 @@ sample stays within 90 core-minutes (45 minutes on two workers).
 
 * **a21oi_2 and mux2_1.** The CI run at 986b457 used at most 51 core-minutes (the build
   36.4 on two workers, the check at most 14.3), so both cells are in both variants.
-* **ebufn_2.** The CI run at aa80c1f used at most 77 core-minutes (the build 53.7 on two
-  workers, the check at most 23.1) and 38.5 minutes, so ebufn_2 is in both variants too.
-  That leaves about 13 core-minutes for later cells.
+* **ebufn_2.** The CI run at 851db98 used at most 62 core-minutes (the build 41.1 on two
+  workers, the check at most 20.8) and 31.1 minutes, and the run at aa80c1f, on a busy
+  machine, at most 77 and 38.5. So ebufn_2 is in both variants too.
 
 ``make release`` judges the same libraries (doc/release.rst).
 
@@ -149,7 +164,7 @@ Targets
      - measured
      - met
    * - model loads at most 10% of ngspice CPU in the CI build
-     - 147.6 of 3,041.6 s (4.9%) in the CI build at aa80c1f; 107.6 of 2,091.7 s (5.1%)
+     - 125.4 of 2,382.9 s (5.3%) in the CI build at 851db98; 107.6 of 2,091.7 s (5.1%)
        at 986b457
      - yes
    * - inv_8 and xor2_1 in both plain variants in at most 530 core-seconds (half the
@@ -160,7 +175,7 @@ Targets
      - 9.11 with every CPU second counted, 37.12 with the pool's one load left out
      - no, with every second counted
    * - CI within 45 minutes with ``ETCHAR_JOBS=2``
-     - 2,310 s (38.5 minutes), the CI run at aa80c1f; 1,525 s (25.4 minutes) at 986b457
+     - 1,863 s (31.1 minutes), the CI run at 851db98; 1,525 s (25.4 minutes) at 986b457
      - yes
 
 The loads are no longer the cost. What is left is the simulation itself, and the step

@@ -393,11 +393,10 @@ proc ::etchar::decks::capacitance_point {context id pin vector transition load o
 }
 
 # The capacitance of a three-state output with its driver off: no external load, and the
-# rail source driven straight onto the pin through the closed switch.
-proc ::etchar::decks::output_capacitance_point {context id output vector transition} {
+# rail source driven straight onto the pin through the closed switch. The load only sets
+# the window and the step, as for the input pins.
+proc ::etchar::decks::output_capacitance_point {context id output vector transition load} {
     variable tail
-    set load [lindex [dict get $context loads] [expr {[llength [dict get $context loads]] / 2}]]
-    set load [expr {$load * [dict get $context facts capacitance_scale]}]
     lassign [Times $context $transition $load] start middle stop
     set vdd [dict get $context corner vdd]
     set node [string tolower $output]

@@ -7,7 +7,8 @@ are not built yet name the signoff/pending row that holds them. Severity is high
 a stage fails or a gate passes falsely, and medium where a fault escapes or a budget
 breaks. Rows 25 to 28 are the findings of the plan's design review, section "Review of
 the pool change", on loading the models once a worker and circuit. Rows 29 to 35 came
-up while ebufn_2 was built.
+up while ebufn_2 was built, and rows 36 on from a review of the landed a21oi_2, mux2_1
+and ebufn_2.
 
 .. list-table::
    :header-rows: 1
@@ -252,17 +253,18 @@ up while ebufn_2 was built.
        away from the rail, because A changing while TE_B is high shares charge from the
        output stack into Z.
      - high
-     - Z is held at the other rail through the pull until 20 ps before the enabling
-       edge.
+     - Z is held at the other rail through the closed switch and the rail source until
+       20 ps before the enabling edge.
      - threestate-1.4, threestate-2.4 (a second deck that starts Z with ``.ic``)
    * - 31
      - A three_state_disable group without transition tables makes OpenSTA warn
        "missing rise_transition" and "missing fall_transition", and signoff's liberty
        check fails.
      - medium
-     - The disable transition is measured, as Z's slew under the pull through the slew
-       thresholds.
-     - liberty-5.3; signoff liberty item on hd_plain and hdll_plain
+     - The disable transitions are written as zero with Liberty's ``scalar`` template,
+       as the kit writes them, because a disabled driver makes no edge (row 36). They
+       were first measured under the 100 kohm pull.
+     - liberty-5.3, liberty-5.5; signoff liberty item on hd_plain and hdll_plain
    * - 32
      - Leakage read at ngspice's default abstol of 1 pA settles within about 1 pA of its
        value, depending on the operating point before it: hdll ebufn_2 with Z floating
@@ -271,17 +273,18 @@ up while ebufn_2 was built.
      - Leakage operating points lower abstol to 1e-16 A with gmin.
      - threestate-1.9, threestate-2.9
    * - 33
-     - A slow disabling edge lets Z move 10% before TE_B reaches its threshold, so a
+     - A slow disabling edge lets the driver go before TE_B reaches its threshold, so a
        disable delay can be negative, and a check that wants it positive fails the cell
-       (hd e.TE_B.1 at 650.7 ps read -26.3 ps).
+       (hd e.TE_B.1 at 650.7 ps read -26.3 ps under the pull, and -34.5 ps at 1.5 ns
+       with the driver held).
      - medium
      - A negative disable delay is kept, as a negative delay is.
-     - reduce-6.x
+     - reduce-6.8
    * - 34
      - The step rule lets the step grow with the expected output slew, but a disabling
        edge turns the driver off within a few ps and the slow move after it carries any
        error: hd state 1 at the fastest edge into the largest load read a disable delay
-       0.14 ps off a 0.1 ps step at the rule's 1.59 ps.
+       (under the pull) 0.14 ps off a 0.1 ps step at the rule's 1.59 ps.
      - medium
      - Enable and disable points hold the step to the rule's least step of 1 ps (0.05 ps
        off there).
@@ -294,3 +297,76 @@ up while ebufn_2 was built.
      - Every test file calls ``cleanupTests`` only when run alone, and tests/all.tcl
        fails when it counted no test.
      - the suite's last line in every CI run
+   * - 36
+     - The disable delay was Z moving 10% of the supply under a 100 kohm pull, so it
+       grew by R ln(1/0.9), about 10.5 ps a fF, to about 1.35 ns at hd's largest index,
+       and its transition R C ln 4 reached 17.7 ns, an edge that no driver makes. The
+       kit's disable tables are flat in load (hd ebufn_2 cell_rise 46.7 to 159 ps over
+       the input edges, under 3 ps across the load index) with zero transitions.
+     - high
+     - The disable delay is the driver letting go: Z is held by a source 10% of the
+       supply off its driven level, and the delay runs to the current through that
+       source falling to a tenth of its driven value. The disable transition is zero.
+       The pull stays only for the floating level and leakage.
+     - threestate-1.5 to 1.7 and 2.5 to 2.7 (a second deck, the output transistor's
+       inner node against a DC sweep, flat in load); reduce-6.4 to 6.6; decks-5.4,
+       decks-7.1, decks-7.2
+   * - 37
+     - With the disable measured under the pull, OpenSTA passed the pull's slew on to
+       Z's loads. With the kit's inv_8 after the hd sample's Z (0.1 ns at TE_B) the
+       worst path from TE_B ran through the disable arc at 1.000 ns, with a 2.67 ns
+       slew on Z, against 0.337 ns through the enable arc with the kit's ebufn_2. With
+       the hd samples of ebufn_2 and inv_8 it was 0.598 ns, with a 2.62 ns slew.
+     - high
+     - Fixed with row 36. With the same samples rebuilt, the worst path from TE_B runs
+       through the enable arc at 0.210 ns, against 0.211 ns from ngspice on the plain
+       netlists, and OpenSTA's ``report_dcalc`` gives both disable arcs a slew of zero.
+     - threestate-3.1, threestate-3.2
+   * - 38
+     - ``etchar kit hdll`` printed the rows of both libraries, so a table asked for one
+       library could not be told from one of both.
+     - medium
+     - The table and its markdown list only the named libraries, and both when none is
+       named.
+     - kit-2.6, command-3.1, command-3.2
+   * - 39
+     - After a good run, a ``char`` that failed (a broken ``define_cell``) exited 1 but
+       left the cell's earlier Liberty in place, and ``etchar merge`` took it into the
+       library.
+     - high
+     - Once the variant, corner and cell names are checked, the named cells' Liberty
+       and contamination files are deleted before anything else can fail.
+     - command-5.1 (a function that disagrees), command-5.2 (a file that does not load)
+   * - 40
+     - Every subcommand answered ``--help`` with "unknown option" and exit 2, commands
+       without options listed "(known: )", and an unknown command or a ``char`` without
+       ``--corner`` printed only the usage.
+     - medium
+     - ``etchar help`` and ``etchar CMD --help`` print the usage and exit 0; a refused
+       command line says what is wrong before the usage.
+     - command-1.4 to command-1.6
+   * - 41
+     - A bad variant, corner or PDK_ROOT first printed a line of ngspice figures with
+       zero sessions and left run folders with their ``.spiceinit`` behind.
+     - medium
+     - Run folders are made when a session opens, and the figures are printed only
+       once the pool has been asked for points.
+     - command-4.1
+   * - 42
+     - Two ``etchar char`` runs of one cell at once wrote the same decks and logs under
+       ``run/w1``, so a failure could name a log that the other run had overwritten.
+     - medium
+     - Each invocation owns ``run/VARIANT.CORNER.PID``, removed when it succeeds; the
+       netlist and the contamination report are written through a temporary file and
+       renamed, as the Liberty and the cache entries already were.
+     - command-6.1 (two runs at once), netlist-4.5
+   * - 43
+     - The two performance targets in signoff/pending were set wrong by the plan: 12
+       points cannot reach a ratio of 20 with each way's model loads counted, and no
+       maximum-step rule halves the CPU at 0.1 ps.
+     - medium
+     - ``make bench`` gives two figures of merit at build scale, where the pool's one
+       load is spread over inv_8 hd_plain's 422 points: one process a point over the
+       pool (at least 25) and the pool over ngspice's own transient analysis time (at
+       most 1.10). A missed one stays in signoff/pending with its figure.
+     - bench-1.3 to bench-1.7, bench-2.1; doc/performance.rst

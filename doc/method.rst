@@ -160,51 +160,65 @@ state.
 Each TE_B point measures one enable and one disable in one transient, at each state of
 A:
 
-#. Z is held at the other rail through the pull (100 kohm) until 20 ps before TE_B
-   falls, and is then left free.
+#. Z is held at the other rail through the closed switch and the rail source until
+   20 ps before TE_B falls, and is then left free.
 #. The enable delay runs from TE_B's input threshold to Z's output threshold, and the
    enable transition is Z's slew, as for any arc (``three_state_enable``, Liberty's
    cell_rise for Z to 1 and cell_fall for Z to 0).
-#. Once Z has settled, the pull closes again and Z settles at its driven level V_d
-   under the pull.
-#. TE_B rises. The disable delay runs from its input threshold to Z moving 10% of the
-   supply from V_d towards the other rail, and the disable transition is Z's slew
-   under the pull through the library's slew thresholds (``three_state_disable``,
-   cell_rise for 0 to Z and cell_fall for 1 to Z, as OpenSTA reads them). A slow
-   disabling edge can let Z move before TE_B reaches its threshold, so a disable delay
-   may be negative.
+#. Once Z has settled, the switch closes again with the rail source at Z's driven
+   rail, and the source then moves 10% of the supply towards the other rail over
+   50 ps. The driver now holds Z against the source, so it pushes a current into the
+   source when it drives high and draws one when it drives low.
+#. TE_B rises. The disable delay runs from its input threshold until that current
+   falls to a tenth of its value just before the edge (``three_state_disable``,
+   cell_rise for 0 to Z and cell_fall for 1 to Z, as OpenSTA reads them).
 
-The pull is 100 kohm. Once the driver is off, Z and its load C (the total, Z's own
-capacitance included) move through the pull alone, and a 10% move takes
+The disable is therefore the driver letting go, and Z's load plays no part, because a
+source holds Z: the tables are flat in load (hd, 0 to Z, at most 0.3 ps across the
+index at any input edge), as the kit's are. A slow disabling edge can let the driver
+go before TE_B reaches its threshold, so a disable delay may be negative (hd, 1 to Z:
+-34.5 ps at 1.5 ns). A disabled driver makes no edge, so the disable transitions are
+written as zero with Liberty's ``scalar`` template, as the kit writes them, and
+OpenSTA's ``report_dcalc`` gives the disable arcs a slew of zero. A point fails when Z
+is held more than 1% of the supply off its held level, when the driven current flows
+the wrong way, or when more than a hundredth of it still flows at the end of the
+point.
 
-    t = R C ln(dV / (dV - 0.1 vdd))
+We first measured the disable as Z moving 10% of the supply under a 100 kohm pull to
+the other rail. That delay grew with load by R ln(1/0.9), about 10.5 ps a fF, and its
+transition R C ln 4 reached 17.7 ns at hd's largest index. OpenSTA passed that slew on
+to Z's loads. With the hd samples of ebufn_2 and inv_8, the worst path from TE_B ran
+through the disable arc at 0.598 ns, with a 2.62 ns slew on Z and 0.328 ns in inv_8.
+With the current method it runs through the enable arc at 0.210 ns, and ngspice gives
+the same path 0.211 ns (threestate-3.1). The pull is now used only to read a floating
+level and the floating leakage.
 
-where dV is V_d's distance from the other rail. From the rail itself this is
-ln(1/0.9) R C = 0.105 R C. The measured disable delay is t plus the time the driver
-takes to let go. The value is a compromise:
+signoff's reference check leaves the disable tables out, so we compare them with the
+kit's ourselves (``bin/etchar kiterror --type three_state_disable``, on the committed
+samples against the kit's tt_025C_1v80 Liberty, at every entry of the kit's 7 by 7
+grid). The median error is 30.7% in hd (cell_rise 29.8%, cell_fall 37.1%) and 28.1%
+in hdll (26.9% and 42.2%), against 272% and 271% under the pull. Our disable is
+shorter than the kit's at slow edges in both directions (hd 0 to Z at 1.5 ns: 61.2 ps
+against the kit's 157.1 ps; 1 to Z: -34.5 ps against -103.7 ps), so the kit measured
+the release of the driver some other way, which its Liberty does not state. This is
+a finding, not a gate: signoff's kit median covers the other tables.
 
-* **Small enough** that R C stays a bounded share of the table. 100 kohm gives 0.105 R C
-  of 0.34 ps a fF of load, 44 ps at hd's largest index of 0.128 pF.
-* **Large enough** that the driver holds its level. ebufn_2 drives Z high through two
-  series high-Vt PFETs with about 5 kohm at small Vds. At tt_025C_1v80, 100 kohm moves
-  Z to 1.723 V driven high and 0.025 V driven low. A 10 kohm pull moves it to 1.03 V,
-  and at 1 kohm the move of 10% of the supply does not exist.
+Two checks stand in for signoff, which does not simulate the disable arcs:
 
-A point fails when the driver holds Z less than half the supply from its rail under the
-pull. At ss_n40C_1v28 the 100 kohm pull moves a high Z to 0.897 V of 1.28 V (a single
-operating point, not a characterisation), so that corner still passes this rule, but
-its disable delays will carry more of R C.
+* threestate-1.5 and 2.5 compare four disable entries (0 to Z and 1 to Z, at the
+  fastest and slowest input edge and between the last two, into the largest load)
+  with a standalone deck that holds Z with a source of its own.
+* threestate-1.6 and 2.6 compare the same entries with a second observable. With Z
+  held and the gate of the output transistor on Z steady, that transistor's current
+  follows its inner node (hd ``a_392_47`` and ``a_320_309``, hdll ``sndA`` and
+  ``sndTEB``). A DC sweep of TE_B gives the inner node's level at a tenth of the
+  driven current, and the transient gives the time the node crosses it. In standalone
+  decks of both libraries at four of the kit's input edges (0.01, 0.053, 0.28 and
+  1.5 ns) the two observables agreed within 1.3 ps.
 
-The step of an enable and disable point is held to the step rule's least step of 1 ps,
-because the disabling edge turns the driver off within a few ps and the slow move after
-it carries any error (hd, fastest edge into the largest load: 0.14 ps off a 0.1 ps step
-at the rule's 1.59 ps, 0.05 ps at 1 ps). Test measure-5.1 holds every enable state at
-three places within 0.1 ps of a 0.1 ps step.
-
-The transition under the pull is R C ln 4 (1.386 R C) between 20% and 80%, about 17.7 ns
-at hd's largest index. It describes a net that only a keeper of that strength holds, and
-it is what OpenSTA passes on to the loads of Z along a disable path. The kit writes zero
-for these transitions.
+The step of an enable and disable point is held to the step rule's least step of
+1 ps. Test measure-5.1 holds every enable state at three places within 0.1 ps of a
+0.1 ps step.
 
 Grid
 ----
@@ -267,11 +281,22 @@ message names the entry.
 
 ``etchar char`` writes everything under one build folder (``build/`` of the project,
 or ``--build``): netlists, run folders, cell files and, unless ``ETCHAR_CACHE`` names
-another, the cache. As a round runs it prints a line on stderr at every tenth of a
-circuit's points, with the cell, variant, corner, round, the points done of the round's
-total and how many came from the cache. At the end it prints the sessions opened, the
-transients run, the ngspice CPU time, the share of it spent loading circuits and the
-largest resident size of a session.
+another, the cache. Each invocation owns its run folder, ``run/VARIANT.CORNER.PID``,
+with one folder a worker inside it, so two invocations of one cell never share a deck
+or a log. The folder is made when the first ngspice session opens, and a line on
+stderr names it. It is removed when the invocation succeeds and kept when it fails,
+because the error names the deck and log inside it. Netlists, cell files and
+contamination reports are written through a temporary file and renamed, and the named
+cells' earlier files are deleted before anything can fail, so a cell that fails leaves
+no Liberty that ``etchar merge`` would take.
+
+As a round runs ``etchar char`` prints a line on stderr at every tenth of a circuit's
+points, with the cell, variant, corner, round, the points done of the round's total
+and how many came from the cache. Once the pool has been asked for points it prints,
+at the end, the sessions opened, the transients run, the ngspice CPU time, the share
+of it spent loading circuits and the largest resident size of a session. An error in
+the variant, the corner or PDK_ROOT stops it before then, with no figures and no run
+folder.
 
 Rules for parts not built yet
 -----------------------------

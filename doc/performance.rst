@@ -5,9 +5,10 @@ Loading the sky130 models takes about 9 to 11 s of CPU a process here, against 0
 1.2 s a delay point. etchar therefore keeps one ngspice session a worker and circuit
 (a cell of one variant at one corner) and sends it the circuit's points one at a time
 across every refinement round, so the models load at most once a worker and circuit.
-doc/method.rst describes the pool, the cache and the step rule. Every figure below is
-ngspice CPU time, read from ``/proc`` when a session has loaded its circuit and when it
-ends, and names the run that made it.
+doc/method.rst describes the pool, the cache and the step rule. Every figure below names
+the run that made it. Each is ngspice CPU time, read from ``/proc`` when a session has
+loaded its circuit and when it ends, except the transient analysis time of the
+benchmark, which ngspice reports itself.
 
 Benchmark
 ---------
@@ -16,21 +17,68 @@ Benchmark
 edges 1, 3, 5 and 7 by loads 2, 4 and 6 of the kit's 7 by 7 grid) two ways, with
 neither the cache nor the sharing of equal points. Way 1 gives each point an ngspice
 process of its own, which loads the circuit, runs the one point and quits, as spot
-checks are usually written. Way 2 is the pool, with every point in one session. The
-output of ``ETCHAR_JOBS=1 make bench`` at commit 986b457 on 2026-12-20 follows.
+checks are usually written. Way 2 is the pool, with every point in one session. Way 1
+sends the point texts of a build. Each pool point also ends with ``rusage trantime``,
+which asks ngspice for its own transient analysis time.
+
+Both figures of merit are taken at build scale. A build sends 422 delay points to
+inv_8's hd_plain session, so the bench spreads the pool's one model load over 422
+points rather than 12. The pool's CPU a point at build scale is its CPU past the load
+over the 12 points plus its load over 422.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - numerator
+     - denominator
+     - target
+   * - 1
+     - way 1's CPU a point, every second counted
+     - the pool's CPU a point at build scale
+     - at least 25
+   * - 2
+     - the pool's CPU a point at build scale
+     - ngspice's own transient analysis time a point
+     - at most 1.10
+
+Figure 1 is what a build gains from the pool over one process a point. Figure 2 is
+what the pool spends beyond the transient analysis itself, which is its share of the
+load and the work of each point around the analysis (sending the point, the
+measurements, the result lines and clearing the plot).
+
+ngspice 45 answers ``rusage trantime`` with a line ``Transient analysis time = S``,
+in pipe mode as well. S is the running total over every transient the circuit has run
+in the session. Loading the frame deck runs no analysis, so the reading after the last
+of the 12 points covers exactly those points. The bench fails when a pool point printed
+no reading or a garbled one, when the readings fall, when they come from more than one
+session or when the total is zero. Note that this time is elapsed time, not CPU time,
+so a busy machine raises it and lowers figure 2. A 40 ns transient of an RC deck at a
+0.1 ps step read 1.24 s run alone and 2.77 s beside a busy loop on the same core, for
+about 1.3 s of CPU each time.
+
+The output of ``ETCHAR_JOBS=1 make bench`` at commit 77ebc11 with uncommitted changes
+in lib and decks, on 2026-12-20, follows. Other engineers' test runs shared the machine
+during the run.
 
 .. code-block:: text
 
-   etchar bench: inv_8 hd_plain tt_025C_1v80, 12 delay points, commit 986b457, 2026-12-20
+   etchar bench: inv_8 hd_plain tt_025C_1v80, 12 delay points, commit 77ebc11 with uncommitted changes, 2026-12-20
    way                    points transients sessions     CPU s    load s load % CPU s/point
-   1 one ngspice a point      12         12       12    114.33    110.10  96.3%       9.528
-   2 the pool                 12         12        1     12.55      9.47  75.5%       1.046
-   CPU a point, way 1 over the pool, every CPU second counted: 9.11
-   CPU a point, way 1 over the pool, the pool's one model load left out (a loaded session, as in a build of hundreds of points a circuit): 37.12
+   1 one ngspice a point      12         12       12     59.95     57.82  96.4%       4.996
+   2 the pool                 12         12        1      7.45      5.10  68.5%       0.621
+   build scale: the pool's one model load over 422 points (inv_8 hd_plain's delay points in a build)
+   the pool at build scale: 0.2079 CPU s a point (0.1958 past its load, 0.0121 of its load)
+   ngspice's own transient analysis time of the pool's 12 points: 2.256 s, 0.1880 s a point
+   figure 1, CPU a point, one ngspice a point over the pool at build scale: 24.03 (target at least 25, not met)
+   figure 2, CPU a point of the pool at build scale over ngspice's transient analysis time a point: 1.11 (target at most 1.10, not met)
 
-With every CPU second counted the ratio cannot exceed 12 on 12 points, because way 1
-pays at least twelve loads and the pool one. A build spreads each load over hundreds of
-points, so the second ratio (37) is the one a build approaches.
+Both figures miss narrowly. Way 1 spends 96% of its CPU loading the models (4.8 s a
+process in this run, against the 9 to 11 s of earlier runs given above), so figure 1
+follows the load time over the pool's CPU a point past its load. Of the pool's 0.208 s
+a point at build scale, ngspice's transient analysis takes 0.188 s, the load 0.012 s and
+the work around the analysis 0.008 s. The simulation is therefore about 90% of the
+pool's cost a point, and the load share alone is 6.4% of the analysis time.
 
 Builds
 ------
@@ -167,21 +215,23 @@ Targets
      - 125.4 of 2,382.9 s (5.3%) in the CI build at 851db98; 107.6 of 2,091.7 s (5.1%)
        at 986b457
      - yes
-   * - inv_8 and xor2_1 in both plain variants in at most 530 core-seconds (half the
-       first build's 1,060)
-     - 884.9 core-seconds (532.4 hd_plain and 352.5 hdll_plain, the build rows above)
+   * - ``make bench`` figure 1, one process a point over the pool at build scale, CPU a
+       point, of at least 25
+     - 24.03, ``ETCHAR_JOBS=1 make bench`` at 77ebc11 with uncommitted changes,
+       2026-12-20
      - no
-   * - ``make bench`` ratio of at least 20
-     - 9.11 with every CPU second counted, 37.12 with the pool's one load left out
-     - no, with every second counted
+   * - ``make bench`` figure 2, the pool at build scale over ngspice's transient analysis
+       time a point, of at most 1.10
+     - 1.11, the same run
+     - no
    * - CI within 45 minutes with ``ETCHAR_JOBS=2``
      - 1,863 s (31.1 minutes), the CI run at 851db98; 1,525 s (25.4 minutes) at 986b457
      - yes
 
-The loads are no longer the cost. What is left is the simulation itself, and the step
-rule that holds every delay and transition within 0.1 ps of a 0.1 ps step costs about
-1.2 to 1.3 times the CPU a point of the earlier rule of the load alone, which missed by
-up to 0.57 ps. The step study found no rule of the maximum step alone that halves the
-CPU a point at that accuracy, and the grid is larger than at the first build (hd xor2_1
-grew from 9 by 13 to 11 by 14 when the default arc took the largest transition). The
-two missed targets stand in signoff/pending with these figures.
+The two bench figures replace two earlier targets that could not be met as they were
+set. A ratio of 20 on the 12 points with every CPU second counted cannot be reached,
+because way 1 pays twelve model loads and the pool one, which caps that ratio near 12.
+Halving the core-seconds of inv_8 and xor2_1 in both plain variants (530 against the
+first build's 1,060) needs a cheaper point, and the step study found no rule of the
+maximum step alone that halves the CPU a point while every delay and transition stays
+within 0.1 ps. Both figures are missed in the run above and stand in signoff/pending.

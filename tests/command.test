@@ -7,10 +7,12 @@ package require etchar::cache
 
 set command_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] etchar-command-[pid]]
 file mkdir $command_scratch
+set command_started 0
 
-# Runs bin/etchar from folder with the given environment; returns exit status, stdout
-# and stderr.
-proc command_run {folder environment args} {
+# Starts program (a copy of bin/etchar) in folder with the given environment and returns
+# its pipe and the file that takes its stderr.
+proc command_start {program folder environment args} {
+    set errors [file join $::command_scratch stderr.[incr ::command_started]]
     set saved {}
     dict for {name value} $environment {
         if {[info exists ::env($name)]} {
@@ -21,13 +23,7 @@ proc command_run {folder environment args} {
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec [file join $::command_root bin etchar] {*}$args \
-            2>[file join $::command_scratch stderr]} output options]
-        if {$status} {
-            set code [dict get $options -errorcode]
-            set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
-            set output ""
-        }
+        set channel [open |[list $program {*}$args 2> $errors] r]
     } finally {
         cd $here
         dict for {name value} $environment {
@@ -38,10 +34,28 @@ proc command_run {folder environment args} {
             }
         }
     }
-    set channel [open [file join $::command_scratch stderr]]
-    set errors [read $channel]
-    close $channel
-    list $status $output [string trim $errors]
+    list $channel $errors
+}
+
+# Waits for a started command; returns exit status, stdout (empty on failure) and stderr.
+proc command_wait {started} {
+    lassign $started channel errors
+    set output [string trimright [read $channel] \n]
+    set status [catch {close $channel} message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+        set output ""
+    }
+    set text [command_read $errors]
+    file delete $errors
+    list $status $output [string trim $text]
+}
+
+# Runs bin/etchar from folder with the given environment; returns exit status, stdout
+# and stderr.
+proc command_run {folder environment args} {
+    command_wait [command_start [file join $::command_root bin etchar] $folder $environment {*}$args]
 }
 
 proc command_read {path} {
@@ -70,6 +84,29 @@ test command-1.3 {merge into a folder fails with a message and exit 1} -body {
     concat [command_run $::command_scratch {} merge --output $folder $cell] \
         [list [glob -nocomplain -directory $folder *]]
 } -match glob -result {1 {} {etchar: merge: output * is a folder, not a file} {}}
+
+test command-1.4 {help, --help and --help after any command print the usage on stdout and exit 0} -body {
+    lmap arguments {help --help {char --help} {char --variant hd_plain --help} {slowest --help} {gates --help}} {
+        lassign [command_run $::command_scratch {} {*}$arguments] status output errors
+        list $status [lindex [split $output \n] 0] $errors
+    }
+} -result [lrepeat 6 {0 {usage: etchar kit ?--markdown PATH? ?LIB ...?} {}}]
+
+test command-1.5 {an unknown command and a char without its corner, variant or cells say so before the usage} -body {
+    lmap arguments {frobnicate {char --variant hd_plain inv_8} {char --corner tt_025C_1v80 inv_8}
+            {char --variant hd_plain --corner tt_025C_1v80}} {
+        lassign [command_run $::command_scratch {} {*}$arguments] status output errors
+        list $status {*}[lrange [split $errors \n] 0 1]
+    }
+} -result [list {2 {etchar: unknown command 'frobnicate'} {usage: etchar kit ?--markdown PATH? ?LIB ...?}} \
+    {2 {etchar char: missing --corner} {usage: etchar kit ?--markdown PATH? ?LIB ...?}} \
+    {2 {etchar char: missing --variant} {usage: etchar kit ?--markdown PATH? ?LIB ...?}} \
+    {2 {etchar char: missing a cell name} {usage: etchar kit ?--markdown PATH? ?LIB ...?}}]
+
+test command-1.6 {a command without options says it takes none} -body {
+    list [command_run $::command_scratch {} slowest --quiet x.lib] \
+        [command_run $::command_scratch {} gates --quiet signoff/pending]
+} -result {{2 {} {etchar slowest: unknown option --quiet; slowest takes no options}} {2 {} {etchar gates: unknown option --quiet; gates takes no options}}}
 
 # ONE BUILD FOLDER
 # inv_8 is characterised from another working folder into a build folder of the test's
@@ -102,7 +139,7 @@ test command-2.1 {char run from another folder writes only under its build folde
         [regexp {etchar: inv_8 hd_plain tt_025C_1v80 truth: 3 of 3 points, [0-9]+ from the cache} $errors] \
         [regexp {etchar: inv_8 hd_plain tt_025C_1v80 round 1: ([0-9]+) of \1 points, [0-9]+ from the cache} $errors]
 } -result [list 0 "wrote [file join $command_scratch first cells hd_plain tt_025C_1v80 inv_8.lib]" \
-    {cells netlists run} {} 1 1]
+    {cells netlists} {} 1 1]
 
 # The cut takes the last digit off the exponent of the leakage of point t.0, which still
 # parses and would give a leakage many decades too large.
@@ -135,6 +172,154 @@ test command-2.3 {a rerun with one worker after runs with two simulates nothing}
     list $status [expr {$first eq $third}] [expr {$rounds >= 3}] \
         [regexp {ngspice: 0 session\(s\), 0 transient\(s\)} $errors]
 } -result {0 1 1 1}
+
+# KIT
+
+test command-3.1 {kit lists only the libraries named, and --markdown writes what is listed} -body {
+    set path [file join $::command_scratch kit hdll.md]
+    lassign [command_run $::command_scratch {} kit --markdown $path hdll] status output errors
+    set rows [regexp -all -inline -line {^\| [a-z0-9_]+ \| (?:hd|hdll) \|} $output]
+    set written [regexp -all -inline -line {^\| [a-z0-9_]+ \| (?:hd|hdll) \|} [command_read $path]]
+    list $status $errors [llength $rows] [lsort -unique [lmap row $rows {lindex $row 3}]] \
+        [expr {$written eq $rows}]
+} -result {0 {} 6 hdll 1}
+
+test command-3.2 {kit with no library lists both, and its markdown equals doc/kit_cells.md} -body {
+    set path [file join $::command_scratch kit both.md]
+    lassign [command_run $::command_scratch {} kit --markdown $path] status output errors
+    set rows [regexp -all -inline -line {^\| [a-z0-9_]+ \| (?:hd|hdll) \|} $output]
+    list $status [llength $rows] [lsort -unique [lmap row $rows {lindex $row 3}]] \
+        [expr {[command_read $path] eq [command_read [file join $::command_root doc kit_cells.md]]}]
+} -result {0 12 {hd hdll} 1}
+
+# EARLY ERRORS
+# A run that fails before it asks the pool for points prints only its error and makes
+# no run folder.
+
+test command-4.1 {a bad variant, corner or PDK_ROOT fails with only its message and no run folder} -body {
+    set build [file join $::command_scratch early]
+    set result {}
+    foreach {environment variant corner} [list \
+            {} hd_fancy tt_025C_1v80 \
+            {} hd_plain typical \
+            {} hd_plain tt_150C_1v80 \
+            [list PDK_ROOT [file join $::command_root README.md]] hd_plain tt_025C_1v80] {
+        lassign [command_run $::command_scratch $environment \
+            char --variant $variant --corner $corner --build $build inv_8] status output errors
+        lappend result $status [llength [split $errors \n]] [lindex [split $errors \n] 0]
+    }
+    lappend result [file exists [file join $build run]]
+} -result [list 1 1 {etchar: variant 'hd_fancy' is not one of hd hd_plain hdll hdll_plain} \
+    1 1 {etchar: corner 'typical' is not of the form PROCESS_TEMPC_VvMV (for example ss_n40C_1v44)} \
+    1 2 {etchar: characterisation failed for 1 cell(s) of hd_plain at tt_150C_1v80:} \
+    1 1 "etchar: PDK_ROOT names [file join $command_root README.md], which is not a folder" 0]
+
+# A FAILED CELL
+# A copy of the project, whose cell definitions a test may break, characterises inv_8
+# from the cache: first as shipped, then broken.
+
+proc command_copy {} {
+    set copy [file join $::command_scratch copy]
+    if {![file exists $copy]} {
+        file mkdir $copy
+        foreach folder {bin lib decks cells corners} {
+            file copy [file join $::command_root $folder] $copy
+        }
+    }
+    return $copy
+}
+
+proc command_write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Returns the broken run's status and stderr, whether the good run wrote inv_8.lib, which
+# of the cell's files the broken run left, and the status of a merge of its Liberty.
+proc command_break {edit} {
+    set copy [command_copy]
+    set program [file join $copy bin etchar]
+    set definitions [file join $copy cells cells.tcl]
+    set shipped [command_read [file join $::command_root cells cells.tcl]]
+    set build [file join $::command_scratch broken]
+    set folder [file join $build cells hd_plain tt_025C_1v80]
+    set arguments [list char --variant hd_plain --corner tt_025C_1v80 --build $build inv_8]
+
+    command_write $definitions $shipped
+    lassign [command_wait [command_start $program $::command_scratch \
+        [list ETCHAR_CACHE [command_cache]] {*}$arguments]] status
+    set good [expr {$status == 0 && [file exists [file join $folder inv_8.lib]]}]
+
+    command_write $definitions [string map $edit $shipped]
+    lassign [command_wait [command_start $program $::command_scratch \
+        [list ETCHAR_CACHE [command_cache]] {*}$arguments]] status output errors
+    set left [lmap path [glob -nocomplain -directory $folder inv_8.*] {file tail $path}]
+    set merge [lindex [command_run $::command_scratch {} merge \
+        --output [file join $build merged.lib] [file join $folder inv_8.lib]] 0]
+    list $status $errors $good $left $merge
+}
+
+test command-5.1 {a cell whose logic disagrees with its stated function leaves no Liberty} -body {
+    lassign [command_break {{-function {Y "!A"}} {-function {Y "A"}}}] status errors good left merge
+    list $status [string match "*\netchar: characterisation failed for 1 cell(s) of hd_plain at\
+        tt_025C_1v80:\ninv_8: sky130_fd_sc_hd__inv_8: stated function Y = A gives * the netlist gives *" \
+        $errors] $good $left $merge
+} -result {1 1 1 {} 1}
+
+test command-5.2 {a definition file that does not load leaves no Liberty of the named cell} -body {
+    lassign [command_break {{define_cell inv_8} {define_cell [inv_8}}] status errors good left merge
+    list $status [string match "etchar: */copy/cells/cells.tcl: *" $errors] \
+        [llength [split $errors \n]] $good $left $merge
+} -result {1 1 1 1 {} 1}
+
+# TWO INVOCATIONS
+# Two runs of inv_8 share one build folder. Each has a cache of its own without the
+# truth table point t.0, so that each opens an ngspice session while the other runs.
+
+proc command_forget {cache} {
+    foreach path [glob -nocomplain -directory $cache */*] {
+        set text [command_read $path]
+        if {[regexp {\n@ t\.0 leakage \S+\n?$} $text] && [string first "@ t.0 level_Y" $text] >= 0} {
+            file delete $path
+        }
+    }
+}
+
+test command-6.1 {two char runs of one cell at once run in folders of their own and write the same files} -body {
+    set one [file join $::command_scratch cache_one]
+    set two [file join $::command_scratch cache_two]
+    file copy [command_cache] $one
+    command_forget $one
+    file copy $one $two
+    set build [file join $::command_scratch shared]
+    set started [lmap cache [list $one $two] {
+        command_start [file join $::command_root bin etchar] $::command_scratch \
+            [list ETCHAR_CACHE $cache ETCHAR_JOBS 1] \
+            char --variant hd_plain --corner tt_025C_1v80 --build $build inv_8
+    }]
+    set statuses {}
+    set folders {}
+    foreach run $started {
+        lassign [command_wait $run] status output errors
+        lappend statuses $status
+        set folder ""
+        regexp -line {^etchar: ngspice runs in (.*)$} $errors -> folder
+        lappend folders [string map [list $build BUILD] $folder]
+    }
+    set first [file join $::command_scratch first]
+    if {![file exists [file join $first cells hd_plain tt_025C_1v80 inv_8.lib]]} {
+        command_char $first
+    }
+    list $statuses [llength [lsort -unique $folders]] \
+        [lmap folder $folders {regexp {^BUILD/run/hd_plain\.tt_025C_1v80\.[0-9]+$} $folder}] \
+        [expr {[command_read [file join $build cells hd_plain tt_025C_1v80 inv_8.lib]]
+            eq [command_read [file join $first cells hd_plain tt_025C_1v80 inv_8.lib]]}] \
+        [expr {[command_read [file join $build netlists hd_plain inv_8.spice]]
+            eq [command_read [file join $first netlists hd_plain inv_8.spice]]}] \
+        [glob -nocomplain -directory $build */*/*.tmp */*/*/*.tmp] \
+        [file exists [file join $build run]]
+} -result {{0 0} 2 {1 1} 1 1 {} 0}
 
 file delete -force $command_scratch
 

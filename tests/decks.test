@@ -130,9 +130,12 @@ test decks-5.3 {drive: the given PWL through the hold resistance} -body {
     split [etchar::decks::Pull $::decks_ebufn drive {0 0 1e-10 1.8}] \n
 } -result {{alter @vhold_z[pwl] = [ 0 1 1 1 ]} {alter rpull_z 1.000000e+00} {alter @vrail_z[pwl] = [ 0 0 1e-10 1.8 ]}}
 
-test decks-5.4 {hold: the pull resistance to the level, open from release to close} -body {
-    split [etchar::decks::Pull $::decks_ebufn hold 1.8 30e-12 2e-9] \n
-} -result {{alter @vhold_z[pwl] = [ 0 1 3.000000e-11 1 3.100000e-11 0 2.000000e-09 0 2.001000e-09 1 ]} {alter rpull_z 1.000000e+05} {alter @vrail_z[pwl] = [ 0 1.8 1 1.8 ]}}
+# The rail source holds the other rail until 1 ps past the release, moves to the driven
+# rail while the switch is open, and from 1 ps past the close moves to the held level
+# over 50 ps.
+test decks-5.4 {hold: the rail source straight onto the output, open from release to close} -body {
+    split [etchar::decks::Pull $::decks_ebufn hold 0 1.8 1.62 30e-12 2e-9] \n
+} -result {{alter @vhold_z[pwl] = [ 0 1 3.000000e-11 1 3.100000e-11 0 2.000000e-09 0 2.001000e-09 1 ]} {alter rpull_z 1.000000e+00} {alter @vrail_z[pwl] = [ 0 0 3.100000e-11 0 3.200000e-11 1.8 2.001000e-09 1.8 2.051000e-09 1.62 ]}}
 
 test decks-5.5 {an unknown pull mode fails, and a cell without three-state outputs gets no lines} -body {
     list [catch {etchar::decks::Pull $::decks_ebufn weak} message] $message \
@@ -153,28 +156,29 @@ test decks-6.2 {an index just below the own capacitance fails} -body {
 
 # ENABLE AND DISABLE POINTS
 
-test decks-7.1 {driven 1: Z rises when enabled and falls from level_pulled under a pull to 0} -body {
+test decks-7.1 {driven 1: Z rises when enabled, is held 0.18 V below vdd and the disable times the current into the source falling} -body {
     set text [etchar::decks::three_state_point $::decks_ebufn e.TE_B.1.50.5 TE_B {A 1 TE_B 1} \
         1 0 50e-12 5e-15 Z]
     list [regexp {\{\{} $text] \
         [decks_line $text "meas tran enable_delay *"] \
-        [decks_line $text "let disable_level *"] \
-        [string match "* targ v(z) val=\$&disable_level fall=1 *" [decks_line $text "meas tran disable_delay *"]] \
-        [decks_line $text "alter @vrail_z*"] \
+        [decks_line $text "let current_released *"] \
+        [string match "meas tran disable_delay trig v(te_b) val=0.9 rise=1 td=* targ i(vrail_z) val=\$&current_released fall=1 td=*" \
+            [decks_line $text "meas tran disable_delay *"]] \
+        [string match {alter @vrail_z[[]pwl] = [[] 0 0 * 0 * 1.8 * 1.8 * 1.62 ]} [decks_line $text "alter @vrail_z*"]] \
+        [decks_line $text "alter rpull_z*"] \
         [string match {alter @vte_b[[]pwl] = [[] 0 1.8 5.000000e-11 1.8 * 0 * 0 * 1.8 ]} \
             [decks_line $text "alter @vte_b*"]]
-} -result {0 {meas tran enable_delay trig v(te_b) val=0.9 fall=1 td=5.000000e-11 targ v(z) val=0.9 rise=1 td=5.000000e-11} {let disable_level = level_pulled - 0.18} 1 {alter @vrail_z[pwl] = [ 0 0 1 0 ]} 1}
+} -result {0 {meas tran enable_delay trig v(te_b) val=0.9 fall=1 td=5.000000e-11 targ v(z) val=0.9 rise=1 td=5.000000e-11} {let current_released = 0.1 * current_driven} 1 1 {alter rpull_z 1.000000e+00} 1}
 
-test decks-7.2 {driven 0: Z falls when enabled and rises from level_pulled under a pull to vdd} -body {
+test decks-7.2 {driven 0: Z falls when enabled, is held 0.18 V above ground and the disable times the drawn current rising} -body {
     set text [etchar::decks::three_state_point $::decks_ebufn e.TE_B.0.50.5 TE_B {A 0 TE_B 1} \
         0 0 50e-12 5e-15 Z]
     list [regexp {\{\{} $text] \
         [decks_line $text "meas tran enable_delay *"] \
-        [decks_line $text "let disable_level *"] \
-        [string match "* targ v(z) val=\$&disable_level rise=1 *" [decks_line $text "meas tran disable_delay *"]] \
-        [decks_line $text "alter @vrail_z*"] \
-        [decks_line $text "alter @va?pwl*"]
-} -result {0 {meas tran enable_delay trig v(te_b) val=0.9 fall=1 td=5.000000e-11 targ v(z) val=0.9 fall=1 td=5.000000e-11} {let disable_level = level_pulled + 0.18} 1 {alter @vrail_z[pwl] = [ 0 1.8 1 1.8 ]} {alter @va[pwl] = [ 0 0 1 0 ]}}
+        [string match "* targ i(vrail_z) val=\$&current_released rise=1 *" [decks_line $text "meas tran disable_delay *"]] \
+        [string match {alter @vrail_z[[]pwl] = [[] 0 1.8 * 1.8 * 0 * 0 * 0.18 ]} [decks_line $text "alter @vrail_z*"]] \
+        [decks_line $text "alter @va?pwl*"] [decks_line $text "save *"]
+} -result {0 {meas tran enable_delay trig v(te_b) val=0.9 fall=1 td=5.000000e-11 targ v(z) val=0.9 fall=1 td=5.000000e-11} 1 1 {alter @va[pwl] = [ 0 0 1 0 ]} {save v(te_b) v(z) i(vrail_z)}}
 
 test decks-7.3 {an enable pin that enables high starts low} -body {
     set context [decks_cell ebufn_test {A EN} Z {Z !EN}]
@@ -194,12 +198,12 @@ test decks-7.4 {the inverted pulse starts at vdd, falls at start, rises at the m
         }]]
 } -result {{0 1.8 5e-11 1.8 1.333e-10 0.9 2.167e-10 0 1e-09 0 1.083e-09 0.9 1.167e-09 1.8} {{1 1.8}}}
 
-# 60 ps with no waveform is a 100 ps ramp; 1.7 x 100 kohm gives 0.85 ns at the 5 fF floor.
-test decks-7.5 {the disable window grows with 1.7 R times the load above a 5 fF floor} -body {
-    lmap load {1e-15 4.99e-15 5.01e-15 10e-15 20e-15} {
-        format %.5g [expr {[etchar::decks::disable_window $::decks_ebufn 60e-12 $load] * 1e9}]
-    }
-} -result {1.25 1.25 1.2517 2.1 3.8}
+# 60 ps with no waveform is a 100 ps ramp, and 0.3 ns follow it at tt; a slower corner
+# stretches the 0.3 ns.
+test decks-7.5 {the disable window is the input edge and 0.3 ns stretched by the corner} -body {
+    list [format %.5g [expr {[etchar::decks::disable_window $::decks_ebufn 60e-12] * 1e9}]] \
+        [format %.5g [expr {[etchar::decks::disable_window [dict replace $::decks_ebufn settle_scale 2.0] 60e-12] * 1e9}]]
+} -result {0.4 0.7}
 
 if {[info script] eq $::argv0} {
     cleanupTests

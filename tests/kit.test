@@ -119,6 +119,15 @@ test kit-2.5 {the table of the release cells has one row per cell and library} -
         [regexp -line {^Every cell is present in every view of both libraries\.$} $text]
 } -result {12 1 1 1}
 
+test kit-2.6 {the table of one named library has only its rows, under either name} -body {
+    set text [etchar::kit::table $kit_cells hdll]
+    list [llength [regexp -all -inline -line {^\| [a-z0-9_]+ \| hdll \|.*$} $text]] \
+        [llength [regexp -all -inline -line {^\| [a-z0-9_]+ \| hd \|.*$} $text]] \
+        [regexp -line {^Every cell is present in every view of hdll\.$} $text] \
+        [expr {[etchar::kit::table $kit_cells sky130_fd_sc_hdll] eq $text}] \
+        [expr {[etchar::kit::table $kit_cells {hd hdll}] eq [etchar::kit::table $kit_cells]}]
+} -result {6 0 1 1 1}
+
 # LEF AND DOCUMENT
 
 test kit-3.1 {lef_area of hd inv_8 is 4.14 by 2.72} -body {

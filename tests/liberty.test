@@ -240,6 +240,22 @@ test liberty-5.3 {an arc whose tables hold only cell_rise and cell_fall writes o
     lmap {- kind} [regexp -all -inline {(cell_rise|rise_transition|cell_fall|fall_transition) \(} $text] {set kind}
 } -result {cell_rise cell_fall}
 
+test liberty-5.5 {scalars stand in order among the tables, with Liberty's scalar template, and read back} -body {
+    set arc [liberty_enable three_state_disable "" {0.3 0.4}]
+    dict set arc tables [dict remove [dict get $arc tables] rise_transition fall_transition]
+    dict set arc scalars {rise_transition 0 fall_transition 0}
+    set text [etchar::liberty::Timing $arc]
+    set path [liberty_write scalars [liberty_ebufn scalars [list $arc]] 1]
+    set read {}
+    foreach timing [etchar::header::cell_timing $path scalars] {
+        if {[dict get $timing timing_type] eq "three_state_disable"} {
+            set read [dict get $timing tables fall_transition]
+        }
+    }
+    list [lmap {- kind template} [regexp -all -inline {(cell_rise|rise_transition|cell_fall|fall_transition) \("([a-z_0-9x]+)"\)} $text] {list $kind $template}] \
+        [regexp {rise_transition \("scalar"\) \{\n +values \("0.0"\);\n +\}} $text] $read
+} -result {{{cell_rise etchar_delay_1x2} {rise_transition scalar} {cell_fall etchar_delay_1x2} {fall_transition scalar}} 1 {values 0.0}}
+
 test liberty-5.4 {enable and disable groups of one pin are kept apart by timing_type} -body {
     set defaults [liberty_write defaults_only [liberty_ebufn defaults_only [list \
         [liberty_enable three_state_enable "" {0.1 0.2}] [liberty_enable three_state_disable "" {0.3 0.4}]]] 1]

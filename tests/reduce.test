@@ -246,27 +246,41 @@ test reduce-5.1 {the report gives the least delay of each edge, where it lies an
 
 # THREE-STATE TABLES
 
-# One enable point, times in ps
-proc reduce_enable_point {enable enable_slew disable disable_slew} {
+# One enable point, times in ps: the enable delay and slew and the disable delay, with
+# the levels and currents of a state driven to 1 (or to 0)
+proc reduce_enable_point {enable enable_slew disable {driven 1}} {
     set scale 1e-12
-    dict create enable_delay [expr {$enable * $scale}] enable_slew [expr {$enable_slew * $scale}] \
-        disable_delay [expr {$disable * $scale}] disable_slew [expr {$disable_slew * $scale}] \
-        level_start 0.0 level_enabled 1.8 level_pulled 1.75 level_stop 0.0
+    set values [dict create enable_delay [expr {$enable * $scale}] \
+        enable_slew [expr {$enable_slew * $scale}] disable_delay [expr {$disable * $scale}]]
+    if {$driven} {
+        dict set values level_start 0.0
+        dict set values level_enabled 1.8
+        dict set values level_held 1.62
+        dict set values current_driven 40e-6
+        dict set values current_stop 1e-9
+    } else {
+        dict set values level_start 1.8
+        dict set values level_enabled 0.0
+        dict set values level_held 0.18
+        dict set values current_driven -100e-6
+        dict set values current_stop -1e-9
+    }
+    return $values
 }
 
 # A one-point grid
 proc reduce_enable_one {changes {driven 1}} {
     set id [etchar::reduce::enable_id TE_B 0 10e-12 1e-15]
-    set values [dict merge [reduce_enable_point 11 15 71 33] $changes]
+    set values [dict merge [reduce_enable_point 11 15 71 $driven] $changes]
     etchar::reduce::three_state_tables [dict create $id $values] TE_B \
         [list [dict create side {A 1} driven $driven enabling 0]] {10e-12} {1e-15} 1.0 1.8
 }
 
-test reduce-6.1 {a state driven 1 fills enable rise and disable fall tables, rows over transitions} -body {
+test reduce-6.1 {a state driven 1 fills enable rise and disable fall tables, rows over transitions, with no disable transition} -body {
     set points {}
     foreach {transition load values} {
-        10e-12 1e-15 {11 15 71 33} 10e-12 10e-15 {12 30 72 66}
-        100e-12 1e-15 {13 45 73 99} 100e-12 10e-15 {14 60 74 132}
+        10e-12 1e-15 {11 15 71} 10e-12 10e-15 {12 30 72}
+        100e-12 1e-15 {13 45 73} 100e-12 10e-15 {14 60 74}
     } {
         dict set points [etchar::reduce::enable_id TE_B 0 $transition $load] [reduce_enable_point {*}$values]
     }
@@ -274,55 +288,70 @@ test reduce-6.1 {a state driven 1 fills enable rise and disable fall tables, row
         {{side {A 1} driven 1 enabling 0}} {10e-12 100e-12} {1e-15 10e-15} 0.75 1.8] 0]
     list [dict keys $tables] [reduce_ps [dict get $tables enable_cell_rise]] \
         [reduce_ps [dict get $tables enable_rise_transition]] \
-        [reduce_ps [dict get $tables disable_cell_fall]] \
-        [reduce_ps [dict get $tables disable_fall_transition]]
-} -result {{enable_cell_rise enable_rise_transition disable_cell_fall disable_fall_transition} {{11 12} {13 14}} {{20 40} {60 80}} {{71 72} {73 74}} {{44 88} {132 176}}}
+        [reduce_ps [dict get $tables disable_cell_fall]]
+} -result {{enable_cell_rise enable_rise_transition disable_cell_fall} {{11 12} {13 14}} {{20 40} {60 80}} {{71 72} {73 74}}}
 
 test reduce-6.2 {a missing point or a missing key fails, naming the point} -body {
     list [catch {etchar::reduce::three_state_tables {} TE_B {{side {A 1} driven 1 enabling 0}} \
             {10e-12} {1e-15} 1.0 1.8} message] $message \
         [catch {etchar::reduce::three_state_tables \
-            [dict create e.TE_B.0.10.1 [dict remove [reduce_enable_point 11 15 71 33] disable_slew]] \
+            [dict create e.TE_B.0.10.1 [dict remove [reduce_enable_point 11 15 71] current_driven]] \
             TE_B {{side {A 1} driven 1 enabling 0}} {10e-12} {1e-15} 1.0 1.8} message] $message
-} -result {1 {point e.TE_B.0.10.1 has no result} 1 {point e.TE_B.0.10.1 has no disable_slew}}
+} -result {1 {point e.TE_B.0.10.1 has no result} 1 {point e.TE_B.0.10.1 has no current_driven}}
 
 test reduce-6.3 {the output starts within 2% of the supply of the other rail, for either driven level} -body {
-    set low {level_start 1.8 level_enabled 0.0 level_pulled 0.05}
     list [catch {reduce_enable_one {level_start 0.0359}}] \
         [catch {reduce_enable_one {level_start 0.0361}} message] \
         [string match "point e.TE_B.0.10.1 before the enabling edge: output at 0.0361 V, not within 2% of the low rail" $message] \
-        [catch {reduce_enable_one [dict replace $low level_start 1.7641] 0}] \
-        [catch {reduce_enable_one [dict replace $low level_start 1.7639] 0} message] \
+        [catch {reduce_enable_one {level_start 1.7641} 0}] \
+        [catch {reduce_enable_one {level_start 1.7639} 0} message] \
         [string match "*before the enabling edge*not within 2% of the high rail" $message]
 } -result {0 1 1 0 1 1}
 
-test reduce-6.4 {under the disable pull the output stays within half the supply of its driven rail} -body {
-    list [catch {reduce_enable_one {level_pulled 0.901}}] \
-        [catch {reduce_enable_one {level_pulled 0.899}} message] $message \
-        [catch {reduce_enable_one {level_start 1.8 level_enabled 0.0 level_pulled 0.899} 0}] \
-        [catch {reduce_enable_one {level_start 1.8 level_enabled 0.0 level_pulled 0.901} 0}]
-} -result {0 1 {point e.TE_B.0.10.1: under the disable pull the output is driven to only 0.899 V, nearer the other rail} 0 1}
+# 1% of 1.8 V is 18 mV either side of 1.62 V (driven 1) and of 0.18 V (driven 0).
+test reduce-6.4 {the held output lies within 1% of the supply of a tenth of the supply off its driven rail} -body {
+    list [catch {reduce_enable_one {level_held 1.6379}}] \
+        [catch {reduce_enable_one {level_held 1.6021}}] \
+        [catch {reduce_enable_one {level_held 1.6381}} message] $message \
+        [catch {reduce_enable_one {level_held 0.1979} 0}] \
+        [catch {reduce_enable_one {level_held 0.1981} 0}] \
+        [catch {reduce_enable_one {level_held 0.1619} 0}]
+} -result {0 0 1 {point e.TE_B.0.10.1: the output is held at 1.6381 V, not at 1.62 V} 0 1 1}
 
-test reduce-6.5 {a zero or negative enable or disable slew fails} -body {
+test reduce-6.5 {the driven current must flow into a held-high output and out of a held-low one} -body {
+    list [catch {reduce_enable_one {current_driven 1e-9 current_stop 0.0}}] \
+        [catch {reduce_enable_one {current_driven -40e-6}} message] $message \
+        [catch {reduce_enable_one {current_driven 0.0}}] \
+        [catch {reduce_enable_one {current_driven -1e-9 current_stop 0.0} 0}] \
+        [catch {reduce_enable_one {current_driven 100e-6} 0} message] $message
+} -result {0 1 {point e.TE_B.0.10.1: the driver gives -40e-6 A against the held output, not a current into it} 1 0 1 {point e.TE_B.0.10.1: the driver gives 100e-6 A against the held output, not a current out of it}}
+
+# 40 uA driven: at the end a current of either sign up to 0.4 uA passes, and just past it fails.
+test reduce-6.6 {a driver must have let go to a hundredth of its current by the end} -body {
+    list [catch {reduce_enable_one {current_stop 0.399e-6}}] \
+        [catch {reduce_enable_one {current_stop -0.399e-6}}] \
+        [catch {reduce_enable_one {current_stop 0.401e-6}} message] $message \
+        [catch {reduce_enable_one {current_stop -0.401e-6}}]
+} -result {0 0 1 {point e.TE_B.0.10.1: 0.401e-6 A still flows at the end against 40e-6 A driven, so the driver has not let go} 1}
+
+test reduce-6.7 {a zero or negative enable slew fails} -body {
     list [catch {reduce_enable_one {enable_slew 0.0}} message] $message \
-        [catch {reduce_enable_one {enable_slew -1e-12}}] \
-        [catch {reduce_enable_one {disable_slew 0.0}}] \
-        [catch {reduce_enable_one {disable_slew -1e-12}}]
-} -result {1 {point e.TE_B.0.10.1: enable slew 0.0 and disable slew 3.3e-11 must be positive} 1 1 1}
+        [catch {reduce_enable_one {enable_slew -1e-12}}]
+} -result {1 {point e.TE_B.0.10.1: enable slew 0.0 must be positive} 1}
 
-test reduce-6.6 {a negative disable delay is kept} -body {
+test reduce-6.8 {a negative disable delay is kept} -body {
     reduce_ps [dict get [lindex [reduce_enable_one {disable_delay -5e-12}] 0] disable_cell_fall]
 } -result {-5}
 
 # THREE-STATE ARCS
 
 # One state's tables, in ps
-proc reduce_enable_state {driven enable enable_slew disable disable_slew} {
+proc reduce_enable_state {driven enable enable_slew disable} {
     set edge [expr {$driven ? "rise" : "fall"}]
     set away [expr {$driven ? "fall" : "rise"}]
     set tables {}
-    foreach kind [list enable_cell_$edge enable_${edge}_transition disable_cell_$away \
-            disable_${away}_transition] values [list $enable $enable_slew $disable $disable_slew] {
+    foreach kind [list enable_cell_$edge enable_${edge}_transition disable_cell_$away] \
+            values [list $enable $enable_slew $disable] {
         dict set tables $kind [list [lmap value $values {expr {$value * 1e-12}}]]
     }
     return $tables
@@ -337,20 +366,20 @@ proc reduce_ps_tables {tables} {
 }
 
 test reduce-7.1 {two states with one edge: the larger value wins at each entry, in both orders} -body {
-    set first [reduce_enable_state 1 {100 50} {10 20} {80 90} {30 40}]
-    set second [reduce_enable_state 1 {90 60} {11 19} {85 70} {31 39}]
+    set first [reduce_enable_state 1 {100 50} {10 20} {80 90}]
+    set second [reduce_enable_state 1 {90 60} {11 19} {85 70}]
     lassign [etchar::reduce::three_state_arcs [list $first $second]] enable disable
     lassign [etchar::reduce::three_state_arcs [list $second $first]] swapped_enable swapped_disable
     list [reduce_ps_tables $enable] [reduce_ps_tables $disable] \
         [expr {$swapped_enable eq $enable}] [expr {$swapped_disable eq $disable}]
-} -result {{cell_rise {{100 60}} rise_transition {{11 20}}} {cell_fall {{85 90}} fall_transition {{31 40}}} 1 1}
+} -result {{cell_rise {{100 60}} rise_transition {{11 20}}} {cell_fall {{85 90}}} 1 1}
 
 test reduce-7.2 {states driven to 0 and 1 each give their own edge} -body {
-    set low [reduce_enable_state 0 {100 50} {10 20} {80 90} {30 40}]
-    set high [reduce_enable_state 1 {90 60} {11 19} {85 70} {31 39}]
+    set low [reduce_enable_state 0 {100 50} {10 20} {80 90}]
+    set high [reduce_enable_state 1 {90 60} {11 19} {85 70}]
     lassign [etchar::reduce::three_state_arcs [list $low $high]] enable disable
     list [reduce_ps_tables $enable] [reduce_ps_tables $disable]
-} -result {{cell_rise {{90 60}} rise_transition {{11 19}} cell_fall {{100 50}} fall_transition {{10 20}}} {cell_rise {{80 90}} rise_transition {{30 40}} cell_fall {{85 70}} fall_transition {{31 39}}}}
+} -result {{cell_rise {{90 60}} rise_transition {{11 19}} cell_fall {{100 50}} fall_transition {{10 20}}} {cell_rise {{80 90}} cell_fall {{85 70}}}}
 
 test reduce-7.3 {no states fail} -body {
     etchar::reduce::three_state_arcs {}

@@ -8,9 +8,10 @@ package require etchar::stage
 # The committed ebufn_2 samples, which signoff's rebuilt check holds equal to what was
 # just built, are set against decks written here for the purpose: one ngspice process
 # each, with straight ramps, the external load placed as a number in the deck, and Z
-# started at a rail by .ic rather than by etchar's switch. signoff does not simulate
-# the disable arcs, Z's own capacitance or the floating leakage, and it places a Z
-# index as the external load, so these tests stand in for it there.
+# started at a rail by .ic or held by a source of its own rather than by etchar's
+# switch. signoff does not simulate the disable arcs, Z's own capacitance or the
+# floating leakage, and it places a Z index as the external load, so these tests stand
+# in for it there.
 
 set three_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] etchar-threestate-[pid]]
 file mkdir $three_scratch
@@ -172,20 +173,41 @@ proc three_enable_point {facts tag a transition external} {
         "echo \"@ $tag \$&d\"" "echo \"@ ${tag}_slew \$&s\"" "destroy all"] \n
 }
 
-# Control lines of one disable point with A low: Z driven low under a pull of the given
-# resistance to the supply, TE_B rising at 3 ns, and the time
-# from its threshold to Z's 10% move from the level it had when TE_B began to rise.
-proc three_disable_point {facts tag transition resistance external} {
+# Inner node between the output transistor on Z and the rest of its stack, for Z driven
+# low and driven high
+set three_inner {
+    hd_plain {xcell.a_392_47# xcell.a_320_309#}
+    hdll_plain {xcell.snda xcell.sndteb}
+}
+
+# Control lines of one disable point: A at level a, Z held by the side source a tenth of
+# the supply off the level A drives it to, TE_B rising at 3 ns. The delay runs from
+# TE_B's threshold to the current into the source falling to a tenth of its value
+# before the edge. The same lines time a second observable: the output transistor's
+# inner node crossing the level at which a DC sweep of TE_B finds a tenth of that
+# current. With Z held and the output transistor's gate steady, its current follows
+# that node.
+proc three_disable_point {variant facts tag a transition external} {
     set ramp [three_ramp $facts $transition]
+    set held [expr {$a ? 1.62 : 0.18}]
+    set inner [lindex [dict get $::three_inner $variant] $a]
+    set edge [expr {$a ? "fall" : "rise"}]
+    set end [expr {3e-9 + $ramp + 1e-9}]
+    set threshold [three_level $facts input_threshold_pct_rise]
     join [list \
-        "alter @va\[pwl\] = \[ 0 0 1 0 \]" \
+        "alter @va\[pwl\] = \[ 0 [expr {1.8 * $a}] 1 [expr {1.8 * $a}] \]" \
+        "alter @vte_b\[pwl\] = \[ 0 0 1 0 \]" \
+        "alter @vside\[pwl\] = \[ 0 $held 1 $held \]" "alter rside 1" \
+        "alter cload [format %.6e $external]" \
+        "dc vte_b 0 1.8 0.5m" "let dc_tenth = 0.1 * i(vside)\[0\]" \
+        "meas dc inner_level find v($inner) when i(vside)=\$&dc_tenth cross=1" \
+        "set inner_level = \"\$&inner_level\"" "destroy all" \
         [format "alter @vte_b\[pwl\] = \[ 0 0 3n 0 %.6e 1.8 \]" [expr {3e-9 + $ramp}]] \
-        "alter @vside\[pwl\] = \[ 0 1.8 1 1.8 \]" "alter rside [format %.6e $resistance]" \
-        "alter cload [format %.6e $external]" "tran 0.1p 12n 0 2p" \
-        "meas tran level find v(z) at=3n" "let target = level + 0.18" \
-        "meas tran d trig v(te_b) val=[three_level $facts input_threshold_pct_rise] rise=1\
-            targ v(z) val=\$&target rise=1" \
-        "echo \"@ ${tag}_level \$&level\"" "echo \"@ $tag \$&d\"" "destroy all"] \n
+        [format "tran 0.1p %.6e 0 1p" $end] \
+        "meas tran driven find i(vside) at=2.9n" "let tenth = 0.1 * driven" \
+        "meas tran d trig v(te_b) val=$threshold rise=1 td=3n targ i(vside) val=\$&tenth $edge=1 td=3n" \
+        "meas tran n trig v(te_b) val=$threshold rise=1 td=3n targ v($inner) val=\$inner_level cross=1 td=3n" \
+        "echo \"@ ${tag} \$&d\"" "echo \"@ ${tag}_inner \$&n\"" "destroy all"] \n
 }
 
 # CACHED RUNS
@@ -204,6 +226,8 @@ proc three_results {variant} {
     set middle_load [three_middle $sample index_2 1]
     set last_load [three_index $sample index_2 end]
     set first_transition [three_index $sample index_1 0]
+    set last_transition [three_index $sample index_1 end]
+    set last_middle [expr {([three_index $sample index_1 end-1] + $last_transition) / 2.0}]
 
     set control [join [list \
         [three_data_point $facts grid $grid_transition [expr {$grid_load - $own}]] \
@@ -215,11 +239,14 @@ proc three_results {variant} {
     set control [three_enable_point $facts enable_fall 0 $middle_transition [expr {$middle_load - $own}]]
     set results [dict merge $results [three_run $variant high ".ic v(z)=1.8" $control]]
 
-    # disable at the largest load with the pull and twice it; Z's capacitance with TE_B
-    # high, driven from the side source; leakage with TE_B high and Z held at each rail
+    # disable 0 to Z at the first input edge and 1 to Z at the middle of the last
+    # interval, both into the largest load; Z's capacitance with TE_B high, driven from
+    # the side source; leakage with TE_B high and Z held at each rail
     set control [join [list \
-        [three_disable_point $facts pull $first_transition 1e5 [expr {$last_load - $own}]] \
-        [three_disable_point $facts double $first_transition 2e5 [expr {$last_load - $own}]]] \n]
+        [three_disable_point $variant $facts release_low 0 $first_transition [expr {$last_load - $own}]] \
+        [three_disable_point $variant $facts release_high 1 $last_middle [expr {$last_load - $own}]] \
+        [three_disable_point $variant $facts slow_low 0 $last_transition [expr {$last_load - $own}]] \
+        [three_disable_point $variant $facts slow_high 1 $last_transition [expr {$last_load - $own}]]] \n]
     foreach a {0 1} {
         append control \n [join [list \
             "alter @va\[pwl\] = \[ 0 [expr {1.8 * $a}] 1 [expr {1.8 * $a}] \]" \
@@ -317,40 +344,64 @@ foreach variant {hd_plain hdll_plain} number {1 2} {
         set misses
     } -result {}
 
-    # Through the pull alone a 10% move from a level V0 away from the other rail takes
-    # R C ln(V0 / (V0 - 0.1 vdd)), 0.105 R C from the rail itself.
-    test threestate-$number.5 "$variant: disable 0 to Z at the largest load against a second deck and R C" -body {
+    # A 0 to Z at the fastest edge and a 1 to Z between the last two edges, each into the
+    # largest load, and both at the slowest edge.
+    test threestate-$number.5 "$variant: disable against a deck that holds Z with a source of its own" -body {
         lassign [three_results $variant] sample
-        set transition [three_index $sample index_1 0]
-        set load [three_index $sample index_2 end]
-        set table [three_entry $sample TE_B/three_state_disable cell_rise $transition $load]
-        set simulated [three_value $variant pull]
-        set level [expr {1.8 - [three_value $variant pull_level]}]
-        set rc [expr {1e5 * $load * log($level / ($level - 0.18))}]
-        list [three_within $table $simulated] [expr {$table > $rc}] [expr {$table < 1.1 * $rc + 100e-12}]
-    } -result {1 1 1}
+        set last_load [three_index $sample index_2 end]
+        set last_transition [three_index $sample index_1 end]
+        set misses {}
+        foreach {kind key transition} [list \
+                cell_rise release_low [three_index $sample index_1 0] \
+                cell_fall release_high [expr {([three_index $sample index_1 end-1] + $last_transition) / 2.0}] \
+                cell_rise slow_low $last_transition cell_fall slow_high $last_transition] {
+            set table [three_entry $sample TE_B/three_state_disable $kind $transition $last_load]
+            set simulated [three_value $variant $key]
+            if {![three_within $table $simulated]} {
+                lappend misses "$kind $key: table $table, deck $simulated"
+            }
+        }
+        set misses
+    } -result {}
 
-    test threestate-$number.6 "$variant: doubling the pull adds its R C share" -body {
-        set load [three_index [lindex [three_results $variant] 0] index_2 end]
-        set added [expr {[three_value $variant double] - [three_value $variant pull]}]
-        set level [expr {1.8 - [three_value $variant double_level]}]
-        set expected [expr {1e5 * $load * log($level / ($level - 0.18))}]
-        set ratio [expr {$added / $expected}]
-        expr {$ratio > 0.95 && $ratio < 1.1 ? "within" : "ratio $ratio"}
-    } -result within
+    # A second simulation of another kind, at the same four places: the output
+    # transistor's inner node crossing its DC tenth-current level. In standalone decks
+    # of both libraries at input edges of 0.01, 0.053, 0.28 and 1.5 ns the two
+    # observables agreed within 1.3 ps.
+    test threestate-$number.6 "$variant: disable against the output transistor's inner node and a DC sweep" -body {
+        lassign [three_results $variant] sample
+        set last_load [three_index $sample index_2 end]
+        set last_transition [three_index $sample index_1 end]
+        set misses {}
+        foreach {kind key transition} [list \
+                cell_rise release_low [three_index $sample index_1 0] \
+                cell_fall release_high [expr {([three_index $sample index_1 end-1] + $last_transition) / 2.0}] \
+                cell_rise slow_low $last_transition cell_fall slow_high $last_transition] {
+            set table [three_entry $sample TE_B/three_state_disable $kind $transition $last_load]
+            set simulated [three_value $variant ${key}_inner]
+            if {![three_within $table $simulated]} {
+                lappend misses "$kind $key: table $table, inner node $simulated"
+            }
+        }
+        set misses
+    } -result {}
 
-    test threestate-$number.7 "$variant: the table's disable slope over load is R ln(1/0.9)" -body {
+    test threestate-$number.7 "$variant: the disable tables are flat in load, and the transition is zero" -body {
         lassign [three_results $variant] sample
         set facts [dict get $sample facts]
-        set table [dict get $sample tables TE_B/three_state_disable cell_rise]
-        set first [lindex [dict get $table values] 0 0]
-        set last [lindex [dict get $table values] 0 end]
-        set span [expr {([lindex [dict get $table index_2] end] - [lindex [dict get $table index_2] 0])
-            * [dict get $facts capacitance_scale]}]
-        set slope [expr {($last - $first) * [dict get $facts time_scale] / $span}]
-        set ratio [expr {$slope / (1e5 * log(1 / 0.9))}]
-        expr {$ratio > 0.97 && $ratio < 1.06 ? "within" : "ratio $ratio"}
-    } -result within
+        set spans {}
+        foreach kind {cell_rise cell_fall} {
+            set widest 0.0
+            foreach row [dict get $sample tables TE_B/three_state_disable $kind values] {
+                set widest [expr {max($widest, [tcl::mathfunc::max {*}$row] - [tcl::mathfunc::min {*}$row])}]
+            }
+            lappend spans [expr {$widest * [dict get $facts time_scale] < 1e-12 ? "flat" : "spans $widest"}]
+        }
+        foreach kind {rise_transition fall_transition} {
+            lappend spans [dict get $sample tables TE_B/three_state_disable $kind values]
+        }
+        set spans
+    } -result {flat flat 0.0 0.0}
 
     test threestate-$number.8 "$variant: Z's capacitance with the driver off against a second deck" -body {
         lassign [three_results $variant] sample
@@ -373,6 +424,127 @@ foreach variant {hd_plain hdll_plain} number {1 2} {
         set result
     } -result {within within}
 }
+
+# A PATH IN OPENSTA
+# The hd samples of ebufn_2 and inv_8 in one library, TE_B driving ebufn_2 and Z
+# driving inv_8, timed by OpenSTA and simulated in ngspice from the plain netlists.
+
+proc three_sta {} {
+    if {[info exists ::three_timed]} {
+        return $::three_timed
+    }
+    set library [file join $::three_scratch path.lib]
+    etchar::liberty::merge $library [list [three_sample hd_plain] \
+        [file join $::three_root doc samples hd_plain tt_025C_1v80 inv_8.lib]]
+    set channel [open [file join $::three_scratch path.v] w]
+    puts $channel "module path (A, TE_B, Y);\n  input A, TE_B;\n  output Y;\n  wire z;"
+    puts $channel "  sky130_fd_sc_hd__ebufn_2 driver (.A(A), .TE_B(TE_B), .Z(z));"
+    puts $channel "  sky130_fd_sc_hd__inv_8 receiver (.A(z), .Y(Y));\nendmodule"
+    close $channel
+    set script [file join $::three_scratch path.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @LIBRARY@ [list $library] \
+            @VERILOG@ [list [file join $::three_scratch path.v]]] {
+        read_liberty @LIBRARY@
+        read_verilog @VERILOG@
+        link_design path
+        create_clock -name virtual -period 10
+        set_input_delay 0 -clock virtual [get_ports {A TE_B}]
+        set_output_delay 0 -clock virtual [get_ports Y]
+        set_input_transition 0.1 [get_ports {A TE_B}]
+        set worst [lindex [find_timing_paths -from [get_ports TE_B]] 0]
+        puts "worst [get_property [lindex [get_property $worst points] end] arrival]"
+        foreach {name edge} {to_one rise to_zero fall} {
+            set path [lindex [find_timing_paths -fall_from [get_ports TE_B] -${edge}_through [get_pins driver/Z]] 0]
+            puts "$name [get_property [lindex [get_property $path points] end] arrival]"
+        }
+        report_dcalc -from [get_pins driver/TE_B] -to [get_pins driver/Z] -digits 5
+    }]
+    close $channel
+    set output [exec sta -no_init -exit $script 2>@1]
+    if {[regexp -line {^(Warning|Error).*$} $output warning]} {
+        error "OpenSTA: $warning"
+    }
+    set result {}
+    foreach name {worst to_one to_zero} {
+        if {![regexp -line "^$name (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+            error "OpenSTA printed no $name arrival"
+        }
+        dict set result $name [expr {$value * 1e-9}]
+    }
+    # the slew each arc hands Z, under the arc type report_dcalc prints above it
+    set type ""
+    set disable {}
+    set slews 0
+    foreach line [split $output \n] {
+        regexp {^Arc type: (.*)$} $line -> type
+        if {[regexp {^Slew = (\S+)$} $line -> slew]} {
+            incr slews
+            if {$type eq "tristate disable"} {
+                lappend disable $slew
+            }
+        }
+    }
+    if {$slews != 4} {
+        error "OpenSTA's report_dcalc gave $slews slews for the four edges of TE_B to Z"
+    }
+    dict set result disable_slews $disable
+    set ::three_timed $result
+}
+
+# TE_B falls with the 0.1 ns transition OpenSTA is given, Z starting at the other rail,
+# and the delay runs from TE_B's threshold to Y's.
+proc three_path_spice {a} {
+    set lines {}
+    foreach cell {ebufn_2 inv_8} {
+        set netlist [etchar::stage::plain_netlist hd $cell]
+        set path [file join $::three_scratch path.$cell.spice]
+        etchar::netlist::write $netlist $path
+        lappend lines ".include \"$path\""
+        dict set names $cell [dict get $netlist name]
+    }
+    set facts [dict get [three_read hd_plain] facts]
+    set ramp [three_ramp $facts 0.1e-9]
+    set edge [expr {$a ? "fall" : "rise"}]
+    set deck [file join $::three_scratch path.$a.sp]
+    set channel [open $deck w]
+    puts $channel "* ebufn_2 into inv_8, A at $a"
+    puts $channel ".lib \"[etchar::stage::models]\" tt"
+    puts $channel [join $lines \n]
+    puts $channel ".temp 25\nvvpwr vpwr 0 1.8\nvvgnd vgnd 0 0\nvvpb vpb 0 1.8\nvvnb vnb 0 0"
+    puts $channel "va a 0 [expr {1.8 * $a}]"
+    puts $channel [format "vte_b te_b 0 pwl(0 1.8 1n 1.8 %.6e 0)" [expr {1e-9 + $ramp}]]
+    puts $channel "xdriver a te_b vgnd vnb vpb vpwr z [dict get $names ebufn_2]"
+    puts $channel "xreceiver z vgnd vnb vpb vpwr y [dict get $names inv_8]"
+    puts $channel ".ic v(z)=[expr {$a ? 0 : 1.8}]"
+    puts $channel ".control\nset num_threads=1\ntran 0.1p 3n 0 1p"
+    puts $channel "meas tran d trig v(te_b) val=[three_level $facts input_threshold_pct_fall] fall=1\
+        targ v(y) val=[three_level $facts output_threshold_pct_$edge] $edge=1"
+    puts $channel "echo \"@ path \$&d\"\n.endc\n.end"
+    close $channel
+    set output [exec sh -c "cd [list $::three_scratch] && ngspice -b [list $deck] 2>&1"]
+    if {![regexp -line {^@ path (\S+)$} $output -> value] || ![string is double -strict $value]} {
+        error "the path deck with A at $a gave no delay"
+    }
+    return $value
+}
+
+test threestate-3.1 {OpenSTA's enable paths from TE_B through Z and inv_8 agree with ngspice within 10%} -body {
+    set timed [three_sta]
+    set result {}
+    foreach {name a} {to_one 1 to_zero 0} {
+        set simulated [three_path_spice $a]
+        set ratio [expr {[dict get $timed $name] / $simulated}]
+        lappend result [expr {abs($ratio - 1.0) <= 0.1 ? "within" : "$name ratio $ratio"}]
+    }
+    set result
+} -result {within within}
+
+test threestate-3.2 {the worst path from TE_B is an enable path, and the disable arcs hand Z no slew} -body {
+    set timed [three_sta]
+    list [expr {[dict get $timed worst] == max([dict get $timed to_one], [dict get $timed to_zero])}] \
+        [dict get $timed disable_slews]
+} -result {1 {0.00000 0.00000}}
 
 # CLEAN-UP
 

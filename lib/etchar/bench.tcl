@@ -11,6 +11,11 @@ namespace eval ::etchar::bench {
     variable ways {single pool}
     variable numbers {single 1 pool 2}
     variable labels {single "one ngspice a point" pool "the pool"}
+    # At build scale the pool's one model load is spread over the delay points that a
+    # build sends to inv_8's hd_plain tt_025C_1v80 session (counted in its session log).
+    variable build_points 422
+    variable ratio_least 25.0   ;# figure 1, way 1 over the pool
+    variable trantime_most 1.10 ;# figure 2, the pool over ngspice's transient time
 }
 
 # POINTS
@@ -40,7 +45,8 @@ proc ::etchar::bench::points {context} {
 # Runs the points once a session each, then all in one session, with neither the cache
 # nor the sharing of equal points. Returns the pool figures of each way, keyed single and
 # pool. progress, when given, is a command prefix called with the number of way-1 points
-# done, the point count and the point's id as each way-1 point ends.
+# done, the point count and the point's id as each way-1 point ends. Only the pool's
+# points ask ngspice for its transient analysis time, so way 1 runs the texts of a build.
 proc ::etchar::bench::measure {context points folder {progress ""}} {
     set base [::etchar::stage::circuit $context $points]
     set count [llength $points]
@@ -62,7 +68,10 @@ proc ::etchar::bench::measure {context points folder {progress ""}} {
 
     # every point in one session
     ::etchar::pool::reset_figures
-    Run $base $folder
+    set timed [lmap point $points {
+        lset point 1 "[lindex $point 1]\nrusage trantime"
+    }]
+    Run [dict replace $base points $timed] $folder
     dict set figures pool [::etchar::pool::figures]
     return $figures
 }
@@ -87,13 +96,61 @@ proc ::etchar::bench::Progress {number count id} {
 
 # TABLE
 
-# The table of the two ways and the two ratios of CPU a point. A way that ran fewer
+# ngspice's own transient analysis time of the pool's points. ngspice 45 prints it for
+# rusage trantime as the running total over every transient of the session's circuit,
+# so the reading after the last point of the one session covers exactly the points. It
+# is elapsed time, not CPU time, so a busy machine raises it and flatters figure 2.
+proc ::etchar::bench::transient_time {pool count} {
+    set label "way 2 (the pool)"
+    foreach name {sessions trantime} {
+        if {[catch {dict exists $pool $name} present] || !$present} {
+            error "bench $label: no $name figure"
+        }
+    }
+    if {[dict get $pool sessions] != 1} {
+        error "bench $label: the points ran in [dict get $pool sessions] sessions, not\
+            one, so no running total of ngspice's transient time covers them all"
+    }
+    set readings [dict get $pool trantime]
+    if {[catch {llength $readings} read]} {
+        error "bench $label: the trantime figure '$readings' is not a list"
+    }
+    if {$read != $count} {
+        error "bench $label: ngspice printed its transient analysis time for $read of\
+            $count points"
+    }
+
+    set previous 0.0
+    set number 0
+    foreach reading $readings {
+        incr number
+        if {![regexp {^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $reading]} {
+            error "bench $label: the transient analysis time after point $number is\
+                '$reading', not a number"
+        }
+        if {$reading < $previous} {
+            error "bench $label: the transient analysis time falls from $previous s to\
+                $reading s at point $number, so it is not the session's running total"
+        }
+        set previous $reading
+    }
+    if {$previous <= 0} {
+        error "bench $label: ngspice's transient analysis time of the $count points is zero"
+    }
+    return [expr {double($previous)}]
+}
+
+# The table of the two ways and the two figures of merit. A way that ran fewer
 # transients than points, a missing or non-numeric figure and a CPU time of zero are
-# errors: each means the bench did not measure what it reports.
+# errors, as is a transient time the pool did not read for every point. Each means the
+# bench did not measure what it reports.
 proc ::etchar::bench::table {single pool count} {
     variable ways
     variable numbers
     variable labels
+    variable build_points
+    variable ratio_least
+    variable trantime_most
     if {![string is integer -strict $count] || $count < 1} {
         error "bench: the point count is '$count', not a whole number of at least 1"
     }
@@ -125,16 +182,24 @@ proc ::etchar::bench::table {single pool count} {
             }
         }
     }
+    set trantime [transient_time $pool $count]
 
-    # CPU a point, and the pool's past its model load
+    # CPU a point, the pool's at build scale
     set single_point [expr {[dict get $single cpu] / double($count)}]
-    set pool_point [expr {[dict get $pool cpu] / double($count)}]
-    set pool_loaded [expr {([dict get $pool cpu] - [dict get $pool load_cpu]) / double($count)}]
+    set pool_load [dict get $pool load_cpu]
+    set pool_loaded [expr {([dict get $pool cpu] - $pool_load) / double($count)}]
     if {$pool_loaded <= 0} {
         error "bench way 2 (the pool): no CPU time is left past the model load\
-            ([dict get $pool cpu] s in all, [dict get $pool load_cpu] s loading), too little\
-            to compare"
+            ([dict get $pool cpu] s in all, $pool_load s loading), too little to compare"
     }
+    set pool_build [expr {$pool_loaded + $pool_load / double($build_points)}]
+    set trantime_point [expr {$trantime / $count}]
+
+    # the two figures, judged as printed
+    set ratio [format %.2f [expr {$single_point / $pool_build}]]
+    set overhead [format %.2f [expr {$pool_build / $trantime_point}]]
+    set ratio_met [expr {$ratio >= $ratio_least ? "met" : "not met"}]
+    set overhead_met [expr {$overhead <= $trantime_most ? "met" : "not met"}]
 
     set lines [list [format "%-22s %6s %10s %8s %9s %9s %6s %11s" way points transients \
         sessions "CPU s" "load s" "load %" "CPU s/point"]]
@@ -148,11 +213,17 @@ proc ::etchar::bench::table {single pool count} {
             [expr {$cpu / $count}]]
     }
     lappend lines \
-        [format "CPU a point, way 1 over the pool, every CPU second counted: %.2f" \
-            [expr {$single_point / $pool_point}]] \
-        [format "CPU a point, way 1 over the pool, the pool's one model load left out\
-            (a loaded session, as in a build of hundreds of points a circuit): %.2f" \
-            [expr {$single_point / $pool_loaded}]]
+        [format "build scale: the pool's one model load over %d points (inv_8 hd_plain's\
+            delay points in a build)" $build_points] \
+        [format "the pool at build scale: %.4f CPU s a point (%.4f past its load, %.4f of\
+            its load)" $pool_build $pool_loaded [expr {$pool_load / double($build_points)}]] \
+        [format "ngspice's own transient analysis time of the pool's %d points: %.3f s, %.4f s\
+            a point" $count $trantime $trantime_point] \
+        [format "figure 1, CPU a point, one ngspice a point over the pool at build scale:\
+            %s (target at least %.0f, %s)" $ratio $ratio_least $ratio_met] \
+        [format "figure 2, CPU a point of the pool at build scale over ngspice's transient\
+            analysis time a point: %s (target at most %.2f, %s)" $overhead $trantime_most \
+            $overhead_met]
     join $lines \n
 }
 

@@ -24,12 +24,13 @@ namespace eval ::etchar::decks {
     variable abstol_default 1e-12
     variable abstol_leakage 1e-16
     # Three-state outputs carry a pull branch: a switch, a resistor and a rail source. The
-    # disable pull is chosen in doc/method.rst (Three-state outputs). The weak pull reads
-    # a floating output in DC and moves a driven one by about 0.5% of the supply.
-    variable pull_resistance 1e5
+    # weak pull reads a floating output in DC and moves a driven one by about 0.5% of the
+    # supply. The hold puts the rail source straight onto the output.
     variable weak_resistance 1e6
     variable hold_resistance 1.0
     variable release 20e-12    ;# the hold lets go this long before the enabling edge
+    variable hold_share 0.1    ;# a disabled driver is held this share of the supply off its level
+    variable hold_ramp 50e-12  ;# the held level moves off the rail over this time
     variable templates
     array set templates {}
 }
@@ -236,12 +237,13 @@ proc ::etchar::decks::Floats {context vector pin} {
 
 # Settings of every pull branch for one point. Each point sets all of them, because a
 # session keeps what the point before it altered. mode: open, low or high (the weak
-# pull), drive PWL (the rail source straight onto the pin), or hold LEVEL RELEASE CLOSE
-# (the disable pull to LEVEL, open from RELEASE to CLOSE).
+# pull), drive PWL (the rail source straight onto the pin), or hold OTHER DRIVEN HELD
+# RELEASE CLOSE (the rail source straight onto the pin at the rail OTHER until RELEASE,
+# open until CLOSE, when it closes at the driven rail DRIVEN and then moves to HELD).
 proc ::etchar::decks::Pull {context mode args} {
-    variable pull_resistance
     variable weak_resistance
     variable hold_resistance
+    variable hold_ramp
     set vdd [dict get $context corner vdd]
     set lines {}
     foreach output [ThreeState $context] {
@@ -264,11 +266,13 @@ proc ::etchar::decks::Pull {context mode args} {
                 set rail [lindex $args 0]
             }
             hold {
-                lassign $args level release close
+                lassign $args other driven held release close
                 set hold [list 0 1 [Time $release] 1 [Time [expr {$release + 1e-12}]] 0 \
                     [Time $close] 0 [Time [expr {$close + 1e-12}]] 1]
-                set resistance $pull_resistance
-                set rail [list 0 $level 1 $level]
+                set resistance $hold_resistance
+                set rail [list 0 $other [Time [expr {$release + 1e-12}]] $other \
+                    [Time [expr {$release + 2e-12}]] $driven [Time [expr {$close + 1e-12}]] $driven \
+                    [Time [expr {$close + 1e-12 + $hold_ramp}]] [format %.6g $held]]
             }
             default {
                 error "unknown pull mode $mode"
@@ -466,64 +470,65 @@ proc ::etchar::decks::Level {facts name vdd} {
 }
 
 # One enable and disable point of a three-state output. The output is held at the other
-# rail through the disable pull until just before the enabling edge, so that it starts
-# there, and is left free while it is driven. The pull closes again once the output has
-# settled, and the disabling edge then lets it move 10% of the supply from its driven
-# level towards the other rail, and on through the slew thresholds. driven: the level
-# the output is driven to in this state; enabling: the pin level that drives it.
+# rail until just before the enabling edge, so that it starts there, and is left free
+# while it is driven. Once it has settled, the rail source closes onto it again at its
+# driven level and moves a tenth of the supply towards the other rail, so that the
+# driver pushes a current into the source. The disable delay runs from the disabling
+# edge to that current falling to a tenth of its driven value: the driver letting go,
+# whatever the load. driven: the level the output is driven to in this state; enabling:
+# the pin level that drives it.
 proc ::etchar::decks::three_state_point {context id pin vector driven enabling transition load output} {
     variable tail
     variable lead
     variable release
     variable step_least
+    variable hold_share
     set facts [dict get $context facts]
     set vdd [dict get $context corner vdd]
     set length [edge_length $facts $transition]
     set start $lead
     set close [expr {$start + [window $context $transition $load]}]
     set middle [expr {$close + [window $context $transition $load] - $length}]
-    set stop [expr {$middle + [disable_window $context $transition $load]}]
+    set stop [expr {$middle + [disable_window $context $transition]}]
     set pwl [pulse $facts $transition $vdd $start $middle [expr {!$enabling}]]
     set other [expr {$driven ? 0 : $vdd}]
+    set rail [expr {$driven ? $vdd : 0}]
+    set held [expr {$driven ? (1.0 - $hold_share) * $vdd : $hold_share * $vdd}]
     set enable [expr {$enabling ? "rise" : "fall"}]
     set disable [expr {$enabling ? "fall" : "rise"}]
     set edge [expr {$driven ? "rise" : "fall"}]
-    set away [expr {$driven ? "fall" : "rise"}]
     set lower [Level $facts slew_lower_threshold_pct_$edge $vdd]
     set upper [Level $facts slew_upper_threshold_pct_$edge $vdd]
-    set away_lower [Level $facts slew_lower_threshold_pct_$away $vdd]
-    set away_upper [Level $facts slew_upper_threshold_pct_$away $vdd]
-    set move [format %.6g [expr {0.1 * $vdd}]]
-    # The disabling edge turns the driver off within a few ps, and the slow move that
-    # follows carries any error from then on: at 1.59 ps the disable delay of hd state 1
-    # at the fastest edge into the largest load moved by 0.14 ps against a 0.1 ps step,
-    # at 1 ps by 0.05 ps. So the step is held to the rule's least step.
+    # A driver that holds the output high pushes current into the source, which then
+    # falls as it lets go; one that holds it low draws current, which rises to zero.
+    set letgo [expr {$driven ? "fall" : "rise"}]
+    set node [string tolower $output]
+    # The step is held to the rule's least step, because a point times the driver
+    # switching off within a few ps as well as an edge into the load. The disable of hd
+    # state 1 at the fastest edge into the largest load, as measured before the hold,
+    # moved by 0.14 ps against a 0.1 ps step at the rule's 1.59 ps and by 0.05 ps at 1 ps.
     render tristate [dict create ID $id \
-        DRIVE "[Drive $context $vector $pin $pwl]\n[Pull $context hold $other [expr {$start - $release}] $close]" \
+        DRIVE "[Drive $context $vector $pin $pwl]\n[Pull $context hold $other $rail $held \
+            [expr {$start - $release}] $close]" \
         LOAD [Loads $context $load] END [Time [expr {$stop + $tail}]] \
         MAXSTEP [Time [expr {min($step_least, [maxstep $context $transition $load])}]] \
-        PIN [string tolower $pin] OUT [string tolower $output] \
-        START [Time $start] CLOSE [Time $close] MIDDLE [Time $middle] \
-        ENABLE $enable DISABLE $disable EDGE $edge AWAY $away \
+        PIN [string tolower $pin] OUT $node SOURCE vrail_$node \
+        START [Time $start] CLOSE [Time $close] MIDDLE [Time $middle] STOP [Time $stop] \
+        ENABLE $enable DISABLE $disable EDGE $edge LETGO $letgo \
         IN_ENABLE [Level $facts input_threshold_pct_$enable $vdd] \
         IN_DISABLE [Level $facts input_threshold_pct_$disable $vdd] \
         OUT_LEVEL [Level $facts output_threshold_pct_$edge $vdd] \
-        SLEW_FROM [expr {$driven ? $lower : $upper}] SLEW_TO [expr {$driven ? $upper : $lower}] \
-        AWAY_FROM [expr {$driven ? $away_upper : $away_lower}] \
-        AWAY_TO [expr {$driven ? $away_lower : $away_upper}] \
-        MOVE [expr {$driven ? "- $move" : "+ $move"}]]
+        SLEW_FROM [expr {$driven ? $lower : $upper}] SLEW_TO [expr {$driven ? $upper : $lower}]]
 }
 
 proc ::etchar::decks::three_state_keys {} {
-    list enable_delay enable_slew disable_delay disable_slew level_start level_enabled level_pulled
+    list enable_delay enable_slew disable_delay level_start level_enabled level_held \
+        current_driven current_stop
 }
 
-# Time for the disable measurement: the input edge, 0.3 ns, and 1.7 R C of the pull,
-# with C at least 5 fF for the output's inner nodes. Through the pull alone, the output
-# moves 10% of the supply from the rail in 0.105 R C and from 20% to 80% in 1.386 R C.
-proc ::etchar::decks::disable_window {context transition load} {
-    variable pull_resistance
+# Time for the disable measurement: the input edge and 0.3 ns for the driver to let go,
+# stretched at slower corners. The output is held by a source, so the load plays no part.
+proc ::etchar::decks::disable_window {context transition} {
     set length [edge_length [dict get $context facts] $transition]
-    expr {$length + (0.3e-9 + 1.7 * $pull_resistance * max($load, 5e-15))
-        * [dict get $context settle_scale]}
+    expr {$length + 0.3e-9 * [dict get $context settle_scale]}
 }

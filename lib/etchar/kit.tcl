@@ -280,6 +280,23 @@ proc ::etchar::kit::missing_views {lib row} {
 
 # REPORT
 
+# Short names of the named libraries in the order given, each once; every known library
+# when none is named.
+proc ::etchar::kit::Libraries {names} {
+    variable known
+    if {![llength $names]} {
+        return $known
+    }
+    set result {}
+    foreach name $names {
+        set short [ShortName $name]
+        if {$short ni $result} {
+            lappend result $short
+        }
+    }
+    return $result
+}
+
 proc ::etchar::kit::Enumerate {items {conjunction or}} {
     if {[llength $items] < 2} {
         return [join $items]
@@ -287,21 +304,23 @@ proc ::etchar::kit::Enumerate {items {conjunction or}} {
     return "[join [lrange $items 0 end-1] {, }] $conjunction [lindex $items end]"
 }
 
-proc ::etchar::kit::table {cells} {
+# The rows of the named libraries, or of every known library when none is named.
+proc ::etchar::kit::table {cells {libraries {}}} {
     variable known
+    set libraries [Libraries $libraries]
     set lines {}
     lappend lines "| cell | library | SPICE | CDL | layout | LEF | Liberty corners |"
     lappend lines "|------|---------|-------|-----|--------|-----|-----------------|"
     set notes {}
 
-    foreach lib $known {
+    foreach lib $libraries {
         set rows($lib) [inventory $lib $cells]
         set shipped($lib) [llength [dict get [library $lib] corners]]
     }
 
     set index 0
     foreach cell $cells {
-        foreach lib $known {
+        foreach lib $libraries {
             set row [lindex $rows($lib) $index]
             lappend lines [format "| %s | %s | %s | %s | %s | %s | %d of %d |" \
                 [dict get $row cell] $lib [dict get $row spice] [dict get $row cdl] \
@@ -330,7 +349,11 @@ proc ::etchar::kit::table {cells} {
 
     lappend lines ""
     if {[llength $notes] == 0} {
-        lappend lines "Every cell is present in every view of both libraries."
+        if {[lsort $libraries] eq [lsort $known]} {
+            lappend lines "Every cell is present in every view of both libraries."
+        } else {
+            lappend lines "Every cell is present in every view of [Enumerate $libraries and]."
+        }
     } else {
         lappend lines "Missing views:" ""
         lappend lines {*}$notes
@@ -358,7 +381,7 @@ proc ::etchar::kit::lef_area {lib cell} {
     return [expr {$width_nm * $height_nm / 1e6}]
 }
 
-proc ::etchar::kit::write_markdown {path {cells {}}} {
+proc ::etchar::kit::write_markdown {path {cells {}} {libraries {}}} {
     variable generator
     variable release_cells
     if {[llength $cells] == 0} {
@@ -372,7 +395,7 @@ proc ::etchar::kit::write_markdown {path {cells {}}} {
         hdll cell is a structure in the library GDS. The hdll kit ships no SPICE netlist,\
         so etchar converts the CDL netlist instead. The last column counts the Liberty\
         corners that define the cell against the corners the library ships.\n\n"
-    append text [table $cells]
+    append text [table $cells $libraries]
 
     file mkdir [file dirname $path]
     set channel [open $path w]

@@ -127,8 +127,9 @@ proc ::etchar::liberty::Template {name} {
 # pin dicts: name direction capacitance rise fall max_transition | function max_capacitance
 # timing, and three_state with capacitance for a three-state output), where timing is a
 # list of arcs: related_pin sense when sdf_cond index_1 index_2 tables (cell_rise
-# rise_transition cell_fall fall_transition, library units, any of them absent) and an
-# optional timing_type (default combinational).
+# rise_transition cell_fall fall_transition, library units, any of them absent), an
+# optional timing_type (default combinational) and optional scalars (kind -> one value,
+# written with Liberty's scalar template in place of a table of that kind).
 proc ::etchar::liberty::cell {cell} {
     set text "  /* [dict get $cell comment] */\n"
     append text "  cell (\"[dict get $cell name]\") \{\n"
@@ -209,6 +210,12 @@ proc ::etchar::liberty::Timing {arc} {
     set index_2 [dict get $arc index_2]
     set template [template_name [llength $index_1] [llength $index_2]]
     foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+        if {[dict exists $arc scalars $kind]} {
+            append text "        $kind (\"scalar\") \{\n"
+            append text "          values (\"[Number [dict get $arc scalars $kind]]\");\n"
+            append text "        \}\n"
+            continue
+        }
         if {![dict exists $arc tables $kind]} {
             continue
         }

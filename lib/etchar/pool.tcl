@@ -117,9 +117,10 @@ proc ::etchar::pool::point_keys {circuit {key ""}} {
 # A circuit's sessions stay open for later runs until finish. progress, when given, is a
 # command prefix called with the circuit's name and the point's origin as each point
 # ends ("fresh" or a cache entry). With cache 0 every point simulates: nothing is
-# fetched, stored or shared between equal points (the benchmark runs so).
-proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1}} {
-    variable init
+# fetched, stored or shared between equal points (the benchmark runs so). Worker N runs
+# in folder/wN, made when it opens its first session; opened, when given, is a command
+# prefix called with folder each time a session opens.
+proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1} {opened ""}} {
     variable event
     variable sessions
     set serial 0
@@ -127,10 +128,7 @@ proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1}} {
     set places {}
     set free {}
     for {set worker 1} {$worker <= [workers]} {incr worker} {
-        set place [file join $folder w$worker]
-        file mkdir $place
-        file copy -force $init [file join $place .spiceinit]
-        lappend places $place
+        lappend places [file join $folder w$worker]
         lappend free $worker
     }
 
@@ -187,7 +185,10 @@ proc ::etchar::pool::run {circuits {folder build/run} {progress ""} {cache 1}} {
             }
             set point [lindex [dict get $queues $name] 0]
             dict set queues $name [lrange [dict get $queues $name] 1 end]
-            Send $worker [lindex $places [expr {$worker - 1}]] $name [dict get $details $name] $point
+            if {[Send $worker [lindex $places [expr {$worker - 1}]] $name [dict get $details $name] $point]
+                    && $opened ne ""} {
+                {*}$opened $folder
+            }
             incr active
         }
         set free $idle
@@ -276,7 +277,7 @@ proc ::etchar::pool::Choose {worker queues} {
 # SESSIONS
 
 # Sends a point to the worker's session of the circuit, opening the session first when
-# there is none.
+# there is none. Returns whether it opened one.
 proc ::etchar::pool::Send {worker place name details point} {
     variable sessions
     set pipe ""
@@ -290,18 +291,26 @@ proc ::etchar::pool::Send {worker place name details point} {
             }
         }
     }
-    if {$pipe eq ""} {
+    set opened [expr {$pipe eq ""}]
+    if {$opened} {
         set pipe [Open $worker $place $name $details]
     }
     dict set sessions($pipe) point $point
     if {[dict get $sessions($pipe) state] eq "idle"} {
         Next $pipe
     }
+    return $opened
 }
 
 proc ::etchar::pool::Open {worker place name details} {
+    variable init
     variable sessions
     variable stats
+
+    # worker folder
+    MakeFolder $place
+    file copy -force $init [file join $place .spiceinit]
+
     set frame [file join $place $name.sp]
     set log [file join $place $name.log]
     set channel [open $frame w]
@@ -328,6 +337,15 @@ proc ::etchar::pool::Open {worker place name details} {
     puts $pipe "echo etchar-done 0"
     dict incr stats sessions
     return $pipe
+}
+
+# An invocation that ends removes the parent of its own run folder when that is empty,
+# which can fall between the steps of another invocation's mkdir, so a failed mkdir is
+# tried once more.
+proc ::etchar::pool::MakeFolder {path} {
+    if {[catch {file mkdir $path}]} {
+        file mkdir $path
+    }
 }
 
 proc ::etchar::pool::Next {pipe} {
@@ -370,6 +388,9 @@ proc ::etchar::pool::Done {pipe text} {
     set session $sessions($pipe)
     set point [dict get $session point]
     dict incr stats transients [regexp -all {Initial Transient Solution} $text]
+    foreach {- seconds} [regexp -all -inline -line {^Transient analysis time = (.*)$} $text] {
+        dict lappend stats trantime [string trim $seconds]
+    }
     Resident $pipe
     set trouble [error_line $text]
     if {[dict get $session state] eq "loading"} {
@@ -532,13 +553,19 @@ proc ::etchar::pool::Stat {name} {
 }
 
 # Sessions opened, transients run, model-load and total CPU seconds of ended sessions,
-# sessions whose CPU could not be read (one that died, or no /proc), and the largest
-# resident size seen, since the last reset. A session open at the reset counts whole
-# when it ends.
+# sessions whose CPU could not be read (one that died, or no /proc), the largest
+# resident size seen, and ngspice's transient analysis time as printed for each point
+# whose text asks for it (rusage trantime), in the order read, since the last reset. A
+# session open at the reset counts whole when it ends.
 proc ::etchar::pool::figures {} {
+    variable stats
+    set trantime {}
+    if {[dict exists $stats trantime]} {
+        set trantime [dict get $stats trantime]
+    }
     dict create sessions [Stat sessions] transients [Stat transients] \
         load_cpu [Stat load_cpu] cpu [Stat cpu] unmeasured [Stat unmeasured] \
-        resident [Stat resident]
+        resident [Stat resident] trantime $trantime
 }
 
 proc ::etchar::pool::reset_figures {} {

@@ -2,6 +2,8 @@ package provide etchar::reduce 0.1
 
 namespace eval ::etchar::reduce {
     variable settle_share 0.02   ;# a settled output lies within 2% of the supply of a rail
+    variable hold_share 0.1      ;# a disabled driver is held this share of the supply off its rail
+    variable release_ratio 100   ;# a driver that let go carries under this part of its current
 }
 
 # CHECKS ON RAW POINTS
@@ -85,55 +87,69 @@ proc ::etchar::reduce::enable_id {pin state transition load} {
 # THREE-STATE TABLES
 
 # Per enable state, in seconds: the enable delay and transition of the edge the output
-# is driven on, and the disable delay and transition of the opposite move under the pull
-# (Liberty and OpenSTA take the rise tables of a disable arc as 0 to Z and the fall
-# tables as 1 to Z). states: dicts with driven, from function::enable_arcs.
+# is driven on, and the disable delay of the opposite move (Liberty and OpenSTA take the
+# rise tables of a disable arc as 0 to Z and the fall tables as 1 to Z). A disabled
+# driver makes no edge, so the disable arc has no transition here. states: dicts with
+# driven, from function::enable_arcs.
 proc ::etchar::reduce::three_state_tables {points pin states transitions loads derate vdd} {
+    variable hold_share
+    variable release_ratio
     set result {}
     set state 0
     foreach entry $states {
         set driven [dict get $entry driven]
         set edge [expr {$driven ? "rise" : "fall"}]
         set away [expr {$driven ? "fall" : "rise"}]
-        set tables [dict create enable_cell_$edge {} enable_${edge}_transition {} \
-            disable_cell_$away {} disable_${away}_transition {}]
+        set kinds [list enable_cell_$edge enable_${edge}_transition disable_cell_$away]
+        set tables [dict create]
+        foreach kind $kinds {
+            dict set tables $kind {}
+        }
         foreach transition $transitions {
-            set rows [dict create enable_cell_$edge {} enable_${edge}_transition {} \
-                disable_cell_$away {} disable_${away}_transition {}]
+            set rows [dict create]
             foreach load $loads {
                 set id [enable_id $pin $state $transition $load]
                 if {![dict exists $points $id]} {
                     error "point $id has no result"
                 }
                 set values [dict get $points $id]
-                foreach key {enable_delay enable_slew disable_delay disable_slew level_start
-                        level_enabled level_pulled} {
+                foreach key {enable_delay enable_slew disable_delay level_start level_enabled
+                        level_held current_driven current_stop} {
                     if {![dict exists $values $key]} {
                         error "point $id has no $key"
                     }
                 }
                 AtRail [dict get $values level_start] $vdd [expr {!$driven}] "point $id before the enabling edge"
                 AtRail [dict get $values level_enabled] $vdd $driven "point $id after the enabling edge"
-                set pulled [dict get $values level_pulled]
-                set rail [expr {$driven ? $vdd : 0.0}]
-                if {abs($pulled - $rail) > 0.5 * $vdd} {
-                    error "point $id: under the disable pull the output is driven to only $pulled V,\
-                        nearer the other rail"
+                set held [expr {$driven ? (1.0 - $hold_share) * $vdd : $hold_share * $vdd}]
+                if {abs([dict get $values level_held] - $held) > 0.01 * $vdd} {
+                    error "point $id: the output is held at [dict get $values level_held] V,\
+                        not at [format %.6g $held] V"
                 }
-                # A slow disabling edge can let the output move before the edge reaches its
+                # The driver pushes current into the source when it drives high and draws
+                # it when it drives low, and must have let go by the end of the point.
+                set driving [dict get $values current_driven]
+                set left [dict get $values current_stop]
+                if {($driven && $driving <= 0) || (!$driven && $driving >= 0)} {
+                    error "point $id: the driver gives $driving A against the held output,\
+                        not a current [expr {$driven ? "into" : "out of"}] it"
+                }
+                if {abs($left) * $release_ratio > abs($driving)} {
+                    error "point $id: $left A still flows at the end against $driving A driven,\
+                        so the driver has not let go"
+                }
+                # A slow disabling edge can let the driver go before the edge reaches its
                 # threshold, so a disable delay may be negative, as a delay may be.
                 set slew [dict get $values enable_slew]
-                set pulled_slew [dict get $values disable_slew]
-                if {$slew <= 0 || $pulled_slew <= 0} {
-                    error "point $id: enable slew $slew and disable slew $pulled_slew must be positive"
+                if {$slew <= 0} {
+                    error "point $id: enable slew $slew must be positive"
                 }
                 dict lappend rows enable_cell_$edge [dict get $values enable_delay]
                 dict lappend rows enable_${edge}_transition [expr {$slew / $derate}]
                 dict lappend rows disable_cell_$away [dict get $values disable_delay]
-                dict lappend rows disable_${away}_transition [expr {$pulled_slew / $derate}]
             }
-            dict for {kind values} $rows {
-                dict lappend tables $kind $values
+            foreach kind $kinds {
+                dict lappend tables $kind [dict get $rows $kind]
             }
         }
         lappend result $tables

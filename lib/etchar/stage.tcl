@@ -482,15 +482,19 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
                     three_state_enable $enable [expr {$enabling ? "positive_unate" : "negative_unate"}] \
                     "enable: the output starts at the other rail, the slowest of [llength $states] state(s)" \
                     three_state_disable $disable [expr {$enabling ? "negative_unate" : "positive_unate"}] \
-                    "disable: the output moves 10% of the supply from its driven level under a\
-                    [Number [expr {$::etchar::decks::pull_resistance / 1e3}]] kohm pull to the other\
-                    rail, and its transition is taken under that pull"] {
+                    "disable: the driver lets go, its current into the output held 10% of the\
+                    supply off its level falling to a tenth; no edge is driven, so the\
+                    transition is zero"] {
                 set scaled {}
                 dict for {kind values} $tables {
                     dict set scaled $kind [Scale $values $time]
                 }
-                lappend arcs [dict create related_pin $pin sense $sense when "" sdf_cond "" \
+                set arc [dict create related_pin $pin sense $sense when "" sdf_cond "" \
                     timing_type $type index_1 $transitions index_2 $loads tables $scaled comment $comment]
+                if {$type eq "three_state_disable"} {
+                    dict set arc scalars {rise_transition 0 fall_transition 0}
+                }
+                lappend arcs $arc
             }
         }
         set pin [dict create name $output direction output \
@@ -558,30 +562,58 @@ proc ::etchar::stage::default_build {} {
 }
 
 # Characterises cells of one variant at one corner and writes one Liberty file a cell.
-# Everything it writes lies under build: netlists, run folders, cell files and, unless
-# ETCHAR_CACHE names another, the cache. A cell whose runs fail gets no file; the
-# failures are raised together at the end. Each cell is one circuit, whose ngspice
-# sessions stay open from the truth table through the last refinement round.
+# Everything it writes lies under build: netlists, cell files, the invocation's own run
+# folder (run/VARIANT.CORNER.PID, with one folder wN a worker) and, unless ETCHAR_CACHE
+# names another, the cache. The named cells' earlier files go first, so that a cell that
+# fails at any stage leaves no Liberty for merge to take. The failures are raised
+# together at the end. The run folder is removed when every cell succeeds and kept
+# otherwise, because the failures name the decks and logs in it. Each cell is one
+# circuit, whose ngspice sessions stay open from the truth table through the last
+# refinement round.
 proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
+    variable asked 0
+    variable announced 0
     if {$build eq ""} {
         set build [default_build]
     }
     set build [file normalize $build]
+
+    # names, then the earlier files
+    variant $variant_name
+    ::etchar::corners::parse $corner_name
+    foreach cell $cell_names {
+        if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+            error "cell name '$cell' is not a plain name of letters, digits and underscores"
+        }
+    }
+    set folder [file join $build cells $variant_name $corner_name]
+    foreach cell $cell_names {
+        file delete [file join $folder $cell.lib] [file join $folder $cell.contamination.txt]
+    }
+    ::etchar::kit::PdkRoot
+
     ::etchar::cache::use_build $build
     ::etchar::pool::reset_figures
+    set run [file join $build run $variant_name.$corner_name.[pid]]
     try {
-        Characterise $variant_name $corner_name $cell_names $build
+        set written [Characterise $variant_name $corner_name $cell_names $build $run]
     } finally {
         ::etchar::pool::finish
-        Figures $variant_name $corner_name
+        if {$asked} {
+            Figures $variant_name $corner_name
+        }
     }
+
+    # the run folder, and its parent once no other invocation runs in it
+    file delete -force $run
+    catch {file delete [file dirname $run]}
+    return $written
 }
 
-proc ::etchar::stage::Characterise {variant_name corner_name cell_names build} {
+proc ::etchar::stage::Characterise {variant_name corner_name cell_names build run} {
     variable root
     variable rounds
     variable largest_index
-    set run [file join $build run]
     set definitions [::etchar::cells::load [file join $root cells cells.tcl]]
     set contexts {}
     set failures {}
@@ -695,7 +727,10 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build} {
         set folder [file join $build cells $variant_name $corner_name]
         ::etchar::liberty::write [file join $folder $cell.lib] [library_header $context] \
             [list $liberty_cell]
-        Report [file join $folder $cell.contamination.txt] $context $report
+        # another invocation may write the same report, so this one writes its own file
+        set path [file join $folder $cell.contamination.txt]
+        Report $path.[pid].tmp $context $report
+        file rename -force $path.[pid].tmp $path
         lappend written [file join $folder $cell.lib]
     }
     if {[llength $failures]} {
@@ -707,15 +742,29 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build} {
 
 # Pool runs with progress on stderr: cell, variant, corner, round, points done of the
 # round's total and how many came from the cache, at every tenth of the round and at its
-# end.
+# end. A round without circuits does not ask the pool.
 proc ::etchar::stage::RunPoints {circuits run round} {
     variable done
+    variable asked
+    if {![llength $circuits]} {
+        return {}
+    }
+    set asked 1
     set done {}
     foreach circuit $circuits {
         dict set done [dict get $circuit name] [dict create round $round \
             total [llength [dict get $circuit points]] finished 0 cached 0 shown 0]
     }
-    ::etchar::pool::run $circuits $run ::etchar::stage::Progress
+    ::etchar::pool::run $circuits $run ::etchar::stage::Progress 1 ::etchar::stage::Opened
+}
+
+# The first session of the invocation names its run folder.
+proc ::etchar::stage::Opened {folder} {
+    variable announced
+    if {!$announced} {
+        set announced 1
+        puts stderr "etchar: ngspice runs in $folder"
+    }
 }
 
 proc ::etchar::stage::Progress {name origin} {

@@ -11,13 +11,15 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 |---|---|
 | `make` | builds the CI sample: inv_8, xor2_1, a21oi_2, mux2_1 and the three-state buffer ebufn_2, both libraries, from the kit's plain netlists, at tt_025C_1v80 |
 | `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
-| `make bench` | runs 12 inv_8 delay points one ngspice process a point and through the pool, and prints what each way cost (doc/performance.rst holds a run) |
+| `make bench` | runs 12 inv_8 delay points one ngspice process a point and through the pool, and prints the two figures of merit (doc/performance.rst holds a run) |
 | `make release` | builds and judges everything built so far and writes the verdicts and kit medians to doc/release.rst |
-| `bin/etchar kit` | prints which views the kit ships for each release cell (doc/kit_cells.md holds its output) |
+| `bin/etchar help` | prints the usage; `bin/etchar CMD --help` does the same |
+| `bin/etchar kit ?LIB ...?` | prints which views the kit ships for each release cell, in the named libraries or both (doc/kit_cells.md holds its output) |
 | `bin/etchar char --variant V --corner C ?--build DIR? CELL ...` | characterises cells and writes `DIR/cells/V/C/CELL.lib` (DIR is the project's `build/` by default, and holds every file the run writes) |
 | `bin/etchar merge --output F FILE ...` | merges one corner's cell files into one library |
 | `bin/etchar slowest FILE ...` | fails where a default arc is not its slowest side state within 5% or 2 ps |
 | `bin/etchar gates signoff/pending` | fails where an accuracy gate stands on the pending list |
+| `bin/etchar kiterror --kit KIT --type TYPE FILE ...` | gives the median error against the kit's tables of the timing groups of one type, for tables signoff's reference check leaves out (three_state_disable) |
 | `bin/etchar bench ?--build DIR?` | the benchmark behind `make bench` |
 | `bin/etchar release --output F --run TEXT CONFIG ...` | writes the release note from the signoff reports of the configurations |
 
@@ -27,6 +29,54 @@ session open a circuit (a cell at a corner), so the device models load once a wo
 and circuit; doc/method.rst describes the pool and the cache. Options go before the cell names;
 an unknown or repeated option is refused. `PDK_ROOT` must name the folder that holds
 sky130A and sky130_fd_sc_hdll.
+
+A clean-clone CI run at commit 77ebc11 (ETCHAR_JOBS=2, nothing else running) took
+1,261 s for `make` and 599 s for `make check`.
+
+## Variants
+
+A variant is a library and a netlist kind. The plain netlist is the kit's schematic:
+for hd the cell's subcircuit cut from the kit's SPICE, for hdll the kit's CDL
+converted to SPICE. The extracted netlist is read from the kit's layout with Magic and
+carries its device sizes and coupling capacitance. It is held to the tighter kit
+median of signoff (10% against 25%).
+
+| variant | library | netlist |
+|---|---|---|
+| `hd_plain` | sky130_fd_sc_hd | plain |
+| `hdll_plain` | sky130_fd_sc_hdll | plain |
+| `hd` | sky130_fd_sc_hd | extracted (not built yet) |
+| `hdll` | sky130_fd_sc_hdll | extracted (not built yet) |
+
+## Outputs
+
+`etchar char` writes under its build folder:
+
+| path | contents |
+|---|---|
+| `cells/VARIANT/CORNER/CELL.lib` | a complete Liberty library holding the one cell, which `etchar merge` joins with the others of its corner into `lib/VARIANT/CORNER.lib` |
+| `cells/VARIANT/CORNER/CELL.contamination.txt` | the contamination delay (fastest side state) of every arc, edge by edge, which the Liberty keeps only in its per-state groups |
+| `netlists/VARIANT/CELL.spice` | the netlist that was simulated, which signoff simulates again |
+| `run/VARIANT.CORNER.PID/wN/` | one folder a worker, with each circuit's frame deck and ngspice log; removed when the invocation succeeds, and kept when it fails, because the error names the deck and log |
+| `cache/` | one result a point, keyed by the SHA-256 of its deck text, the files it reads and the ngspice version |
+
+A cell that fails at any stage leaves no Liberty file, so `etchar merge` cannot take an
+older one.
+
+## Adding a cell
+
+1. Add a `define_cell` line to cells/cells.tcl with the cell's inputs and outputs, and
+   its three-state, clock, clear and flip-flop roles where it has them. A function
+   given there must agree with the one etchar derives from the simulated truth table.
+2. Run `bin/etchar kit` to see that both libraries ship the cell's netlist, layout and
+   Liberty.
+3. Characterise it: `bin/etchar char --variant hd_plain --corner tt_025C_1v80 CELL`.
+4. To keep it in CI, add it to `CELLS_hd_plain` or `CELLS_hdll_plain` in the Makefile
+   and to the `cells` list of the variant's signoff configuration, and take its row out
+   of signoff/pending.
+
+A cell with an `-ff` group is refused for now, because sequential arcs and
+constraints are not built yet (signoff/pending, `etchar:cell:dfrtp_1`).
 
 ## Tools
 

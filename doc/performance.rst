@@ -57,28 +57,60 @@ so a busy machine raises it and lowers figure 2. A 40 ns transient of an RC deck
 0.1 ps step read 1.24 s run alone and 2.77 s beside a busy loop on the same core, for
 about 1.3 s of CPU each time.
 
-The output of ``ETCHAR_JOBS=1 make bench`` at commit 77ebc11 with uncommitted changes
-in lib and decks, on 2026-12-20, follows. Other engineers' test runs shared the machine
-during the run.
+The output of ``ETCHAR_JOBS=1 make bench`` at commit f0c2aca on 2026-12-20 follows. A
+clean-clone CI run of the same commit (two workers) shared the eight-core machine.
 
 .. code-block:: text
 
-   etchar bench: inv_8 hd_plain tt_025C_1v80, 12 delay points, commit 77ebc11 with uncommitted changes, 2026-12-20
+   etchar bench: inv_8 hd_plain tt_025C_1v80, 12 delay points, commit f0c2aca, 2026-12-20
    way                    points transients sessions     CPU s    load s load % CPU s/point
-   1 one ngspice a point      12         12       12     59.95     57.82  96.4%       4.996
-   2 the pool                 12         12        1      7.45      5.10  68.5%       0.621
+   1 one ngspice a point      12         12       12     73.08     70.34  96.3%       6.090
+   2 the pool                 12         12        1      8.11      5.08  62.6%       0.676
    build scale: the pool's one model load over 422 points (inv_8 hd_plain's delay points in a build)
-   the pool at build scale: 0.2079 CPU s a point (0.1958 past its load, 0.0121 of its load)
-   ngspice's own transient analysis time of the pool's 12 points: 2.256 s, 0.1880 s a point
-   figure 1, CPU a point, one ngspice a point over the pool at build scale: 24.03 (target at least 25, not met)
-   figure 2, CPU a point of the pool at build scale over ngspice's transient analysis time a point: 1.11 (target at most 1.10, not met)
+   the pool at build scale: 0.2645 CPU s a point (0.2525 past its load, 0.0120 of its load)
+   ngspice's own transient analysis time of the pool's 12 points: 2.910 s, 0.2425 s a point
+   figure 1, CPU a point, one ngspice a point over the pool at build scale: 23.02 (target at least 25, not met)
+   figure 2, CPU a point of the pool at build scale over ngspice's transient analysis time a point: 1.09 (target at most 1.10, met)
 
-Both figures miss narrowly. Way 1 spends 96% of its CPU loading the models (4.8 s a
-process in this run, against the 9 to 11 s of earlier runs given above), so figure 1
-follows the load time over the pool's CPU a point past its load. Of the pool's 0.208 s
-a point at build scale, ngspice's transient analysis takes 0.188 s, the load 0.012 s and
-the work around the analysis 0.008 s. The simulation is therefore about 90% of the
-pool's cost a point, and the load share alone is 6.4% of the analysis time.
+Both figures scatter from run to run by more than their margins. Four runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - way 1 load s a process
+     - pool s a point past its load
+     - figure 1
+     - figure 2
+   * - 77ebc11 with the changes of f0c2aca not yet committed, other test runs sharing
+       the machine
+     - 4.82
+     - 0.196
+     - 24.03
+     - 1.11
+   * - f0c2aca, the output above
+     - 5.86
+     - 0.253
+     - 23.02
+     - 1.09
+   * - f0c2aca, run again at once
+     - 5.81
+     - 0.313
+     - 18.42
+     - 1.09
+   * - f0c2aca, a third time
+     - 6.22
+     - 0.223
+     - 27.50
+     - 1.10
+
+Figure 1 is way 1's model load over the pool's CPU a point past its load, and both
+move with what else the machine runs, so 12 points give it to within about 20%. It
+met its target in one run of four. Figure 2 met its target in three runs and missed
+by 0.01 in one. Both stay in signoff/pending until they hold with a margin. Of the
+pool's CPU a point at build scale in the output above, ngspice's transient analysis
+takes 92%, its share of the model load 4.5% and the work around the analysis 3.8%, so the
+simulation itself is what is left to reduce.
 
 Builds
 ------
@@ -174,6 +206,19 @@ ebufn_2
      - 3,932
      - 887.3
      - 8.2%
+   * - CI build (``.ci/run`` on a clean clone, ``ETCHAR_JOBS=2``, commit f0c2aca, with
+       ``make bench`` sharing the machine for part of it), hd_plain
+     - inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2
+     - 7
+     - 5,234
+     - 1,121.7
+     - 4.1%
+   * - the same CI build, hdll_plain
+     - inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2
+     - 8
+     - 4,160
+     - 596.4
+     - 6.1%
 
 ebufn_2 costs 528.8 core-seconds in the two plain variants, about as much as inv_8
 and xor2_1 together in hd_plain. Most of it is in the enable and disable points, each
@@ -188,6 +233,16 @@ had the machine to itself. It took 1,863 s: 1,234 s to build, 624 s to check and
 to install. Its build spent 291 ngspice CPU-seconds more than the run at 986b457, which
 shared the machine with the benchmark, so neither difference is ebufn_2's cost alone.
 
+At f0c2aca the disable is timed to the driver letting go, so an enable and disable
+point ends 0.3 ns after the disabling edge instead of 1.7 R C of the pull after it.
+The other cells' decks did not change, and that CI build spent 374 and 291 ngspice
+CPU-seconds less than the one at 851db98 in hd_plain and hdll_plain, although
+ebufn_2's hd grid went from 10 by 10 to 9 by 13. A miss of the flat disable tables
+between two input edges stands at every load, and each miss adds the middle of its
+load interval as well as of its input edge interval. The CI
+run took 1,386 s in all: 888 s to build, 494 s to check and 4 s to install, with 43.1
+CPU minutes (``time``: 40.1 user and 3.0 system).
+
 The CI sample
 -------------
 
@@ -198,7 +253,9 @@ sample stays within 90 core-minutes (45 minutes on two workers).
   36.4 on two workers, the check at most 14.3), so both cells are in both variants.
 * **ebufn_2.** The CI run at 851db98 used at most 62 core-minutes (the build 41.1 on two
   workers, the check at most 20.8) and 31.1 minutes, and the run at aa80c1f, on a busy
-  machine, at most 77 and 38.5. So ebufn_2 is in both variants too.
+  machine, at most 77 and 38.5. So ebufn_2 is in both variants too. With the disable
+  timed to the driver letting go, the CI run at f0c2aca used 43.1 CPU minutes and
+  23.1 minutes.
 
 ``make release`` judges the same libraries (doc/release.rst).
 
@@ -217,15 +274,16 @@ Targets
      - yes
    * - ``make bench`` figure 1, one process a point over the pool at build scale, CPU a
        point, of at least 25
-     - 24.03, ``ETCHAR_JOBS=1 make bench`` at 77ebc11 with uncommitted changes,
-       2026-12-20
-     - no
+     - 23.02, 18.42 and 27.50 in three runs of ``ETCHAR_JOBS=1 make bench`` at
+       f0c2aca, 24.03 in one before it (the table above)
+     - no, in three runs of four
    * - ``make bench`` figure 2, the pool at build scale over ngspice's transient analysis
        time a point, of at most 1.10
-     - 1.11, the same run
-     - no
+     - 1.09, 1.09 and 1.10 in the same three runs, 1.11 in the one before
+     - not with a margin
    * - CI within 45 minutes with ``ETCHAR_JOBS=2``
-     - 1,863 s (31.1 minutes), the CI run at 851db98; 1,525 s (25.4 minutes) at 986b457
+     - 1,386 s (23.1 minutes), the CI run at f0c2aca; 1,863 s (31.1 minutes) at 851db98;
+       1,525 s (25.4 minutes) at 986b457
      - yes
 
 The two bench figures replace two earlier targets that could not be met as they were

@@ -30,8 +30,9 @@ and circuit; doc/method.rst describes the pool and the cache. Options go before 
 an unknown or repeated option is refused. `PDK_ROOT` must name the folder that holds
 sky130A and sky130_fd_sc_hdll.
 
-A clean-clone CI run at commit 77ebc11 (ETCHAR_JOBS=2, nothing else running) took
-1,261 s for `make` and 599 s for `make check`.
+A clean-clone CI run at commit f0c2aca (ETCHAR_JOBS=2, with a fresh cache and an empty
+HOME, `make bench` sharing the machine for part of it) took 888 s for `make` and 494 s
+for `make check`.
 
 ## Variants
 
@@ -80,8 +81,9 @@ constraints are not built yet (signoff/pending, `etchar:cell:dfrtp_1`).
 
 ## Tools
 
-The project needs tclsh 8.6 with tcllib, ngspice 45, GNU make, sha256sum and the
-machine's sign-off command `signoff`. `signoff run` judges what was built; the last
+The project needs tclsh 8.6 with tcllib, ngspice 45, OpenSTA (`sta`, for the timed
+path of the three-state tests), GNU make, sha256sum and the machine's sign-off command
+`signoff`. `signoff run` judges what was built; the last
 line it prints is the verdict, and only `SIGNOFF PASS` is signed off. What is not met
 yet stands in signoff/pending, which CI prints.
 

@@ -141,15 +141,23 @@ test command-2.1 {char run from another folder writes only under its build folde
 } -result [list 0 "wrote [file join $command_scratch first cells hd_plain tt_025C_1v80 inv_8.lib]" \
     {cells netlists} {} 1 1]
 
-# The cut takes the last digit off the exponent of the leakage of point t.0, which still
-# parses and would give a leakage many decades too large.
-test command-2.2 {a cache entry cut by one byte runs again and the Liberty equals the first run's} -body {
-    set cut 0
-    foreach path [glob -nocomplain -directory [command_cache] */*] {
+# Cache entries of the truth table point t.0 of a cell with output Y
+proc command_truth_entries {cache} {
+    lmap path [glob -nocomplain -directory $cache */*] {
         set text [command_read $path]
         if {![regexp {\n@ t\.0 leakage \S+$} $text] || [string first "@ t.0 level_Y" $text] < 0} {
             continue
         }
+        set path
+    }
+}
+
+# The cut takes the last digit off the exponent of the leakage of point t.0, which still
+# parses and would give a leakage many decades too large.
+test command-2.2 {a cache entry cut by one byte runs again and the Liberty equals the first run's} -body {
+    set cut 0
+    foreach path [command_truth_entries [command_cache]] {
+        set text [command_read $path]
         set channel [open $path wb]
         puts -nonewline $channel [string range $text 0 end-1]
         close $channel
@@ -277,20 +285,11 @@ test command-5.2 {a definition file that does not load leaves no Liberty of the 
 # Two runs of inv_8 share one build folder. Each has a cache of its own without the
 # truth table point t.0, so that each opens an ngspice session while the other runs.
 
-proc command_forget {cache} {
-    foreach path [glob -nocomplain -directory $cache */*] {
-        set text [command_read $path]
-        if {[regexp {\n@ t\.0 leakage \S+\n?$} $text] && [string first "@ t.0 level_Y" $text] >= 0} {
-            file delete $path
-        }
-    }
-}
-
 test command-6.1 {two char runs of one cell at once run in folders of their own and write the same files} -body {
     set one [file join $::command_scratch cache_one]
     set two [file join $::command_scratch cache_two]
     file copy [command_cache] $one
-    command_forget $one
+    file delete {*}[command_truth_entries $one]
     file copy $one $two
     set build [file join $::command_scratch shared]
     set started [lmap cache [list $one $two] {

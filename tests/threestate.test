@@ -210,6 +210,16 @@ proc three_disable_point {variant facts tag a transition external} {
         "echo \"@ ${tag} \$&d\"" "echo \"@ ${tag}_inner \$&n\"" "destroy all"] \n
 }
 
+# Disable entries compared, each into the largest load: table kind, deck key and input
+# edge. A 0 to Z at the fastest edge and a 1 to Z between the last two edges, and both
+# at the slowest edge.
+proc three_disable_places {sample} {
+    set last [three_index $sample index_1 end]
+    list cell_rise release_low [three_index $sample index_1 0] \
+        cell_fall release_high [expr {([three_index $sample index_1 end-1] + $last) / 2.0}] \
+        cell_rise slow_low $last cell_fall slow_high $last
+}
+
 # CACHED RUNS
 # Each variant's decks run once, on first use.
 
@@ -225,9 +235,6 @@ proc three_results {variant} {
     set middle_transition [three_middle $sample index_1 2]
     set middle_load [three_middle $sample index_2 1]
     set last_load [three_index $sample index_2 end]
-    set first_transition [three_index $sample index_1 0]
-    set last_transition [three_index $sample index_1 end]
-    set last_middle [expr {([three_index $sample index_1 end-1] + $last_transition) / 2.0}]
 
     set control [join [list \
         [three_data_point $facts grid $grid_transition [expr {$grid_load - $own}]] \
@@ -239,14 +246,14 @@ proc three_results {variant} {
     set control [three_enable_point $facts enable_fall 0 $middle_transition [expr {$middle_load - $own}]]
     set results [dict merge $results [three_run $variant high ".ic v(z)=1.8" $control]]
 
-    # disable 0 to Z at the first input edge and 1 to Z at the middle of the last
-    # interval, both into the largest load; Z's capacitance with TE_B high, driven from
-    # the side source; leakage with TE_B high and Z held at each rail
-    set control [join [list \
-        [three_disable_point $variant $facts release_low 0 $first_transition [expr {$last_load - $own}]] \
-        [three_disable_point $variant $facts release_high 1 $last_middle [expr {$last_load - $own}]] \
-        [three_disable_point $variant $facts slow_low 0 $last_transition [expr {$last_load - $own}]] \
-        [three_disable_point $variant $facts slow_high 1 $last_transition [expr {$last_load - $own}]]] \n]
+    # disable at its four places, with A high for 1 to Z; Z's capacitance with TE_B
+    # high, driven from the side source; leakage with TE_B high and Z held at each rail
+    set points {}
+    foreach {kind key transition} [three_disable_places $sample] {
+        lappend points [three_disable_point $variant $facts $key [expr {$kind eq "cell_fall"}] \
+            $transition [expr {$last_load - $own}]]
+    }
+    set control [join $points \n]
     foreach a {0 1} {
         append control \n [join [list \
             "alter @va\[pwl\] = \[ 0 [expr {1.8 * $a}] 1 [expr {1.8 * $a}] \]" \
@@ -344,17 +351,11 @@ foreach variant {hd_plain hdll_plain} number {1 2} {
         set misses
     } -result {}
 
-    # A 0 to Z at the fastest edge and a 1 to Z between the last two edges, each into the
-    # largest load, and both at the slowest edge.
     test threestate-$number.5 "$variant: disable against a deck that holds Z with a source of its own" -body {
         lassign [three_results $variant] sample
         set last_load [three_index $sample index_2 end]
-        set last_transition [three_index $sample index_1 end]
         set misses {}
-        foreach {kind key transition} [list \
-                cell_rise release_low [three_index $sample index_1 0] \
-                cell_fall release_high [expr {([three_index $sample index_1 end-1] + $last_transition) / 2.0}] \
-                cell_rise slow_low $last_transition cell_fall slow_high $last_transition] {
+        foreach {kind key transition} [three_disable_places $sample] {
             set table [three_entry $sample TE_B/three_state_disable $kind $transition $last_load]
             set simulated [three_value $variant $key]
             if {![three_within $table $simulated]} {
@@ -371,12 +372,8 @@ foreach variant {hd_plain hdll_plain} number {1 2} {
     test threestate-$number.6 "$variant: disable against the output transistor's inner node and a DC sweep" -body {
         lassign [three_results $variant] sample
         set last_load [three_index $sample index_2 end]
-        set last_transition [three_index $sample index_1 end]
         set misses {}
-        foreach {kind key transition} [list \
-                cell_rise release_low [three_index $sample index_1 0] \
-                cell_fall release_high [expr {([three_index $sample index_1 end-1] + $last_transition) / 2.0}] \
-                cell_rise slow_low $last_transition cell_fall slow_high $last_transition] {
+        foreach {kind key transition} [three_disable_places $sample] {
             set table [three_entry $sample TE_B/three_state_disable $kind $transition $last_load]
             set simulated [three_value $variant ${key}_inner]
             if {![three_within $table $simulated]} {

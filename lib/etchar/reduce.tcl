@@ -1,8 +1,8 @@
+package require etchar::decks 0.1
 package provide etchar::reduce 0.1
 
 namespace eval ::etchar::reduce {
     variable settle_share 0.02   ;# a settled output lies within 2% of the supply of a rail
-    variable hold_share 0.1      ;# a disabled driver is held this share of the supply off its rail
     variable release_ratio 100   ;# a driver that let go carries under this part of its current
 }
 
@@ -92,8 +92,8 @@ proc ::etchar::reduce::enable_id {pin state transition load} {
 # driver makes no edge, so the disable arc has no transition here. states: dicts with
 # driven, from function::enable_arcs.
 proc ::etchar::reduce::three_state_tables {points pin states transitions loads derate vdd} {
-    variable hold_share
     variable release_ratio
+    set hold_share $::etchar::decks::hold_share
     set result {}
     set state 0
     foreach entry $states {

@@ -7,8 +7,8 @@ are not built yet name the signoff/pending row that holds them. Severity is high
 a stage fails or a gate passes falsely, and medium where a fault escapes or a budget
 breaks. Rows 25 to 28 are the findings of the plan's design review, section "Review of
 the pool change", on loading the models once a worker and circuit. Rows 29 to 35 came
-up while ebufn_2 was built, and rows 36 on from a review of the landed a21oi_2, mux2_1
-and ebufn_2.
+up while ebufn_2 was built, rows 36 to 43 from a review of the landed a21oi_2, mux2_1
+and ebufn_2, and rows 44 on while dfrtp_1 was built.
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +45,23 @@ and ebufn_2.
      - A dfrtp_1 setup search visits offsets where Q never switches, removal has no
        measurement, and a bracket sized at tt pins slow-corner values to its end.
      - high
-     - Each point reports capture, removal is Q held within 10% of its rail, and the
-       bracket comes from the corner's grid. Not built.
-     - pending ``etchar:cell:dfrtp_1``
+     - Each point reports whether Q loaded and its delay only where it did; removal is
+       Q held within 10% of its rail; the bracket comes from the corner's grid (twice
+       the largest transition plus the clock to output delay), both ends simulated
+       first, and a far end that fails or a near end that works is an error naming the
+       point. Held at slow corners by issue 15's tests.
+     - sequential-4.1 to 4.6, bisect-3.1 to 3.5; dfrtp_1 in CI (make check runs
+       ``etchar constraints``)
    * - 5
      - The kit's 3 by 3 constraint grid leaves about 10 ps between points on dfrtp_1
        setup at tt, against a 2 ps bound.
      - high
-     - About six points on each constraint axis. Not built.
-     - pending ``etchar:cell:dfrtp_1``
+     - Six points an axis were not enough either: spaced evenly in the logarithm they
+       left 12 ps in the widest interval at the top of hd's setup table, and evenly in
+       the transition 5 to 12 ps at fast edges. Ten points spaced evenly in the square
+       root, refined where a cell's middle misses by more than 1.6 ps, hold the own
+       check's four points off the grid within 0.91 ps at hd tt.
+     - bisect-1.1 to 2.5; ``etchar constraints`` in make check
    * - 6
      - The cache fault escapes at tt_100C_1v80, whose load index differs from
        tt_025C_1v80, so delay decks hash apart with or without temperature.
@@ -370,3 +378,58 @@ and ebufn_2.
        pool (at least 25) and the pool over ngspice's own transient analysis time (at
        most 1.10). A missed one stays in signoff/pending with its figure.
      - bench-1.3 to bench-1.7, bench-2.1; doc/performance.rst
+   * - 44
+     - Leakage of a stored state read at the end of a few ns of trapezoidal steps rang
+       by some 0.1 uA, and inner nodes of the flop that settle through leakage alone
+       were still moving after 50 ns (hd, the cleared state with CLK and D high: 99 pW
+       after 50 ns, 20.56 pW after 1 ms).
+     - high
+     - A stored state is held for 1 ms with Gear steps before its supply is read (20.55
+       pW after 10 ms).
+     - signoff's leakage items on dfrtp_1 in CI
+   * - 45
+     - With a maximum step of exactly 1 ps, ngspice now and then came within about
+       1e-23 s of a source's corner and stopped with "Timestep too small" (3 of some
+       10,000 transients of hd dfrtp_1), which failed the whole cell.
+     - high
+     - Every maximum step of a flop's transients is multiplied by 1.000713, off the
+       10 fs grid of the decks' edges; the failing transients then ran.
+     - dfrtp_1 in CI
+   * - 46
+     - D moved while the clear was held leaves an inner node of hd's master charged for
+       microseconds, so removal at 1.21 ns release edges read 446.6 ps, where the flop
+       still loads at 468.8 ps from the settled state. signoff's arcs check found it.
+     - high
+     - Levels that change under the clear are set in the operating point instead; the
+       same removal now reads 514.7 ps.
+     - signoff arcs on dfrtp_1 (removal) in CI
+   * - 47
+     - A removal's level jumps from rail to rail, so its search was never near its
+       bound and ended on the coarse step.
+     - medium
+     - A removal runs at the fine step once its bracket is 20 ps wide (446.6 against
+       447.1 ps in the case above).
+     - ``etchar constraints`` (bisection at the step rule)
+   * - 48
+     - A full-swing pulse cannot be shorter than its own edges, so a pulse width search
+       at slow edges finds its near end working and would stop as not bracketed; the
+       table then kinks where the width meets the edges.
+     - medium
+     - Such a width is the shortest full-swing pulse, as in the kit's tables, and the
+       interval holding the kink is split where the two lines meet.
+     - sequential-4.3, sequential-9.1
+   * - 49
+     - hdll dfrtp_1's CDL has nfet_01v8 devices 0.36 um wide, for which the combined
+       models find no bin, so its frame deck does not load.
+     - high
+     - Left out of make release's hdll_plain library and listed; the CDL conversion
+       must map such devices as hd's netlist draws them (special_nfet_01v8).
+     - pending ``etchar:cell:hdll_dfrtp_1``
+   * - 50
+     - The plan's budget gave dfrtp_1 10 core-minutes in CI; with its refined
+       constraint tables it took 2,853 ngspice CPU-seconds (47.6 core-minutes) at hd
+       tt from a fresh cache.
+     - medium
+     - a21oi_2 and mux2_1 left both CI libraries and ebufn_2 hdll's, as the plan sets
+       for when dfrtp_1 enters; they stay judged by make release.
+     - CI stage times (doc/performance.rst)

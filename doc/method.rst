@@ -220,6 +220,100 @@ The step of an enable and disable point is held to the step rule's least step of
 1 ps. Test measure-5.1 holds every enable state at three places within 0.1 ps of a
 0.1 ps step.
 
+Flops
+-----
+
+dfrtp_1 is written with an ``ff ("IQ", "IQ_N")`` group (``clocked_on : "CLK"``,
+``next_state : "D"``, ``clear : "!RESET_B"``) and Q's function IQ. Every point of a flop
+starts from the operating point with the clear asserted, so its state is known, and a
+loading sequence sets Q before the edges that are measured: the clear released, or D
+set and one clock pulse. Its edges are the grid's fastest, 0.25 ns apart at tt, and the
+measured edges follow 0.5 ns of quiet time. hd's hold at the fastest edges read -20.16,
+-21.54, -21.83 and -21.90 ps after 0.25, 0.35, 0.5 and 1 ns of quiet time. A level that
+moves while the clear is held (D before a recovery or removal edge) is set in the
+operating point instead: moved during the clear, an inner node of hd's master keeps its
+charge for microseconds, and removal at 1.21 ns release edges read 446.6 ps, where the
+flop still loads at 468.8 ps from the settled state (signoff's arcs check found this).
+
+The arcs are these:
+
+* CLK to Q ``rising_edge`` (``non_unate``), from a point with two clock edges that load
+  D high and then low, on the delay grid with its refinement.
+* RESET_B to Q ``clear`` (``positive_unate``, Q falling) at each of the four states of
+  CLK and D. The default group takes the slowest of the four, and one group a CLK level
+  (``when`` CLK or !CLK) the slower of its two D states.
+* ``setup_rising`` and ``hold_rising`` of D (rise and fall tables),
+  ``recovery_rising`` and ``removal_rising`` of RESET_B, over CLK's transition
+  (``index_1``) and the constrained pin's (``index_2``).
+* ``min_pulse_width`` of CLK (high and low) and of RESET_B (low), over the pin's own
+  transition, the largest over the data levels (CLK) or clock levels (RESET_B).
+
+Leakage is read at all twelve stored states (Q cleared under the clear, either level
+otherwise), after a hold of 1 ms with Gear steps. Some inner nodes settle through
+leakage alone: hd's cleared state with CLK and D high read 99, 21.2, 20.6 and 20.56 pW
+after 50 ns, 10 us, 100 us and 1 ms (20.55 pW after 10 ms).
+
+Constraint searches
+~~~~~~~~~~~~~~~~~~~
+
+Setup, hold and recovery are the offset between the threshold crossings of the
+constrained and the clock edge at which the flop loads with a clock to output delay at
+most 10% above its value with the data (or the release) far from the edge. Removal is
+the offset at which Q stays within 10% of the supply of its cleared level from the
+clock edge until both edges and Q have settled. A pulse width is the shortest pulse
+after which the flop loads (CLK, delay within 10% of a long pulse's) or clears
+(RESET_B). A full-swing pulse cannot be shorter than its own edges. Where the shortest
+full-swing pulse already works, the table takes its width, as the kit's do (hd
+CLK high at 1.5 ns edges: 2500 ps).
+
+Each point reports whether Q loaded, and the delay only where it did, so a point that
+does not load is an outcome and not a failed run. The search runs in one ``.control``
+loop of ngspice (decks/search.sp):
+
+* The bracket is the corner's grid: twice the largest transition of the kit's constraint
+  index plus the largest clock to output delay at the search's load, either side of the
+  clock edge (5.28 ns at hd tt). The far end is simulated first and gives the
+  reference delay, then the near end. A far end that fails or a near end that works is
+  an error naming the point ("not bracketed"), except a pulse width limited by its
+  edges as above.
+* Then a false position search with the Illinois rule where both bracket ends have a
+  delay (or, for removal, a level between the rails), and bisection elsewhere, until
+  the bracket is 0.1 ps wide, in at most 20 steps. The value is the bracket's working
+  end.
+* A search whose table neighbours are known tries their interpolation first and probes
+  around it 4 ps, 16 ps and so on until the bound is bracketed.
+* Points run with a maximum step of 10 ps until one lies within 5% of the reference
+  delay (or of the supply, for removal), which runs again at the fine step, as does
+  every later point. The fine step is twice the step rule: eleven of twelve hd searches
+  moved by under 0.01 ps from the rule's step, and recovery at 1.5 ns edges by 0.27 ps.
+  A removal decides on a level that jumps from rail to rail and is never near, so it
+  runs at the fine step once its bracket is 20 ps wide (hd at 10 ps and 1.21 ns edges:
+  446.6 ps with the coarse step throughout, 447.1 ps with the fine one). A RESET_B
+  pulse runs at the fine step throughout.
+* Every maximum step is multiplied by 1.000713. With a step of exactly 1 ps, ngspice now
+  and then came within about 1e-23 s of a source's corner, cut its step below its
+  least step and stopped with "Timestep too small" (3 of some 10,000 hd transients).
+
+The constraint tables start from the kit's 3 by 3 grid, whose nine points seed ten
+transitions an axis spaced evenly in their square root. hd's tables bend most at fast
+edges: six points spaced evenly in the logarithm left 12 ps in the widest interval at
+the top, and the kit's three 10 ps. Every cell whose curvature (from the second
+differences of its grid lines) predicts an interpolation error above a quarter of the
+floor has its middle searched, and where the table misses the search by more than
+1.6 ps the axis whose curvature makes the miss (or both) gains the middle. A pulse
+width table that changes within an interval from a width of its own to the edge
+limited width is split where the two meet, so that both parts are linear. At most
+three rounds and 24 points an axis; a table that still misses fails the cell.
+
+The own check, ``etchar constraints``, compares every constraint table at four points
+off the grid (one in the last interval of both axes) with plain bisection in its own
+deck (decks/bisect.sp): both ends simulated and their bracket checked, then halving to
+0.1 ps, at the step rule itself. The bound is the specification's 2 ps, and the check
+fails on a miss, a point that is not bracketed, or a result that is missing or not a
+number. It also runs CLK's high pulse at the fastest edge 2 ps longer (which must work
+at both data levels) and 2 ps shorter (which must fail at one). make check runs it on
+the CI sample and make release on every flop.
+
 Grid
 ----
 

@@ -265,6 +265,238 @@ test liberty-5.4 {enable and disable groups of one pin are kept apart by timing_
     list [etchar::liberty::slowest_misses $defaults] [etchar::liberty::slowest_misses $states]
 } -result {{} {}}
 
+# FLOPS
+# A made-up dfrtp: constraints on a 3 by 2 grid of CLK and pin transitions, pulse widths
+# on 3 CLK transitions, and Q on a 2 by 2 grid. Every table entry differs from the rest.
+
+proc liberty_clear {when delays} {
+    dict create related_pin RESET_B timing_type clear sense positive_unate when $when \
+        sdf_cond [dict get {"" "" D "D == 1'b1" !D "D == 1'b0"} $when] \
+        index_1 {0.015 0.6} index_2 {0.002 0.08} \
+        tables [dict create cell_fall $delays fall_transition {{0.025 0.116} {0.037 0.128}}]
+}
+
+proc liberty_edge {when {kinds {cell_rise rise_transition cell_fall fall_transition}}} {
+    set tables {
+        cell_rise {{0.301 0.412} {0.523 0.634}} rise_transition {{0.041 0.152} {0.063 0.174}}
+        cell_fall {{0.311 0.422} {0.533 0.644}} fall_transition {{0.035 0.126} {0.047 0.138}}
+    }
+    dict create related_pin CLK timing_type rising_edge sense non_unate when $when \
+        sdf_cond [dict get {"" "" D "D == 1'b1" !D "D == 1'b0"} $when] \
+        index_1 {0.015 0.6} index_2 {0.002 0.08} tables [dict filter $tables script {kind -} {expr {$kind in $kinds}}]
+}
+
+proc liberty_flop {name {arcs {}}} {
+    if {![llength $arcs]} {
+        set arcs [list [liberty_edge ""] [liberty_clear "" {{0.221 0.332} {0.443 0.554}}]]
+    }
+    set input {direction input capacitance 0.0017 rise_capacitance 0.0018 fall_capacitance 0.0016 max_transition 1.2}
+    set related {index_1 {0.02 0.4 1.2}}
+    set grid {index_1 {0.02 0.4 1.2} index_2 {0.03 0.9}}
+    dict create name $name area 24.5 comment "$name for a test" \
+        leakage {{!CLK&!D 0.0081} {CLK&D 0.0093}} \
+        ff {names {IQ IQ_N} clocked_on CLK next_state D clear !RESET_B} pins [list \
+        [dict replace $input name CLK clock 1 timing [list \
+            [dict create related_pin CLK related_output_pin Q timing_type min_pulse_width {*}$related \
+                tables {rise_constraint {0.271 0.283 0.297} fall_constraint {0.254 0.266 0.278}}]]] \
+        [dict replace $input name D timing [list \
+            [dict create related_pin CLK timing_type setup_rising comment "D setup to CLK" {*}$grid tables {
+                rise_constraint {{0.121 0.142} {0.163 0.184} {0.205 0.226}}
+                fall_constraint {{0.131 0.152} {0.173 0.194} {0.215 0.236}}}] \
+            [dict create related_pin CLK timing_type hold_rising {*}$grid tables {
+                rise_constraint {{-0.051 -0.072} {-0.043 -0.064} {-0.035 -0.056}}
+                fall_constraint {{-0.061 -0.082} {-0.053 -0.074} {-0.045 -0.066}}}]]] \
+        [dict replace $input name RESET_B timing [list \
+            [dict create related_pin CLK timing_type recovery_rising {*}$grid tables {
+                rise_constraint {{0.311 0.322} {0.333 0.344} {0.355 0.366}}}] \
+            [dict create related_pin CLK timing_type removal_rising {*}$grid tables {
+                rise_constraint {{-0.211 -0.222} {-0.233 -0.244} {-0.255 -0.266}}}] \
+            [dict create related_pin RESET_B related_output_pin Q timing_type min_pulse_width {*}$related \
+                tables {fall_constraint {0.391 0.402 0.413}}]]] \
+        [dict create name Q direction output function IQ max_capacitance 0.08 timing $arcs]]
+}
+
+proc liberty_flop_write {name cell} {
+    set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25}
+    set header [etchar::liberty::header etchar_test__tt_025C_1v80 [liberty_facts] $corner \
+        [etchar::liberty::templates $cell] "written by a test"]
+    set path [file join $::liberty_scratch $name.lib]
+    etchar::liberty::write $path $header [list $cell]
+    return $path
+}
+
+# The text of the timing group of the given type that follows `after` in text.
+proc liberty_group {text type {after 0}} {
+    set at [string first "timing_type : \"$type\";" $text $after]
+    set start [string last "timing () \{" $text $at]
+    string range $text $start [string first "\n      \}\n" $text $at]
+}
+
+proc liberty_read {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test liberty-6.1 {a flop writes its ff group, clock pin, constraint groups and edge and clear arcs} -body {
+    set text [liberty_read [liberty_flop_write flop [liberty_flop test_dfrtp]]]
+    set ff [string first "    ff (" $text]
+    set setup [liberty_group $text setup_rising]
+    set pulse [liberty_group $text min_pulse_width]
+    set edge [liberty_group $text rising_edge]
+    set clear [liberty_group $text clear]
+    list [regexp {\n    ff \("IQ", "IQ_N"\) \{\n      clocked_on : "CLK";\n      next_state : "D";\n      clear : "!RESET_B";\n    \}\n} $text] \
+        [expr {$ff > [string last "pg_pin (" $text] && $ff < [string first "pin (\"CLK\")" $text]}] \
+        [regexp -all {clock : "true";} $text] \
+        [regexp {pin \("CLK"\) \{\n[^\}]*clock : "true";\n      max_transition : 1.2;\n      timing \(\)} $text] \
+        [regexp -all {timing_type : "setup_rising";} $text] \
+        [regexp {^timing \(\) \{\n        /\* D setup to CLK \*/\n        related_pin : "CLK";\n        timing_type : "setup_rising";\n} $setup] \
+        [regexp -all {_constraint \("etchar_constraint_3x2"\)} $setup] \
+        [regexp {rise_constraint \("etchar_constraint_3x2"\) \{\n +index_1 \("0.02, 0.4, 1.2"\);\n +index_2 \("0.03, 0.9"\);\n +values \("0.121, 0.142", \\\n} $setup] \
+        [regexp {related_output_pin : "Q";} $pulse] [regexp -all {_constraint \("etchar_pulse_3"\)} $pulse] \
+        [regexp {rise_constraint \("etchar_pulse_3"\) \{\n +index_1 \("0.02, 0.4, 1.2"\);\n +values \("0.271, 0.283, 0.297"\);\n +\}} $pulse] \
+        [regexp {index_2} $pulse] [regexp -all {timing_sense} $text] \
+        [regexp {timing_sense : "non_unate";} $edge] [regexp {timing_sense : "positive_unate";} $clear] \
+        [lmap {- kind} [regexp -all -inline {\n +([a-z_]+) \("etchar_delay_2x2"\)} $edge] {set kind}] \
+        [lmap {- kind} [regexp -all -inline {\n +([a-z_]+) \("etchar_delay_2x2"\)} $clear] {set kind}]
+} -result {1 1 1 1 1 1 2 1 1 2 1 0 2 1 1 {cell_rise rise_transition cell_fall fall_transition} {cell_fall fall_transition}}
+
+test liberty-6.2 {a cell names its templates, each family by its own name} -body {
+    set cell [liberty_flop test_dfrtp]
+    list [etchar::liberty::templates $cell] [etchar::liberty::templates [liberty_cell test_inv 3]] \
+        [etchar::liberty::constraint_template_name 3 2] [etchar::liberty::pulse_template_name 3] \
+        [etchar::liberty::template_name 2 2] [catch {etchar::liberty::Template etchar_pulse_3x2}]
+} -result {{etchar_constraint_3x2 etchar_delay_2x2 etchar_pulse_3} etchar_delay_3x2 etchar_constraint_3x2 etchar_pulse_3 etchar_delay_2x2 1}
+
+test liberty-6.3 {a written flop reads back: templates, every group and the constraint values as written} -body {
+    set path [liberty_flop_write flop_read [liberty_flop test_dfrtp]]
+    set templates [dict get [etchar::header::facts $path] templates]
+    set groups {}
+    foreach timing [etchar::header::cell_timing $path test_dfrtp] {
+        lappend groups [list [dict get $timing pin] [dict get $timing related_pin] \
+            [dict get $timing timing_type] [dict keys [dict get $timing tables]]]
+        dict set read [dict get $timing pin] [dict get $timing timing_type] [dict get $timing tables]
+    }
+    list [dict get $templates etchar_constraint_3x2] [dict get $templates etchar_pulse_3] $groups \
+        [dict get $read D setup_rising rise_constraint] [dict get $read D hold_rising fall_constraint values] \
+        [dict get $read CLK min_pulse_width fall_constraint] [dict get $read RESET_B min_pulse_width fall_constraint values]
+} -result [list {variable_1 related_pin_transition variable_2 constrained_pin_transition index_1 {1.0 2.0 3.0} index_2 {1.0 2.0}} \
+    {variable_1 related_pin_transition index_1 {1.0 2.0 3.0}} \
+    [list {CLK CLK min_pulse_width {rise_constraint fall_constraint}} {D CLK setup_rising {rise_constraint fall_constraint}} \
+        {D CLK hold_rising {rise_constraint fall_constraint}} {RESET_B CLK recovery_rising rise_constraint} \
+        {RESET_B CLK removal_rising rise_constraint} {RESET_B RESET_B min_pulse_width fall_constraint} \
+        {Q CLK rising_edge {cell_rise rise_transition cell_fall fall_transition}} {Q RESET_B clear {cell_fall fall_transition}}] \
+    {index_1 {0.02 0.4 1.2} index_2 {0.03 0.9} values {{0.121 0.142} {0.163 0.184} {0.205 0.226}}} \
+    {{-0.061 -0.082} {-0.053 -0.074} {-0.045 -0.066}} {index_1 {0.02 0.4 1.2} values {{0.254 0.266 0.278}}} {{0.391 0.402 0.413}}]
+
+test liberty-6.4 {a flop and a gate merge with each template once} -body {
+    set flop [liberty_flop_write flop_merge [liberty_flop test_dfrtp]]
+    set gate [liberty_write gate_merge [liberty_cell test_inv]]
+    set merged [file join $::liberty_scratch merged_flop.lib]
+    etchar::liberty::merge $merged [list $flop $gate]
+    set text [liberty_read $merged]
+    list [lmap {- name} [regexp -all -inline {lu_table_template \("(etchar_[a-z0-9_]+)"\)} $text] {set name}] \
+        [lmap {- name} [regexp -all -inline {\n  cell \("([a-z_]+)"\)} $text] {set name}] \
+        [dict keys [dict get [etchar::header::facts $merged] templates]] \
+        [llength [etchar::header::cell_timing $merged test_dfrtp]]
+} -result {{etchar_constraint_3x2 etchar_delay_2x2 etchar_pulse_3} {test_dfrtp test_inv} {etchar_constraint_3x2 etchar_delay_2x2 etchar_pulse_3} 8}
+
+test liberty-6.5 {constraint tables off their index, an unknown constraint type and a lone ff name are refused} -body {
+    set grid {related_pin CLK timing_type setup_rising index_1 {0.02 0.4 1.2} index_2 {0.03 0.9}}
+    set swapped [dict create {*}$grid tables {rise_constraint {{0.121 0.142 0.163} {0.184 0.205 0.226}}}]
+    set short [dict create {*}$grid tables {fall_constraint {{0.121 0.142} {0.163 0.184} {0.205}}}]
+    set pulse [dict create related_pin CLK timing_type min_pulse_width index_1 {0.02 0.4 1.2} \
+        tables {rise_constraint {0.271 0.283}}]
+    set unknown [dict replace $swapped timing_type setup_sideways]
+    set bare [dict remove $swapped tables]
+    set cell [dict replace [liberty_flop test_dfrtp] ff {names IQ clocked_on CLK next_state D}]
+    list {*}[lmap group [list $swapped $short $pulse $unknown] {
+        catch {etchar::liberty::Constraint $group} message
+        set message
+    }] [catch {etchar::liberty::Constraint $bare}] [catch {etchar::liberty::cell $cell}]
+} -result {{setup_rising from CLK: rise_constraint is not 3 rows of 2 values} {setup_rising from CLK: fall_constraint is not 3 rows of 2 values} {min_pulse_width from CLK: rise_constraint has 2 values for 3 transitions} {constraint group of timing_type setup_sideways is not a setup, hold, recovery, removal or pulse width group} 1 1}
+
+test liberty-6.6 {OpenSTA reads the flop without a warning and finds its register, check and width arcs} -body {
+    if {[auto_execok sta] eq ""} {
+        error "OpenSTA's sta is not on PATH"
+    }
+    set path [liberty_flop_write flop_sta [liberty_flop test_dfrtp]]
+    set script [file join $::liberty_scratch flop_sta.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty [list $path]\nreport_lib_cell etchar_test__tt_025C_1v80/test_dfrtp"
+    puts $channel {puts "clock [get_property [get_lib_pins etchar_test__tt_025C_1v80/test_dfrtp/CLK] is_register_clock]"}
+    close $channel
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    list [regexp -nocase -all -line {^.*(warning|error).*$} $output] \
+        {*}[lmap role {{Reg Clk to Q} {Reg Set/Clr} setup hold recovery removal width} {
+            regexp -line "^ +$role\$" $output
+        }] [regexp -line {^clock 1$} $output]
+} -result {0 1 1 1 1 1 1 1 1}
+
+test liberty-6.7 {Yosys reads the flop without a warning} -body {
+    if {[auto_execok yosys] eq ""} {
+        error "yosys is not on PATH"
+    }
+    set path [liberty_flop_write flop_yosys [liberty_flop test_dfrtp]]
+    set output [exec yosys -p "read_liberty -lib [list $path]" 2>@1]
+    list [regexp -nocase -all -line {^.*(warning|error).*$} $output] \
+        [regexp -line {^Imported 1 cell types from liberty file\.$} $output]
+} -result {0 1}
+
+# SLOWEST SIDE STATE OF A FLOP
+# The clear arc of Q under D and !D, cell_fall only, beside its default group.
+
+test liberty-7.1 {a clear arc whose default is its slowest state passes, in either order of states} -body {
+    set one [liberty_flop_write clear_one [liberty_flop clear_one [list [liberty_edge ""] \
+        [liberty_clear "" {{0.31 0.46} {0.58 0.70}}] [liberty_clear D {{0.31 0.40} {0.50 0.70}}] \
+        [liberty_clear !D {{0.25 0.46} {0.58 0.61}}]]]]
+    set two [liberty_flop_write clear_two [liberty_flop clear_two [list [liberty_edge ""] \
+        [liberty_clear "" {{0.31 0.46} {0.58 0.70}}] [liberty_clear !D {{0.25 0.46} {0.58 0.61}}] \
+        [liberty_clear D {{0.31 0.40} {0.50 0.70}}]]]]
+    list [etchar::liberty::slowest_misses $one] [etchar::liberty::slowest_misses $two]
+} -result {{} {}}
+
+test liberty-7.2 {a clear arc whose default is its fastest state misses at every entry, in either order} -body {
+    set result {}
+    foreach {name states} {fast_one {D !D} fast_two {!D D}} {
+        set arcs [list [liberty_edge ""] [liberty_clear "" {{0.25 0.40} {0.50 0.61}}]]
+        foreach when $states {
+            lappend arcs [liberty_clear $when [dict get {D {{0.31 0.40} {0.50 0.70}} !D {{0.25 0.46} {0.58 0.61}}} $when]]
+        }
+        set misses [etchar::liberty::slowest_misses [liberty_flop_write $name [liberty_flop $name $arcs]]]
+        lappend result [llength $misses] [string match "$name RESET_B to Q cell_fall at 0.015, 0.08:\
+            default 0.4, slowest side state (!D) 0.46, bound 0.023" [lindex $misses 1]]
+    }
+    set result
+} -result {4 1 4 1}
+
+test liberty-7.3 {constraint groups are left out, even under a when} -body {
+    set path [liberty_flop_write constraint_when [liberty_flop constraint_when]]
+    set text [liberty_read $path]
+    set at [string first {timing_type : "hold_rising";} $text]
+    set text [string replace $text $at [expr {$at + 27}] "timing_type : \"hold_rising\";\n        when : \"RESET_B\";"]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set whens [lmap timing [etchar::header::cell_timing $path constraint_when] {
+        if {[dict get $timing when] eq ""} continue
+        list [dict get $timing timing_type] [dict get $timing when]
+    }]
+    list $whens [etchar::liberty::slowest_misses $path]
+} -result {{{hold_rising RESET_B}} {}}
+
+test liberty-7.4 {a delay kind in only one of the default and a state group is an error naming both} -body {
+    set lost [liberty_flop_write kind_lost [liberty_flop kind_lost [list [liberty_edge ""] \
+        [liberty_edge D {cell_rise rise_transition}] [liberty_clear "" {{0.31 0.46} {0.58 0.70}}]]]]
+    set gained [liberty_flop_write kind_gained [liberty_flop kind_gained [list [liberty_edge "" {cell_fall fall_transition}] \
+        [liberty_edge !D] [liberty_clear "" {{0.31 0.46} {0.58 0.70}}]]]]
+    lmap path [list $lost $gained] {
+        catch {etchar::liberty::slowest_misses $path} message
+        string range $message [string first ": " $message] end
+    }
+} -result {{: kind_lost CLK to Q: cell_fall stands in the default group but not in the group when D} {: kind_gained CLK to Q: cell_rise stands in the group when !D but not in the default group}}
+
 file delete -force $liberty_scratch
 
 if {[info script] eq $::argv0} {

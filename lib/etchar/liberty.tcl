@@ -105,20 +105,72 @@ proc ::etchar::liberty::Count {count} {
     return $result
 }
 
+# TABLE TEMPLATES
+
 proc ::etchar::liberty::template_name {rows columns} {
     return "etchar_delay_${rows}x$columns"
 }
 
+proc ::etchar::liberty::constraint_template_name {rows columns} {
+    return "etchar_constraint_${rows}x$columns"
+}
+
+proc ::etchar::liberty::pulse_template_name {count} {
+    return "etchar_pulse_$count"
+}
+
 proc ::etchar::liberty::Template {name} {
-    if {![regexp {^etchar_delay_([0-9]+)x([0-9]+)$} $name -> rows columns]} {
+    if {[regexp {^etchar_delay_([0-9]+)x([0-9]+)$} $name -> rows columns]} {
+        set variables {input_net_transition total_output_net_capacitance}
+        set sizes [list $rows $columns]
+    } elseif {[regexp {^etchar_constraint_([0-9]+)x([0-9]+)$} $name -> rows columns]} {
+        set variables {related_pin_transition constrained_pin_transition}
+        set sizes [list $rows $columns]
+    } elseif {[regexp {^etchar_pulse_([0-9]+)$} $name -> count]} {
+        set variables {related_pin_transition}
+        set sizes [list $count]
+    } else {
         error "unknown table template $name"
     }
     set text "  lu_table_template (\"$name\") \{\n"
-    append text "    variable_1 : input_net_transition;\n"
-    append text "    variable_2 : total_output_net_capacitance;\n"
-    append text "    index_1 ([Vector [Count $rows]]);\n"
-    append text "    index_2 ([Vector [Count $columns]]);\n"
+    set number 1
+    foreach variable $variables {
+        append text "    variable_$number : $variable;\n"
+        incr number
+    }
+    set number 1
+    foreach size $sizes {
+        append text "    index_$number ([Vector [Count $size]]);\n"
+        incr number
+    }
     append text "  \}\n"
+}
+
+# Names of the table templates the tables of a cell dict refer to.
+proc ::etchar::liberty::templates {cell} {
+    set names {}
+    foreach pin [dict get $cell pins] {
+        if {![dict exists $pin timing]} {
+            continue
+        }
+        foreach group [dict get $pin timing] {
+            if {[dict get $pin direction] eq "input"} {
+                lappend names [ConstraintTemplate $group]
+            } elseif {[dict exists $group tables] && [dict size [dict get $group tables]]} {
+                lappend names [template_name [llength [dict get $group index_1]] \
+                    [llength [dict get $group index_2]]]
+            }
+        }
+    }
+    lsort -unique $names
+}
+
+proc ::etchar::liberty::ConstraintTemplate {group} {
+    set rows [llength [dict get $group index_1]]
+    if {[dict exists $group index_2]} {
+        return [constraint_template_name $rows [llength [dict get $group index_2]]]
+    }
+    return [pulse_template_name $rows]
 }
 
 # CELL
@@ -130,6 +182,13 @@ proc ::etchar::liberty::Template {name} {
 # rise_transition cell_fall fall_transition, library units, any of them absent), an
 # optional timing_type (default combinational) and optional scalars (kind -> one value,
 # written with Liberty's scalar template in place of a table of that kind).
+# A flop adds ff (names, a pair such as {IQ IQ_N}, clocked_on, next_state, optional clear
+# and preset). Its input pins may add clock 1 and timing, a list of constraint groups:
+# related_pin timing_type (setup_rising, hold_rising, recovery_rising, removal_rising, the
+# _falling forms of these, min_pulse_width), optional related_output_pin and comment,
+# index_1 (related pin transitions), index_2 (constrained pin transitions, absent for a
+# one-dimensional table) and tables (rise_constraint fall_constraint, either or both: one
+# row an index_1 entry, or one plain list where index_2 is absent).
 proc ::etchar::liberty::cell {cell} {
     set text "  /* [dict get $cell comment] */\n"
     append text "  cell (\"[dict get $cell name]\") \{\n"
@@ -158,10 +217,27 @@ proc ::etchar::liberty::cell {cell} {
         }
         append text "    \}\n"
     }
+    if {[dict exists $cell ff]} {
+        append text [Flop [dict get $cell ff]]
+    }
     foreach pin [dict get $cell pins] {
         append text [Pin $pin]
     }
     append text "  \}\n"
+}
+
+proc ::etchar::liberty::Flop {ff} {
+    set names [dict get $ff names]
+    if {[llength $names] != 2} {
+        error "ff group needs two state names, not {$names}"
+    }
+    set text "    ff (\"[lindex $names 0]\", \"[lindex $names 1]\") \{\n"
+    foreach key {clocked_on next_state clear preset} {
+        if {[dict exists $ff $key]} {
+            append text "      $key : \"[dict get $ff $key]\";\n"
+        }
+    }
+    append text "    \}\n"
 }
 
 proc ::etchar::liberty::Pin {pin} {
@@ -174,7 +250,15 @@ proc ::etchar::liberty::Pin {pin} {
         append text "      capacitance : [Number [dict get $pin capacitance]];\n"
         append text "      rise_capacitance : [Number [dict get $pin rise_capacitance]];\n"
         append text "      fall_capacitance : [Number [dict get $pin fall_capacitance]];\n"
+        if {[dict exists $pin clock] && [dict get $pin clock]} {
+            append text "      clock : \"true\";\n"
+        }
         append text "      max_transition : [Number [dict get $pin max_transition]];\n"
+        if {[dict exists $pin timing]} {
+            foreach group [dict get $pin timing] {
+                append text [Constraint $group]
+            }
+        }
     } else {
         append text "      function : \"[dict get $pin function]\";\n"
         if {[dict exists $pin three_state]} {
@@ -228,6 +312,60 @@ proc ::etchar::liberty::Timing {arc} {
     append text "      \}\n"
 }
 
+# A setup, hold, recovery, removal or pulse width group of an input pin. Tables are
+# checked against their index vectors, since a two-dimensional table with its rows and
+# columns swapped would otherwise be written without complaint.
+proc ::etchar::liberty::Constraint {group} {
+    set type [dict get $group timing_type]
+    if {![regexp {^((setup|hold|recovery|removal)_(rising|falling)|min_pulse_width)$} $type]} {
+        error "constraint group of timing_type $type is not a setup, hold, recovery,\
+            removal or pulse width group"
+    }
+    set related [dict get $group related_pin]
+    set index_1 [dict get $group index_1]
+    set template [ConstraintTemplate $group]
+    set text "      timing () \{\n"
+    if {[dict exists $group comment]} {
+        append text "        /* [dict get $group comment] */\n"
+    }
+    append text "        related_pin : \"$related\";\n"
+    if {[dict exists $group related_output_pin]} {
+        append text "        related_output_pin : \"[dict get $group related_output_pin]\";\n"
+    }
+    append text "        timing_type : \"$type\";\n"
+    set written 0
+    foreach kind {rise_constraint fall_constraint} {
+        if {![dict exists $group tables $kind]} {
+            continue
+        }
+        set values [dict get $group tables $kind]
+        append text "        $kind (\"$template\") \{\n"
+        append text "          index_1 ([Vector $index_1]);\n"
+        if {[dict exists $group index_2]} {
+            set index_2 [dict get $group index_2]
+            set widths [lsort -unique [lmap row $values {llength $row}]]
+            if {[llength $values] != [llength $index_1] || $widths ne [llength $index_2]} {
+                error "$type from $related: $kind is not [llength $index_1] rows of\
+                    [llength $index_2] values"
+            }
+            append text "          index_2 ([Vector $index_2]);\n"
+            append text "          values ([Rows $values {                  }]);\n"
+        } else {
+            if {[llength $values] != [llength $index_1]} {
+                error "$type from $related: $kind has [llength $values] values for\
+                    [llength $index_1] transitions"
+            }
+            append text "          values ([Vector $values]);\n"
+        }
+        append text "        \}\n"
+        incr written
+    }
+    if {!$written} {
+        error "$type from $related: no rise_constraint or fall_constraint table"
+    }
+    append text "      \}\n"
+}
+
 # FILES
 
 proc ::etchar::liberty::write {path header cells} {
@@ -262,10 +400,11 @@ proc ::etchar::liberty::Split {path} {
     set header [string range $text 0 $start]
     set body [string range $text [expr {$start + 1}] $end]
     set templates {}
-    foreach {group name} [regexp -all -inline {  lu_table_template \("(etchar_delay_[0-9x]+)"\) \{\n(?:    [^\n]*\n)*  \}\n} $header] {
+    set pattern {  lu_table_template \("(etchar_[a-z]+_[0-9x]+)"\) \{\n(?:    [^\n]*\n)*  \}\n}
+    foreach {group name} [regexp -all -inline $pattern $header] {
         lappend templates $name
     }
-    regsub -all {  lu_table_template \("etchar_delay_[0-9x]+"\) \{\n(?:    [^\n]*\n)*  \}\n} $header "" header
+    regsub -all $pattern $header "" header
     list $header $templates $body
 }
 
@@ -316,7 +455,9 @@ proc ::etchar::liberty::merge {output paths} {
 # delay tables, the slowest of the pair's per-state groups within the arc bound (5% or
 # 2 ps, whichever is larger). signoff's arcs check accepts a default group anywhere
 # between the fastest and the slowest state when per-state groups stand beside it, so
-# this check holds the rule. Returns one line a miss.
+# this check holds the rule. Constraint groups, and any group with neither cell_rise nor
+# cell_fall, are left out; a delay arc is compared on the delay kinds it has, as a clear
+# arc has cell_fall only. Returns one line a miss.
 proc ::etchar::liberty::slowest_misses {path {share 0.05} {floor_seconds 2e-12}} {
     package require etchar::header
     set facts [::etchar::header::facts $path]
@@ -330,6 +471,10 @@ proc ::etchar::liberty::slowest_misses {path {share 0.05} {floor_seconds 2e-12}}
     foreach {- cell} $cells {
         set pairs {}
         foreach arc [::etchar::header::cell_timing $path $cell] {
+            if {[regexp {^(setup_|hold_|recovery_|removal_|min_pulse_width$)} [dict get $arc timing_type]]
+                    || (![dict exists $arc tables cell_rise] && ![dict exists $arc tables cell_fall])} {
+                continue
+            }
             dict lappend pairs [list [dict get $arc pin] [dict get $arc related_pin] \
                 [dict get $arc timing_type]] $arc
         }
@@ -352,7 +497,25 @@ proc ::etchar::liberty::slowest_misses {path {share 0.05} {floor_seconds 2e-12}}
                     [llength $states] per-state groups, not one"
                 continue
             }
+            set kinds {}
             foreach kind {cell_rise cell_fall} {
+                if {[dict exists [lindex $default 0] tables $kind]} {
+                    lappend kinds $kind
+                }
+            }
+            foreach state $states {
+                set groups [list "the default group" "the group when [dict get $state when]"]
+                foreach kind {cell_rise cell_fall} {
+                    if {[dict exists $state tables $kind] != ($kind in $kinds)} {
+                        if {$kind ni $kinds} {
+                            set groups [lreverse $groups]
+                        }
+                        error "$path: $cell $related to $pin: $kind stands in [lindex $groups 0]\
+                            but not in [lindex $groups 1]"
+                    }
+                }
+            }
+            foreach kind $kinds {
                 set table [dict get [lindex $default 0] tables $kind]
                 foreach state $states {
                     set other [dict get $state tables $kind]

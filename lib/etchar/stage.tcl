@@ -9,6 +9,7 @@ package require etchar::cache 0.1
 package require etchar::pool 0.1
 package require etchar::reduce 0.1
 package require etchar::liberty 0.1
+package require etchar::sequential 0.1
 package provide etchar::stage 0.1
 
 namespace eval ::etchar::stage {
@@ -528,7 +529,7 @@ proc ::etchar::stage::Scale {rows scale} {
     lmap row $rows {lmap value $row {expr {$value / $scale}}}
 }
 
-proc ::etchar::stage::library_header {context} {
+proc ::etchar::stage::library_header {context cell} {
     set library [dict get $context library]
     set corner [dict get $context corner]
     set facts [dict get $context facts]
@@ -543,11 +544,8 @@ proc ::etchar::stage::library_header {context} {
             straight ramp whose [Number $lower] to [Number $upper]% time is the table\
             index times the slew derate [dict get $facts slew_derate_from_library]."
     }
-    set transitions [dict get $context transitions]
-    set loads [dict get $context loads]
     set name etchar_[dict get $context variant]__[dict get $corner name]
-    ::etchar::liberty::header $name $facts $corner \
-        [list [::etchar::liberty::template_name [llength $transitions] [llength $loads]]] $comment
+    ::etchar::liberty::header $name $facts $corner [::etchar::liberty::templates $cell] $comment
 }
 
 proc ::etchar::stage::Number {value} {
@@ -616,18 +614,19 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build ru
     variable largest_index
     set definitions [::etchar::cells::load [file join $root cells cells.tcl]]
     set contexts {}
+    set flops {}
     set failures {}
     foreach cell $cell_names {
         set definition [::etchar::cells::get $definitions $cell]
-        if {[::etchar::cells::is_sequential $definition]} {
-            lappend failures "$cell: sequential cells are not characterised yet"
-            continue
-        }
         if {[catch {context $variant_name $corner_name $cell $definition $build} context]} {
             lappend failures "$cell: $context"
             continue
         }
-        dict set contexts $cell $context
+        if {[::etchar::cells::is_sequential $definition]} {
+            dict set flops $cell $context
+        } else {
+            dict set contexts $cell $context
+        }
     }
 
     set circuits {}
@@ -725,10 +724,22 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build ru
         }
         lassign $made liberty_cell report
         set folder [file join $build cells $variant_name $corner_name]
-        ::etchar::liberty::write [file join $folder $cell.lib] [library_header $context] \
+        ::etchar::liberty::write [file join $folder $cell.lib] [library_header $context $liberty_cell] \
             [list $liberty_cell]
         Report [file join $folder $cell.contamination.txt] $context $report
         lappend written [file join $folder $cell.lib]
+    }
+
+    # flops, one circuit each through all of its rounds
+    dict for {cell context} $flops {
+        if {[catch {::etchar::sequential::characterise $context $run} liberty_cell]} {
+            lappend failures "$cell: $liberty_cell"
+            ::etchar::pool::finish [list [circuit_name $context]]
+            continue
+        }
+        set path [file join $build cells $variant_name $corner_name $cell.lib]
+        ::etchar::liberty::write $path [library_header $context $liberty_cell] [list $liberty_cell]
+        lappend written $path
     }
     if {[llength $failures]} {
         error "characterisation failed for [llength $failures] cell(s) of $variant_name at\

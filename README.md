@@ -9,15 +9,16 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 
 | command | what it does |
 |---|---|
-| `make` | builds the CI sample: inv_8, xor2_1, a21oi_2, mux2_1 and the three-state buffer ebufn_2, both libraries, from the kit's plain netlists, at tt_025C_1v80 |
-| `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
+| `make` | builds the CI sample from the kit's plain netlists at tt_025C_1v80: inv_8 and xor2_1 in both libraries, and the three-state buffer ebufn_2 and the flop dfrtp_1 in hd |
+| `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check, the flop's constraint check and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
 | `make bench` | runs 12 inv_8 delay points one ngspice process a point and through the pool, and prints the two figures of merit (doc/performance.rst holds a run) |
-| `make release` | builds and judges everything built so far and writes the verdicts and kit medians to doc/release.rst |
+| `make release` | builds all six release cells (inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2, dfrtp_1) in both libraries, judges them with signoff/release/*.toml and the own checks, and writes the verdicts and kit medians to doc/release.rst |
 | `bin/etchar help` | prints the usage; `bin/etchar CMD --help` does the same |
 | `bin/etchar kit ?LIB ...?` | prints which views the kit ships for each release cell, in the named libraries or both (doc/kit_cells.md holds its output) |
 | `bin/etchar char --variant V --corner C ?--build DIR? CELL ...` | characterises cells and writes `DIR/cells/V/C/CELL.lib` (DIR is the project's `build/` by default, and holds every file the run writes) |
 | `bin/etchar merge --output F FILE ...` | merges one corner's cell files into one library |
 | `bin/etchar slowest FILE ...` | fails where a default arc is not its slowest side state within 5% or 2 ps |
+| `bin/etchar constraints --variant V --corner C ?--build DIR? CELL ...` | checks a flop's setup, hold, recovery and removal tables at four points off the grid against plain bisection (2 ps), and its clock pulse width against pulses 2 ps longer and shorter |
 | `bin/etchar gates signoff/pending` | fails where an accuracy gate stands on the pending list |
 | `bin/etchar kiterror --kit KIT --type TYPE FILE ...` | gives the median error against the kit's tables of the timing groups of one type, for tables signoff's reference check leaves out (three_state_disable) |
 | `bin/etchar bench ?--build DIR?` | the benchmark behind `make bench` |
@@ -56,7 +57,7 @@ median of signoff (10% against 25%).
 | path | contents |
 |---|---|
 | `cells/VARIANT/CORNER/CELL.lib` | a complete Liberty library holding the one cell, which `etchar merge` joins with the others of its corner into `lib/VARIANT/CORNER.lib` |
-| `cells/VARIANT/CORNER/CELL.contamination.txt` | the contamination delay (fastest side state) of every arc, edge by edge, which the Liberty keeps only in its per-state groups |
+| `cells/VARIANT/CORNER/CELL.contamination.txt` | the contamination delay (fastest side state) of every combinational and three-state arc, edge by edge, which the Liberty keeps only in its per-state groups (a flop's clear arc keeps its states in its groups too) |
 | `netlists/VARIANT/CELL.spice` | the netlist that was simulated, which signoff simulates again |
 | `run/VARIANT.CORNER.PID/wN/` | one folder a worker, with each circuit's frame deck and ngspice log; removed when the invocation succeeds, and kept when it fails, because the error names the deck and log |
 | `cache/` | one result a point, keyed by the SHA-256 of its deck text, the files it reads and the ngspice version |
@@ -72,12 +73,15 @@ older one.
 2. Run `bin/etchar kit` to see that both libraries ship the cell's netlist, layout and
    Liberty.
 3. Characterise it: `bin/etchar char --variant hd_plain --corner tt_025C_1v80 CELL`.
-4. To keep it in CI, add it to `CELLS_hd_plain` or `CELLS_hdll_plain` in the Makefile
-   and to the `cells` list of the variant's signoff configuration, and take its row out
+4. Add it to `RELEASE_CELLS_hd_plain` and `RELEASE_CELLS_hdll_plain` in the Makefile and
+   to the `cells` list of signoff/release/VARIANT.toml. To keep it in CI too, add it to
+   `CELLS_hd_plain` or `CELLS_hdll_plain` and to signoff/VARIANT.toml. Take its row out
    of signoff/pending.
 
-A cell with an `-ff` group is refused for now, because sequential arcs and
-constraints are not built yet (signoff/pending, `etchar:cell:dfrtp_1`).
+A flop (a cell with an `-ff` group, a `-clock` and optionally a `-clear`) gets its
+clock and clear arcs, setup, hold, recovery and removal tables and pulse widths
+(doc/method.rst, Flops), and `bin/etchar constraints` checks its tables; add it to
+`FLOPS` in the Makefile so that make check and make release run that check.
 
 ## Tools
 
@@ -95,6 +99,6 @@ yet stands in signoff/pending, which CI prints.
 | lib/etchar/ | one Tcl package per stage |
 | decks/ | SPICE deck templates |
 | cells/, corners/ | cell definitions and corner sets |
-| signoff/ | signoff configurations, the locked limits and the pending list |
+| signoff/ | signoff configurations of the CI sample, the locked limits and the pending list; signoff/release/ holds those of make release |
 | tests/ | tcltest files, cases/ (written here), fixtures/ (taken from elsewhere), faults/ (deliberate test bugs) |
 | doc/ | method note, design review, generated kit table and sample reports |

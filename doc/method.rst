@@ -284,8 +284,9 @@ loop of ngspice (decks/search.sp):
   around it 4 ps, 16 ps and so on until the bound is bracketed.
 * Points run with a maximum step of 10 ps until one lies within 5% of the reference
   delay (or of the supply, for removal), which runs again at the fine step, as does
-  every later point. The fine step is twice the step rule: eleven of twelve hd searches
-  moved by under 0.01 ps from the rule's step, and recovery at 1.5 ns edges by 0.27 ps.
+  every later point. The fine step is three times the step rule: of six hd searches,
+  five moved by under 0.04 ps from the rule's step, and recovery at 1.5 ns edges by
+  0.35 ps. The own check's bisection runs at the rule itself.
   A removal decides on a level that jumps from rail to rail and is never near, so it
   runs at the fine step once its bracket is 20 ps wide (hd at 10 ps and 1.21 ns edges:
   446.6 ps with the coarse step throughout, 447.1 ps with the fine one). A RESET_B

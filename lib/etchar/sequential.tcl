@@ -26,9 +26,10 @@ namespace eval ::etchar::sequential {
     # bound; that one runs again with the fine step, as does every point after it.
     variable coarse_step 10e-12
     # The search's fine step is this multiple of the step rule, and the bisection that
-    # checks it runs at the rule itself. At twice the rule, eleven of twelve hd searches
-    # moved by under 0.01 ps and recovery at 1.5 ns edges by 0.27 ps.
-    variable search_scale 2.0
+    # checks it runs at the rule itself. Of six hd searches at three times the rule,
+    # five moved by under 0.04 ps from the rule's step and recovery at 1.5 ns edges by
+    # 0.35 ps.
+    variable search_scale 3.0
     variable probe 4e-12         ;# first step of a search's probes around its guess
     # A removal decides on a level that jumps from rail to rail and is never near its
     # bound, so it runs at the fine step once its bracket is this narrow. hd's removal
@@ -1276,17 +1277,7 @@ proc ::etchar::sequential::characterise {context run} {
         lappend clear_states $side
     }
     for {set round 0} {1} {incr round} {
-        set transitions [::etchar::stage::seconds $context]
-        set loads [::etchar::stage::farads $context]
-        set places {}
-        foreach {edges columns} [list $transitions $loads [::etchar::reduce::midpoints $transitions] \
-                [::etchar::reduce::midpoints $loads]] {
-            foreach t $edges {
-                foreach c $columns {
-                    lappend places $t $c
-                }
-            }
-        }
+        set places [::etchar::stage::places $context]
         set points {}
         set seen {}
         foreach {t c} $places {

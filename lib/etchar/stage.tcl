@@ -260,9 +260,8 @@ proc ::etchar::stage::own_capacitance {context results} {
 
 # PHASE TWO: DELAY POINTS
 
-# Every delay point of the grid and of the middle of each grid cell that is not in have
-# yet.
-proc ::etchar::stage::phase_two {context logic have} {
+# Input edge and load of every place of the grid and of the middle of each grid cell.
+proc ::etchar::stage::places {context} {
     set transitions [seconds $context]
     set loads [farads $context]
     set places {}
@@ -274,6 +273,13 @@ proc ::etchar::stage::phase_two {context logic have} {
             }
         }
     }
+    return $places
+}
+
+# Every delay point of the grid and of the middle of each grid cell that is not in have
+# yet.
+proc ::etchar::stage::phase_two {context logic have} {
+    set places [places $context]
     set points {}
     set seen {}
     foreach output [dict get $context outputs] {

@@ -10,9 +10,8 @@ CORNER := tt_025C_1v80
 VARIANTS := hd_plain hdll_plain
 CELLS_hd_plain := inv_8 xor2_1 ebufn_2 dfrtp_1
 CELLS_hdll_plain := inv_8 xor2_1
-# hdll's dfrtp_1 stands in signoff/pending: its netlist does not load in ngspice.
 RELEASE_CELLS_hd_plain := inv_8 xor2_1 a21oi_2 mux2_1 ebufn_2 dfrtp_1
-RELEASE_CELLS_hdll_plain := inv_8 xor2_1 a21oi_2 mux2_1 ebufn_2
+RELEASE_CELLS_hdll_plain := inv_8 xor2_1 a21oi_2 mux2_1 ebufn_2 dfrtp_1
 FLOPS := dfrtp_1
 CHECKED := $(foreach variant,$(VARIANTS),$(addprefix $(variant):,$(filter $(FLOPS),$(CELLS_$(variant)))))
 RELEASE_CHECKED := $(foreach variant,$(VARIANTS),$(addprefix $(variant):,$(filter $(FLOPS),$(RELEASE_CELLS_$(variant)))))

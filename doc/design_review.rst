@@ -60,7 +60,7 @@ and ebufn_2, and rows 44 on while dfrtp_1 was built.
        left 12 ps in the widest interval at the top of hd's setup table, and evenly in
        the transition 5 to 12 ps at fast edges. Ten points spaced evenly in the square
        root, refined where a cell's middle misses by more than 1.6 ps, hold the own
-       check's four points off the grid within 0.91 ps at hd tt.
+       check's four points off the grid within 0.93 ps at hd tt.
      - bisect-1.1 to 2.5; ``etchar constraints`` in make check
    * - 6
      - The cache fault escapes at tt_100C_1v80, whose load index differs from
@@ -416,19 +416,28 @@ and ebufn_2, and rows 44 on while dfrtp_1 was built.
        table then kinks where the width meets the edges.
      - medium
      - Such a width is the shortest full-swing pulse, as in the kit's tables, and the
-       interval holding the kink is split where the two lines meet.
+       interval holding the kink is split where the two lines meet and in its middle.
      - sequential-4.3, sequential-9.1
    * - 49
      - hdll dfrtp_1's CDL has nfet_01v8 devices 0.36 um wide, for which the combined
        models find no bin, so its frame deck does not load.
      - high
-     - Left out of make release's hdll_plain library and listed; the CDL conversion
-       must map such devices as hd's netlist draws them (special_nfet_01v8).
-     - pending ``etchar:cell:hdll_dfrtp_1``
+     - The CDL conversion turns an nfet_01v8 narrower than 0.42 um into
+       special_nfet_01v8, as hd's SPICE draws the same latch pass devices.
+     - netlist-2.6; hdll dfrtp_1 in make release
    * - 50
+     - hdll's slow clock edges load Q well past their threshold, so a setup search's far
+       end (data falling, 1.5 ns clock edge) ended before Q moved and stopped as not
+       bracketed.
+     - high
+     - A search's far end runs to the settle part of the window after the clock edge's
+       end, not after its threshold.
+     - hdll dfrtp_1 in make release
+   * - 51
      - The plan's budget gave dfrtp_1 10 core-minutes in CI; with its refined
        constraint tables it took 2,853 ngspice CPU-seconds (47.6 core-minutes) at hd
-       tt from a fresh cache.
+       tt from a fresh cache, and 2,203 with the searches' fine step at three times the
+       step rule.
      - medium
      - a21oi_2 and mux2_1 left both CI libraries and ebufn_2 hdll's, as the plan sets
        for when dfrtp_1 enters; they stay judged by make release.

@@ -26,7 +26,11 @@ The CDL conversion joins continuation lines, turns each ``M`` device into an ``X
 instance of the ``sky130_fd_pr__`` model, keeps ``w``, ``l``, ``m`` and the diffusion
 lengths ``sa``, ``sb`` and ``sd``, and drops the keys that only CDL tools read. The FET
 subcircuits use the diffusion lengths for their stress model, and hdll inv_8 drives
-about 15% differently without them. Pin directions come from ``.PININFO``. A device
+about 15% differently without them. The combined models bin ``nfet_01v8`` from 0.42 um
+wide, and hdll's CDL draws dfrtp_1's latch pass devices as 0.36 um ``nfet_01v8``, where
+hd's SPICE draws the same devices as ``special_nfet_01v8``; a narrower ``nfet_01v8`` is
+therefore converted to ``special_nfet_01v8``, and without that hdll dfrtp_1 does not
+load ("could not find a valid modelname"). Pin directions come from ``.PININFO``. A device
 letter other than ``M``, a key that is neither kept nor known to be CDL-only, or a
 garbled line stops the conversion with the file and line.
 
@@ -303,7 +307,8 @@ differences of its grid lines) predicts an interpolation error above a quarter o
 floor has its middle searched, and where the table misses the search by more than
 1.6 ps the axis whose curvature makes the miss (or both) gains the middle. A pulse
 width table that changes within an interval from a width of its own to the edge
-limited width is split where the two meet, so that both parts are linear. At most
+limited width is split where the two meet, so that both parts are smooth, and in its
+middle, since the table that misses may be the group's other one. At most
 three rounds and 24 points an axis; a table that still misses fails the cell.
 
 The own check, ``etchar constraints``, compares every constraint table at four points

@@ -243,14 +243,18 @@ load interval as well as of its input edge interval. The CI
 run took 1,386 s in all: 888 s to build, 494 s to check and 4 s to install, with 43.1
 CPU minutes (``time``: 40.1 user and 3.0 system).
 
-dfrtp_1 in hd_plain at tt_025C_1v80, from a fresh cache with ETCHAR_JOBS=8 (the run
-behind the committed sample), took 2,853 ngspice CPU-seconds in 12,942 transients
-(1.5% loading the circuit, 6.2 minutes on eight workers). Its delay points (the clock
-arc and the four clear states) are 425 of them; nearly all the rest are the
-constraint searches: 72 seeds on the kit's grid, 624 points on the ten-point grids
-and 538 of their middles, then 86 grid points and 111 middles in the first refinement
-round and 8 and 16 in the second. A seed search runs about 17 transients and one that
-starts from a guess about 7.
+dfrtp_1 in hd_plain at tt_025C_1v80, from a fresh cache, took 2,853 ngspice
+CPU-seconds in 12,942 transients at commit 5498b61 (ETCHAR_JOBS=8, 1.5% loading the
+circuit, 6.2 minutes), with the searches' fine step at twice the step rule. At three
+times the rule (commit f040a25, ETCHAR_JOBS=5, sharing the machine with a CI run) it
+took 2,203 CPU-seconds in 13,346 transients and 7.7 minutes, and the own check's worst
+point moved from 0.91 to 0.93 ps. Its delay points (the clock arc and the four clear
+states) are 425; nearly all the rest are the constraint searches: 72 seeds on the
+kit's grid, 624 points on the ten-point grids and 538 of their middles, then 86 grid
+points and 109 middles in the first refinement round and 8 and 16 in the second. A
+seed search runs about 17 transients and one that starts from a guess about 7. Eight
+points an axis in place of ten took 2,305 CPU-seconds, because the refinement then
+added 316 grid points and 432 middles.
 
 The CI sample
 -------------

@@ -103,6 +103,13 @@ XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.65 l=0.15 sa=0.265 sb=0.265
 .ends
 " 1 {A input VGND input VNB input VPB input VPWR input Y output}]
 
+test netlist-2.6 {an nfet_01v8 narrower than its least bin is the special nfet; 0.42 um and pfets stay} -body {
+    set netlist [etchar::netlist::cdl_file_subckt [netlist_case netlist_narrow.cdl] netlist_narrow]
+    lrange [split [dict get $netlist text] \n] 1 3
+} -result [list "XMN1 Y A n1 VNB sky130_fd_pr__special_nfet_01v8 m=1 w=0.36 l=0.15 sa=0.265" \
+    "XMN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15 sa=0.265" \
+    "XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.36 l=0.15 sa=0.265"]
+
 # GARBLED CDL
 
 test netlist-3.1 {a device with too few fields names file and line} -body {

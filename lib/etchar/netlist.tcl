@@ -19,6 +19,7 @@ namespace eval ::etchar::netlist {
     variable kept_keys {w l m sa sb sd}
     variable dropped_keys {mult topography area perim ad as pd ps nrd nrs}
     variable word_keys {topography}    ;# keys whose values are not numbers
+    variable narrowest_nfet 0.42       ;# um, the least width the nfet_01v8 bins take
 
     variable directions {I input O output B inout}
     variable lines        ;# cached file lines, keyed by path
@@ -261,6 +262,7 @@ proc ::etchar::netlist::MapModel {source number model} {
 proc ::etchar::netlist::ConvertMos {source statement} {
     variable kept_keys
     variable dropped_keys
+    variable narrowest_nfet
     set start [lindex $statement 1]
     set name [lindex $statement 0]
     lassign [MosDevice $source $statement] pairs parameters
@@ -269,6 +271,13 @@ proc ::etchar::netlist::ConvertMos {source statement} {
     set model [MapModel $source $start [lindex $fields 5]]
     set kept {}
     foreach {key value number} $parameters {
+        # The combined models bin nfet_01v8 from 0.42 um wide. hdll's CDL draws
+        # dfrtp_1's latch pass devices as 0.36 um nfet_01v8, where hd's SPICE draws the
+        # same devices as special_nfet_01v8, whose bins start at 0.36 um.
+        if {$key eq "w" && $model eq "sky130_fd_pr__nfet_01v8" && [string is double -strict $value]
+                && $value < $narrowest_nfet} {
+            set model sky130_fd_pr__special_nfet_01v8
+        }
         if {$key in $kept_keys} {
             lappend kept $key=$value
         } elseif {$key eq "mult" && $value != 1} {

@@ -576,8 +576,10 @@ proc ::etchar::sequential::Plan {context roles kind which related constrained lo
         }
     }
     # The point ends once both edges and the output have settled: a capture twice the
-    # far delay after the later edge, other kinds the settle part of the window after
-    # the later edge's end. A release of the clear that ended after the point would
+    # far delay after the later edge, other kinds and the far end itself the settle
+    # part of the window after the later edge's end. hdll's slow clock edges load Q
+    # well past their threshold, so a far end timed from the threshold (setup, data
+    # falling, 1.5 ns clock edge) had not loaded yet. A release of the clear that ended after the point would
     # leave a late capture unseen (hd removal at 1.21 ns edges: its ramp ends 1 ns after
     # its threshold).
     switch -- $kind {
@@ -598,7 +600,7 @@ proc ::etchar::sequential::Plan {context roles kind which related constrained lo
         lappend times "  let s_end = s_related + [::etchar::decks::Time [expr {$related_rest + $quiet}]]" \
             "  let s_later = s_constrained + [::etchar::decks::Time [expr {$constrained_rest + $quiet}]]"
     } else {
-        lappend times "  let s_after = [::etchar::decks::Time $quiet]" \
+        lappend times "  let s_after = [::etchar::decks::Time [expr {$related_rest + $quiet}]]" \
             "  if s_step > 0" "    let s_after = 2 * s_ref" "  end" \
             "  let s_end = s_related + s_after" \
             "  let s_later = s_constrained + [::etchar::decks::Time $constrained_rest] + s_after"
@@ -1064,7 +1066,7 @@ proc ::etchar::sequential::group_misses {context group related constrained resul
             set simulated [lindex $inside $row 0]
             set error [expr {abs(($low + $high) / 2.0 - $simulated)}]
             if {$error > $floor} {
-                lappend rows [Split $context $group $related $grid $row]
+                lappend rows {*}[Split $context $group $related $grid $row]
                 if {$error > $worst_error} {
                     set worst_error $error
                     set worst "[group_name $group] $kind: table [format %.4g [expr {($low + $high) / 2e-12}]] ps,\
@@ -1079,7 +1081,9 @@ proc ::etchar::sequential::group_misses {context group related constrained resul
 # Where a pulse width changes between an interval's ends from a width of its own to the
 # shortest full-swing pulse, which is linear in the transition, the interval is split
 # where the line through the two widths below it meets that shortest pulse, so that both
-# parts are smooth; any other interval is split in its middle.
+# parts are smooth. The interval is split in its middle too, because the table that
+# misses may be another one of the group (hdll's CLK low pulse missed by 2.1 ps where
+# the high pulse's kink took every split).
 proc ::etchar::sequential::Split {context group related grid row} {
     set facts [dict get $context facts]
     set low [lindex $related $row]
@@ -1088,6 +1092,7 @@ proc ::etchar::sequential::Split {context group related grid row} {
     if {$row < 1} {
         return $middle
     }
+    set result [list $middle]
     foreach {table rows} $grid {
         set before [lindex $rows [expr {$row - 1}] 0]
         set here [lindex $rows $row 0]
@@ -1108,10 +1113,10 @@ proc ::etchar::sequential::Split {context group related grid row} {
         }
         set cross [expr {$low + ($here - $short_low) / ($edge - $slope)}]
         if {$cross > $low && $cross < $high} {
-            return $cross
+            lappend result $cross
         }
     }
-    return $middle
+    return $result
 }
 
 # The shortest full-swing pulse of a pulse kind at a transition, its search's near end.

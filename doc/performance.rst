@@ -270,7 +270,17 @@ sample stays within 90 core-minutes (45 minutes on two workers).
   timed to the driver letting go, the CI run at f0c2aca used 43.1 CPU minutes and
   23.1 minutes.
 
-``make release`` judges the same libraries (doc/release.rst).
+* **dfrtp_1.** The plan estimated it at 10 core-minutes; with its refined constraint
+  tables it takes 37 to 48 (above). As the plan sets for when the flop enters, a21oi_2
+  and mux2_1 left both CI libraries and ebufn_2 hdll_plain's, and dfrtp_1 is in hd_plain
+  only. The clean-clone CI run at 97aab78 (ETCHAR_JOBS=2, the machine otherwise idle)
+  took 2,038 s: 1,433 s to build, 603 s to check and 1 s to install, with 64.7 CPU
+  minutes (``time``: 61.4 user and 3.3 system). Its hd_plain build (inv_8, xor2_1,
+  ebufn_2, dfrtp_1) spent 2,592 ngspice CPU-seconds in 15,832 transients and its
+  hdll_plain build 200 in 1,386.
+
+``make release`` judges all six cells in both libraries with the configurations in
+signoff/release/ (doc/release.rst).
 
 Targets
 -------

@@ -445,15 +445,12 @@ proc ::etchar::sequential::capacitance_point {context roles id pin side transiti
 # A constraint is the offset between the threshold crossings of the related and the
 # constrained edge at which the flop still works: setup and recovery with the
 # constrained pin first, hold and removal with it after the clock. A pulse width is the
-# time between the threshold crossings of a pulse. kind: setup hold recovery removal
-# (edge: the constrained pin's), clock_high clock_low (level: the data loaded),
-# clear_low (level: the clock during the pulse).
-proc ::etchar::sequential::Kinds {} {
-    list setup hold recovery removal clock_high clock_low clear_low
-}
-
+# time between the threshold crossings of a pulse.
+#
 # The stimulus of one search as a function of s_x, a vector of the control loop, and
-# what the point measures. Returns a dict of the template fragments and the ends.
+# what the point measures. kind: setup hold recovery removal (which: the constrained
+# pin's edge), clock_high clock_low (which: the data loaded), clear_low (which: the
+# clock during the pulse). Returns a dict of the template fragments and the ends.
 proc ::etchar::sequential::Plan {context roles kind which related constrained load bracket} {
     set facts [dict get $context facts]
     set vdd [dict get $context corner vdd]
@@ -670,7 +667,7 @@ proc ::etchar::sequential::Plan {context roles kind which related constrained lo
     }
     set saves [list v($node) v([string tolower $clock])]
     dict create sources $sources anchor $anchor times [join $times \n] outcome [join $outcome \n] \
-        judge [join $judge \n] pass $pass fail $fail save [join $saves] expected $expected \
+        judge [join $judge \n] pass $pass fail $fail save [join $saves] \
         maxstep [::etchar::decks::maxstep $context [expr {min($related, $constrained)}] $load]
 }
 

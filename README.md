@@ -31,9 +31,9 @@ and circuit; doc/method.rst describes the pool and the cache. Options go before 
 an unknown or repeated option is refused. `PDK_ROOT` must name the folder that holds
 sky130A and sky130_fd_sc_hdll.
 
-A clean-clone CI run at commit f0c2aca (ETCHAR_JOBS=2, with a fresh cache and an empty
-HOME, `make bench` sharing the machine for part of it) took 888 s for `make` and 494 s
-for `make check`.
+A clean-clone CI run at commit 97aab78 (ETCHAR_JOBS=2, with a fresh cache and an empty
+HOME) took 1,433 s for `make` and 603 s for `make check`, 2,038 s and 64.7 CPU minutes
+in all.
 
 ## Variants
 
@@ -86,7 +86,8 @@ clock and clear arcs, setup, hold, recovery and removal tables and pulse widths
 ## Tools
 
 The project needs tclsh 8.6 with tcllib, ngspice 45, OpenSTA (`sta`, for the timed
-path of the three-state tests), GNU make, sha256sum and the machine's sign-off command
+path of the three-state tests and for reading a written flop), Yosys (for reading a
+written flop in liberty-6.7), GNU make, sha256sum and the machine's sign-off command
 `signoff`. `signoff run` judges what was built; the last
 line it prints is the verdict, and only `SIGNOFF PASS` is signed off. What is not met
 yet stands in signoff/pending, which CI prints.

@@ -19,7 +19,7 @@ SOURCES := Makefile bin/etchar decks/spiceinit $(wildcard lib/etchar/*.tcl decks
 LIBRARIES := $(foreach variant,$(VARIANTS),build/lib/$(variant)/$(CORNER).lib)
 RELEASE_LIBRARIES := $(foreach variant,$(VARIANTS),build/release/lib/$(variant)/$(CORNER).lib)
 
-.PHONY: all check test slowest constraints signoff bench release clean
+.PHONY: all check test slowest constraints steprule signoff bench release clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -55,13 +55,20 @@ constraints: all
 	    bin/etchar constraints --variant $${pair%%:*} --corner $(CORNER) $${pair#*:} || status=1; \
 	done; exit $$status
 
+# Delays and transitions at the step rule against a 0.1 ps step, at three places of each
+# cell of the sample.
+steprule:
+	@status=0; \
+	$(foreach variant,$(VARIANTS),bin/etchar steprule --variant $(variant) --corner $(CORNER) $(CELLS_$(variant)) || status=1;) \
+	exit $$status
+
 # Both configurations run even when the first fails.
 signoff: all
 	@status=0; for variant in $(VARIANTS); do \
 	    signoff run signoff/$$variant.toml || status=1; \
 	done; exit $$status
 
-check: test slowest constraints signoff
+check: test slowest constraints steprule signoff
 
 # Twelve inv_8 delay points, one ngspice a point and then through the pool; about three
 # minutes, most of it in twelve model loads.
@@ -79,6 +86,7 @@ release: $(RELEASE_LIBRARIES)
 	for pair in $(RELEASE_CHECKED); do \
 	    bin/etchar constraints --variant $${pair%%:*} --corner $(CORNER) $${pair#*:} || status=1; \
 	done; \
+	$(foreach variant,$(VARIANTS),bin/etchar steprule --variant $(variant) --corner $(CORNER) $(RELEASE_CELLS_$(variant)) || status=1;) \
 	for variant in $(VARIANTS); do \
 	    signoff run signoff/release/$$variant.toml || status=1; \
 	done; \

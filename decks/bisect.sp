@@ -1,16 +1,24 @@
 * {{ID}} bisection
+* Plain bisection between the far end PASS and the near end FAIL, each of which runs
+* first. With FAR 1 the far end gives the reference delay; with FAR 0 it is REF.
 delete all
 let b_pass = {{PASS}}
 let b_fail = {{FAIL}}
 let s_a = {{ANCHOR}}
 let b_lo = b_fail
 let b_hi = b_pass
-let s_ref = 0
+let s_ref = {{REF}}
+let b_far = {{FAR}}
 let b_ends = 0
 let b_step = 0
 let b_width = b_hi - b_lo
 while b_step < {{STEPS}}
-  let s_step = b_step
+  let s_step = 1
+  if b_step = 0
+    if b_far > 0
+      let s_step = 0
+    end
+  end
   let s_x = (b_lo + b_hi) / 2
   if b_step = 0
     let s_x = b_pass

@@ -8,7 +8,8 @@ a stage fails or a gate passes falsely, and medium where a fault escapes or a bu
 breaks. Rows 25 to 28 are the findings of the plan's design review, section "Review of
 the pool change", on loading the models once a worker and circuit. Rows 29 to 35 came
 up while ebufn_2 was built, rows 36 to 43 from a review of the landed a21oi_2, mux2_1
-and ebufn_2, and rows 44 on while dfrtp_1 was built.
+and ebufn_2, rows 44 to 51 while dfrtp_1 was built, and rows 52 on while its cost was
+cut after CI ran past 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +158,8 @@ and ebufn_2, and rows 44 on while dfrtp_1 was built.
      - The step grows with both the input edge and the expected output slew, from
        1 ps to 5 ps; a rule of the load alone still missed by up to 0.57 ps at fast
        edges into large loads on hdll.
-     - measure-5.1 (three points of every CI cell against a 0.1 ps step), decks-3.1
+     - ``etchar steprule`` (three places of each cell against a 0.1 ps step: the CI
+       sample in make check, every release cell in make release), decks-3.1
    * - 19
      - The kit's grid leaves up to 3.4 times the arc bound between points (inv_8
        cell_fall at 1075 ps and 14.6 fF).
@@ -296,7 +298,8 @@ and ebufn_2, and rows 44 on while dfrtp_1 was built.
      - medium
      - Enable and disable points hold the step to the rule's least step of 1 ps (0.05 ps
        off there).
-     - measure-5.1 (every enable state of ebufn_2 at three places, both variants)
+     - ``etchar steprule`` (every enable state of ebufn_2 at three places: hd in make
+       check, both variants in make release)
    * - 35
      - A test file that calls ``cleanupTests`` outside its own run resets the totals that
        tests/all.tcl shares between files, so the suite printed ``0 passed, 0 failed``
@@ -442,3 +445,45 @@ and ebufn_2, and rows 44 on while dfrtp_1 was built.
      - a21oi_2 and mux2_1 left both CI libraries and ebufn_2 hdll's, as the plan sets
        for when dfrtp_1 enters; they stay judged by make release.
      - CI stage times (doc/performance.rst)
+   * - 52
+     - The landing machine ran the CI of commit b9a6838 in 3,913 s, past the 60 minutes
+       that CI must end within with two workers; this machine ran it in 2,382 s. Most
+       of dfrtp_1's cost was its constraint searches, and the middle of every grid cell
+       was searched in full to 0.1 ps only to learn whether it lay within 1.6 ps of the
+       table.
+     - high
+     - A grid cell's middle is tested, not searched: the far end, then the table's value
+       plus and less 1.6 ps (three transients, where a search took some nine). A search
+       that starts from a guess runs its near end only where no probe fails. hd dfrtp_1
+       from a fresh cache fell from 13,404 to 9,451 transients; its CPU seconds are in
+       doc/performance.rst. The step rule's 0.1 ps comparison left the tests for a
+       command over the CI sample (row 55).
+     - search-1.1 to 2.5, sequential-12.3 to 12.6; CI stage times (doc/performance.rst)
+   * - 53
+     - A reference delay shared by every search of a grid row, taken at one constrained
+       edge, moved hd's recovery at 22 ps clock and 1.38 ns release edges by 2.5 ps
+       against the bisection (the own check's worst point, past its 2 ps bound),
+       because the far end's delay itself moves with the release edge: 167.22 ps after
+       a 10 ps release and 167.02 ps after a 1.38 ns one, the same at a 0.1 ps step.
+     - high
+     - Not adopted: every search and middle test runs its own far end, as the bisection
+       does.
+     - ``etchar constraints`` (bisection at the step rule, 2 ps)
+   * - 54
+     - The own check judged its clock pulses 2 ps longer and 2 ps shorter than the table
+       against the delay after the longer pulse, so "2 ps longer works" held whatever
+       the pulse, and the shorter one was judged against a reference already pushed out.
+     - medium
+     - The check runs a long pulse at the same edge first and judges both against its
+       delay.
+     - search-3.1 (a bisection given its reference), ``etchar constraints``
+   * - 55
+     - Test measure-5.1 compared the step rule with a 0.1 ps step on ten cells, four of
+       them outside the CI sample since dfrtp_1 entered it, and never on a flop: about
+       a third of CI's check stage.
+     - medium
+     - ``etchar steprule`` makes the comparison for the cells it is given, a flop's clock
+       arc included: make check gives it the CI sample and make release every release
+       cell.
+     - steprule-1.1 to 4.1, ``make steprule``
+

@@ -88,9 +88,11 @@ under 0.9 of the step it allows. The worst error there was 0.090 ps. On nand2_1,
 nor2_2, buf_4 and o21ai_1 (256 points that did not set the constants) it was 0.068 ps.
 The rule costs about 1.2 to 1.3 times the CPU a point of the load-only rule, and no rule
 of the maximum step alone halves it at this accuracy (a constant 5 ps halves the time
-points and misses by 1.4 ps). Test measure-5.1 holds a fast point, a slow point and a fast
-input edge into the largest load of every cell of the CI sample within 0.1 ps of a
-0.1 ps step.
+points and misses by 1.4 ps). The own check ``etchar steprule`` holds a fast point, a
+slow point and a fast input edge into the largest load of each cell within 0.1 ps of
+the same deck at a 0.1 ps step: the first input's first side state of a gate, every
+enable state of a three-state output, and a flop's clock arc. make check runs it on
+the CI sample and make release on every release cell.
 
 Pin capacitance is the charge drawn from the input source over the swing, on the
 rising and the falling edge apart, at the middle of the grid, at every state of the
@@ -221,7 +223,7 @@ Two checks stand in for signoff, which does not simulate the disable arcs:
   1.5 ns) the two observables agreed within 1.3 ps.
 
 The step of an enable and disable point is held to the step rule's least step of
-1 ps. Test measure-5.1 holds every enable state at three places within 0.1 ps of a
+1 ps. ``etchar steprule`` holds every enable state at three places within 0.1 ps of a
 0.1 ps step.
 
 Flops
@@ -277,20 +279,23 @@ loop of ngspice (decks/search.sp):
 * The bracket is the corner's grid: twice the largest transition of the kit's constraint
   index plus the largest clock to output delay at the search's load, either side of the
   clock edge (5.28 ns at hd tt). The far end is simulated first and gives the
-  reference delay, then the near end. A far end that fails or a near end that works is
-  an error naming the point ("not bracketed"), except a pulse width limited by its
-  edges as above.
+  reference delay. A far end that fails or a near end that works is an error naming
+  the point ("not bracketed"), except a pulse width limited by its edges as above.
 * Then a false position search with the Illinois rule where both bracket ends have a
   delay (or, for removal, a level between the rails), and bisection elsewhere, until
   the bracket is 0.1 ps wide, in at most 20 steps. The value is the bracket's working
   end.
-* A search whose table neighbours are known tries their interpolation first and probes
-  around it 4 ps, 16 ps and so on until the bound is bracketed.
-* Points run with a maximum step of 10 ps until one lies within 5% of the reference
-  delay (or of the supply, for removal), which runs again at the fine step, as does
-  every later point. The fine step is three times the step rule: of six hd searches,
-  five moved by under 0.04 ps from the rule's step, and recovery at 1.5 ns edges by
-  0.35 ps. The own check's bisection runs at the rule itself.
+* A search without a guess (the seeds below) runs the near end second. A search whose
+  table neighbours are known tries their interpolation after the far end and probes
+  around it 4 ps, 16 ps and so on until the bound is bracketed; its near end runs only
+  where every probe works, since a failing probe bounds the search from below.
+* Points after the far end run with a maximum step of 10 ps until one lies within 5% of
+  the reference delay (or of the supply, for removal), which runs again at the fine
+  step, as does every later point. Running a guessed search at the fine step from its
+  guess on cost more (hd dfrtp_1: 1,871 against 1,619 CPU seconds), since the coarse
+  probes away from the bound are cheap. The fine step is three times the step rule: of
+  six hd searches, five moved by under 0.04 ps from the rule's step, and recovery at
+  1.5 ns edges by 0.35 ps. The own check's bisection runs at the rule itself.
   A removal decides on a level that jumps from rail to rail and is never near, so it
   runs at the fine step once its bracket is 20 ps wide (hd at 10 ps and 1.21 ns edges:
   446.6 ps with the coarse step throughout, 447.1 ps with the fine one). A RESET_B
@@ -304,8 +309,16 @@ transitions an axis spaced evenly in their square root. hd's tables bend most at
 edges: six points spaced evenly in the logarithm left 12 ps in the widest interval at
 the top, and the kit's three 10 ps. Every cell whose curvature (from the second
 differences of its grid lines) predicts an interpolation error above a quarter of the
-floor has its middle searched, and where the table misses the search by more than
-1.6 ps the axis whose curvature makes the miss (or both) gains the middle. A pulse
+floor has its middle tested (decks/middle.sp): the far end for the reference delay
+(not for removal), then the table's value there plus 1.6 ps, which must work, and less
+1.6 ps, which must not, at the search's fine step. Where either does the other, the
+axis whose curvature makes the miss (or both) gains the middle. A test takes three
+transients where a search of the middle took some nine. The far end is each test's
+own: a reference shared along a row of the grid, taken at a fast constrained edge,
+moved hd's recovery at 22 ps clock and 1.38 ns release edges by 2.5 ps, because the
+reference itself moves with the release edge (167.22 ps after a 10 ps release, 167.02
+ps after a 1.38 ns one, the same at a 0.1 ps step). A pulse width's middles are
+searched, since its table takes the larger of two data levels. A pulse
 width table that changes within an interval from a width of its own to the edge
 limited width is split where the two meet, so that both parts are smooth, and in its
 middle, since the table that misses may be the group's other one. At most
@@ -317,8 +330,9 @@ deck (decks/bisect.sp): both ends simulated and their bracket checked, then halv
 0.1 ps, at the step rule itself. The bound is the specification's 2 ps, and the check
 fails on a miss, a point that is not bracketed, or a result that is missing or not a
 number. It also runs CLK's high pulse at the fastest edge 2 ps longer (which must work
-at both data levels) and 2 ps shorter (which must fail at one). make check runs it on
-the CI sample and make release on every flop.
+at both data levels) and 2 ps shorter (which must fail at one), each judged against the
+delay after a long pulse at the same edge, which runs first. make check runs it on the
+CI sample and make release on every flop.
 
 Grid
 ----

@@ -148,130 +148,6 @@ test measure-4.2 {a delay that is never reached is a missing measurement, not a 
     list $status [string match "*point $id: no value for delay_first*" $message]
 } -result {failed 1}
 
-# MAXIMUM STEP
-# A fast point (the grid's first input edge and load), a slow point (its last edge and
-# load) and a fast edge into the largest load, where a step that followed the load alone
-# missed by up to 0.38 ps, of every cell of the CI sample, on the first side state of
-# the cell's first input and on every state of a three-state enable, at the stated
-# step and at a 0.1 ps step. Delays and transitions must agree within 0.1 ps.
-
-proc measure_step_points {context} {
-    set definition [dict get $context definition]
-    set inputs [dict get $context inputs]
-    set output [lindex [dict get $context outputs] 0]
-    set truth [etchar::stage::circuit $context [etchar::stage::phase_one $context]]
-    set outcome [etchar::pool::run [list $truth] [file join $::measure_scratch run]]
-    lassign [dict get $outcome [dict get $truth name]] status results
-    if {$status ne "ok"} {
-        error "truth table of [dict get $context cell]: $results"
-    }
-    lassign [etchar::stage::logic $context $results] rows logic
-    dict set context own_capacitance [etchar::stage::own_capacitance $context $results]
-    set pin [lindex $inputs 0]
-    set entry [lindex [dict get $logic $output arcs $pin] 0]
-    set vector [dict merge [dict get $entry side] [dict create $pin 0]]
-    set transitions [etchar::stage::seconds $context]
-    set loads [etchar::stage::farads $context]
-    set points {}
-    foreach {transition load} [list [lindex $transitions 0] [lindex $loads 0] \
-            [lindex $transitions end] [lindex $loads end] \
-            [lindex $transitions 0] [lindex $loads end]] {
-        set id [etchar::reduce::delay_id $pin 0 $transition $load]
-        set text [etchar::decks::delay_point $context $id $pin $vector [dict get $entry sense] \
-            $transition $load $output]
-        set reference [etchar::decks::delay_point $context $id.reference $pin $vector \
-            [dict get $entry sense] $transition $load $output]
-        set reference [regsub -line {^(tran \S+ \S+ 0) \S+$} $reference {\1 0.1e-12}]
-        lappend points [list $id $text [etchar::decks::delay_keys]] \
-            [list $id.reference $reference [etchar::decks::delay_keys]]
-    }
-
-    # every enable state of a three-state output, at the same three places
-    dict for {enable states} [dict get $logic $output enables] {
-        set state 0
-        foreach entry $states {
-            set enabling [dict get $entry enabling]
-            set vector [dict merge [dict get $entry side] [dict create $enable [expr {!$enabling}]]]
-            foreach {transition load} [list [lindex $transitions 0] [lindex $loads 0] \
-                    [lindex $transitions end] [lindex $loads end] \
-                    [lindex $transitions 0] [lindex $loads end]] {
-                set id [etchar::reduce::enable_id $enable $state $transition $load]
-                foreach name [list $id $id.reference] {
-                    set text [etchar::decks::three_state_point $context $name $enable $vector \
-                        [dict get $entry driven] $enabling $transition $load $output]
-                    if {$name ne $id} {
-                        set text [regsub -line {^(tran \S+ \S+ 0) \S+$} $text {\1 0.1e-12}]
-                    }
-                    lappend points [list $name $text [etchar::decks::three_state_keys]]
-                }
-            }
-            incr state
-        }
-    }
-    return $points
-}
-
-test measure-5.1 {the stated maximum step holds fast and slow points of every cell within 0.1 ps of a 0.1 ps step} -body {
-    set definitions [etchar::cells::load [file join $::measure_root cells cells.tcl]]
-    set build [file join $::measure_scratch build]
-    set circuits {}
-    foreach variant {hd_plain hdll_plain} {
-        foreach cell {inv_8 xor2_1 a21oi_2 mux2_1 ebufn_2} {
-            set context [etchar::stage::context $variant tt_025C_1v80 $cell \
-                [etchar::cells::get $definitions $cell] $build]
-            # enable points, whose long windows dominate, run in a session of their own
-            set delay {}
-            set enable {}
-            foreach point [measure_step_points $context] {
-                if {[string match e.* [lindex $point 0]]} {
-                    lappend enable $point
-                } else {
-                    lappend delay $point
-                }
-            }
-            set circuit [etchar::stage::circuit $context $delay]
-            lappend circuits $circuit
-            if {[llength $enable]} {
-                dict set circuit name [dict get $circuit name]_enable
-                dict set circuit points $enable
-                lappend circuits $circuit
-            }
-        }
-    }
-    set outcome [etchar::pool::run $circuits [file join $::measure_scratch run]]
-    etchar::pool::finish
-    set misses {}
-    set compared 0
-    dict for {name result} $outcome {
-        lassign $result status values
-        if {$status ne "ok"} {
-            lappend misses "$name: $values"
-            continue
-        }
-        dict for {id measured} $values {
-            if {[string match *.reference $id]} {
-                continue
-            }
-            set keys {delay_first slew_first delay_second slew_second}
-            if {[string match e.* $id]} {
-                set keys {enable_delay enable_slew disable_delay}
-            }
-            # ngspice prints six digits, so two values of 10 ns and more that differ by
-            # one printed unit differ by 0.1 ps plus a rounding error of the doubles
-            foreach key $keys {
-                set error [expr {abs([dict get $measured $key] - [dict get $values $id.reference $key])}]
-                incr compared
-                if {round($error * 1e18) > 100000} {
-                    lappend misses [format "%s %s %s %.3f ps" $name $id $key [expr {$error * 1e12}]]
-                }
-            }
-        }
-    }
-    list $compared $misses
-} -cleanup {
-    etchar::pool::finish
-} -result {156 {}}
-
 # CLEANUP
 
 file delete -force $measure_scratch

@@ -304,6 +304,76 @@ test sequential-11.3 {a slew that is not positive fails} -body {
             {{CLK 0 D 0}} {40e-12} {2e-15} 0.75 1.8 0}]
 } -result {1 {point r.RESET_B.0.40.2: output fall slew 0.0 is not positive} 1}
 
+# REFERENCES AND MIDDLE TESTS
+
+proc sequential_reference {args} {
+    set known [dict merge [dict create value 3.4e-9 fail -3.4e-9 width 6.8e-9 outcome 0 \
+        steps 1 reference 230e-12 level_start 1.79] $args]
+    set values {}
+    foreach key [etchar::sequential::search_keys] {
+        dict set values $key [dict get $known $key]
+    }
+    dict create [etchar::sequential::reference_id setup fall 40e-12] $values
+}
+
+test sequential-12.1 {a reference point gives its delay; a removal has none} -body {
+    list [sequential_ps [etchar::sequential::reference [sequential_context] setup fall 40e-12 \
+        [sequential_reference]]] \
+        [etchar::sequential::reference [sequential_context] removal rise 40e-12 {}]
+} -result {230 0.0}
+
+test sequential-12.2 {a missing reference point, a far end that fails, a delay that is not positive, a wrong start and a garbled value fail} -body {
+    lmap results [list {} [sequential_reference outcome 3] [sequential_reference reference 0] \
+            [sequential_reference level_start 0.01] [sequential_reference reference 2.3e-10x]] {
+        catch {etchar::sequential::reference [sequential_context] setup fall 40e-12 $results} message
+        set message
+    }
+} -match glob -result {{point f.setup.fall.40 has no result} {*fails at the far end*} {*reference delay is 0 s, not positive} {*starts at 0.01 V, not at the high rail} {*reference is '2.3e-10x', not a number}}
+
+test sequential-12.3 {a middle test holds only where the value above works and the one below fails} -body {
+    lmap pair {{1 0} {0 0} {1 1} {0 1}} {
+        lassign $pair above below
+        etchar::sequential::middle_holds m.x [dict create far 1 above $above below $below level_start 0.004] 0 1.8
+    }
+} -result {1 0 0 0}
+
+test sequential-12.4 {a middle test with a missing or garbled result, a far end that fails or a wrong start fails} -body {
+    lmap values {{far 1 above 1 level_start 0.004} {far 1 above 1 below x level_start 0.004}
+            {far 0 above 1 below 0 level_start 0.004} {far 1 above 1 below 0 level_start 1.2}} {
+        catch {etchar::sequential::middle_holds m.x $values 0 1.8} message
+        set message
+    }
+} -match glob -result {{point m.x has no below} {point m.x: below is 'x', not a number} {point m.x: the flop fails at the far end} {*starts at 1.2 V*}}
+
+test sequential-12.5 {search_point refuses an unknown option} -body {
+    etchar::sequential::search_point {} {} s.x setup rise 20e-12 20e-12 1e-15 1e-9 -gues 1e-12
+} -returnCodes error -result {search_point takes -template, -guess, -ends, -reference and -steps, not '-gues 1e-12'}
+
+# A 2 by 2 setup table of rising data (corners 60, 64, 70 and 76 ps) and the middle test
+# of its one cell.
+proc sequential_setup_cell {above below} {
+    set results {}
+    foreach related {20e-12 60e-12} row {{60e-12 64e-12} {70e-12 76e-12}} {
+        foreach constrained {20e-12 60e-12} value $row {
+            dict set results [etchar::sequential::search_id setup rise $related $constrained] \
+                [sequential_search value $value fail [expr {$value - 0.05e-12}] level_start 0.004]
+        }
+    }
+    dict set results [etchar::sequential::middle_id setup rise 40e-12 40e-12] \
+        [dict create far 1 above $above below $below level_start 0.004]
+    return $results
+}
+
+test sequential-12.6 {a cell whose middle test holds gains nothing; one that works below or fails above gains its middle on both axes} -body {
+    set group {type setup_rising pin D related CLK two 1 entries {{rise_constraint setup rise}}}
+    lmap pair {{1 0} {0 0} {1 1}} {
+        lassign $pair above below
+        lassign [etchar::sequential::group_misses [sequential_context] $group {20e-12 60e-12} \
+            {20e-12 60e-12} [sequential_setup_cell $above $below] 1.6e-12] rows columns worst
+        list [lmap value $rows {sequential_ps $value}] [lmap value $columns {sequential_ps $value}] $worst
+    }
+} -result {{{} {} {}} {40 40 {setup_rising of D rise_constraint: table 67.5 ps, the flop fails at 69.1 ps}} {40 40 {setup_rising of D rise_constraint: table 67.5 ps, the flop works at 65.9 ps}}}
+
 if {[info script] eq $::argv0} {
     cleanupTests
 }

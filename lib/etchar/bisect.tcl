@@ -197,7 +197,7 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
                 set id [format "b.%s.%s.%.6g.%.6g" $kind $which [expr {$related * 1e12}] \
                     [expr {$constrained * 1e12}]]
                 lappend points [list $id [::etchar::sequential::search_point $context $roles $id \
-                    $kind $which $related $constrained $load $bracket bisect] \
+                    $kind $which $related $constrained $load $bracket -template bisect] \
                     [::etchar::sequential::bisect_keys]]
                 dict set expected $id [list [format "%s %s at %.4g ps, %.4g ps" $type $table \
                     [expr {$related * 1e12}] [expr {$constrained * 1e12}]] \
@@ -209,7 +209,8 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
         error "$path: $cell has no setup, hold, recovery or removal tables"
     }
 
-    # the first clock pulse width of the high pulse, each data level
+    # the first clock pulse width of the high pulse, each data level, judged against the
+    # reference delay of a long pulse, which runs with the bisections
     set pulse_checks {}
     foreach group $pulses {
         if {![dict exists $group tables rise_constraint]} {
@@ -219,13 +220,12 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
         set transition [expr {[lindex [dict get $entry index_1] 0] * $scale}]
         set width [expr {[lindex [dict get $entry values] 0 0] * $scale}]
         foreach level {0 1} {
-            set id [format "p.clock_high.%d.%.6g" $level [expr {$transition * 1e12}]]
-            # only the two ends: the longer pulse first, then the shorter
-            set text [::etchar::sequential::search_point $context $roles $id clock_high $level \
-                $transition $transition $load $bracket bisect "" \
-                [list [expr {$width + $pulse_margin}] [expr {$width - $pulse_margin}]]]
-            lappend points [list $id $text [::etchar::sequential::bisect_keys]]
-            lappend pulse_checks [list $id $level $width $transition]
+            set id [::etchar::sequential::reference_id clock_high $level $transition]
+            lappend points [list $id [::etchar::sequential::search_point $context $roles $id \
+                clock_high $level $transition $transition $load $bracket -steps 1] \
+                [::etchar::sequential::search_keys]]
+            lappend pulse_checks [list [format "p.clock_high.%d.%.6g" $level \
+                [expr {$transition * 1e12}]] $level $width $transition]
         }
     }
     if {![llength $pulse_checks]} {
@@ -234,20 +234,21 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
 
     set run [file join $build run check.$variant.$corner.[pid]]
     ::etchar::cache::use_build $build
-    set name [::etchar::stage::circuit_name $context]
-    # A bisection runs some twenty transients, worth a model load of its own, so every
-    # worker opens a session.
-    set share $::etchar::pool::share_least
-    set ::etchar::pool::share_least 1
     try {
-        set outcome [::etchar::pool::run [list [::etchar::stage::circuit $context $points]] $run]
+        set results [Pool $context $points $run]
+        # only the two ends of each pulse: the longer pulse first, then the shorter
+        set points {}
+        foreach check $pulse_checks {
+            lassign $check id level width transition
+            lappend points [list $id [::etchar::sequential::search_point $context $roles $id \
+                clock_high $level $transition $transition $load $bracket -template bisect \
+                -ends [list [expr {$width + $pulse_margin}] [expr {$width - $pulse_margin}]] \
+                -reference [::etchar::sequential::reference $context clock_high $level \
+                    $transition $results]] [::etchar::sequential::bisect_keys]]
+        }
+        set results [dict merge $results [Pool $context $points $run]]
     } finally {
-        set ::etchar::pool::share_least $share
         ::etchar::pool::finish
-    }
-    lassign [dict get $outcome $name] status results
-    if {$status ne "ok"} {
-        error $results
     }
     file delete -force $run
     catch {file delete [file dirname $run]}
@@ -298,4 +299,22 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
         error "[join $report \n]\n[join $failures \n]"
     }
     return $report
+}
+
+# One pool run of the check's points. A bisection runs some twenty transients, worth a
+# model load of its own, so every worker opens a session.
+proc ::etchar::bisect::Pool {context points run} {
+    set name [::etchar::stage::circuit_name $context]
+    set share $::etchar::pool::share_least
+    set ::etchar::pool::share_least 1
+    try {
+        set outcome [::etchar::pool::run [list [::etchar::stage::circuit $context $points]] $run]
+    } finally {
+        set ::etchar::pool::share_least $share
+    }
+    lassign [dict get $outcome $name] status results
+    if {$status ne "ok"} {
+        error $results
+    }
+    return $results
 }

@@ -671,27 +671,40 @@ proc ::etchar::sequential::Plan {context roles kind which related constrained lo
         maxstep [::etchar::decks::maxstep $context [expr {min($related, $constrained)}] $load]
 }
 
-# One search point: the secant search or, with template bisect, plain bisection.
-# guess: a value expected from the table so far, which the search tries after the two
-# ends and then probes around, four times further each step, until the probes bracket
-# the bound; empty for none.
-# ends: a far and a near end of its own, in place of the bracket's; the bisection then
-# simulates only these two.
-proc ::etchar::sequential::search_point {context roles id kind which related constrained load bracket {template search} {guess ""} {ends ""}} {
+# One search point: the secant search or, with -template bisect, plain bisection.
+# Options:
+#   -guess SECONDS: a value expected from the table so far, which the search tries after
+#     the far end and then probes around, four times further each step, until the
+#     probes bracket the bound. The near end then runs only where no probe fails.
+#   -ends {FAR NEAR}: ends of its own in place of the bracket's; only these two run.
+#   -reference SECONDS: for a bisection, the reference delay of the kind's reference
+#     point in place of its far end's own; empty for the far end's own.
+#   -steps N: runs at most N transients (1 with no reference: the far end alone).
+proc ::etchar::sequential::search_point {context roles id kind which related constrained load bracket args} {
     variable tolerance
     variable search_steps
     variable bisect_steps
     variable probe
-    set plan [Plan $context $roles $kind $which $related $constrained $load $bracket]
     variable coarse_step
     variable fine_width
     variable search_scale
+    set options [dict merge {-template search -guess "" -ends "" -reference "" -steps ""} $args]
+    if {[dict size $options] != 5} {
+        error "search_point takes -template, -guess, -ends, -reference and -steps, not '$args'"
+    }
+    set template [dict get $options -template]
+    set guess [dict get $options -guess]
+    set reference [dict get $options -reference]
+    set plan [Plan $context $roles $kind $which $related $constrained $load $bracket]
     set steps [expr {($template eq "search" ? $search_steps : $bisect_steps) + 2}]
-    if {[llength $ends]} {
-        lassign $ends pass fail
+    if {[llength [dict get $options -ends]]} {
+        lassign [dict get $options -ends] pass fail
         dict set plan pass $pass
         dict set plan fail $fail
         set steps 2
+    }
+    if {[dict get $options -steps] ne ""} {
+        set steps [dict get $options -steps]
     }
     set fine [expr {[dict get $plan maxstep] * ($template eq "search" ? $search_scale : 1.0)}]
     # a level-judged pulse cannot tell how near it lies, so it runs fine throughout
@@ -704,14 +717,119 @@ proc ::etchar::sequential::search_point {context roles id kind which related con
         SAVE [dict get $plan save] MAXSTEP [MaxStep $fine] \
         OUTCOME [dict get $plan outcome] JUDGE [dict get $plan judge] \
         TOLERANCE [::etchar::decks::Time $tolerance] STEPS $steps \
-        COARSE [MaxStep $coarse] FINE_WIDTH [::etchar::decks::Time [expr {$kind eq "removal" ? $fine_width : 0.0}]] PROBING [expr {$guess ne ""}] \
+        COARSE [MaxStep $coarse] \
+        FINE_WIDTH [::etchar::decks::Time [expr {$kind eq "removal" ? $fine_width : 0.0}]] \
+        PROBING [expr {$guess ne ""}] \
         GUESS [::etchar::decks::Time [expr {$guess eq "" ? 0.0 : $guess}]] \
-        PROBE [::etchar::decks::Time $probe]]]
+        PROBE [::etchar::decks::Time $probe] \
+        FAR [expr {$reference eq ""}] \
+        REF [::etchar::decks::Time [expr {$reference eq "" ? 0.0 : $reference}]]]]
     return "[::etchar::decks::Loads $context $load]\n$text"
+}
+
+# REFERENCES
+
+# Whether a search kind is judged on the delay against a reference delay; a removal and
+# the clear's pulse are judged on a level.
+proc ::etchar::sequential::Referenced {kind} {
+    expr {$kind ni {removal clear_low}}
+}
+
+proc ::etchar::sequential::reference_id {kind which related} {
+    format "f.%s.%s.%.6g" $kind $which [expr {$related * 1e12}]
+}
+
+# The reference delay of a kind, side and related transition in seconds, from its
+# reference point; 0 for a kind judged on a level. A far end that fails, a wrong
+# starting level, or a missing or non-positive delay is an error.
+proc ::etchar::sequential::reference {context kind which related results} {
+    if {![Referenced $kind]} {
+        return 0.0
+    }
+    set id [reference_id $kind $which $related]
+    if {![dict exists $results $id]} {
+        error "point $id has no result"
+    }
+    set values [dict get $results $id]
+    foreach key {outcome reference level_start} {
+        if {![dict exists $values $key]} {
+            error "point $id has no $key"
+        }
+        if {![string is double -strict [dict get $values $key]]} {
+            error "point $id: $key is '[dict get $values $key]', not a number"
+        }
+    }
+    set start [start_level $context {} $kind $which]
+    set vdd [dict get $context corner vdd]
+    if {abs([dict get $values level_start] - ($start ? $vdd : 0.0)) > 0.1 * $vdd} {
+        error "point $id: the output starts at [dict get $values level_start] V, not at\
+            the [expr {$start ? "high" : "low"}] rail"
+    }
+    if {[format %.0f [dict get $values outcome]] == 3} {
+        error "point $id: the flop fails at the far end ([dict get $values value] s)"
+    }
+    set delay [dict get $values reference]
+    if {$delay <= 0} {
+        error "point $id: the reference delay is $delay s, not positive"
+    }
+    return $delay
 }
 
 proc ::etchar::sequential::search_keys {} {
     list value fail width outcome steps reference level_start
+}
+
+# One middle test of a two-dimensional group: whether the constraint at a grid cell's
+# middle lies within the floor of the table's value there. It runs the far end for the
+# reference delay (a removal, judged on a level, has none), then the value plus the
+# floor, which must work, and the value less the floor, which must not, all at the
+# search's fine step: three transients, where a search takes some eight. The far end
+# is the point's own, because the reference moves with the constrained edge: hd
+# dfrtp_1's recovery reference at 22 ps clock edges read 167.22 ps after a 10 ps release
+# edge and 167.02 ps after a 1.38 ns one, and a reference shared along the row moved
+# the table there by 2.5 ps.
+proc ::etchar::sequential::middle_point {context roles id kind which related constrained load bracket value floor} {
+    variable search_scale
+    set plan [Plan $context $roles $kind $which $related $constrained $load $bracket]
+    set fine [expr {[dict get $plan maxstep] * $search_scale}]
+    set text [::etchar::decks::render middle [dict create ID $id \
+        PASS [::etchar::decks::Time [dict get $plan pass]] \
+        ANCHOR [::etchar::decks::Time [dict get $plan anchor]] \
+        TIMES [dict get $plan times] DRIVE [Drive $context [dict get $plan sources]] \
+        SAVE [dict get $plan save] MAXSTEP [MaxStep $fine] \
+        OUTCOME [dict get $plan outcome] JUDGE [dict get $plan judge] \
+        FIRST [expr {[Referenced $kind] ? 0 : 1}] \
+        ABOVE [::etchar::decks::Time [expr {$value + $floor}]] \
+        BELOW [::etchar::decks::Time [expr {$value - $floor}]]]]
+    return "[::etchar::decks::Loads $context $load]\n$text"
+}
+
+proc ::etchar::sequential::middle_keys {} {
+    list far above below level_start
+}
+
+# Whether a middle test holds the table: 1 where the value plus the floor works and the
+# value less the floor does not, 0 where either does the other. A far end that fails, a
+# wrong starting level or a missing or non-numeric result is an error.
+proc ::etchar::sequential::middle_holds {id values start vdd} {
+    foreach key [middle_keys] {
+        if {![dict exists $values $key]} {
+            error "point $id has no $key"
+        }
+        if {![string is double -strict [dict get $values $key]]} {
+            error "point $id: $key is '[dict get $values $key]', not a number"
+        }
+    }
+    if {abs([dict get $values level_start] - ($start ? $vdd : 0.0)) > 0.1 * $vdd} {
+        error "point $id: the output starts at [dict get $values level_start] V, not at\
+            the [expr {$start ? "high" : "low"}] rail"
+    }
+    if {round([dict get $values far]) != 1} {
+        error "point $id: the flop fails at the far end"
+    }
+    set above [expr {round([dict get $values above])}]
+    set below [expr {round([dict get $values below])}]
+    expr {$above == 1 && $below == 0}
 }
 
 proc ::etchar::sequential::bisect_keys {} {
@@ -733,6 +851,10 @@ proc ::etchar::sequential::start_level {context roles kind which} {
 
 proc ::etchar::sequential::clear_id {pin state transition load} {
     format "r.%s.%d.%.6g.%.6g" $pin $state [expr {$transition * 1e12}] [expr {$load * 1e15}]
+}
+
+proc ::etchar::sequential::middle_id {kind which related constrained} {
+    format "m.%s.%s.%.6g.%.6g" $kind $which [expr {$related * 1e12}] [expr {$constrained * 1e12}]
 }
 
 proc ::etchar::sequential::search_id {kind which related {constrained ""}} {
@@ -930,9 +1052,37 @@ proc ::etchar::sequential::group_points {context roles group related constrained
                     }
                     set edge [expr {$c eq "" ? $r : $c}]
                     lappend points [list $id [search_point $context $roles $id $kind $which \
-                        $r $edge $load $bracket search $guess] [search_keys]]
+                        $r $edge $load $bracket -guess $guess] [search_keys]]
                 }
             }
+        }
+    }
+    return $points
+}
+
+# Middle tests of a two-dimensional group at the given grid cells ({row column} each),
+# each against the middle of the group's table at that cell.
+proc ::etchar::sequential::middle_points {context roles group related constrained cells load bracket have seen_name floor} {
+    upvar 1 $seen_name seen
+    set grid [group_tables $context $group $related $constrained $have]
+    set points {}
+    foreach cell $cells {
+        lassign $cell row column
+        set r [expr {([lindex $related $row] + [lindex $related [expr {$row + 1}]]) / 2.0}]
+        set c [expr {([lindex $constrained $column] + [lindex $constrained [expr {$column + 1}]]) / 2.0}]
+        foreach entry [dict get $group entries] {
+            lassign $entry table kind sides
+            if {[llength $sides] != 1} {
+                error "[group_name $group]: a middle test needs one side a table, not '$sides'"
+            }
+            set id [middle_id $kind [lindex $sides 0] $r $c]
+            if {[dict exists $have $id] || [dict exists $seen $id]} {
+                continue
+            }
+            dict set seen $id 1
+            set value [::etchar::reduce::Centre [dict get $grid $table] $row $column]
+            lappend points [list $id [middle_point $context $roles $id $kind [lindex $sides 0] \
+                $r $c $load $bracket $value $floor] [middle_keys]]
         }
     }
     return $points
@@ -1003,11 +1153,14 @@ proc ::etchar::sequential::group_tables {context group related constrained resul
     return $tables
 }
 
-# Where a group's table misses its own search at the middle of a grid cell by more than
-# the floor, the grid gains that middle on the axis whose curvature makes the miss, or
-# on both where neither makes three quarters of it. Returns the related and constrained
-# intervals that gain a middle, and the worst miss.
+# Where a group's table misses the flop at the middle of a grid cell by more than the
+# floor, the grid gains that middle on the axis whose curvature makes the miss, or on
+# both where neither makes three quarters of it. A two-dimensional group's middles are
+# middle tests (a cell not tested is taken to hold), a pulse width's are searches.
+# Returns the related and constrained intervals that gain a middle, and the first miss
+# of a two-dimensional group or the worst of a pulse width.
 proc ::etchar::sequential::group_misses {context group related constrained results floor} {
+    set vdd [dict get $context corner vdd]
     set middle_related [::etchar::reduce::midpoints $related]
     set grid [group_tables $context $group $related $constrained $results]
     if {[dict get $group two]} {
@@ -1017,25 +1170,25 @@ proc ::etchar::sequential::group_misses {context group related constrained resul
             for {set column 0} {$column < [llength $middle_constrained]} {incr column} {
                 set r [lindex $middle_related $row]
                 set c [lindex $middle_constrained $column]
-                if {![Simulated $group $r $c $results]} {
-                    continue
-                }
-                set inside [group_tables $context $group [list $r] [list $c] $results]
-                dict for {kind table} $grid {
-                    set corners [::etchar::reduce::Centre $table $row $column]
-                    set simulated [lindex [dict get $inside $kind] 0 0]
-                    set error [expr {abs($corners - $simulated)}]
-                    if {$error > $floor} {
-                        lappend misses [list $error $row $column "[group_name $group] $kind:\
-                            table [format %.4g [expr {$corners * 1e12}]] ps, simulated\
-                            [format %.4g [expr {$simulated * 1e12}]] ps"]
+                foreach entry [dict get $group entries] {
+                    lassign $entry table kind sides
+                    set id [middle_id $kind [lindex $sides 0] $r $c]
+                    if {![dict exists $results $id]} {
+                        continue
                     }
+                    set start [start_level $context {} $kind [lindex $sides 0]]
+                    if {[middle_holds $id [dict get $results $id] $start $vdd]} {
+                        continue
+                    }
+                    set corners [::etchar::reduce::Centre [dict get $grid $table] $row $column]
+                    set side [expr {[dict get $results $id above] < 0.5 ? "fails" : "works"}]
+                    set tested [expr {$side eq "fails" ? $corners + $floor : $corners - $floor}]
+                    lappend misses [list $row $column "[group_name $group] $table:\
+                        table [format %.4g [expr {$corners * 1e12}]] ps, the flop $side at\
+                        [format %.4g [expr {$tested * 1e12}]] ps"]
                 }
             }
         }
-        set misses [lmap miss [lsort -decreasing -real -index 0 $misses] {
-            list [lindex $miss 1] [lindex $miss 2] [lindex $miss 0] $floor [lindex $miss 3]
-        }]
         set rows {}
         set columns {}
         foreach miss $misses {
@@ -1049,7 +1202,7 @@ proc ::etchar::sequential::group_misses {context group related constrained resul
             }
         }
         return [list [lsort -unique -real $rows] [lsort -unique -real $columns] \
-            [lindex $misses 0 4]]
+            [lindex $misses 0 2]]
     }
     set middle [group_tables $context $group $middle_related {} $results]
     set rows {}
@@ -1145,19 +1298,6 @@ proc ::etchar::sequential::Bent {context group related constrained results floor
         }
     }
     return $cells
-}
-
-# Whether every search of a group's point has a result.
-proc ::etchar::sequential::Simulated {group related constrained results} {
-    foreach entry [dict get $group entries] {
-        lassign $entry - kind sides
-        foreach which $sides {
-            if {![dict exists $results [search_id $kind $which $related $constrained]]} {
-                return 0
-            }
-        }
-    }
-    return 1
 }
 
 # The interpolation error that the curvature along each axis makes at the middle of a
@@ -1349,8 +1489,8 @@ proc ::etchar::sequential::characterise {context run} {
     }
     set bracket [expr {2.0 * $longest + $delay}]
     set constraint_floor [expr {0.8 * 2e-12}]
-    # the kit's grid seeds each group; the table then takes about six points an axis,
-    # spaced evenly in the logarithm of the transition, each guessed from the seed
+    # the kit's grid seeds each group; the table then takes spread points an axis,
+    # spaced evenly in the square root of the transition, each guessed from the seed
     set points {}
     set seen {}
     set open {}
@@ -1366,7 +1506,8 @@ proc ::etchar::sequential::characterise {context run} {
     set have [dict merge $have [Run $context $points $run "constraint seeds" origins]]
     for {set round 0} {[llength $open]} {incr round} {
         # the grid, each point guessed from the grid of the round before, then the
-        # middles of its cells, guessed from the grid
+        # middles of its cells: searches for a pulse width, middle tests against the
+        # grid for a two-dimensional group
         set points {}
         set seen {}
         foreach index $open {
@@ -1385,13 +1526,9 @@ proc ::etchar::sequential::characterise {context run} {
                     [lindex $grids $index]]
                 continue
             }
-            foreach cell [Bent $context $group $related $constrained $have $constraint_floor] {
-                lassign $cell row column
-                lappend points {*}[group_points $context $roles $group \
-                    [list [expr {([lindex $related $row] + [lindex $related [expr {$row + 1}]]) / 2.0}]] \
-                    [list [expr {([lindex $constrained $column] + [lindex $constrained [expr {$column + 1}]]) / 2.0}]] \
-                    $search_load $bracket $have seen [lindex $grids $index]]
-            }
+            lappend points {*}[middle_points $context $roles $group $related $constrained \
+                [Bent $context $group $related $constrained $have $constraint_floor] \
+                $search_load $bracket $have seen $constraint_floor]
         }
         set have [dict merge $have [Run $context $points $run "constraint middles [expr {$round + 1}]" origins]]
         set still {}

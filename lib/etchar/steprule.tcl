@@ -1,0 +1,256 @@
+package require etchar::stage 0.1
+package require etchar::sequential 0.1
+package require etchar::cells 0.1
+package require etchar::pool 0.1
+package provide etchar::steprule 0.1
+
+# The step rule's own check: delays and transitions at the rule's maximum step against
+# the same decks at a 0.1 ps step, at three places of a cell's grid.
+namespace eval ::etchar::steprule {
+    variable bound 0.1e-12      ;# the specification's bound between the two steps
+    variable fine 0.1e-12       ;# the step of the second simulation
+}
+
+# PLACES
+
+# The three places of a grid, {transition load} each: the fast corner (first edge and
+# load), the slow corner (last edge and load) and a fast edge into the largest load,
+# where a step that followed the load alone missed by up to 0.38 ps.
+proc ::etchar::steprule::places {transitions loads} {
+    if {![llength $transitions] || ![llength $loads]} {
+        error "a grid without transitions or loads has no places"
+    }
+    list [list [lindex $transitions 0] [lindex $loads 0]] \
+        [list [lindex $transitions end] [lindex $loads end]] \
+        [list [lindex $transitions 0] [lindex $loads end]]
+}
+
+# A deck with the maximum step of its one transient set to the fine step. A deck whose
+# transient line is missing, repeated or has no maximum step fails.
+proc ::etchar::steprule::refined {text} {
+    variable fine
+    set count [regsub -all -line {^(\s*tran \S+ \S+ 0) \S+\s*$} $text \
+        "\\1 [::etchar::decks::Time $fine]" result]
+    if {$count != 1} {
+        error "a deck needs one transient line with a maximum step to refine, not $count"
+    }
+    return $result
+}
+
+# POINTS
+
+# Each place as a pair of points, {id text keys} each: the rule's step and the fine step,
+# whose deck echoes its results as id.fine.
+proc ::etchar::steprule::Pair {id text keys} {
+    set fine [string map [list "@ $id " "@ $id.fine "] [refined $text]]
+    if {$fine eq [refined $text]} {
+        error "the deck of point $id echoes no result under its id"
+    }
+    list [list $id $text $keys] [list $id.fine $fine $keys]
+}
+
+# The points of a gate: its first input on the first side state of its arc, and every
+# state of a three-state enable. results: the gate's phase-one results.
+proc ::etchar::steprule::gate_points {context results} {
+    set inputs [dict get $context inputs]
+    set output [lindex [dict get $context outputs] 0]
+    lassign [::etchar::stage::logic $context $results] rows logic
+    dict set context own_capacitance [::etchar::stage::own_capacitance $context $results]
+    set pin [lindex $inputs 0]
+    set places [places [::etchar::stage::seconds $context] [::etchar::stage::farads $context]]
+    set points {}
+    set entry [lindex [dict get $logic $output arcs $pin] 0]
+    set vector [dict merge [dict get $entry side] [dict create $pin 0]]
+    foreach place $places {
+        lassign $place transition load
+        set id [::etchar::reduce::delay_id $pin 0 $transition $load]
+        lappend points {*}[Pair $id [::etchar::decks::delay_point $context $id $pin $vector \
+            [dict get $entry sense] $transition $load $output] [::etchar::decks::delay_keys]]
+    }
+    dict for {enable states} [dict get $logic $output enables] {
+        set state 0
+        foreach entry $states {
+            set enabling [dict get $entry enabling]
+            set vector [dict merge [dict get $entry side] [dict create $enable [expr {!$enabling}]]]
+            foreach place $places {
+                lassign $place transition load
+                set id [::etchar::reduce::enable_id $enable $state $transition $load]
+                lappend points {*}[Pair $id [::etchar::decks::three_state_point $context $id \
+                    $enable $vector [dict get $entry driven] $enabling $transition $load $output] \
+                    [::etchar::decks::three_state_keys]]
+            }
+            incr state
+        }
+    }
+    return $points
+}
+
+# The points of a flop: its clock arc at the three places.
+proc ::etchar::steprule::flop_points {context} {
+    set roles [::etchar::sequential::roles [dict get $context definition]]
+    dict set context cleared 0
+    dict set context active [dict get $roles active]
+    set points {}
+    foreach place [places [::etchar::stage::seconds $context] [::etchar::stage::farads $context]] {
+        lassign $place transition load
+        set id [::etchar::reduce::delay_id [dict get $roles clock] 0 $transition $load]
+        lappend points {*}[Pair $id [::etchar::sequential::clock_point $context $roles $id \
+            $transition $load] [::etchar::decks::delay_keys]]
+    }
+    return $points
+}
+
+# The keys compared of a point: delays and transitions of both edges, or of an enable
+# point its enable delay and slew and its disable delay.
+proc ::etchar::steprule::Keys {id} {
+    if {[string match e.* $id]} {
+        return {enable_delay enable_slew disable_delay}
+    }
+    return {delay_first slew_first delay_second slew_second}
+}
+
+# COMPARISON
+
+# results: id -> values of one circuit, with each id's fine twin. Returns rows
+# {label step fine}, one a compared key. A point without its twin, or a key missing
+# from either, fails.
+proc ::etchar::steprule::rows {circuit results} {
+    set rows {}
+    dict for {id values} $results {
+        if {[string match *.fine $id]} {
+            continue
+        }
+        if {![dict exists $results $id.fine]} {
+            error "$circuit: point $id has no result at the fine step"
+        }
+        foreach key [Keys $id] {
+            foreach name [list $id $id.fine] {
+                if {![dict exists $results $name $key]} {
+                    error "$circuit: point $name has no $key"
+                }
+            }
+            lappend rows [list "$circuit $id $key" [dict get $values $key] \
+                [dict get $results $id.fine $key]]
+        }
+    }
+    if {![llength $rows]} {
+        error "$circuit: no points to compare"
+    }
+    return $rows
+}
+
+# rows: {label step fine}. Returns {worst_label worst_error misses}, a miss being a row
+# whose two values differ by more than the bound. ngspice prints six digits, so two
+# values of 10 ns and more that differ by one printed unit differ by 0.1 ps plus a
+# rounding error of the doubles, which the comparison in attoseconds leaves out. An
+# empty or non-numeric value fails.
+proc ::etchar::steprule::compare {rows} {
+    variable bound
+    if {![llength $rows]} {
+        error "no points to compare"
+    }
+    set worst ""
+    set worst_error -1.0
+    set misses {}
+    set limit [expr {round($bound * 1e18)}]
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "a comparison row needs a label and two values, not '$row'"
+        }
+        lassign $row label step fine
+        foreach value [list $step $fine] {
+            if {![string is double -strict $value]} {
+                error "$label: '$value' is not a number"
+            }
+        }
+        set error [expr {abs($step - $fine)}]
+        if {$error > $worst_error} {
+            set worst $label
+            set worst_error $error
+        }
+        if {round($error * 1e18) > $limit} {
+            lappend misses [format "%s %.3f ps" $label [expr {$error * 1e12}]]
+        }
+    }
+    list $worst $worst_error $misses
+}
+
+# COMMAND
+
+# Checks the cells of one variant at one corner. Returns the report lines; raises an
+# error that holds them and names each miss.
+proc ::etchar::steprule::check {variant corner cells build} {
+    variable bound
+    if {![llength $cells]} {
+        error "no cells to check"
+    }
+    set build [file normalize $build]
+    ::etchar::kit::PdkRoot
+    ::etchar::cache::use_build $build
+    set definitions [::etchar::cells::load [file join $::etchar::stage::root cells cells.tcl]]
+    set gates {}
+    set circuits {}
+    foreach cell $cells {
+        set definition [::etchar::cells::get $definitions $cell]
+        set context [::etchar::stage::context $variant $corner $cell $definition $build]
+        if {[::etchar::cells::is_sequential $definition]} {
+            lappend circuits [::etchar::stage::circuit $context [flop_points $context]]
+        } else {
+            dict set gates $cell $context
+        }
+    }
+    set run [file join $build run steprule.$variant.$corner.[pid]]
+    try {
+        # the gates' truth tables give their arcs and enable states
+        set truths {}
+        dict for {cell context} $gates {
+            lappend truths [::etchar::stage::circuit $context [::etchar::stage::phase_one $context]]
+        }
+        set outcome [::etchar::pool::run $truths $run]
+        dict for {cell context} $gates {
+            lassign [dict get $outcome [::etchar::stage::circuit_name $context]] status results
+            if {$status ne "ok"} {
+                error "$cell: truth table: $results"
+            }
+            # enable points, whose long windows dominate, run in a circuit of their own
+            set points [gate_points $context $results]
+            set circuit [::etchar::stage::circuit $context \
+                [lsearch -all -inline -not -glob -index 0 $points e.*]]
+            lappend circuits $circuit
+            set enable [lsearch -all -inline -glob -index 0 $points e.*]
+            if {[llength $enable]} {
+                lappend circuits [dict replace $circuit name [dict get $circuit name].enable \
+                    points $enable]
+            }
+        }
+        set outcome [::etchar::pool::run $circuits $run]
+    } finally {
+        ::etchar::pool::finish
+    }
+    file delete -force $run
+    catch {file delete [file dirname $run]}
+
+    set rows {}
+    set failures {}
+    foreach circuit $circuits {
+        set name [dict get $circuit name]
+        lassign [dict get $outcome $name] status results
+        if {$status ne "ok"} {
+            lappend failures "$name: $results"
+            continue
+        }
+        lappend rows {*}[rows $name $results]
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    lassign [compare $rows] worst worst_error misses
+    set report [list [format "%s %s: %d values at the rule's step against a %.3g ps step;\
+        worst %s, %.3f ps against the bound of %.3g ps" $variant $corner [llength $rows] \
+        [expr {$::etchar::steprule::fine * 1e12}] $worst [expr {$worst_error * 1e12}] \
+        [expr {$bound * 1e12}]]]
+    if {[llength $misses]} {
+        error "[join $report \n]\n[join [lmap miss $misses {string cat $miss " misses the bound"}] \n]"
+    }
+    return $report
+}

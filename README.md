@@ -10,7 +10,7 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 | command | what it does |
 |---|---|
 | `make` | builds the CI sample from the kit's plain netlists at tt_025C_1v80: inv_8 and xor2_1 in both libraries, and the three-state buffer ebufn_2 and the flop dfrtp_1 in hd |
-| `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check, the flop's constraint check and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
+| `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check, the flop's constraint check, the step rule check and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
 | `make bench` | runs 12 inv_8 delay points one ngspice process a point and through the pool, and prints the two figures of merit (doc/performance.rst holds a run) |
 | `make release` | builds all six release cells (inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2, dfrtp_1) in both libraries, judges them with signoff/release/*.toml and the own checks, and writes the verdicts and kit medians to doc/release.rst |
 | `bin/etchar help` | prints the usage; `bin/etchar CMD --help` does the same |
@@ -19,6 +19,7 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 | `bin/etchar merge --output F FILE ...` | merges one corner's cell files into one library |
 | `bin/etchar slowest FILE ...` | fails where a default arc is not its slowest side state within 5% or 2 ps |
 | `bin/etchar constraints --variant V --corner C ?--build DIR? CELL ...` | checks a flop's setup, hold, recovery and removal tables at four points off the grid against plain bisection (2 ps), and its clock pulse width against pulses 2 ps longer and shorter |
+| `bin/etchar steprule --variant V --corner C ?--build DIR? CELL ...` | checks each cell's delays and transitions at the step rule against the same decks at a 0.1 ps step, at three places of its grid (0.1 ps) |
 | `bin/etchar gates signoff/pending` | fails where an accuracy gate stands on the pending list |
 | `bin/etchar kiterror --kit KIT --type TYPE FILE ...` | gives the median error against the kit's tables of the timing groups of one type, for tables signoff's reference check leaves out (three_state_disable) |
 | `bin/etchar bench ?--build DIR?` | the benchmark behind `make bench` |

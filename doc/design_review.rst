@@ -8,8 +8,9 @@ a stage fails or a gate passes falsely, and medium where a fault escapes or a bu
 breaks. Rows 25 to 28 are the findings of the plan's design review, section "Review of
 the pool change", on loading the models once a worker and circuit. Rows 29 to 35 came
 up while ebufn_2 was built, rows 36 to 43 from a review of the landed a21oi_2, mux2_1
-and ebufn_2, rows 44 to 51 while dfrtp_1 was built, and rows 52 on while its cost was
-cut after CI ran past 60 minutes.
+and ebufn_2, rows 44 to 51 while dfrtp_1 was built, rows 52 to 55 while its cost was
+cut after CI ran past 60 minutes, and rows 56 on while the kit's slow and fast corners
+were built.
 
 .. list-table::
    :header-rows: 1
@@ -396,7 +397,8 @@ cut after CI ran past 60 minutes.
        10,000 transients of hd dfrtp_1), which failed the whole cell.
      - high
      - Every maximum step of a flop's transients is multiplied by 1.000713, off the
-       10 fs grid of the decks' edges; the failing transients then ran.
+       10 fs grid of the decks' edges; the failing transients then ran. Row 57 extends
+       it to every deck.
      - dfrtp_1 in CI
    * - 46
      - D moved while the clear was held leaves an inner node of hd's master charged for
@@ -486,4 +488,34 @@ cut after CI ran past 60 minutes.
        arc included: make check gives it the CI sample and make release every release
        cell.
      - steprule-1.1 to 4.1, ``make steprule``
+   * - 56
+     - A delay point ran both input edges in one transient, the second a window after the
+       first. An inner node of hd xor2_1 settled for nanoseconds after the first edge,
+       so the second delay (A falling, 10 ps, 0.5 fF) read 88.80 ps after the window's
+       0.3 ns settle part, 88.97 ps after half as long again (0.168 ps, past the 0.1 ps
+       bound) and 89.36 ps after 1.5 ns. No window of a usable length holds it.
+     - high
+     - Each edge runs in a transient of its own from the operating point at the input's
+       level before it: 90.46 ps at every window. Every combinational table is rebuilt.
+     - ``etchar steprule`` (settle parts half as long again, the CI sample in make check,
+       the release cells at their corners in make release)
+   * - 57
+     - The maximum step's detune from the decks' 10 fs grid was applied to the flop's
+       decks only; inv_8 at ss_n40C_1v28 stopped with "Timestep too small" at a 1.77 ns
+       edge into 500 fF.
+     - high
+     - Every deck's maximum step is detuned (decks::maxstep), and the step rule check's
+       0.1 ps step too.
+     - decks-3.2; hd_plain_slow in CI
+   * - 58
+     - The step rule was set at tt, where an expected output slew stretched at a slower
+       corner grows the step. hd inv_8 at ss_n40C_1v28, a 10 ps edge into the largest
+       load, then read its second delay (3.13 ns) 0.14 ps off a 0.1 ps step at 1.89 ps.
+     - high
+     - At a slower corner the step shrinks by the square root of its settle_scale before
+       it is held to 1 to 5 ps; a faster corner keeps the rule (at ff_n40C_1v95 a fast
+       edge's slew into the least load read 0.28 ps off at 1.5 ps). hd ss_n40C_1v28 then
+       read 0.051 ps at worst, hdll ss_n40C_1v44 0.040 ps and hd ff_n40C_1v95 0.046 ps on
+       the CI cells.
+     - decks-3.2, ``etchar steprule`` (hd_plain_slow in CI, the release's corners)
 

@@ -49,13 +49,21 @@ whose 20 to 80% time is T times the slew derate of 0.75. Every hdll Liberty file
 so in its header comment.
 
 Each delay point drives one input up and then down, with the other inputs held at one
-side state, and measures on both output edges:
+side state, each edge in a transient of its own that starts from the operating point
+at the input's level before it, and measures on both output edges:
 
 * delay, from the input crossing its input threshold to the output crossing its output
   threshold;
 * transition, the time between the slew thresholds divided by the slew derate;
-* the output level before the first edge, between the edges and at the end, which must
-  lie within 2% of the supply of the expected rail.
+* the output level before the first edge, at the end of the first transient and at the
+  end of the second, which must lie within 2% of the supply of the expected rail.
+
+Both edges once ran in one transient, the second a window after the first. An inner
+node of hd xor2_1 then settled for nanoseconds after the first edge, so the second
+delay (A falling at 10 ps into 0.5 fF) read 88.80 ps after the window's 0.3 ns settle
+part, 88.97 ps after half as long again, 89.36 ps after 1.5 ns, and 90.46 ps from the
+operating point. ``etchar steprule`` found it (0.168 ps against its 0.1 ps bound for
+settle parts half as long again); from the operating point every window read 90.46 ps.
 
 A point without every measurement, a level off its rail, an ngspice error in its
 output or an ngspice session that ends early fails the cell at that corner. The error
@@ -79,6 +87,20 @@ error turns into a long delay error on a slow output, so a fast input needs a st
 1 ps at every load, while a slow input into a small load is held at 0.1 ps with 2.5 to
 5 ps. A rule that followed the load alone (a sixtieth of S, 1 to 5 ps) missed a 0.1 ps
 step by up to 0.57 ps at fast edges into large loads on hdll.
+
+At a slower corner, whose settle_scale k (the square of 1.8 V over the supply, times 1.6
+at ss) stretches S and the windows, h is multiplied by 1 over the square root of k
+before it is held between 1 ps and 5 ps; a faster corner keeps the rule. hd inv_8 at
+ss_n40C_1v28, a 10 ps edge into the largest load, read its second delay (3.13 ns) 0.14
+ps off a 0.1 ps step at the tt rule's 1.89 ps, 0.10 ps at 1.5 ps and 0.04 ps at 1 ps.
+At ff_n40C_1v95 the same cell's slew at a fast edge into the least load read 0.04 ps
+off at 1 ps and 0.28 ps off at 1.5 ps, so no faster corner takes a longer step.
+
+Every maximum step is then multiplied by 1.000713, off the 10 fs grid on which the decks
+place their edges. With a step of exactly 1 ps, ngspice now and then came within about
+1e-23 s of a source's corner, cut its step below its least step and stopped with
+"Timestep too small": 3 of some 10,000 hd dfrtp_1 transients, and an inv_8 delay point
+at ss_n40C_1v28 (a 1.77 ns edge into 500 fF).
 
 The constants were set in a step study at tt_025C_1v80, run on 2026-12-20 with the
 deck code of commit 4b622a3 and each candidate rule swapped in: every grid entry of inv_8,
@@ -300,9 +322,6 @@ loop of ngspice (decks/search.sp):
   runs at the fine step once its bracket is 20 ps wide (hd at 10 ps and 1.21 ns edges:
   446.6 ps with the coarse step throughout, 447.1 ps with the fine one). A RESET_B
   pulse runs at the fine step throughout.
-* Every maximum step is multiplied by 1.000713. With a step of exactly 1 ps, ngspice now
-  and then came within about 1e-23 s of a source's corner, cut its step below its
-  least step and stopped with "Timestep too small" (3 of some 10,000 hd transients).
 
 The constraint tables start from the kit's 3 by 3 grid, whose nine points seed ten
 transitions an axis spaced evenly in their square root. hd's tables bend most at fast

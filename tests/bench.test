@@ -191,7 +191,7 @@ test bench-2.1 {two runs of both ways each simulate every point, way 1 in a sess
     }
     lappend result [glob -nocomplain -types d -directory $::env(ETCHAR_CACHE) ??] \
         [array size ::etchar::pool::sessions]
-} -result {2 2 0 2 1 2 1 1 2 2 0 2 1 2 1 1 {} 0}
+} -result {4 2 0 4 1 2 1 1 4 2 0 4 1 2 1 1 {} 0}
 
 # CLEANUP
 

@@ -222,6 +222,13 @@ test command-4.1 {a bad variant, corner or PDK_ROOT fails with only its message 
     1 2 {etchar: characterisation failed for 1 cell(s) of hd_plain at tt_150C_1v80:} \
     1 1 "etchar: PDK_ROOT names [file join $command_root README.md], which is not a folder" 0]
 
+test command-4.2 {an hdll corner that the kit does not ship is refused, naming the shipped corners} -body {
+    set build [file join $::command_scratch early]
+    lassign [command_run $::command_scratch {} char --variant hdll_plain --corner ss_n40C_1v28 \
+        --build $build inv_8] status output errors
+    list $status [lindex [split $errors \n] 1] [file exists [file join $build cells hdll_plain]]
+} -result {1 {inv_8: library hdll ships no Liberty file for corner 'ss_n40C_1v28'; shipped corners: ff_100C_1v95 ss_n40C_1v44 tt_025C_1v80; the others are model-written, by the V/T model} 0}
+
 # A FAILED CELL
 # A copy of the project, whose cell definitions a test may break, characterises inv_8
 # from the cache: first as shipped, then broken.

@@ -64,13 +64,19 @@ test decks-2.2 {a template that does not exist fails} -body {
 test decks-3.1 {the maximum step grows with input edge and load from 1 ps to 5 ps, just either side of each end} -body {
     set context [dict create largest_load 1e-12 settle_scale 1.0]
     lmap {transition load} {240e-12 0.0 245e-12 0.0 10e-12 1e-12 1.95e-9 1e-12 1.96e-9 1e-12} {
-        format %.4g [expr {[etchar::decks::maxstep $context $transition $load] * 1e12}]
+        format %.4g [expr {[etchar::decks::maxstep $context $transition $load] / $etchar::decks::detune * 1e12}]
     }
 } -result {1 1.002 1.589 4.999 5}
 
+test decks-3.3 {every maximum step is detuned off the 10 fs grid of the edges} -body {
+    set context [dict create largest_load 1e-12 settle_scale 1.0]
+    list [etchar::decks::Time [etchar::decks::maxstep $context 10e-12 0.0]] \
+        [etchar::decks::Time [etchar::decks::detuned 10e-12]]
+} -result {1.000713e-12 1.000713e-11}
+
 # At 100 ps into 0.1 pF the slower corner doubles S from 150 to 300 ps, so the step
 # grows by (301/151)^0.15 = 1.109.
-test decks-3.2 {a slower corner stretches the step and the window alike} -body {
+test decks-3.2 {a slower corner stretches the window, and its step grows with the slew but shrinks by the root of the stretch} -body {
     set facts [dict create slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
         slew_derate_from_library 1.0 driver_waveform {} time_scale 1e-9]
     set tt [dict create largest_load 1e-12 settle_scale 1.0 facts $facts]
@@ -78,7 +84,7 @@ test decks-3.2 {a slower corner stretches the step and the window alike} -body {
     list [format %.3g [expr {[etchar::decks::maxstep $slow 100e-12 0.1e-12] / [etchar::decks::maxstep $tt 100e-12 0.1e-12]}]] \
         [format %.4g [expr {[etchar::decks::window $tt 60e-12 1e-12] * 1e9}]] \
         [format %.4g [expr {[etchar::decks::window $slow 60e-12 1e-12] * 1e9}]]
-} -result {1.11 8.4 16.4}
+} -result {0.784 8.4 16.4}
 
 # THREE-STATE FRAME
 # Contexts as stage builds them, without the kit: an inverter and ebufn_2 at tt 1.8 V.

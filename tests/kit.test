@@ -75,7 +75,7 @@ test kit-1.8 {liberty_path gives the shipped file and refuses other corners} -bo
     set path [etchar::kit::liberty_path hdll tt_025C_1v80]
     list [file tail $path] [file isfile $path] \
         [catch {etchar::kit::liberty_path hdll tt_100C_1v80} message] $message
-} -result {sky130_fd_sc_hdll__tt_025C_1v80.lib.gz 1 1 {library hdll ships no Liberty file for corner 'tt_100C_1v80'; shipped corners: ff_100C_1v95 ss_n40C_1v44 tt_025C_1v80}}
+} -result {sky130_fd_sc_hdll__tt_025C_1v80.lib.gz 1 1 {library hdll ships no Liberty file for corner 'tt_100C_1v80'; shipped corners: ff_100C_1v95 ss_n40C_1v44 tt_025C_1v80; the others are model-written, by the V/T model}}
 
 # INVENTORY
 

@@ -112,6 +112,7 @@ test pool-2.1 {a rerun with one worker after a run with two is wholly cached} -b
     etchar::pool::reset_figures
     set again [etchar::pool::run $circuits $run]
     etchar::pool::finish
+    # two transients a delay point, one an input edge
     set result [list [dict get $two sessions] [dict get $two transients] [dict get [etchar::pool::figures] sessions]]
     foreach name {measure_rc.test.tt_025C_1v80 measure_resistor.test.tt_025C_1v80} {
         lassign [dict get $first $name] status values
@@ -119,7 +120,7 @@ test pool-2.1 {a rerun with one worker after a run with two is wholly cached} -b
         lappend result $status $again_status [dict size $origins] [expr {$values eq $again_values}]
     }
     set result
-} -result {2 12 0 ok ok 6 1 ok ok 6 1}
+} -result {2 24 0 ok ok 6 1 ok ok 6 1}
 
 test pool-2.2 {sessions stay open across runs of one circuit until finish} -body {
     set run [pool_use across 1]
@@ -131,7 +132,7 @@ test pool-2.2 {sessions stay open across runs of one circuit until finish} -body
     list [lindex [dict get $late measure_rc.test.tt_025C_1v80] 0] $open \
         [array size ::etchar::pool::sessions] [dict get [etchar::pool::figures] sessions] \
         [dict get [etchar::pool::figures] transients]
-} -result {ok 1 0 1 6}
+} -result {ok 1 0 1 12}
 
 test pool-2.3 {a point gives the same values first in a session and after others} -body {
     set circuit [pool_circuit measure_rc 5]
@@ -220,7 +221,8 @@ test pool-2.8 {a point shared by two circuits fails both when it fails, and serv
 } -result {failed failed ok ok 1 2}
 
 # LONG SESSIONS
-# The maximum step is held at 1 ps, so that each transient keeps about 1,000 time points
+# Each delay point runs two transients, one an input edge. The maximum step is held at
+# 1 ps, so that each transient keeps about 1,000 time points
 # whatever the step rule. 300 such points left a session at 18 MB; without destroy all
 # the same session grew to 84 MB. It writes about 0.9 MB, far over the 64 KiB a pipe
 # holds.
@@ -244,7 +246,7 @@ test pool-3.1 {300 points through one session neither block nor grow ngspice pas
     list $status [dict size $results] [dict get $figures transients] \
         [expr {[dict get $figures resident] > 0 && [dict get $figures resident] < 40e6}] \
         [expr {[file size $log] > 10 * 65536}]
-} -result {ok 300 300 1 1}
+} -result {ok 300 600 1 1}
 
 test pool-3.2 {one point that prints several megabytes is read whole} -body {
     set run [pool_use loud 1]

@@ -168,6 +168,71 @@ test report-3.1 {etchar kiterror prints the text of each file, and refuses a mis
 
 file delete -force $report_scratch
 
+# KIT ERROR REPORT
+# tests/cases/kitreport holds two signoff outputs of one corner: hd's delays err by 10,
+# 20 and 40% and its slew by 10% (median of the four 15%, as its report.json prints),
+# and hdll's by 5% and 25%, whose report.json prints 15.02% against the 15% they give.
+
+set report_cases [file join $report_root tests cases kitreport]
+
+test report-5.1 {a value just past each bin edge falls in the bin above, one just short in the bin below} -body {
+    set above {}
+    set below {}
+    for {set edge 5} {$edge <= 50} {incr edge 5} {
+        lappend above [expr {$edge + 1e-9}]
+        lappend below [expr {$edge - 1e-9}]
+    }
+    list [etchar::report::histogram $above] [etchar::report::histogram $below] \
+        [etchar::report::histogram {0.0 50.0 1e3}]
+} -result {{0 1 1 1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1 1 1 0} {1 0 0 0 0 0 0 0 0 0 2}}
+
+test report-5.2 {the 90th percentile lies between the sorted entries, in either order} -body {
+    list [etchar::report::quantile {10 20 40} 0.9] [etchar::report::quantile {40 10 20} 0.9] \
+        [etchar::report::quantile {7} 0.9]
+} -result {36.0 36.0 7.0}
+
+test report-5.3 {rows give library, corner, kind and error from the file's name and rows} -body {
+    lmap row [etchar::report::reference_rows \
+            [file join $report_cases hd_plain models reference.tt_025C_1v80.csv]] {
+        lassign $row library corner kind error
+        list $library $corner $kind [format %.4g $error]
+    }
+} -result {{hd tt_025C_1v80 delay 10} {hd tt_025C_1v80 delay 20} {hd tt_025C_1v80 delay 40} {hd tt_025C_1v80 slew 10} {hd tt_025C_1v80 constraint 200}}
+
+test report-5.4 {a missing file, a garbled row, a wrong header and a kit value of zero fail} -body {
+    set results {}
+    lappend results [catch {etchar::report::reference_rows \
+        [file join $report_scratch reference.tt_025C_1v80.csv]} message] $message
+    foreach {name text} {
+        garbled "cell,arc,timing_type,table,index,own_ps,kit_ps\nsky130_fd_sc_hd__inv_8,A-Y,combinational,cell_rise,0 0,1x0,100"
+        header "cell,arc,table,own_ps,kit_ps\nsky130_fd_sc_hd__inv_8,A-Y,cell_rise,110,100"
+        zero "cell,arc,timing_type,table,index,own_ps,kit_ps\nsky130_fd_sc_hd__inv_8,A-Y,combinational,cell_rise,0 0,110,0"
+    } {
+        set folder [file join $report_scratch $name]
+        file mkdir $folder
+        set path [file join $folder reference.tt_025C_1v80.csv]
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+        lappend results [catch {etchar::report::reference_rows $path} message] \
+            [string map [list $report_scratch SCRATCH] $message]
+    }
+    set results
+} -result {1 {*reference.tt_025C_1v80.csv is missing} 1 {SCRATCH/garbled/reference.tt_025C_1v80.csv line 2 is garbled: 'sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_rise,0 0,1x0,100'} 1 {SCRATCH/header/reference.tt_025C_1v80.csv: the header is 'cell,arc,table,own_ps,kit_ps', not signoff's} 1 {SCRATCH/zero/reference.tt_025C_1v80.csv line 2: the kit's value is zero}} -match glob
+
+test report-5.5 {the report gives hand-calculated medians and 90th percentiles and holds signoff's printed median} -body {
+    set text [etchar::report::kit_report \
+        [list [file join $report_cases hd_plain models reference.tt_025C_1v80.csv]] "run X"]
+    list [regexp {files of run X; do not edit} $text] \
+        [regexp {\* - tt_025C_1v80\n     - 20.00 \(3\)\n     - 36.00\n     - 10.00 \(1\)\n     - 10.00\n     - not built} $text] \
+        [regexp {\n    0-5 +0 +0 *\n    5-10 +0 +0 *\n    10-15 +1 +1 } $text] [regexp {\n    40-45 +1 +0 } $text]
+} -result {1 1 1 1}
+
+test report-5.6 {a median that differs from signoff's printed one by more than 0.01 percentage points fails} -body {
+    etchar::report::kit_report \
+        [list [file join $report_cases hdll_plain models reference.tt_025C_1v80.csv]] "run X"
+} -returnCodes error -match glob -result {*reference.tt_025C_1v80.csv: the delay and slew median is 15.0000%, signoff's 15.0200%}
+
 if {[info script] eq $::argv0} {
     cleanupTests
 }

@@ -17,14 +17,13 @@ test steprule-1.2 {a grid without loads has no places} -body {
 
 # REFINED DECKS
 
-test steprule-2.1 {the one transient line takes the fine step, the rest of the deck stays} -body {
-    etchar::steprule::refined "alter cload 1e-15\ntran 1p 3.2e-09 0 1.000713e-12\nmeas tran d find v(y) at=1n"
-} -result "alter cload 1e-15\ntran 1p 3.2e-09 0 1.000000e-13\nmeas tran d find v(y) at=1n"
+test steprule-2.1 {every transient line takes the fine step, detuned, and the rest of the deck stays} -body {
+    etchar::steprule::refined "alter cload 1e-15\ntran 1p 3.2e-09 0 1.000713e-12\nmeas tran d find v(y) at=1n\ntran 1p 2e-09 0 2e-12"
+} -result "alter cload 1e-15\ntran 1p 3.2e-09 0 1.000713e-13\nmeas tran d find v(y) at=1n\ntran 1p 2e-09 0 1.000713e-13"
 
-test steprule-2.2 {a deck with no transient line or with two fails} -body {
-    list [catch {etchar::steprule::refined "meas tran d find v(y) at=1n"} one] $one \
-        [catch {etchar::steprule::refined "tran 1p 3n 0 1p\ntran 1p 4n 0 1p"} two] $two
-} -result {1 {a deck needs one transient line with a maximum step to refine, not 0} 1 {a deck needs one transient line with a maximum step to refine, not 2}}
+test steprule-2.2 {a deck with no transient line fails} -body {
+    etchar::steprule::refined "meas tran d find v(y) at=1n"
+} -returnCodes error -result {a deck needs a transient line with a maximum step to refine}
 
 # COMPARISON
 
@@ -46,33 +45,39 @@ test steprule-3.3 {a garbled value, a short row and no rows fail} -body {
         [catch {etchar::steprule::compare {}} three] $three
 } -result {1 {a: 'x' is not a number} 1 {a comparison row needs a label and two values, not 'a 10e-12'} 1 {no points to compare}}
 
-test steprule-3.4 {rows pair each point with its fine twin, by the keys of its kind} -body {
+test steprule-3.4 {rows pair each point with its twin of the kind asked for, by the keys of its kind} -body {
     set results [dict create \
         d.A.0.10.1 {delay_first 1 slew_first 2 delay_second 3 slew_second 4} \
         d.A.0.10.1.fine {delay_first 1.5 slew_first 2 delay_second 3 slew_second 4} \
+        d.A.0.10.1.settle {delay_first 9 slew_first 9 delay_second 9 slew_second 9} \
         e.B.0.10.1 {enable_delay 5 enable_slew 6 disable_delay 7} \
-        e.B.0.10.1.fine {enable_delay 5 enable_slew 6.5 disable_delay 7}]
-    lmap row [etchar::steprule::rows inv $results] {lrange $row 0 2}
-} -result {{{inv d.A.0.10.1 delay_first} 1 1.5} {{inv d.A.0.10.1 slew_first} 2 2} {{inv d.A.0.10.1 delay_second} 3 3} {{inv d.A.0.10.1 slew_second} 4 4} {{inv e.B.0.10.1 enable_delay} 5 5} {{inv e.B.0.10.1 enable_slew} 6 6.5} {{inv e.B.0.10.1 disable_delay} 7 7}}
+        e.B.0.10.1.fine {enable_delay 5 enable_slew 6.5 disable_delay 7} \
+        e.B.0.10.1.settle {enable_delay 9 enable_slew 9 disable_delay 9}]
+    list [lmap row [etchar::steprule::rows inv $results fine] {lrange $row 0 2}] \
+        [lsort -unique [lmap row [etchar::steprule::rows inv $results settle] {lindex $row 2}]]
+} -result {{{{inv d.A.0.10.1 delay_first} 1 1.5} {{inv d.A.0.10.1 slew_first} 2 2} {{inv d.A.0.10.1 delay_second} 3 3} {{inv d.A.0.10.1 slew_second} 4 4} {{inv e.B.0.10.1 enable_delay} 5 5} {{inv e.B.0.10.1 enable_slew} 6 6.5} {{inv e.B.0.10.1 disable_delay} 7 7}} 9}
 
-test steprule-3.5 {a point without its fine twin, or a key missing from either, fails} -body {
-    list [catch {etchar::steprule::rows inv {d.x {delay_first 1}}} one] $one \
-        [catch {etchar::steprule::rows inv {d.x {delay_first 1} d.x.fine {delay_first 1}}} two] $two
-} -result {1 {inv: point d.x has no result at the fine step} 1 {inv: point d.x has no slew_first}}
+test steprule-3.5 {a point without its twin, or a key missing from either, fails} -body {
+    list [catch {etchar::steprule::rows inv {d.x {delay_first 1} d.x.fine {delay_first 1}} settle} one] $one \
+        [catch {etchar::steprule::rows inv {d.x {delay_first 1} d.x.fine {delay_first 1}} fine} two] $two
+} -result {1 {inv: point d.x has no settle twin} 1 {inv: point d.x has no slew_first}}
 
 # ONE CELL
 # inv_8 of hd at tt: a truth table and three places twice, in a build and cache of
 # their own, so that every point simulates.
 
-test steprule-4.1 {hd inv_8 at tt holds the bound at its three places} -setup {
+test steprule-4.1 {hd inv_8 at tt holds the bound at its three places, at a fine step and with longer settle parts} -setup {
     set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         etchar-steprule-[pid]]
     set saved [expr {[info exists ::env(ETCHAR_CACHE)] ? $::env(ETCHAR_CACHE) : ""}]
     set ::env(ETCHAR_CACHE) [file join $scratch cache]
 } -body {
     set report [etchar::steprule::check hd_plain tt_025C_1v80 inv_8 [file join $scratch build]]
-    regexp {: (\d+) values at the rule's step.*worst .*, ([0-9.]+) ps against} $report -> count worst
-    list [llength $report] $count [expr {$worst <= 0.1}]
+    lmap line $report {
+        regexp {: (\d+) values of the build's decks against (a|settle).*worst .*, ([0-9.]+) ps against} \
+            $line -> count kind worst
+        list $count $kind [expr {$worst <= 0.1}]
+    }
 } -cleanup {
     file delete -force $scratch
     if {$saved eq ""} {
@@ -80,7 +85,7 @@ test steprule-4.1 {hd inv_8 at tt holds the bound at its three places} -setup {
     } else {
         set ::env(ETCHAR_CACHE) $saved
     }
-} -result {1 12 1}
+} -result {{12 a 1} {12 settle 1}}
 
 if {[info script] eq $::argv0} {
     cleanupTests

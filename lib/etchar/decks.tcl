@@ -12,6 +12,12 @@ namespace eval ::etchar::decks {
     variable step_scale 0.446e-12
     variable step_least 1e-12
     variable step_most 5e-12
+    # Every maximum step is detuned from the 10 fs grid on which the decks place their
+    # edges. With a step of exactly 1 ps, ngspice now and then came within about 1e-23 s
+    # of a corner of a source, cut its step below its least step and stopped with
+    # "Timestep too small": 3 of some 10,000 transients of hd dfrtp_1, and inv_8 at
+    # ss_n40C_1v28 (a 1.77 ns edge into 500 fF). Detuned by this factor, they ran.
+    variable detune 1.000713
     variable lead 50e-12       ;# quiet time before the first edge
     variable tail 20e-12       ;# simulated past the last measurement, which must lie inside
     variable gmin_default 1e-12
@@ -128,6 +134,16 @@ proc ::etchar::decks::pulse {facts transition vdd start middle {inverted 0}} {
     foreach {time share} $shape {
         set level [expr {$inverted ? $share : 1.0 - $share}]
         lappend points [Time [expr {$middle + $time}]] [format %.6g [expr {$level * $vdd}]]
+    }
+    return $points
+}
+
+# Points of a single edge at start: rising, or falling from the supply.
+proc ::etchar::decks::ramp {facts transition vdd start falling} {
+    set points [list 0 [expr {$falling ? $vdd : 0}]]
+    foreach {time share} [edge $facts $transition] {
+        set level [expr {$falling ? 1.0 - $share : $share}]
+        lappend points [Time [expr {$start + $time}]] [format %.6g [expr {$level * $vdd}]]
     }
     return $points
 }
@@ -348,20 +364,42 @@ proc ::etchar::decks::expected_slew {context load} {
     expr {1.5e-9 * [dict get $context settle_scale] * $load / [dict get $context largest_load]}
 }
 
-# Window for one edge: the input edge, 0.3 ns, and a little over five expected output
-# slews for the output to settle.
+# Window for one edge: the input edge, then a settle part of 0.3 ns and a little over
+# five expected output slews for the output to settle.
 proc ::etchar::decks::window {context transition load} {
     set length [edge_length [dict get $context facts] $transition]
-    expr {$length + 0.3e-9 + [expected_slew $context $load] * 8.0 / 1.5}
+    expr {$length + (0.3e-9 + [expected_slew $context $load] * 8.0 / 1.5) * [stretch $context]}
 }
 
+# The factor on every settle part: 1 in a build, more where a check lengthens them
+# (the context's window_scale).
+proc ::etchar::decks::stretch {context} {
+    if {[dict exists $context window_scale]} {
+        return [dict get $context window_scale]
+    }
+    return 1.0
+}
+
+# At a slower corner (settle_scale above 1) the step shrinks by the square root of
+# settle_scale before it is held between the limits: hd inv_8 at ss_n40C_1v28, a 10 ps
+# edge into the largest load, read its second delay (3.13 ns) 0.14 ps off a 0.1 ps step
+# at the tt rule's 1.89 ps, 0.10 ps at 1.5 ps and 0.04 ps at 1 ps. A faster corner keeps
+# the rule, since hd's at ff_n40C_1v95 read a fast edge's slew into the least load
+# 0.04 ps off at 1 ps and 0.28 ps off at 1.5 ps.
 proc ::etchar::decks::maxstep {context transition load} {
     variable step_scale
     variable step_least
     variable step_most
     set shape [expr {pow(1.0 + $transition / 10e-12, 0.25)
-        * pow(1.0 + [expected_slew $context $load] / 1e-12, 0.15)}]
-    expr {min($step_most, max($step_least, $step_scale * $shape))}
+        * pow(1.0 + [expected_slew $context $load] / 1e-12, 0.15)
+        * min(1.0, pow([dict get $context settle_scale], -0.5))}]
+    detuned [expr {min($step_most, max($step_least, $step_scale * $shape))}]
+}
+
+# A maximum step off the grid of the decks' edges.
+proc ::etchar::decks::detuned {seconds} {
+    variable detune
+    expr {$seconds * $detune}
 }
 
 proc ::etchar::decks::Times {context transition load} {
@@ -422,15 +460,20 @@ proc ::etchar::decks::capacitance_keys {} {
 
 # One delay point: the pin rises then falls under a fixed side state; sense says which
 # way the output goes on the rising input.
+# A delay point: the input rises in one transient and falls in a second, each from the
+# operating point at its level before the edge, over one window each.
 proc ::etchar::decks::delay_point {context id pin vector sense transition load output} {
     variable tail
     lassign [Times $context $transition $load] start middle stop
     set facts [dict get $context facts]
     set vdd [dict get $context corner vdd]
-    set pwl [pulse $facts $transition $vdd $start $middle]
-    set drive [Drive $context $vector $pin $pwl]
-    if {[llength [ThreeState $context]]} {
-        append drive \n [Pull $context open]
+    set drives {}
+    foreach falling {0 1} {
+        set drive [Drive $context $vector $pin [ramp $facts $transition $vdd $start $falling]]
+        if {[llength [ThreeState $context]]} {
+            append drive \n [Pull $context open]
+        }
+        lappend drives $drive
     }
     if {$sense eq "positive_unate"} {
         set first rise
@@ -439,8 +482,9 @@ proc ::etchar::decks::delay_point {context id pin vector sense transition load o
         set first fall
         set second rise
     }
-    set values [dict create ID $id DRIVE $drive \
-        LOAD [Loads $context $load] STOP [Time $stop] END [Time [expr {$stop + $tail}]] \
+    set values [dict create ID $id DRIVE_FIRST [lindex $drives 0] DRIVE_SECOND [lindex $drives 1] \
+        LOAD [Loads $context $load] END_FIRST [Time [expr {$middle + $tail}]] \
+        END_SECOND [Time [expr {$middle + $tail}]] \
         MAXSTEP [Time [maxstep $context $transition $load]] PIN [string tolower $pin] OUT [string tolower $output] \
         START [Time $start] MIDDLE [Time $middle] FIRST $first SECOND $second \
         IN_RISE [Level $facts input_threshold_pct_rise $vdd] \
@@ -511,7 +555,7 @@ proc ::etchar::decks::three_state_point {context id pin vector driven enabling t
         DRIVE "[Drive $context $vector $pin $pwl]\n[Pull $context hold $other $rail $held \
             [expr {$start - $release}] $close]" \
         LOAD [Loads $context $load] END [Time [expr {$stop + $tail}]] \
-        MAXSTEP [Time [expr {min($step_least, [maxstep $context $transition $load])}]] \
+        MAXSTEP [Time [expr {min([detuned $step_least], [maxstep $context $transition $load])}]] \
         PIN [string tolower $pin] OUT $node SOURCE vrail_$node \
         START [Time $start] CLOSE [Time $close] MIDDLE [Time $middle] STOP [Time $stop] \
         ENABLE $enable DISABLE $disable EDGE $edge LETGO $letgo \
@@ -530,5 +574,5 @@ proc ::etchar::decks::three_state_keys {} {
 # stretched at slower corners. The output is held by a source, so the load plays no part.
 proc ::etchar::decks::disable_window {context transition} {
     set length [edge_length [dict get $context facts] $transition]
-    expr {$length + 0.3e-9 * [dict get $context settle_scale]}
+    expr {$length + 0.3e-9 * [dict get $context settle_scale] * [stretch $context]}
 }

@@ -97,7 +97,8 @@ proc ::etchar::kit::liberty_path {lib corner} {
     set library [library $lib]
     if {$corner ni [dict get $library corners]} {
         error "library [dict get $library name] ships no Liberty file for corner '$corner';\
-            shipped corners: [dict get $library corners]"
+            shipped corners: [dict get $library corners]; the others are model-written, by\
+            the V/T model"
     }
     return [string map [list * $corner] [dict get $library liberty_pattern]]
 }

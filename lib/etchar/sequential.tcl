@@ -41,18 +41,11 @@ namespace eval ::etchar::sequential {
     variable largest_constraint 24  ;# entries a constraint table's axis may grow to
     variable near_share 0.05     ;# near: a delay within this share of its bound, or a level within this share of the supply
     variable bisect_steps 30    ;# bisection steps after the two ends
-    # Every maximum step of a flop's transients is detuned from the 10 fs grid on which
-    # the decks place their edges. With a step of exactly 1 ps, ngspice now and then
-    # came within about 1e-23 s of a corner of a source, cut its step below its least
-    # step and stopped with "Timestep too small" (hd dfrtp_1: 3 of some 10,000
-    # transients, two of them at a clock edge's last corner); detuned by this factor,
-    # the same transients ran.
-    variable detune 1.000713
 }
 
+# A maximum step not taken from the step rule, detuned as the rule's are.
 proc ::etchar::sequential::MaxStep {seconds} {
-    variable detune
-    ::etchar::decks::Time [expr {$seconds * $detune}]
+    ::etchar::decks::Time [::etchar::decks::detuned $seconds]
 }
 
 # ROLES
@@ -108,7 +101,7 @@ proc ::etchar::sequential::roles {definition} {
 
 proc ::etchar::sequential::Settle {context} {
     variable settle
-    expr {$settle * [dict get $context settle_scale]}
+    expr {$settle * [dict get $context settle_scale] * [::etchar::decks::stretch $context]}
 }
 
 proc ::etchar::sequential::Step {context} {
@@ -292,7 +285,7 @@ proc ::etchar::sequential::clock_point {context roles id transition load} {
     set values [dict create ID $id CLOCK [string tolower $clock] OUT $output \
         DRIVE [Drive $context $sources] LOAD [::etchar::decks::Loads $context $load] \
         END [::etchar::decks::Time [expr {$stop + $tail}]] \
-        MAXSTEP [MaxStep [::etchar::decks::maxstep $context $transition $load]] \
+        MAXSTEP [::etchar::decks::Time [::etchar::decks::maxstep $context $transition $load]] \
         START [::etchar::decks::Time $start] MIDDLE [::etchar::decks::Time $middle] \
         STOP [::etchar::decks::Time $stop] FIRST $first SECOND $second \
         IN [::etchar::decks::Level $facts input_threshold_pct_rise $vdd] \
@@ -338,7 +331,7 @@ proc ::etchar::sequential::clear_point {context roles id side transition load} {
         OUT [string tolower [dict get $roles output]] \
         DRIVE [Drive $context $sources] LOAD [::etchar::decks::Loads $context $load] \
         END [::etchar::decks::Time [expr {$stop + $tail}]] \
-        MAXSTEP [MaxStep [::etchar::decks::maxstep $context $transition $load]] \
+        MAXSTEP [::etchar::decks::Time [::etchar::decks::maxstep $context $transition $load]] \
         START [::etchar::decks::Time $start] STOP [::etchar::decks::Time $stop] \
         EDGE $assert IN [::etchar::decks::Level $facts input_threshold_pct_$assert $vdd] \
         OUT_EDGE $edge OUT_LEVEL [::etchar::decks::Level $facts output_threshold_pct_$edge $vdd] \
@@ -435,7 +428,7 @@ proc ::etchar::sequential::capacitance_point {context roles id pin side transiti
     ::etchar::decks::render capacitance [dict create ID $id DRIVE [Drive $context $sources] \
         LOAD [::etchar::decks::Loads $context $load] STOP [::etchar::decks::Time $stop] \
         END [::etchar::decks::Time [expr {$stop + $tail}]] \
-        MAXSTEP [MaxStep [::etchar::decks::maxstep $context $transition $load]] \
+        MAXSTEP [::etchar::decks::Time [::etchar::decks::maxstep $context $transition $load]] \
         PIN [string tolower $pin] OUT [string tolower [dict get $roles output]] \
         START [::etchar::decks::Time $start] MIDDLE [::etchar::decks::Time $middle]]
 }
@@ -708,16 +701,16 @@ proc ::etchar::sequential::search_point {context roles id kind which related con
     }
     set fine [expr {[dict get $plan maxstep] * ($template eq "search" ? $search_scale : 1.0)}]
     # a level-judged pulse cannot tell how near it lies, so it runs fine throughout
-    set coarse [expr {$kind eq "clear_low" ? $fine : $coarse_step}]
+    set coarse [expr {$kind eq "clear_low" ? $fine : [::etchar::decks::detuned $coarse_step]}]
     set text [::etchar::decks::render $template [dict create ID $id \
         PASS [::etchar::decks::Time [dict get $plan pass]] \
         FAIL [::etchar::decks::Time [dict get $plan fail]] \
         ANCHOR [::etchar::decks::Time [dict get $plan anchor]] \
         TIMES [dict get $plan times] DRIVE [Drive $context [dict get $plan sources]] \
-        SAVE [dict get $plan save] MAXSTEP [MaxStep $fine] \
+        SAVE [dict get $plan save] MAXSTEP [::etchar::decks::Time $fine] \
         OUTCOME [dict get $plan outcome] JUDGE [dict get $plan judge] \
         TOLERANCE [::etchar::decks::Time $tolerance] STEPS $steps \
-        COARSE [MaxStep $coarse] \
+        COARSE [::etchar::decks::Time $coarse] \
         FINE_WIDTH [::etchar::decks::Time [expr {$kind eq "removal" ? $fine_width : 0.0}]] \
         PROBING [expr {$guess ne ""}] \
         GUESS [::etchar::decks::Time [expr {$guess eq "" ? 0.0 : $guess}]] \
@@ -796,7 +789,7 @@ proc ::etchar::sequential::middle_point {context roles id kind which related con
         PASS [::etchar::decks::Time [dict get $plan pass]] \
         ANCHOR [::etchar::decks::Time [dict get $plan anchor]] \
         TIMES [dict get $plan times] DRIVE [Drive $context [dict get $plan sources]] \
-        SAVE [dict get $plan save] MAXSTEP [MaxStep $fine] \
+        SAVE [dict get $plan save] MAXSTEP [::etchar::decks::Time $fine] \
         OUTCOME [dict get $plan outcome] JUDGE [dict get $plan judge] \
         FIRST [expr {[Referenced $kind] ? 0 : 1}] \
         ABOVE [::etchar::decks::Time [expr {$value + $floor}]] \

@@ -4,11 +4,13 @@ package require etchar::cells 0.1
 package require etchar::pool 0.1
 package provide etchar::steprule 0.1
 
-# The step rule's own check: delays and transitions at the rule's maximum step against
-# the same decks at a 0.1 ps step, at three places of a cell's grid.
+# The own check of the step rule and the settle windows: delays and transitions of the
+# build's decks against the same decks at a 0.1 ps step, and against the same decks with
+# every settle part half as long again, at three places of a cell's grid.
 namespace eval ::etchar::steprule {
-    variable bound 0.1e-12      ;# the specification's bound between the two steps
+    variable bound 0.1e-12      ;# the specification's bound between two simulations
     variable fine 0.1e-12       ;# the step of the second simulation
+    variable longer 1.5         ;# the settle parts of the third, as a share of the build's
 }
 
 # PLACES
@@ -25,28 +27,32 @@ proc ::etchar::steprule::places {transitions loads} {
         [list [lindex $transitions 0] [lindex $loads end]]
 }
 
-# A deck with the maximum step of its one transient set to the fine step. A deck whose
-# transient line is missing, repeated or has no maximum step fails.
+# A deck with the maximum step of every transient set to the fine step, detuned as the
+# rule's steps are. A deck without a transient line that gives a maximum step fails.
 proc ::etchar::steprule::refined {text} {
     variable fine
     set count [regsub -all -line {^(\s*tran \S+ \S+ 0) \S+\s*$} $text \
-        "\\1 [::etchar::decks::Time $fine]" result]
-    if {$count != 1} {
-        error "a deck needs one transient line with a maximum step to refine, not $count"
+        "\\1 [::etchar::decks::Time [::etchar::decks::detuned $fine]]" result]
+    if {!$count} {
+        error "a deck needs a transient line with a maximum step to refine"
     }
     return $result
 }
 
 # POINTS
 
-# Each place as a pair of points, {id text keys} each: the rule's step and the fine step,
-# whose deck echoes its results as id.fine.
-proc ::etchar::steprule::Pair {id text keys} {
-    set fine [string map [list "@ $id " "@ $id.fine "] [refined $text]]
-    if {$fine eq [refined $text]} {
+# Each place as three points, {id text keys} each: the build's deck, the same at the
+# fine step (id.fine) and with longer settle parts (id.settle). builder: a command
+# prefix that takes a context and an id and gives the deck.
+proc ::etchar::steprule::Triple {context id keys builder} {
+    variable longer
+    set text [{*}$builder $context $id]
+    set fine [refined [{*}$builder $context $id.fine]]
+    set settled [{*}$builder [dict replace $context window_scale $longer] $id.settle]
+    if {[string first "@ $id.settle " $settled] < 0} {
         error "the deck of point $id echoes no result under its id"
     }
-    list [list $id $text $keys] [list $id.fine $fine $keys]
+    list [list $id $text $keys] [list $id.fine $fine $keys] [list $id.settle $settled $keys]
 }
 
 # The points of a gate: its first input on the first side state of its arc, and every
@@ -64,8 +70,11 @@ proc ::etchar::steprule::gate_points {context results} {
     foreach place $places {
         lassign $place transition load
         set id [::etchar::reduce::delay_id $pin 0 $transition $load]
-        lappend points {*}[Pair $id [::etchar::decks::delay_point $context $id $pin $vector \
-            [dict get $entry sense] $transition $load $output] [::etchar::decks::delay_keys]]
+        lappend points {*}[Triple $context $id [::etchar::decks::delay_keys] [list apply \
+            {{pin vector sense transition load output context id} {
+                ::etchar::decks::delay_point $context $id $pin $vector $sense $transition \
+                    $load $output
+            }} $pin $vector [dict get $entry sense] $transition $load $output]]
     }
     dict for {enable states} [dict get $logic $output enables] {
         set state 0
@@ -75,9 +84,12 @@ proc ::etchar::steprule::gate_points {context results} {
             foreach place $places {
                 lassign $place transition load
                 set id [::etchar::reduce::enable_id $enable $state $transition $load]
-                lappend points {*}[Pair $id [::etchar::decks::three_state_point $context $id \
-                    $enable $vector [dict get $entry driven] $enabling $transition $load $output] \
-                    [::etchar::decks::three_state_keys]]
+                lappend points {*}[Triple $context $id [::etchar::decks::three_state_keys] \
+                    [list apply {{enable vector driven enabling transition load output context id} {
+                        ::etchar::decks::three_state_point $context $id $enable $vector \
+                            $driven $enabling $transition $load $output
+                    }} $enable $vector [dict get $entry driven] $enabling $transition $load \
+                    $output]]
             }
             incr state
         }
@@ -94,8 +106,10 @@ proc ::etchar::steprule::flop_points {context} {
     foreach place [places [::etchar::stage::seconds $context] [::etchar::stage::farads $context]] {
         lassign $place transition load
         set id [::etchar::reduce::delay_id [dict get $roles clock] 0 $transition $load]
-        lappend points {*}[Pair $id [::etchar::sequential::clock_point $context $roles $id \
-            $transition $load] [::etchar::decks::delay_keys]]
+        lappend points {*}[Triple $context $id [::etchar::decks::delay_keys] [list apply \
+            {{roles transition load context id} {
+                ::etchar::sequential::clock_point $context $roles $id $transition $load
+            }} $roles $transition $load]]
     }
     return $points
 }
@@ -111,26 +125,26 @@ proc ::etchar::steprule::Keys {id} {
 
 # COMPARISON
 
-# results: id -> values of one circuit, with each id's fine twin. Returns rows
-# {label step fine}, one a compared key. A point without its twin, or a key missing
-# from either, fails.
-proc ::etchar::steprule::rows {circuit results} {
+# results: id -> values of one circuit, with each id's twin of the given kind (fine or
+# settle). Returns rows {label build twin}, one a compared key. A point without its
+# twin, or a key missing from either, fails.
+proc ::etchar::steprule::rows {circuit results twin} {
     set rows {}
     dict for {id values} $results {
-        if {[string match *.fine $id]} {
+        if {[string match *.fine $id] || [string match *.settle $id]} {
             continue
         }
-        if {![dict exists $results $id.fine]} {
-            error "$circuit: point $id has no result at the fine step"
+        if {![dict exists $results $id.$twin]} {
+            error "$circuit: point $id has no $twin twin"
         }
         foreach key [Keys $id] {
-            foreach name [list $id $id.fine] {
+            foreach name [list $id $id.$twin] {
                 if {![dict exists $results $name $key]} {
                     error "$circuit: point $name has no $key"
                 }
             }
             lappend rows [list "$circuit $id $key" [dict get $values $key] \
-                [dict get $results $id.fine $key]]
+                [dict get $results $id.$twin $key]]
         }
     }
     if {![llength $rows]} {
@@ -230,27 +244,32 @@ proc ::etchar::steprule::check {variant corner cells build} {
     file delete -force $run
     catch {file delete [file dirname $run]}
 
-    set rows {}
     set failures {}
-    foreach circuit $circuits {
-        set name [dict get $circuit name]
-        lassign [dict get $outcome $name] status results
-        if {$status ne "ok"} {
-            lappend failures "$name: $results"
-            continue
+    set report {}
+    set misses {}
+    foreach {twin text} [list fine [format "a %.3g ps step" [expr {$::etchar::steprule::fine * 1e12}]] \
+            settle [format "settle parts %.3g times as long" $::etchar::steprule::longer]] {
+        set rows {}
+        foreach circuit $circuits {
+            set name [dict get $circuit name]
+            lassign [dict get $outcome $name] status results
+            if {$status ne "ok"} {
+                lappend failures "$name: $results"
+                continue
+            }
+            lappend rows {*}[rows $name $results $twin]
         }
-        lappend rows {*}[rows $name $results]
+        if {[llength $failures]} {
+            error [join [lsort -unique $failures] \n]
+        }
+        lassign [compare $rows] worst worst_error found
+        lappend report [format "%s %s: %d values of the build's decks against %s;\
+            worst %s, %.3f ps against the bound of %.3g ps" $variant $corner [llength $rows] \
+            $text $worst [expr {$worst_error * 1e12}] [expr {$bound * 1e12}]]
+        lappend misses {*}[lmap miss $found {string cat $miss " ($twin) misses the bound"}]
     }
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
-    lassign [compare $rows] worst worst_error misses
-    set report [list [format "%s %s: %d values at the rule's step against a %.3g ps step;\
-        worst %s, %.3f ps against the bound of %.3g ps" $variant $corner [llength $rows] \
-        [expr {$::etchar::steprule::fine * 1e12}] $worst [expr {$worst_error * 1e12}] \
-        [expr {$bound * 1e12}]]]
     if {[llength $misses]} {
-        error "[join $report \n]\n[join [lmap miss $misses {string cat $miss " misses the bound"}] \n]"
+        error "[join $report \n]\n[join $misses \n]"
     }
     return $report
 }

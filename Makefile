@@ -55,13 +55,15 @@ build/lib/%.lib: build/cells/%/stamp
 	bin/etchar merge --output $@ $(foreach cell,$(call cells,$*),build/cells/$*/$(cell).lib)
 
 # The release characterises every time it runs, so that CELLS may change between runs;
-# the cache holds what ran before.
+# the cache holds what ran before. A cell that fails is left out of its library, where
+# signoff finds it missing (a pending row names it with its measured error), and the
+# others go on.
 build/cells/%/release.stamp: FORCE
-	bin/etchar char --variant $(call variant,$*) --corner $(call corner,$*) $(CELLS)
+	-bin/etchar char --variant $(call variant,$*) --corner $(call corner,$*) $(CELLS)
 	touch $@
 
 build/release/lib/%.lib: build/cells/%/release.stamp
-	bin/etchar merge --output $@ $(foreach cell,$(CELLS),build/cells/$*/$(cell).lib)
+	bin/etchar merge --output $@ $(wildcard $(foreach cell,$(CELLS),build/cells/$*/$(cell).lib))
 
 test:
 	tclsh tests/all.tcl

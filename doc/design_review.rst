@@ -518,4 +518,20 @@ were built.
        read 0.051 ps at worst, hdll ss_n40C_1v44 0.040 ps and hd ff_n40C_1v95 0.046 ps on
        the CI cells.
      - decks-3.2, ``etchar steprule`` (hd_plain_slow in CI, the release's corners)
+   * - 59
+     - A window's settle part of 0.3 ns was not stretched at a slower corner, only its
+       expected output slews: at ss_n40C_1v28 hd xor2_1 and a21oi_2 ended a fast edge
+       into the least load off their rail and mux2_1 and dfrtp_1 before the output
+       crossed, which failed those cells.
+     - high
+     - The settle part is stretched by the corner's settle_scale (3.16 there), as the
+       disable window's already was.
+     - decks-3.2; the release at ss_n40C_1v28 (doc/release.rst)
+   * - 60
+     - A three-state output's load index is a total capacitance, but hdll's first index
+       at ff_100C_1v95 (3.51 fF) lies below ebufn_2's own Z capacitance there (3.83 fF),
+       so no external load can make it, and the error stopped the whole corner.
+     - high
+     - An index below the output's own capacitance is raised to it.
+     - stage-3.1; the release at hdll ff_100C_1v95
 

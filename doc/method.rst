@@ -58,6 +58,13 @@ at the input's level before it, and measures on both output edges:
 * the output level before the first edge, at the end of the first transient and at the
   end of the second, which must lie within 2% of the supply of the expected rail.
 
+Each transient runs a window past its edge: the input edge, a settle part of 0.3 ns
+and 8/1.5 expected output slews (below). At a slower corner the settle part and the
+slews are stretched by the corner's settle_scale k (the square of 1.8 V over the
+supply, times 1.6 at ss; 3.16 at ss_n40C_1v28). With only the slews stretched, hd
+xor2_1, a21oi_2, mux2_1 and dfrtp_1 at ss_n40C_1v28 had not settled, or not crossed,
+by the end of the window at a fast edge into the least load.
+
 Both edges once ran in one transient, the second a window after the first. An inner
 node of hd xor2_1 then settled for nanoseconds after the first edge, so the second
 delay (A falling at 10 ps into 0.5 fF) read 88.80 ps after the window's 0.3 ns settle
@@ -341,7 +348,8 @@ searched, since its table takes the larger of two data levels. A pulse
 width table that changes within an interval from a width of its own to the edge
 limited width is split where the two meet, so that both parts are smooth, and in its
 middle, since the table that misses may be the group's other one. At most
-three rounds and 24 points an axis; a table that still misses fails the cell.
+five rounds and 24 points an axis (hd setup at ff_n40C_1v95 missed after three); a table
+that still misses fails the cell.
 
 The own check, ``etchar constraints``, compares every constraint table at four points
 off the grid (one in the last interval of both axes) with plain bisection in its own

@@ -256,6 +256,16 @@ seed search runs about 17 transients and one that starts from a guess about 7. E
 points an axis in place of ten took 2,305 CPU-seconds, because the refinement then
 added 316 grid points and 432 middles.
 
+Commit c036f25 tests a constraint grid cell's middle in three transients instead of
+searching it, and runs a guessed search's near end only where no probe fails. From a
+fresh cache at hd tt (ETCHAR_JOBS=8) dfrtp_1 then ran 9,451 transients where it had run
+13,404 (commit b9a6838's code, the same day), and the own check's worst point moved from
+0.93 to 1.25 ps of its 2 ps bound. Its ngspice CPU read 1,619 and 2,013 seconds in two
+runs of the same decks an hour apart (the first code read 2,226), so the CPU seconds of
+one run on this machine scatter by some 25% and the transient count is the steadier
+figure. Running a guessed search at the fine step from its guess on cut the transients
+to 8,884 but took 1,871 CPU seconds in one run, and was dropped.
+
 The CI sample
 -------------
 
@@ -279,8 +289,8 @@ sample stays within 90 core-minutes (45 minutes on two workers).
   ebufn_2, dfrtp_1) spent 2,592 ngspice CPU-seconds in 15,832 transients and its
   hdll_plain build 200 in 1,386.
 
-``make release`` judges all six cells in both libraries with the configurations in
-signoff/release/ (doc/release.rst).
+``make release`` judges all six cells in both libraries with configurations that
+``bin/etchar config`` writes for the corners it builds (doc/release.rst).
 
 Targets
 -------

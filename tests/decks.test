@@ -84,7 +84,7 @@ test decks-3.2 {a slower corner stretches the window, and its step grows with th
     list [format %.3g [expr {[etchar::decks::maxstep $slow 100e-12 0.1e-12] / [etchar::decks::maxstep $tt 100e-12 0.1e-12]}]] \
         [format %.4g [expr {[etchar::decks::window $tt 60e-12 1e-12] * 1e9}]] \
         [format %.4g [expr {[etchar::decks::window $slow 60e-12 1e-12] * 1e9}]]
-} -result {0.784 8.4 16.4}
+} -result {0.784 8.4 16.7}
 
 # THREE-STATE FRAME
 # Contexts as stage builds them, without the kit: an inverter and ebufn_2 at tt 1.8 V.

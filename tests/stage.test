@@ -28,6 +28,17 @@ test stage-2.1 {each corner takes its own kit index: inv_8's loads at ss_n40C_1v
         [lindex [dict get $tt index_2] end] [lindex [dict get $ss index_2] end]
 } -result {1 7 1.03547 0.500498}
 
+# LOAD FLOOR
+
+test stage-3.1 {a three-state output's load indices below its own capacitance rise to it; a gate's stay} -body {
+    set context [dict create facts {capacitance_scale 1e-12} loads {0.0035096 0.00383 0.01 0.05} \
+        definition {three_state {Z TE_B}}]
+    set own {Z 3.82987e-15}
+    list [etchar::stage::FloorLoads $context $own] \
+        [etchar::stage::FloorLoads [dict replace $context definition {three_state {}}] $own] \
+        [etchar::stage::FloorLoads $context {Z 1e-15}]
+} -result {{0.00383 0.01 0.05} {0.0035096 0.00383 0.01 0.05} {0.0035096 0.00383 0.01 0.05}}
+
 if {[info script] eq $::argv0} {
     cleanupTests
 }

@@ -364,11 +364,14 @@ proc ::etchar::decks::expected_slew {context load} {
     expr {1.5e-9 * [dict get $context settle_scale] * $load / [dict get $context largest_load]}
 }
 
-# Window for one edge: the input edge, then a settle part of 0.3 ns and a little over
-# five expected output slews for the output to settle.
+# Window for one edge: the input edge, then a settle part of 0.3 ns (stretched at a
+# slower corner) and a little over five expected output slews for the output to settle.
+# Without the stretch, hd's xor2_1, a21oi_2, mux2_1 and dfrtp_1 at ss_n40C_1v28 had not
+# settled or not crossed at the end of the window at a fast edge into the least load.
 proc ::etchar::decks::window {context transition load} {
     set length [edge_length [dict get $context facts] $transition]
-    expr {$length + (0.3e-9 + [expected_slew $context $load] * 8.0 / 1.5) * [stretch $context]}
+    set fixed [expr {0.3e-9 * max(1.0, [dict get $context settle_scale])}]
+    expr {$length + ($fixed + [expected_slew $context $load] * 8.0 / 1.5) * [stretch $context]}
 }
 
 # The factor on every settle part: 1 in a build, more where a check lengthens them

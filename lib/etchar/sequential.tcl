@@ -39,6 +39,10 @@ namespace eval ::etchar::sequential {
     variable spread 10           ;# transitions an axis of a constraint table starts with
     variable skip_share 0.25     ;# a cell's middle is searched where curvature predicts this share of the floor
     variable largest_constraint 24  ;# entries a constraint table's axis may grow to
+    # Refinement rounds of a constraint table after its first grid. hd's setup of falling
+    # data at ff_n40C_1v95 still missed by more than the floor after three (table 151 ps,
+    # the flop works at 149.4 ps).
+    variable constraint_rounds 5
     variable near_share 0.05     ;# near: a delay within this share of its bound, or a level within this share of the supply
     variable bisect_steps 30    ;# bisection steps after the two ends
 }
@@ -1355,6 +1359,7 @@ proc ::etchar::sequential::Spread {index} {
 # Raises an error naming what failed; the caller ends the circuit's sessions.
 proc ::etchar::sequential::characterise {context run} {
     variable ::etchar::stage::rounds
+    variable constraint_rounds
     variable ::etchar::stage::largest_index
     variable largest_constraint
     set roles [roles [dict get $context definition]]
@@ -1537,9 +1542,9 @@ proc ::etchar::sequential::characterise {context run} {
             }
             set related [lsort -real -unique [concat $related $more_related]]
             set constrained [lsort -real -unique [concat $constrained $more_constrained]]
-            if {$round == $rounds || [llength $related] > $largest_constraint
+            if {$round == $constraint_rounds || [llength $related] > $largest_constraint
                     || [llength $constrained] > $largest_constraint} {
-                error "the constraint table misses its own search between grid points after\
+                error "the constraint table misses the flop between grid points after\
                     $round refinement round(s): $worst"
             }
             lset known $index [lindex $grids $index]

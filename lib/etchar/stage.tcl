@@ -116,6 +116,24 @@ proc ::etchar::stage::context {variant_name corner_name cell definition {build "
         area [::etchar::kit::lef_area $library $cell]
 }
 
+# A three-state output's load index is a total capacitance, so no index may lie below
+# the output's own capacitance (own: output -> farads): one below it is raised to it,
+# rounded up to 1e-6 of the library's unit. hdll ebufn_2 at ff_100C_1v95: the kit's
+# first index 3.51 fF, Z's own 3.83 fF.
+proc ::etchar::stage::FloorLoads {context own} {
+    set scale [dict get $context facts capacitance_scale]
+    set least 0.0
+    foreach output [::etchar::decks::ThreeState $context] {
+        if {[dict exists $own $output]} {
+            set least [expr {max($least, [dict get $own $output])}]
+        }
+    }
+    set floor [expr {ceil($least / $scale * 1e6 - 1e-6) / 1e6}]
+    lsort -real -unique [lmap load [dict get $context loads] {
+        expr {$load * $scale < $least ? [format %.6g $floor] : $load}
+    }]
+}
+
 proc ::etchar::stage::seconds {context} {
     set scale [dict get $context facts time_scale]
     lmap value [dict get $context transitions] {expr {$value * $scale}}
@@ -663,6 +681,7 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build ru
             continue
         }
         dict set contexts $cell own_capacitance $own
+        dict set contexts $cell loads [FloorLoads [dict get $contexts $cell] $own]
         dict set logic $cell $found
         dict set have $cell $results
     }
@@ -671,11 +690,21 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build ru
     set open [dict keys $contexts]
     for {set round 0} {[llength $open] && $round <= $rounds} {incr round} {
         set circuits {}
+        set ready {}
         foreach cell $open {
             set context [dict get $contexts $cell]
-            lappend circuits [circuit $context [phase_two $context \
-                [lindex [dict get $logic $cell] 1] [dict get $have $cell]]]
+            # a cell whose points cannot be made fails alone
+            if {[catch {phase_two $context [lindex [dict get $logic $cell] 1] \
+                    [dict get $have $cell]} points]} {
+                lappend failures "$cell: $points"
+                ::etchar::pool::finish [list [circuit_name $context]]
+                dict unset contexts $cell
+                continue
+            }
+            lappend circuits [circuit $context $points]
+            lappend ready $cell
         }
+        set open $ready
         set outcome [RunPoints $circuits $run "round [expr {$round + 1}]"]
         set still {}
         foreach cell $open {

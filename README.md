@@ -9,17 +9,19 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 
 | command | what it does |
 |---|---|
-| `make` | builds the CI sample from the kit's plain netlists at tt_025C_1v80: inv_8 and xor2_1 in both libraries, and the three-state buffer ebufn_2 and the flop dfrtp_1 in hd |
-| `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check, the flop's constraint check, the step rule check and `signoff run` on signoff/hd_plain.toml and signoff/hdll_plain.toml |
+| `make` | builds the CI sample from the kit's plain netlists: at tt_025C_1v80 inv_8 and xor2_1 in both libraries, and the three-state buffer ebufn_2 and the flop dfrtp_1 in hd; at the slowest kit corner, ss_n40C_1v28, inv_8 in hd |
+| `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check, the flop's constraint check, the step rule check and `signoff run` on signoff/hd_plain.toml, signoff/hdll_plain.toml and signoff/hd_plain_slow.toml |
 | `make bench` | runs 12 inv_8 delay points one ngspice process a point and through the pool, and prints the two figures of merit (doc/performance.rst holds a run) |
-| `make release` | builds all six release cells (inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2, dfrtp_1) in both libraries, judges them with signoff/release/*.toml and the own checks, and writes the verdicts and kit medians to doc/release.rst |
+| `make release` | builds all six release cells (inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2, dfrtp_1) in both libraries at every corner each kit ships (16 for hd, 3 for hdll) with every core, judges them with the own checks and with signoff through configurations that `bin/etchar config` writes under build/release/signoff/, and writes the verdicts and kit medians to doc/release.rst and the error against the kit a corner to doc/kit_error.rst; `SUBSET=method` takes tt_025C_1v80 and each library's slowest and fastest kit corner, and `CORNERS=...`, `CELLS=...` and `VARIANTS=...` narrow it |
 | `bin/etchar help` | prints the usage; `bin/etchar CMD --help` does the same |
 | `bin/etchar kit ?LIB ...?` | prints which views the kit ships for each release cell, in the named libraries or both (doc/kit_cells.md holds its output) |
 | `bin/etchar char --variant V --corner C ?--build DIR? CELL ...` | characterises cells and writes `DIR/cells/V/C/CELL.lib` (DIR is the project's `build/` by default, and holds every file the run writes) |
 | `bin/etchar merge --output F FILE ...` | merges one corner's cell files into one library |
 | `bin/etchar slowest FILE ...` | fails where a default arc is not its slowest side state within 5% or 2 ps |
 | `bin/etchar constraints --variant V --corner C ?--build DIR? CELL ...` | checks a flop's setup, hold, recovery and removal tables at four points off the grid against plain bisection (2 ps), and its clock pulse width against pulses 2 ps longer and shorter |
-| `bin/etchar steprule --variant V --corner C ?--build DIR? CELL ...` | checks each cell's delays and transitions at the step rule against the same decks at a 0.1 ps step, at three places of its grid (0.1 ps) |
+| `bin/etchar steprule --variant V --corner C ?--build DIR? CELL ...` | checks each cell's delays and transitions against the same decks at a 0.1 ps step and with settle parts half as long again, at three places of its grid (0.1 ps) |
+| `bin/etchar config --variant V --corners {C ...} --cells {CELL ...} --output F` | writes the signoff configuration of one variant's release libraries at those corners |
+| `bin/etchar kitreport --output F --run TEXT CSV ...` | writes the error against the kit a corner and library, with histograms, from signoff's models/reference.CORNER.csv files, and fails where a corner's median is not signoff's |
 | `bin/etchar gates signoff/pending` | fails where an accuracy gate stands on the pending list |
 | `bin/etchar kiterror --kit KIT --type TYPE FILE ...` | gives the median error against the kit's tables of the timing groups of one type, for tables signoff's reference check leaves out (three_state_disable) |
 | `bin/etchar bench ?--build DIR?` | the benchmark behind `make bench` |
@@ -74,10 +76,10 @@ older one.
 2. Run `bin/etchar kit` to see that both libraries ship the cell's netlist, layout and
    Liberty.
 3. Characterise it: `bin/etchar char --variant hd_plain --corner tt_025C_1v80 CELL`.
-4. Add it to `RELEASE_CELLS_hd_plain` and `RELEASE_CELLS_hdll_plain` in the Makefile and
-   to the `cells` list of signoff/release/VARIANT.toml. To keep it in CI too, add it to
-   `CELLS_hd_plain` or `CELLS_hdll_plain` and to signoff/VARIANT.toml. Take its row out
-   of signoff/pending.
+4. Add it to `CELLS` in the Makefile; `bin/etchar config` then puts it in the release's
+   signoff configurations. To keep it in CI too, add it to a `CELLS.VARIANT.CORNER` list
+   of the sample and to that pair's signoff configuration. Take its row out of
+   signoff/pending.
 
 A flop (a cell with an `-ff` group, a `-clock` and optionally a `-clear`) gets its
 clock and clear arcs, setup, hold, recovery and removal tables and pulse widths
@@ -101,6 +103,6 @@ yet stands in signoff/pending, which CI prints.
 | lib/etchar/ | one Tcl package per stage |
 | decks/ | SPICE deck templates |
 | cells/, corners/ | cell definitions and corner sets |
-| signoff/ | signoff configurations of the CI sample, the locked limits and the pending list; signoff/release/ holds those of make release |
+| signoff/ | signoff configurations of the CI sample, the locked limits and the pending list; make release writes its own with `bin/etchar config` |
 | tests/ | tcltest files, cases/ (written here), fixtures/ (taken from elsewhere), faults/ (deliberate test bugs) |
 | doc/ | method note, design review, generated kit table and sample reports |

@@ -1,6 +1,6 @@
 # The CI sample holds one cell a code path, from the kit's plain netlists: at
-# tt_025C_1v80 inv_8 and xor2_1 in both libraries, and the three-state buffer ebufn_2
-# and the flop dfrtp_1 in hd; at the slowest kit corner, ss_n40C_1v28, inv_8 in hd.
+# tt_025C_1v80 inv_8, xor2_1, the three-state buffer ebufn_2 and the flop dfrtp_1 in hd
+# and inv_8 in hdll; at the slowest kit corner, ss_n40C_1v28, inv_8 in hd.
 # make release builds all six release cells in both libraries at every kit corner.
 # ETCHAR_JOBS sets the ngspice workers.
 
@@ -14,7 +14,7 @@ FLOPS := dfrtp_1
 # judged by its own signoff configuration.
 SAMPLE := hd_plain/tt_025C_1v80 hdll_plain/tt_025C_1v80 hd_plain/ss_n40C_1v28
 CELLS.hd_plain.tt_025C_1v80 := inv_8 xor2_1 ebufn_2 dfrtp_1
-CELLS.hdll_plain.tt_025C_1v80 := inv_8 xor2_1
+CELLS.hdll_plain.tt_025C_1v80 := inv_8
 CELLS.hd_plain.ss_n40C_1v28 := inv_8
 CONFIGS := hd_plain hdll_plain hd_plain_slow
 

@@ -534,4 +534,26 @@ were built.
      - high
      - An index below the output's own capacitance is raised to it.
      - stage-3.1; the release at hdll ff_100C_1v95
+   * - 61
+     - A delay window is sized from the edge, a settle part and the expected output slew
+       of the load, so a cell whose delay is long at a small load is cut off: hd mux2_1
+       at ss_n40C_1v28, A0 falling with S low at a 10 ps edge into 0.5 fF, was still at
+       1.21 V of 1.28 V at the window's end (1.1 ns); the kit's table gives that delay as
+       2.64 ns, where A0 rising takes 0.36 ns.
+     - high
+     - Open: mux2_1 is left out of that corner's library and stands in signoff/pending.
+       The fix planned is a window that runs again four times as long where the output
+       has not reached its rail, so that only slow points pay for it; it changes every
+       delay deck and needs the method subset run again.
+     - the release at ss_n40C_1v28 (doc/release.rst); signoff/pending
+   * - 62
+     - At the slowest corners the kit's 7 by 7 grid needs more than the 16 entries an index
+       that refinement may grow to: hd xor2_1's fall_transition missed its own
+       simulation between grid points (table 84.14 ps, simulated 78.46 ps) and ebufn_2's
+       disable (table 77.35 ps, simulated 100.2 ps) after one round, as did hdll ebufn_2's
+       disable at ss_n40C_1v44 (table 48.47 ps, simulated 62.09 ps).
+     - high
+     - Open: these cells are left out of their corners' libraries and stand in
+       signoff/pending with these figures.
+     - the release at ss_n40C_1v28 (doc/release.rst); signoff/pending
 

@@ -289,6 +289,19 @@ sample stays within 90 core-minutes (45 minutes on two workers).
   ebufn_2, dfrtp_1) spent 2,592 ngspice CPU-seconds in 15,832 transients and its
   hdll_plain build 200 in 1,386.
 
+* **The slow corner, and hdll's xor2_1.** The landing machine ran the CI of b9a6838 in
+  3,913 s, against this machine's 2,382 s, so it runs about 1.64 times slower. With
+  the cuts of c036f25 (above) and inv_8 at ss_n40C_1v28 in a configuration of its own
+  (hd_plain_slow), the clean-clone CI at b768c07 took 2,042 s (1,315 s to build with
+  ``make -j2``, 724 s to check) and 68.0 CPU minutes (``time``: 64.2 user and 3.8
+  system). Six release workers shared the eight-core machine for all of it, so both
+  figures are high. Its builds spent 2,410 ngspice CPU-seconds in hd_plain at tt (inv_8,
+  xor2_1, ebufn_2, dfrtp_1), 175 in hdll_plain (inv_8, xor2_1) and 195 at
+  ss_n40C_1v28 (inv_8). At 1.64 times slower that is some 56 minutes on two workers,
+  too near the limit, so xor2_1 left hdll_plain's CI library: hd's xor2_1 holds the
+  code path of an arc with side states, and hdll's inv_8 that of hdll's header, netlist
+  and input ramp. make release still judges hdll's xor2_1.
+
 ``make release`` judges all six cells in both libraries with configurations that
 ``bin/etchar config`` writes for the corners it builds (doc/release.rst).
 
@@ -314,10 +327,10 @@ Targets
        time a point, of at most 1.10
      - 1.09, 1.09 and 1.10 in the same three runs, 1.11 in the one before
      - not with a margin
-   * - CI within 45 minutes with ``ETCHAR_JOBS=2``
-     - 1,386 s (23.1 minutes), the CI run at f0c2aca; 1,863 s (31.1 minutes) at 851db98;
-       1,525 s (25.4 minutes) at 986b457
-     - yes
+   * - CI within 60 minutes with ``ETCHAR_JOBS=2``, on the landing machine too
+     - 3,913 s there at b9a6838 (2,382 s here); here 2,042 s at b768c07 with the machine
+       shared (above)
+     - no at b9a6838; the sample was cut for it (above)
 
 The two bench figures replace two earlier targets that could not be met as they were
 set. A ratio of 20 on the 12 points with every CPU second counted cannot be reached,

@@ -62,31 +62,6 @@ test steprule-3.5 {a point without its twin, or a key missing from either, fails
         [catch {etchar::steprule::rows inv {d.x {delay_first 1} d.x.fine {delay_first 1}} fine} two] $two
 } -result {1 {inv: point d.x has no settle twin} 1 {inv: point d.x has no slew_first}}
 
-# ONE CELL
-# inv_8 of hd at tt: a truth table and three places twice, in a build and cache of
-# their own, so that every point simulates.
-
-test steprule-4.1 {hd inv_8 at tt holds the bound at its three places, at a fine step and with longer settle parts} -setup {
-    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        etchar-steprule-[pid]]
-    set saved [expr {[info exists ::env(ETCHAR_CACHE)] ? $::env(ETCHAR_CACHE) : ""}]
-    set ::env(ETCHAR_CACHE) [file join $scratch cache]
-} -body {
-    set report [etchar::steprule::check hd_plain tt_025C_1v80 inv_8 [file join $scratch build]]
-    lmap line $report {
-        regexp {: (\d+) values of the build's decks against (a|settle).*worst .*, ([0-9.]+) ps against} \
-            $line -> count kind worst
-        list $count $kind [expr {$worst <= 0.1}]
-    }
-} -cleanup {
-    file delete -force $scratch
-    if {$saved eq ""} {
-        unset ::env(ETCHAR_CACHE)
-    } else {
-        set ::env(ETCHAR_CACHE) $saved
-    }
-} -result {{12 a 1} {12 settle 1}}
-
 if {[info script] eq $::argv0} {
     cleanupTests
 }

@@ -9,7 +9,7 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 
 | command | what it does |
 |---|---|
-| `make` | builds the CI sample from the kit's plain netlists: at tt_025C_1v80 inv_8 and xor2_1 in both libraries, and the three-state buffer ebufn_2 and the flop dfrtp_1 in hd; at the slowest kit corner, ss_n40C_1v28, inv_8 in hd |
+| `make` | builds the CI sample from the kit's plain netlists: at tt_025C_1v80 inv_8, xor2_1, the three-state buffer ebufn_2 and the flop dfrtp_1 in hd and inv_8 in hdll; at the slowest kit corner, ss_n40C_1v28, inv_8 in hd |
 | `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check, the flop's constraint check, the step rule check and `signoff run` on signoff/hd_plain.toml, signoff/hdll_plain.toml and signoff/hd_plain_slow.toml |
 | `make bench` | runs 12 inv_8 delay points one ngspice process a point and through the pool, and prints the two figures of merit (doc/performance.rst holds a run) |
 | `make release` | builds all six release cells (inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2, dfrtp_1) in both libraries at every corner each kit ships (16 for hd, 3 for hdll) with every core, judges them with the own checks and with signoff through configurations that `bin/etchar config` writes under build/release/signoff/, and writes the verdicts and kit medians to doc/release.rst and the error against the kit a corner to doc/kit_error.rst; `SUBSET=method` takes tt_025C_1v80 and each library's slowest and fastest kit corner, and `CORNERS=...`, `CELLS=...` and `VARIANTS=...` narrow it |

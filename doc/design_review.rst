@@ -526,14 +526,15 @@ were built.
      - high
      - The settle part is stretched by the corner's settle_scale (3.16 there), as the
        disable window's already was.
-     - decks-3.2; the release at ss_n40C_1v28 (doc/release.rst)
+     - decks-3.2; make release's method subset at b768c07, where inv_8 and a21oi_2 then
+       built at ss_n40C_1v28
    * - 60
      - A three-state output's load index is a total capacitance, but hdll's first index
        at ff_100C_1v95 (3.51 fF) lies below ebufn_2's own Z capacitance there (3.83 fF),
        so no external load can make it, and the error stopped the whole corner.
      - high
      - An index below the output's own capacitance is raised to it.
-     - stage-3.1; the release at hdll ff_100C_1v95
+     - stage-3.1 (hdll ff_100C_1v95 not run again yet)
    * - 61
      - A delay window is sized from the edge, a settle part and the expected output slew
        of the load, so a cell whose delay is long at a small load is cut off: hd mux2_1
@@ -545,7 +546,7 @@ were built.
        The fix planned is a window that runs again four times as long where the output
        has not reached its rail, so that only slow points pay for it; it changes every
        delay deck and needs the method subset run again.
-     - the release at ss_n40C_1v28 (doc/release.rst); signoff/pending
+     - make release's method subset at b768c07 (its rows in signoff/pending)
    * - 62
      - At the slowest corners the kit's 7 by 7 grid needs more than the 16 entries an index
        that refinement may grow to: hd xor2_1's fall_transition missed its own
@@ -555,5 +556,5 @@ were built.
      - high
      - Open: these cells are left out of their corners' libraries and stand in
        signoff/pending with these figures.
-     - the release at ss_n40C_1v28 (doc/release.rst); signoff/pending
+     - make release's method subset at b768c07 (its rows in signoff/pending)
 

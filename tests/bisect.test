@@ -59,7 +59,7 @@ test bisect-2.3 {a value that is not a number fails} -body {
 
 test bisect-2.4 {a row of the wrong length fails} -body {
     etchar::bisect::compare {{"setup fall" 18e-12 19e-12} {"hold rise" 23e-12}}
-} -returnCodes error -match glob -result {a comparison row needs a label, a table value and a bisected value*}
+} -returnCodes error -match glob -result {a comparison row needs a label and two values*}
 
 test bisect-2.5 {no rows fail} -body {
     etchar::bisect::compare {}

@@ -64,7 +64,7 @@ proc ::etchar::bisect::compare {rows {limit ""}} {
     set misses {}
     foreach row $rows {
         if {[llength $row] != 3} {
-            error "a comparison row needs a label, a table value and a bisected value, not '$row'"
+            error "a comparison row needs a label and two values, not '$row'"
         }
         lassign $row label table bisected
         foreach value [list $table $bisected] {

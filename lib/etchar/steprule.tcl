@@ -2,6 +2,7 @@ package require etchar::stage 0.1
 package require etchar::sequential 0.1
 package require etchar::cells 0.1
 package require etchar::pool 0.1
+package require etchar::bisect 0.1
 package provide etchar::steprule 0.1
 
 # The own check of the step rule and the settle windows: delays and transitions of the
@@ -153,37 +154,20 @@ proc ::etchar::steprule::rows {circuit results twin} {
     return $rows
 }
 
-# rows: {label step fine}. Returns {worst_label worst_error misses}, a miss being a row
-# whose two values differ by more than the bound. ngspice prints six digits, so two
-# values of 10 ns and more that differ by one printed unit differ by 0.1 ps plus a
-# rounding error of the doubles, which the comparison in attoseconds leaves out. An
-# empty or non-numeric value fails.
+# rows: {label build twin}. Returns {worst_label worst_error misses}, a miss being a
+# row whose two values differ by more than the bound, with its error. ngspice prints six
+# digits, so two values of 10 ns and more that differ by one printed unit differ by
+# 0.1 ps plus a rounding error of the doubles, which half an attosecond on the bound
+# leaves out. The comparison is the bisection check's; an empty or non-numeric value
+# fails.
 proc ::etchar::steprule::compare {rows} {
     variable bound
-    if {![llength $rows]} {
-        error "no points to compare"
-    }
-    set worst ""
-    set worst_error -1.0
+    lassign [::etchar::bisect::compare $rows [expr {$bound + 0.5e-18}]] worst worst_error labels
     set misses {}
-    set limit [expr {round($bound * 1e18)}]
     foreach row $rows {
-        if {[llength $row] != 3} {
-            error "a comparison row needs a label and two values, not '$row'"
-        }
-        lassign $row label step fine
-        foreach value [list $step $fine] {
-            if {![string is double -strict $value]} {
-                error "$label: '$value' is not a number"
-            }
-        }
-        set error [expr {abs($step - $fine)}]
-        if {$error > $worst_error} {
-            set worst $label
-            set worst_error $error
-        }
-        if {round($error * 1e18) > $limit} {
-            lappend misses [format "%s %.3f ps" $label [expr {$error * 1e12}]]
+        lassign $row label build twin
+        if {$label in $labels} {
+            lappend misses [format "%s %.3f ps" $label [expr {abs($build - $twin) * 1e12}]]
         }
     }
     list $worst $worst_error $misses

@@ -305,6 +305,60 @@ sample stays within 90 core-minutes (45 minutes on two workers).
 ``make release`` judges all six cells in both libraries with configurations that
 ``bin/etchar config`` writes for the corners it builds (doc/release.rst).
 
+Kit corners
+-----------
+
+``make release SUBSET=method`` (tt_025C_1v80 and each library's slowest and fastest kit
+corner) ran on 2026-12-20 with ETCHAR_JOBS=3 a corner, two or three corners at once on
+the eight-core machine, while CI runs shared it. Its ngspice figures, each a corner and
+library of one ``bin/etchar char`` invocation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and library
+     - commit
+     - transients
+     - ngspice CPU s
+     - note
+   * - hd tt_025C_1v80
+     - 2b9fb17
+     - 5,588
+     - 506.7
+     - a21oi_2 and mux2_1; the other four came from the cache of ``make`` at the same
+       commit (inv_8, xor2_1 and ebufn_2 spent 700.3 CPU s there, and dfrtp_1 came
+       from an earlier run of the same decks)
+   * - hdll tt_025C_1v80
+     - b768c07's code before its commit
+     - 13,507
+     - 2,039.3
+     - all six cells from a fresh cache
+   * - hd ff_n40C_1v95
+     - 2b9fb17
+     - 23,700
+     - 3,774.7
+     - all six; dfrtp_1 failed after three constraint refinement rounds
+   * - hd ss_n40C_1v28
+     - 2b9fb17
+     - 2,769
+     - 1,272.8
+     - the gates only, four of which failed on the unstretched window; run again at
+       b768c07's code and stopped in dfrtp_1's second constraint round, with no figure
+   * - hdll ss_n40C_1v44
+     - b768c07's code before its commit
+     - no figure
+     - no figure
+     - stopped in dfrtp_1's second constraint round (1,278 points)
+   * - hdll ff_100C_1v95
+     - 2b9fb17
+     - 35
+     - 22.0
+     - stopped on ebufn_2's load index below Z's own capacitance, mended since
+
+The slowest corners cost several times tt: dfrtp_1's constraint tables there grew to
+1,481 (hd) and 1,278 (hdll) points in their second refinement round, against 62 at hd
+tt. Only tt_025C_1v80 was judged by signoff in this run (doc/release.rst).
+
 Targets
 -------
 

@@ -34,9 +34,10 @@ and circuit; doc/method.rst describes the pool and the cache. Options go before 
 an unknown or repeated option is refused. `PDK_ROOT` must name the folder that holds
 sky130A and sky130_fd_sc_hdll.
 
-A clean-clone CI run at commit 97aab78 (ETCHAR_JOBS=2, with a fresh cache and an empty
-HOME) took 1,433 s for `make` and 603 s for `make check`, 2,038 s and 64.7 CPU minutes
-in all.
+A clean-clone CI run at commit b768c07 (ETCHAR_JOBS=2, with a fresh cache and an empty
+HOME, and six other ngspice workers sharing the eight-core machine) took 1,315 s for
+`make -j2` and 724 s for `make check`, 2,042 s and 68.0 CPU minutes in all; xor2_1 has
+left hdll_plain's CI library since (doc/performance.rst, The CI sample).
 
 ## Variants
 

@@ -122,23 +122,8 @@ proc ::etchar::decks::edge_length {facts transition} {
     lindex [edge $facts $transition] end-1
 }
 
-# A PWL that rises at start and falls at middle, both with the driver waveform, or
-# falls first and rises again when inverted.
-proc ::etchar::decks::pulse {facts transition vdd start middle {inverted 0}} {
-    set shape [edge $facts $transition]
-    set points [list 0 [expr {$inverted ? $vdd : 0}]]
-    foreach {time share} $shape {
-        set level [expr {$inverted ? 1.0 - $share : $share}]
-        lappend points [Time [expr {$start + $time}]] [format %.6g [expr {$level * $vdd}]]
-    }
-    foreach {time share} $shape {
-        set level [expr {$inverted ? $share : 1.0 - $share}]
-        lappend points [Time [expr {$middle + $time}]] [format %.6g [expr {$level * $vdd}]]
-    }
-    return $points
-}
-
-# Points of a single edge at start: rising, or falling from the supply.
+# Points of a single edge at start with the driver waveform: rising, or falling from the
+# supply.
 proc ::etchar::decks::ramp {facts transition vdd start falling} {
     set points [list 0 [expr {$falling ? $vdd : 0}]]
     foreach {time share} [edge $facts $transition] {
@@ -146,6 +131,13 @@ proc ::etchar::decks::ramp {facts transition vdd start falling} {
         lappend points [Time [expr {$start + $time}]] [format %.6g [expr {$level * $vdd}]]
     }
     return $points
+}
+
+# A PWL that rises at start and falls at middle, or falls first and rises again when
+# inverted: two ramps.
+proc ::etchar::decks::pulse {facts transition vdd start middle {inverted 0}} {
+    concat [ramp $facts $transition $vdd $start $inverted] \
+        [lrange [ramp $facts $transition $vdd $middle [expr {!$inverted}]] 2 end]
 }
 
 # DECK FRAME
@@ -461,10 +453,9 @@ proc ::etchar::decks::capacitance_keys {} {
     list charge_rise charge_fall level_start level_middle level_stop
 }
 
-# One delay point: the pin rises then falls under a fixed side state; sense says which
-# way the output goes on the rising input.
-# A delay point: the input rises in one transient and falls in a second, each from the
-# operating point at its level before the edge, over one window each.
+# One delay point under a fixed side state: the input rises in one transient and falls
+# in a second, each from the operating point at its level before the edge, over one
+# window each; sense says which way the output goes on the rising input.
 proc ::etchar::decks::delay_point {context id pin vector sense transition load output} {
     variable tail
     lassign [Times $context $transition $load] start middle stop

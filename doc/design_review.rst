@@ -9,8 +9,8 @@ breaks. Rows 25 to 28 are the findings of the plan's design review, section "Rev
 the pool change", on loading the models once a worker and circuit. Rows 29 to 35 came
 up while ebufn_2 was built, rows 36 to 43 from a review of the landed a21oi_2, mux2_1
 and ebufn_2, rows 44 to 51 while dfrtp_1 was built, rows 52 to 55 while its cost was
-cut after CI ran past 60 minutes, and rows 56 on while the kit's slow and fast corners
-were built.
+cut after CI ran past 60 minutes, rows 56 to 62 while the kit's slow and fast corners
+were built, and rows 63 on while the constraint tables were placed from their own shape.
 
 .. list-table::
    :header-rows: 1
@@ -558,3 +558,39 @@ were built.
        signoff/pending with these figures.
      - make release's method subset at b768c07 (its rows in signoff/pending)
 
+   * - 63
+     - Constraint refinement halved both axes of every grid cell whose middle missed by
+       more than 1.6 ps, so hd dfrtp_1's tables grew to 1,481 points in their second
+       round at ss_n40C_1v28 (hdll 1,278 at ss_n40C_1v44) and both runs were stopped.
+       A review run found the search repeatable to about 0.1 ps and the shape real, and
+       a middle test alone blind to a bend on a grid line (hd setup of rising data at
+       ss_n40C_1v28: 2.9 ps off at 160 ps clock edges, 0.03 ps off at the cell's
+       middle).
+     - high
+     - Each table is placed from its own second differences, per axis, in one round
+       (each interval's estimate h^2 f''/8 at most 0.8 ps), on an index of its own.
+       Every grid line's interval midpoint is tested as well as every cell's middle, and
+       a miss splits only the axis that explains it. Limits stay counts: 16 transitions
+       an axis and three rounds of splits.
+     - constraint-1.1 to 6.7 (the bend caught by its grid-line test alone is
+       constraint-6.5), liberty-6.8 to 6.10; ``etchar constraints`` at tt in CI
+   * - 64
+     - A cell's miss split both axes wherever both estimates had the miss's sign. hdll
+       dfrtp_1's recovery at tt, placed on 15 by 9 transitions, missed two cells'
+       middles on one release edge interval (table -105.0 ps, the flop works at
+       -106.6 ps), where the release axis estimated 0.74 ps and the clock axis 0.48 ps,
+       so splitting both took the clock axis to 17 and failed the cell.
+     - high
+     - Where both axes have the miss's sign, the larger estimate explains it and only
+       that axis splits; both split only where neither has the sign or they are equal.
+       The table then passed after one round (12 by 13 and 15 by 10 transitions among
+       its tables).
+     - constraint-6.3, 6.4; the hdll tt run in doc/performance.rst
+   * - 65
+     - Point names joined their numbers with dots, so 10.5 ps into 2 fF and 10 ps into
+       5.2 fF were both ``d.A.0.10.5.2``. A second point of one name is taken as the
+       first and never simulated. Placed constraint transitions lie on a 10 fs grid, so
+       names of this form could meet.
+     - medium
+     - The numbers of a name are joined by an underscore.
+     - reduce-2.6, constraint-4.4

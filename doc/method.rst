@@ -330,26 +330,55 @@ loop of ngspice (decks/search.sp):
   446.6 ps with the coarse step throughout, 447.1 ps with the fine one). A RESET_B
   pulse runs at the fine step throughout.
 
-The constraint tables start from the kit's 3 by 3 grid, whose nine points seed ten
-transitions an axis spaced evenly in their square root. hd's tables bend most at fast
-edges: six points spaced evenly in the logarithm left 12 ps in the widest interval at
-the top, and the kit's three 10 ps. Every cell whose curvature (from the second
-differences of its grid lines) predicts an interpolation error above a quarter of the
-floor has its middle tested (decks/middle.sp): the far end for the reference delay
-(not for removal), then the table's value there plus 1.6 ps, which must work, and less
-1.6 ps, which must not, at the search's fine step. Where either does the other, the
-axis whose curvature makes the miss (or both) gains the middle. A test takes three
-transients where a search of the middle took some nine. The far end is each test's
+Constraint tables
+~~~~~~~~~~~~~~~~~
+
+Each setup, hold, recovery and removal table has an index of its own, placed from its
+own shape (lib/etchar/constraint.tcl):
+
+* **First grid.** Transitions from the first to the last value of the kit's index,
+  spaced evenly in their logarithm with neighbours at most three times apart: 10, 27.2,
+  74.2, 202, 551 and 1500 ps at tt_025C_1v80, and seven transitions up to 5 ns at
+  ss_n40C_1v28. The tables bend at fast edges, where the first grid must be dense
+  enough for its second differences to be trusted (a review run at hd ss_n40C_1v28
+  found the shape between about 10 and 700 ps of edge). A grid even in the square root of the transition leaves one interval
+  from 10 to 277 ps at ss_n40C_1v28. A larger first grid only costs, because every one
+  of its points stays in the table and is tested. Its ends and middle on each axis are
+  searched without a guess, and the rest are guessed from them.
+* **Placement.** Each grid line's second differences give each interval's bilinear
+  error h^2 f''/8, with f'' the mean of the second differences at the interval's two
+  ends (the one that exists at an end interval). An axis takes the largest magnitude
+  over the other axis's lines. An interval whose estimate E exceeds 0.8 ps is split
+  evenly into ceil(sqrt(E / 0.8 ps)) parts, in one round. Where that would give an axis
+  more than 16 transitions, the parts go one at a time to the interval whose estimate
+  is then largest, and the tests decide.
+* **Acceptance.** The table is tested at every cell's middle and at the middle of every
+  grid line's interval (decks/middle.sp): the far end for the reference delay (not for
+  removal), then the table's value there plus 1.6 ps, which must work, and less 1.6 ps,
+  which must not, at the search's fine step. A grid line's test is needed because a bend
+  along one axis whose sign changes along the other leaves the cell's middle on the
+  table while a grid line is off (a review run found hd's setup of rising data at
+  ss_n40C_1v28 2.9 ps off at 160 ps clock edges and 0.03 ps off at that cell's middle). A line's miss splits its own
+  interval. A middle's miss splits the axis whose signed estimate there has the miss's
+  sign, and both where neither or both do.
+* **Limits.** At most three rounds of splits and 16 transitions an axis. A table that
+  still misses fails the cell, which then stays out of that corner's library, and the
+  message names the test, the table's value and what the flop did.
+
+A test's id names the value it tests, because a grid line added at a cell's middle puts
+its own test where the cell's was, against another value. The far end is each test's
 own: a reference shared along a row of the grid, taken at a fast constrained edge,
 moved hd's recovery at 22 ps clock and 1.38 ns release edges by 2.5 ps, because the
 reference itself moves with the release edge (167.22 ps after a 10 ps release, 167.02
-ps after a 1.38 ns one, the same at a 0.1 ps step). A pulse width's middles are
-searched, since its table takes the larger of two data levels. A pulse
-width table that changes within an interval from a width of its own to the edge
-limited width is split where the two meet, so that both parts are smooth, and in its
-middle, since the table that misses may be the group's other one. At most
-five rounds and 24 points an axis (hd setup at ff_n40C_1v95 missed after three); a table
-that still misses fails the cell.
+ps after a 1.38 ns one, the same at a 0.1 ps step).
+
+Pulse widths keep one index a group, because the table takes the larger of two data
+(or clock) levels: ten transitions spaced evenly in their square root, seeded by a search
+at each of the kit's, and each interval's middle searched. A pulse width table that
+changes within an interval from a width of its own to the edge-limited width is split
+where the two meet, so that both parts are smooth, and in its middle, since the table
+that misses may be the group's other one. At most five rounds and 24 points (hd's CLK
+high pulse at tt takes 17, most of them about its kink).
 
 The own check, ``etchar constraints``, compares every constraint table at four points
 off the grid (one in the last interval of both axes) with plain bisection in its own

@@ -444,6 +444,55 @@ test liberty-6.7 {Yosys reads the flop without a warning} -body {
         [regexp -line {^Imported 1 cell types from liberty file\.$} $output]
 } -result {0 1}
 
+# The setup group of the made-up dfrtp with its fall table on a 2 by 3 grid of its own.
+proc liberty_own_indices {} {
+    set cell [liberty_flop test_dfrtp]
+    set pins [dict get $cell pins]
+    set data [lindex $pins 1]
+    set timing [dict get $data timing]
+    set setup [lindex $timing 0]
+    dict set setup indices fall_constraint {{0.02 1.2} {0.03 0.3 0.9}}
+    dict set setup tables fall_constraint {{0.131 0.152 0.161} {0.215 0.236 0.248}}
+    dict set data timing [lreplace $timing 0 0 $setup]
+    dict set cell pins [lreplace $pins 1 1 $data]
+    return $cell
+}
+
+test liberty-6.8 {a constraint table with indices of its own writes them and its own template, and reads back} -body {
+    set cell [liberty_own_indices]
+    set path [liberty_flop_write flop_own $cell]
+    set read {}
+    foreach timing [etchar::header::cell_timing $path test_dfrtp] {
+        if {[dict get $timing timing_type] eq "setup_rising"} {
+            set read [dict get $timing tables]
+        }
+    }
+    list [etchar::liberty::templates $cell] \
+        [dict get $read rise_constraint index_1] [dict get $read rise_constraint index_2] \
+        [dict get $read fall_constraint index_1] [dict get $read fall_constraint index_2] \
+        [dict get $read fall_constraint values]
+} -result {{etchar_constraint_2x3 etchar_constraint_3x2 etchar_delay_2x2 etchar_pulse_3} {0.02 0.4 1.2} {0.03 0.9} {0.02 1.2} {0.03 0.3 0.9} {{0.131 0.152 0.161} {0.215 0.236 0.248}}}
+
+test liberty-6.9 {a table of its own indices that does not fit them is refused} -body {
+    set cell [liberty_own_indices]
+    set setup [lindex [dict get [lindex [dict get $cell pins] 1] timing] 0]
+    dict set setup tables fall_constraint {{0.131 0.152} {0.215 0.236}}
+    etchar::liberty::Constraint $setup
+} -returnCodes error -result {setup_rising from CLK: fall_constraint is not 2 rows of 3 values}
+
+test liberty-6.10 {OpenSTA reads a constraint table with indices of its own without a warning} -body {
+    if {[auto_execok sta] eq ""} {
+        error "OpenSTA's sta is not on PATH"
+    }
+    set path [liberty_flop_write flop_own_sta [liberty_own_indices]]
+    set script [file join $::liberty_scratch flop_own_sta.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty [list $path]\nreport_lib_cell etchar_test__tt_025C_1v80/test_dfrtp"
+    close $channel
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    list [regexp -nocase -all -line {^.*(warning|error).*$} $output] [regexp -line {^ +setup$} $output]
+} -result {0 1}
+
 # SLOWEST SIDE STATE OF A FLOP
 # The clear arc of Q under D and !D, cell_fall only, beside its default group.
 

@@ -125,11 +125,16 @@ test reduce-2.4 {a missing point or a slew of zero fails} -body {
     list [catch {etchar::reduce::state_tables {} A $states {10e-12} {1e-15} 1.0 1.8} message] $message \
         [catch {etchar::reduce::state_tables [dict create $id $zero] A $states {10e-12} {1e-15} 1.0 1.8} message] \
         [string match "*fall slew 0.0 is not positive*" $message]
-} -result {1 {point d.A.0.10.1 has no result} 1 1}
+} -result {1 {point d.A.0.10_1 has no result} 1 1}
 
 test reduce-2.5 {point names keep their value when the grid gains points} -body {
     list [etchar::reduce::delay_id A 1 1.224745e-10 2.27538e-14] [etchar::reduce::delay_id B 0 1.5e-9 1.03547e-12]
-} -result {d.A.1.122.475.22.7538 d.B.0.1500.1035.47}
+} -result {d.A.1.122.475_22.7538 d.B.0.1500_1035.47}
+
+test reduce-2.6 {10.5 ps into 2 fF and 10 ps into 5.2 fF have names of their own} -body {
+    list [etchar::reduce::delay_id A 0 10.5e-12 2e-15] [etchar::reduce::delay_id A 0 10e-12 5.2e-15] \
+        [etchar::reduce::enable_id A 0 10.5e-12 2e-15] [etchar::reduce::enable_id A 0 10e-12 5.2e-15]
+} -result {d.A.0.10.5_2 d.A.0.10_5.2 e.A.0.10.5_2 e.A.0.10_5.2}
 
 # GRID REFINEMENT
 
@@ -295,14 +300,14 @@ test reduce-6.2 {a missing point or a missing key fails, naming the point} -body
     list [catch {etchar::reduce::three_state_tables {} TE_B {{side {A 1} driven 1 enabling 0}} \
             {10e-12} {1e-15} 1.0 1.8} message] $message \
         [catch {etchar::reduce::three_state_tables \
-            [dict create e.TE_B.0.10.1 [dict remove [reduce_enable_point 11 15 71] current_driven]] \
+            [dict create e.TE_B.0.10_1 [dict remove [reduce_enable_point 11 15 71] current_driven]] \
             TE_B {{side {A 1} driven 1 enabling 0}} {10e-12} {1e-15} 1.0 1.8} message] $message
-} -result {1 {point e.TE_B.0.10.1 has no result} 1 {point e.TE_B.0.10.1 has no current_driven}}
+} -result {1 {point e.TE_B.0.10_1 has no result} 1 {point e.TE_B.0.10_1 has no current_driven}}
 
 test reduce-6.3 {the output starts within 2% of the supply of the other rail, for either driven level} -body {
     list [catch {reduce_enable_one {level_start 0.0359}}] \
         [catch {reduce_enable_one {level_start 0.0361}} message] \
-        [string match "point e.TE_B.0.10.1 before the enabling edge: output at 0.0361 V, not within 2% of the low rail" $message] \
+        [string match "point e.TE_B.0.10_1 before the enabling edge: output at 0.0361 V, not within 2% of the low rail" $message] \
         [catch {reduce_enable_one {level_start 1.7641} 0}] \
         [catch {reduce_enable_one {level_start 1.7639} 0} message] \
         [string match "*before the enabling edge*not within 2% of the high rail" $message]
@@ -316,7 +321,7 @@ test reduce-6.4 {the held output lies within 1% of the supply of a tenth of the 
         [catch {reduce_enable_one {level_held 0.1979} 0}] \
         [catch {reduce_enable_one {level_held 0.1981} 0}] \
         [catch {reduce_enable_one {level_held 0.1619} 0}]
-} -result {0 0 1 {point e.TE_B.0.10.1: the output is held at 1.6381 V, not at 1.62 V} 0 1 1}
+} -result {0 0 1 {point e.TE_B.0.10_1: the output is held at 1.6381 V, not at 1.62 V} 0 1 1}
 
 test reduce-6.5 {the driven current must flow into a held-high output and out of a held-low one} -body {
     list [catch {reduce_enable_one {current_driven 1e-9 current_stop 0.0}}] \
@@ -324,7 +329,7 @@ test reduce-6.5 {the driven current must flow into a held-high output and out of
         [catch {reduce_enable_one {current_driven 0.0}}] \
         [catch {reduce_enable_one {current_driven -1e-9 current_stop 0.0} 0}] \
         [catch {reduce_enable_one {current_driven 100e-6} 0} message] $message
-} -result {0 1 {point e.TE_B.0.10.1: the driver gives -40e-6 A against the held output, not a current into it} 1 0 1 {point e.TE_B.0.10.1: the driver gives 100e-6 A against the held output, not a current out of it}}
+} -result {0 1 {point e.TE_B.0.10_1: the driver gives -40e-6 A against the held output, not a current into it} 1 0 1 {point e.TE_B.0.10_1: the driver gives 100e-6 A against the held output, not a current out of it}}
 
 # 40 uA driven: at the end a current of either sign up to 0.4 uA passes, and just past it fails.
 test reduce-6.6 {a driver must have let go to a hundredth of its current by the end} -body {
@@ -332,12 +337,12 @@ test reduce-6.6 {a driver must have let go to a hundredth of its current by the 
         [catch {reduce_enable_one {current_stop -0.399e-6}}] \
         [catch {reduce_enable_one {current_stop 0.401e-6}} message] $message \
         [catch {reduce_enable_one {current_stop -0.401e-6}}]
-} -result {0 0 1 {point e.TE_B.0.10.1: 0.401e-6 A still flows at the end against 40e-6 A driven, so the driver has not let go} 1}
+} -result {0 0 1 {point e.TE_B.0.10_1: 0.401e-6 A still flows at the end against 40e-6 A driven, so the driver has not let go} 1}
 
 test reduce-6.7 {a zero or negative enable slew fails} -body {
     list [catch {reduce_enable_one {enable_slew 0.0}} message] $message \
         [catch {reduce_enable_one {enable_slew -1e-12}}]
-} -result {1 {point e.TE_B.0.10.1: enable slew 0.0 must be positive} 1}
+} -result {1 {point e.TE_B.0.10_1: enable slew 0.0 must be positive} 1}
 
 test reduce-6.8 {a negative disable delay is kept} -body {
     reduce_ps [dict get [lindex [reduce_enable_one {disable_delay -5e-12}] 0] disable_cell_fall]

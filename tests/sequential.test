@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib etchar]
 package require etchar::reduce
 package require etchar::sequential
+package require etchar::flop
 
 # HELPERS
 
@@ -177,72 +178,6 @@ test sequential-5.3 {no tables fail} -body {
     etchar::sequential::largest {}
 } -returnCodes error -result {no tables to reduce}
 
-# INTERPOLATION
-# Rows 1 2 4, columns 10 20 50, every entry different.
-
-set sequential_table {{1.0 3.0 8.0} {2.0 6.0 7.0} {5.0 9.0 15.0}}
-
-test sequential-6.1 {off the grid in the first interval of both axes} -body {
-    # top 1 + 0.4 * 2 = 1.8, bottom 2 + 0.4 * 4 = 3.6, halfway 2.7
-    format %.6g [etchar::sequential::Interpolate {1 2 4} {10 20 50} $sequential_table 1.5 14]
-} -result 2.7
-
-test sequential-6.2 {in the last interval of both axes} -body {
-    # top 6 + 0.5 * 1 = 6.5, bottom 9 + 0.5 * 6 = 12, halfway 9.25
-    format %.6g [etchar::sequential::Interpolate {1 2 4} {10 20 50} $sequential_table 3 35]
-} -result 9.25
-
-test sequential-6.3 {beyond the last index the last interval extends} -body {
-    # across 1.5: top 6 + 1.5 = 7.5, bottom 9 + 9 = 18; weight 1.5: 7.5 + 15.75
-    format %.6g [etchar::sequential::Interpolate {1 2 4} {10 20 50} $sequential_table 5 65]
-} -result 23.25
-
-test sequential-6.4 {with no columns the interpolation runs along rows} -body {
-    set table {{4.0} {7.0} {13.0}}
-    list [format %.6g [etchar::sequential::Interpolate {1 2 4} {} $table 1.25 ""]] \
-        [format %.6g [etchar::sequential::Interpolate {1 2 4} {} $table 3 ""]]
-} -result {4.75 10}
-
-test sequential-6.5 {an index of one value cannot be interpolated} -body {
-    etchar::sequential::Bracket {40e-12} 30e-12
-} -returnCodes error -result {an index of 1 value(s) cannot be interpolated}
-
-# CURVATURE
-# f(x) = 2.5 x^2 at 1, 3 and 7 has f'' = 5.
-
-test sequential-7.1 {a quadratic bends by a h^2 2 / 8, a line not at all} -body {
-    set a 2.5
-    set width 0.5
-    list [expr {[etchar::sequential::Bend {1 3 7} {2.5 22.5 122.5} $width] == $a * $width * $width * 2 / 8}] \
-        [etchar::sequential::Bend {1 3 7} {3 11 27} $width]
-} -result {1 0.0}
-
-# 2.5 r^2 + c / 10 over rows 1 3 7 and columns 10 20 40
-set sequential_bent {{3.5 4.5 6.5} {23.5 24.5 26.5} {123.5 124.5 126.5}}
-
-test sequential-7.2 {a table quadratic along rows bends along rows only} -body {
-    # 5 * 2^2 / 8 in the first row interval, 5 * 4^2 / 8 in the last
-    list [etchar::sequential::Curvature [dict create rise_constraint $sequential_bent] {1 3 7} {10 20 40} 0 0] \
-        [etchar::sequential::Curvature [dict create rise_constraint $sequential_bent] {1 3 7} {10 20 40} 1 1]
-} -result {{2.5 0.0} {10.0 0.0}}
-
-test sequential-7.3 {the swapped table bends along columns only} -body {
-    set swapped [lmap column {0 1 2} {lmap row $sequential_bent {lindex $row $column}}]
-    list [etchar::sequential::Curvature [dict create fall_constraint $swapped] {10 20 40} {1 3 7} 0 0] \
-        [etchar::sequential::Curvature [dict create fall_constraint $swapped] {10 20 40} {1 3 7} 1 1]
-} -result {{0.0 2.5} {0.0 10.0}}
-
-# GRID SPREAD
-
-test sequential-8.1 {ten transitions evenly spaced in their square root, the ends kept} -body {
-    set spread [etchar::sequential::Spread {1e-12 30e-12 100e-12}]
-    list [lindex $spread 0] [lindex $spread end] [lmap value $spread {sequential_ps $value}]
-} -result {1e-12 100e-12 {1 4 9 16 25 36 49 64 81 100}}
-
-test sequential-8.2 {an empty index stays empty} -body {
-    etchar::sequential::Spread {}
-} -result {}
-
 # SHORTEST PULSE
 # With 50% thresholds both crossings lie halfway, so the pulse is the edge and 0.1 ps.
 
@@ -272,7 +207,7 @@ test sequential-10.1 {a pulse width table takes the larger side at each transiti
     set group {type min_pulse_width two 0 entries {{rise_constraint clock_high {0 1}}}}
     lmap results [list [sequential_pulses {110e-12 140e-12} {125e-12 130e-12}] \
             [sequential_pulses {125e-12 130e-12} {110e-12 140e-12}]] {
-        set tables [etchar::sequential::group_tables [sequential_context] $group {20e-12 150e-12} {} $results]
+        set tables [etchar::flop::PulseTables [sequential_context] $group {20e-12 150e-12} $results]
         lmap row [dict get $tables rise_constraint] {sequential_ps [lindex $row 0]}
     }
 } -result {{125 140} {125 140}}
@@ -295,16 +230,16 @@ test sequential-11.1 {a cleared point gives its delay and derated slew} -body {
 test sequential-11.2 {an output off its rail before the clear fails naming the point} -body {
     etchar::sequential::clear_tables [sequential_cleared level_start 1.62] RESET_B {{CLK 0 D 0}} \
         {40e-12} {2e-15} 0.75 1.8 0
-} -returnCodes error -match glob -result {point r.RESET_B.0.40.2 before the clear: output at 1.62 V*high rail}
+} -returnCodes error -match glob -result {point r.RESET_B.0.40_2 before the clear: output at 1.62 V*high rail}
 
 test sequential-11.3 {a slew that is not positive fails} -body {
     list [catch {etchar::sequential::clear_tables [sequential_cleared slew_first 0.0] RESET_B \
             {{CLK 0 D 0}} {40e-12} {2e-15} 0.75 1.8 0} message] $message \
         [catch {etchar::sequential::clear_tables [sequential_cleared slew_first -3e-12] RESET_B \
             {{CLK 0 D 0}} {40e-12} {2e-15} 0.75 1.8 0}]
-} -result {1 {point r.RESET_B.0.40.2: output fall slew 0.0 is not positive} 1}
+} -result {1 {point r.RESET_B.0.40_2: output fall slew 0.0 is not positive} 1}
 
-# REFERENCES AND MIDDLE TESTS
+# REFERENCES
 
 proc sequential_reference {args} {
     set known [dict merge [dict create value 3.4e-9 fail -3.4e-9 width 6.8e-9 outcome 0 \
@@ -330,49 +265,9 @@ test sequential-12.2 {a missing reference point, a far end that fails, a delay t
     }
 } -match glob -result {{point f.setup.fall.40 has no result} {*fails at the far end*} {*reference delay is 0 s, not positive} {*starts at 0.01 V, not at the high rail} {*reference is '2.3e-10x', not a number}}
 
-test sequential-12.3 {a middle test holds only where the value above works and the one below fails} -body {
-    lmap pair {{1 0} {0 0} {1 1} {0 1}} {
-        lassign $pair above below
-        etchar::sequential::middle_holds m.x [dict create far 1 above $above below $below level_start 0.004] 0 1.8
-    }
-} -result {1 0 0 0}
-
-test sequential-12.4 {a middle test with a missing or garbled result, a far end that fails or a wrong start fails} -body {
-    lmap values {{far 1 above 1 level_start 0.004} {far 1 above 1 below x level_start 0.004}
-            {far 0 above 1 below 0 level_start 0.004} {far 1 above 1 below 0 level_start 1.2}} {
-        catch {etchar::sequential::middle_holds m.x $values 0 1.8} message
-        set message
-    }
-} -match glob -result {{point m.x has no below} {point m.x: below is 'x', not a number} {point m.x: the flop fails at the far end} {*starts at 1.2 V*}}
-
 test sequential-12.5 {search_point refuses an unknown option} -body {
     etchar::sequential::search_point {} {} s.x setup rise 20e-12 20e-12 1e-15 1e-9 -gues 1e-12
 } -returnCodes error -result {search_point takes -template, -guess, -ends, -reference and -steps, not '-gues 1e-12'}
-
-# A 2 by 2 setup table of rising data (corners 60, 64, 70 and 76 ps) and the middle test
-# of its one cell.
-proc sequential_setup_cell {above below} {
-    set results {}
-    foreach related {20e-12 60e-12} row {{60e-12 64e-12} {70e-12 76e-12}} {
-        foreach constrained {20e-12 60e-12} value $row {
-            dict set results [etchar::sequential::search_id setup rise $related $constrained] \
-                [sequential_search value $value fail [expr {$value - 0.05e-12}] level_start 0.004]
-        }
-    }
-    dict set results [etchar::sequential::middle_id setup rise 40e-12 40e-12] \
-        [dict create far 1 above $above below $below level_start 0.004]
-    return $results
-}
-
-test sequential-12.6 {a cell whose middle test holds gains nothing; one that works below or fails above gains its middle on both axes} -body {
-    set group {type setup_rising pin D related CLK two 1 entries {{rise_constraint setup rise}}}
-    lmap pair {{1 0} {0 0} {1 1}} {
-        lassign $pair above below
-        lassign [etchar::sequential::group_misses [sequential_context] $group {20e-12 60e-12} \
-            {20e-12 60e-12} [sequential_setup_cell $above $below] 1.6e-12] rows columns worst
-        list [lmap value $rows {sequential_ps $value}] [lmap value $columns {sequential_ps $value}] $worst
-    }
-} -result {{{} {} {}} {40 40 {setup_rising of D rise_constraint: table 67.5 ps, the flop fails at 69.1 ps}} {40 40 {setup_rising of D rise_constraint: table 67.5 ps, the flop works at 65.9 ps}}}
 
 if {[info script] eq $::argv0} {
     cleanupTests

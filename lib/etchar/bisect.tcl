@@ -1,5 +1,6 @@
 package require etchar::stage 0.1
 package require etchar::sequential 0.1
+package require etchar::constraint 0.1
 package provide etchar::bisect 0.1
 
 namespace eval ::etchar::bisect {
@@ -194,14 +195,14 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
             set values [lmap row [dict get $entry values] {lmap value $row {expr {$value * $scale}}}]
             foreach place [places $index_1 $index_2] {
                 lassign $place related constrained
-                set id [format "b.%s.%s.%.6g.%.6g" $kind $which [expr {$related * 1e12}] \
+                set id [format "b.%s.%s.%.6g_%.6g" $kind $which [expr {$related * 1e12}] \
                     [expr {$constrained * 1e12}]]
                 lappend points [list $id [::etchar::sequential::search_point $context $roles $id \
                     $kind $which $related $constrained $load $bracket -template bisect] \
                     [::etchar::sequential::bisect_keys]]
                 dict set expected $id [list [format "%s %s at %.4g ps, %.4g ps" $type $table \
                     [expr {$related * 1e12}] [expr {$constrained * 1e12}]] \
-                    [::etchar::sequential::Interpolate $index_1 $index_2 $values $related $constrained]]
+                    [::etchar::constraint::Interpolate $index_1 $index_2 $values $related $constrained]]
             }
         }
     }

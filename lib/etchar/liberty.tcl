@@ -155,7 +155,9 @@ proc ::etchar::liberty::templates {cell} {
         }
         foreach group [dict get $pin timing] {
             if {[dict get $pin direction] eq "input"} {
-                lappend names [ConstraintTemplate $group]
+                foreach kind [dict keys [dict get $group tables]] {
+                    lappend names [ConstraintTemplate [Indexed $group $kind]]
+                }
             } elseif {[dict exists $group tables] && [dict size [dict get $group tables]]} {
                 lappend names [template_name [llength [dict get $group index_1]] \
                     [llength [dict get $group index_2]]]
@@ -163,6 +165,17 @@ proc ::etchar::liberty::templates {cell} {
         }
     }
     lsort -unique $names
+}
+
+# A constraint group as one of its tables sees it: with that table's own indices where
+# the group gives them (indices: kind -> {index_1 index_2}).
+proc ::etchar::liberty::Indexed {group kind} {
+    if {[dict exists $group indices $kind]} {
+        lassign [dict get $group indices $kind] index_1 index_2
+        dict set group index_1 $index_1
+        dict set group index_2 $index_2
+    }
+    return $group
 }
 
 proc ::etchar::liberty::ConstraintTemplate {group} {
@@ -187,8 +200,9 @@ proc ::etchar::liberty::ConstraintTemplate {group} {
 # related_pin timing_type (setup_rising, hold_rising, recovery_rising, removal_rising, the
 # _falling forms of these, min_pulse_width), optional related_output_pin and comment,
 # index_1 (related pin transitions), index_2 (constrained pin transitions, absent for a
-# one-dimensional table) and tables (rise_constraint fall_constraint, either or both: one
-# row an index_1 entry, or one plain list where index_2 is absent).
+# one-dimensional table), optional indices (kind -> {index_1 index_2}, a table's own
+# indices in place of the group's) and tables (rise_constraint fall_constraint, either or
+# both: one row an index_1 entry, or one plain list where index_2 is absent).
 proc ::etchar::liberty::cell {cell} {
     set text "  /* [dict get $cell comment] */\n"
     append text "  cell (\"[dict get $cell name]\") \{\n"
@@ -322,8 +336,6 @@ proc ::etchar::liberty::Constraint {group} {
             removal or pulse width group"
     }
     set related [dict get $group related_pin]
-    set index_1 [dict get $group index_1]
-    set template [ConstraintTemplate $group]
     set text "      timing () \{\n"
     if {[dict exists $group comment]} {
         append text "        /* [dict get $group comment] */\n"
@@ -339,10 +351,12 @@ proc ::etchar::liberty::Constraint {group} {
             continue
         }
         set values [dict get $group tables $kind]
-        append text "        $kind (\"$template\") \{\n"
+        set table [Indexed $group $kind]
+        set index_1 [dict get $table index_1]
+        append text "        $kind (\"[ConstraintTemplate $table]\") \{\n"
         append text "          index_1 ([Vector $index_1]);\n"
-        if {[dict exists $group index_2]} {
-            set index_2 [dict get $group index_2]
+        if {[dict exists $table index_2]} {
+            set index_2 [dict get $table index_2]
             set widths [lsort -unique [lmap row $values {llength $row}]]
             if {[llength $values] != [llength $index_1] || $widths ne [llength $index_2]} {
                 error "$type from $related: $kind is not [llength $index_1] rows of\

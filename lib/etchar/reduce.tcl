@@ -75,13 +75,15 @@ proc ::etchar::reduce::state_tables {points pin states transitions loads derate 
 }
 
 # Points are named by their input edge in ps and load in fF, so that a grid that
-# gains points keeps the names of those it had.
+# gains points keeps the names of those it had. The two numbers are joined by an
+# underscore, because with a dot 10.5 ps into 2 fF and 10 ps into 5.2 fF would share a
+# name.
 proc ::etchar::reduce::delay_id {pin state transition load} {
-    format "d.%s.%d.%.6g.%.6g" $pin $state [expr {$transition * 1e12}] [expr {$load * 1e15}]
+    format "d.%s.%d.%.6g_%.6g" $pin $state [expr {$transition * 1e12}] [expr {$load * 1e15}]
 }
 
 proc ::etchar::reduce::enable_id {pin state transition load} {
-    format "e.%s.%d.%.6g.%.6g" $pin $state [expr {$transition * 1e12}] [expr {$load * 1e15}]
+    format "e.%s.%d.%.6g_%.6g" $pin $state [expr {$transition * 1e12}] [expr {$load * 1e15}]
 }
 
 # THREE-STATE TABLES

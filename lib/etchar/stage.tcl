@@ -9,7 +9,7 @@ package require etchar::cache 0.1
 package require etchar::pool 0.1
 package require etchar::reduce 0.1
 package require etchar::liberty 0.1
-package require etchar::sequential 0.1
+package require etchar::flop 0.1
 package provide etchar::stage 0.1
 
 namespace eval ::etchar::stage {
@@ -767,7 +767,7 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build ru
 
     # flops, one circuit each through all of its rounds
     dict for {cell context} $flops {
-        if {[catch {::etchar::sequential::characterise $context $run} liberty_cell]} {
+        if {[catch {::etchar::flop::characterise $context $run} liberty_cell]} {
             lappend failures "$cell: $liberty_cell"
             ::etchar::pool::finish [list [circuit_name $context]]
             continue

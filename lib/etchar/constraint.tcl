@@ -267,18 +267,7 @@ proc ::etchar::constraint::test_id {kind which related constrained value} {
 # floor fails (below it), both where both happen. A far end that fails, a wrong start
 # or a missing or non-numeric result is an error naming the point.
 proc ::etchar::constraint::outcome {id values start vdd} {
-    foreach key [::etchar::sequential::middle_keys] {
-        if {![dict exists $values $key]} {
-            error "point $id has no $key"
-        }
-        if {![string is double -strict [dict get $values $key]]} {
-            error "point $id: $key is '[dict get $values $key]', not a number"
-        }
-    }
-    if {abs([dict get $values level_start] - ($start ? $vdd : 0.0)) > 0.1 * $vdd} {
-        error "point $id: the output starts at [dict get $values level_start] V, not at\
-            the [expr {$start ? "high" : "low"}] rail"
-    }
+    ::etchar::sequential::checked $id $values [::etchar::sequential::middle_keys] $start $vdd
     if {round([dict get $values far]) != 1} {
         error "point $id: the flop fails at the far end"
     }

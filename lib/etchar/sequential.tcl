@@ -741,20 +741,8 @@ proc ::etchar::sequential::reference {context kind which related results} {
         error "point $id has no result"
     }
     set values [dict get $results $id]
-    foreach key {outcome reference level_start} {
-        if {![dict exists $values $key]} {
-            error "point $id has no $key"
-        }
-        if {![string is double -strict [dict get $values $key]]} {
-            error "point $id: $key is '[dict get $values $key]', not a number"
-        }
-    }
-    set start [start_level $context {} $kind $which]
-    set vdd [dict get $context corner vdd]
-    if {abs([dict get $values level_start] - ($start ? $vdd : 0.0)) > 0.1 * $vdd} {
-        error "point $id: the output starts at [dict get $values level_start] V, not at\
-            the [expr {$start ? "high" : "low"}] rail"
-    }
+    checked $id $values {outcome reference level_start} [start_level $context {} $kind $which] \
+        [dict get $context corner vdd]
     if {[format %.0f [dict get $values outcome]] == 3} {
         error "point $id: the flop fails at the far end ([dict get $values value] s)"
     }
@@ -887,11 +875,10 @@ proc ::etchar::sequential::largest {tables} {
     return $result
 }
 
-# The value of one finished search in seconds. A pulse whose shortest full-swing width
-# already works is limited by its edges and takes that width.
-proc ::etchar::sequential::search_value {id values start vdd pulse} {
-    variable tolerance
-    foreach key [search_keys] {
+# Fails naming the point where a result lacks one of keys, holds one that is not a
+# number, or starts its output more than 10% of the supply off the expected rail.
+proc ::etchar::sequential::checked {id values keys start vdd} {
+    foreach key $keys {
         if {![dict exists $values $key]} {
             error "point $id has no $key"
         }
@@ -903,6 +890,13 @@ proc ::etchar::sequential::search_value {id values start vdd pulse} {
         error "point $id: the output starts at [dict get $values level_start] V, not at\
             the [expr {$start ? "high" : "low"}] rail"
     }
+}
+
+# The value of one finished search in seconds. A pulse whose shortest full-swing width
+# already works is limited by its edges and takes that width.
+proc ::etchar::sequential::search_value {id values start vdd pulse} {
+    variable tolerance
+    checked $id $values [search_keys] $start $vdd
     switch -- [format %.0f [dict get $values outcome]] {
         1 {
             # the width is echoed to six digits

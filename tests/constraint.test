@@ -142,6 +142,27 @@ test constraint-3.4 {curvature along one axis splits that axis only, in both ord
     list [lmap axis $one {constraint_ps $axis}] [lmap axis $other {constraint_ps $axis}]
 } -result {{{0 50 100 150 200 250 300} {0 100 200 300}} {{0 100 200 300} {0 50 100 150 200 250 300}}}
 
+# A parabola along related whose two 1 ns intervals each estimate E ps, and a line
+# along constrained. At the entry limit of 16 they take 8 and 7 parts, so E / 49 is left.
+proc constraint_steep {estimate} {
+    set index {0 1000e-12 2000e-12}
+    set a [expr {4.0 * $estimate / 1e6}]
+    list $index [lmap r {0 1000 2000} {lmap c {0 1000 2000} {expr {($a * $r * $r + 0.1 * $c) * 1e-12}}}]
+}
+
+test constraint-3.5 {a table that would still estimate just past 1.6 ps at the entry limit is refused, just under it is placed} -body {
+    lassign [constraint_steep [expr {1.61 * 49}]] index past
+    lassign [constraint_steep [expr {1.59 * 49}]] index under
+    list [etchar::constraint::unplaceable "setup_rising of D rise_constraint" $index $index $past] \
+        [etchar::constraint::unplaceable "setup_rising of D rise_constraint" $index $index $under] \
+        [llength [lindex [etchar::constraint::place $index $index $under] 0]]
+} -result {{setup_rising of D rise_constraint needs 21 related transitions for 0.8 ps an interval, and with 16 one interval still estimates 1.61 ps, past the 1.6 ps its tests allow} {} 16}
+
+test constraint-3.6 {the estimate left after splitting is the largest over the intervals, in either order} -body {
+    list [format %.3g [etchar::constraint::left {4.0 9.0} {2 2}]] [format %.3g [etchar::constraint::left {9.0 4.0} {2 2}]] \
+        [etchar::constraint::wanted {0.8e-12 0.81e-12}]
+} -result {2.25 2.25 {1 2}}
+
 # ACCEPTANCE TESTS
 
 test constraint-4.1 {a 2 by 3 table is tested at two cell middles, three related and four constrained midpoints} -body {

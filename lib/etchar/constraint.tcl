@@ -155,11 +155,8 @@ proc ::etchar::constraint::worst {estimates} {
 # entry limit, parts go one at a time to the interval whose estimate is then the
 # largest, so that the acceptance tests judge the best index the limit allows.
 proc ::etchar::constraint::parts {worst} {
-    variable target
     variable largest
-    set wanted [lmap estimate $worst {
-        expr {$estimate > $target ? int(ceil(sqrt($estimate / $target) - 1e-9)) : 1}
-    }]
+    set wanted [wanted $worst]
     if {[::tcl::mathop::+ 1 {*}$wanted] <= $largest} {
         return $wanted
     }
@@ -189,6 +186,45 @@ proc ::etchar::constraint::parts {worst} {
         incr left -1
     }
     return $given
+}
+
+# The parts each interval needs to bring its estimate to the target.
+proc ::etchar::constraint::wanted {worst} {
+    variable target
+    lmap estimate $worst {
+        expr {$estimate > $target ? int(ceil(sqrt($estimate / $target) - 1e-9)) : 1}
+    }
+}
+
+# The largest estimate left once each interval is split into its parts.
+proc ::etchar::constraint::left {worst parts} {
+    set result 0.0
+    foreach estimate $worst count $parts {
+        set result [expr {max($result, $estimate / ($count * $count))}]
+    }
+    return $result
+}
+
+# Why a table cannot be placed within the entry limit, or empty where it can: an axis
+# that would still estimate more than the floor at the limit. Its grid-line tests would
+# miss there, so the table is refused before they run (at hd ss_n40C_1v28 the searches
+# and tests of a table that cannot pass cost about an hour of CPU each).
+proc ::etchar::constraint::unplaceable {name related constrained table} {
+    variable floor
+    variable largest
+    set reasons {}
+    foreach axis {related constrained} {
+        set worst [worst [estimates $related $constrained $table $axis]]
+        set parts [parts $worst]
+        set remaining [left $worst $parts]
+        if {$remaining > $floor} {
+            lappend reasons [format "%s needs %d %s transitions for %.2g ps an interval, and\
+                with %d one interval still estimates %.3g ps, past the %.2g ps its tests allow" \
+                $name [::tcl::mathop::+ 1 {*}[wanted $worst]] $axis [expr {$::etchar::constraint::target * 1e12}] \
+                $largest [expr {$remaining * 1e12}] [expr {$floor * 1e12}]]
+        }
+    }
+    join $reasons "; "
 }
 
 # An index with each interval split evenly into its parts.

@@ -319,12 +319,18 @@ proc ::etchar::flop::constraints {context roles run have_name origins_name load 
     }
     set have [dict merge $have [Run $context $points $run "constraint grid" origins]]
 
-    # placement from each table's own shape
+    # placement from each table's own shape; every table that cannot be placed within the
+    # entry limit is named before the cell fails
     set points {}
     set placed {}
+    set failures {}
     foreach sheet $sheets {
         dict with sheet {
             set known [Traced {SideTable $context $kind $which $related $constrained $have} $origins]
+            set reason [::etchar::constraint::unplaceable $name $related $constrained $known]
+            if {$reason ne ""} {
+                lappend failures $reason
+            }
             lassign [::etchar::constraint::place $related $constrained $known] rows columns
             lappend points {*}[Searches $context $roles $kind $which $rows $columns $load $bracket \
                 $have seen [list $related $constrained $known]]
@@ -332,6 +338,10 @@ proc ::etchar::flop::constraints {context roles run have_name origins_name load 
             set constrained $columns
         }
         lappend placed $sheet
+    }
+    if {[llength $failures]} {
+        error "the constraint tables cannot be placed within $largest transitions an axis:\
+            [join $failures "; "]"
     }
     set sheets $placed
     set have [dict merge $have [Run $context $points $run "constraint placement" origins]]
@@ -366,6 +376,7 @@ proc ::etchar::flop::constraints {context roles run have_name origins_name load 
 
         set points {}
         set still {}
+        set failures {}
         foreach index $open {
             set sheet [lindex $sheets $index]
             lassign [dict get $tests $index] values places ids
@@ -385,9 +396,10 @@ proc ::etchar::flop::constraints {context roles run have_name origins_name load 
                 set rows [::etchar::stage::Insert $related $more_rows]
                 set columns [::etchar::stage::Insert $constrained $more_columns]
                 if {$round == $rounds || [llength $rows] > $largest || [llength $columns] > $largest} {
-                    error "the constraint table misses the flop between grid points after\
-                        $round refinement round(s), on [llength $related] by [llength $constrained]\
-                        transitions: $worst"
+                    lappend failures "$worst ([llength [lsearch -all -exact $outcomes holds]] of\
+                        [llength $outcomes] tests hold on [llength $related] by [llength $constrained]\
+                        transitions)"
+                    continue
                 }
                 lappend points {*}[Searches $context $roles $kind $which $rows $columns $load \
                     $bracket $have seen [list $related $constrained $values]]
@@ -396,6 +408,10 @@ proc ::etchar::flop::constraints {context roles run have_name origins_name load 
             }
             lset sheets $index $sheet
             lappend still $index
+        }
+        if {[llength $failures]} {
+            error "the constraint tables miss the flop between grid points after $round\
+                refinement round(s): [join $failures "; "]"
         }
         set open $still
         if {[llength $points]} {

@@ -21,7 +21,11 @@ namespace eval ::etchar::sequential {
     variable degrade 1.1        ;# a capture is late past this multiple of its far delay
     variable rail_share 0.1     ;# removal: the output stays this share of the supply off its reset rail
     variable tolerance 0.1e-12  ;# a search ends with its bracket this narrow
-    variable search_steps 20    ;# search steps after the two ends
+    # Search steps after the two ends. A seed of hdll's setup at ss_n40C_1v44 (5 ns
+    # clock and 224 ps data edges), searched over its whole bracket of 23.5 ns, crept
+    # along a flat part of the delay curve (1.77 to 1.86 ns in its last ten steps against
+    # a bound of 1.85 ns) and had 0.72 ps left after 20.
+    variable search_steps 30
     # A search runs its points with the coarse maximum step until one lies near the
     # bound; that one runs again with the fine step, as does every point after it.
     variable coarse_step 10e-12

@@ -312,7 +312,9 @@ loop of ngspice (decks/search.sp):
   the point ("not bracketed"), except a pulse width limited by its edges as above.
 * Then a false position search with the Illinois rule where both bracket ends have a
   delay (or, for removal, a level between the rails), and bisection elsewhere, until
-  the bracket is 0.1 ps wide, in at most 20 steps. The value is the bracket's working
+  the bracket is 0.1 ps wide, in at most 30 steps after the ends (a seed of hdll's setup
+  at ss_n40C_1v44, searched over its whole 23.5 ns bracket, crept along a flat part of
+  the delay curve and had 0.72 ps left after 20). The value is the bracket's working
   end.
 * A search without a guess (the seeds below) runs the near end second. A search whose
   table neighbours are known tries their interpolation after the far end and probes
@@ -351,7 +353,9 @@ own shape (lib/etchar/constraint.tcl):
   over the other axis's lines. An interval whose estimate E exceeds 0.8 ps is split
   evenly into ceil(sqrt(E / 0.8 ps)) parts, in one round. Where that would give an axis
   more than 16 transitions, the parts go one at a time to the interval whose estimate
-  is then largest, and the tests decide.
+  is then largest, and the tests decide. A table that would then still estimate more
+  than 1.6 ps on an axis would miss its tests there, and the cell fails before its
+  placed points are searched, naming every such table with the transitions it needs.
 * **Acceptance.** The table is tested at every cell's middle and at the middle of every
   grid line's interval (decks/middle.sp): the far end for the reference delay (not for
   removal), then the table's value there plus 1.6 ps, which must work, and less 1.6 ps,
@@ -360,10 +364,14 @@ own shape (lib/etchar/constraint.tcl):
   table while a grid line is off (a review run found hd's setup of rising data at
   ss_n40C_1v28 2.9 ps off at 160 ps clock edges and 0.03 ps off at that cell's middle). A line's miss splits its own
   interval. A middle's miss splits the axis whose signed estimate there has the miss's
-  sign, and both where neither or both do.
+  sign, the larger where both have it, and both where neither has it or the two are
+  equal. Splitting both wherever both had the sign took hdll's recovery at tt past 16
+  clock transitions, where the release axis alone (0.74 against 0.48 ps) explained the
+  miss.
 * **Limits.** At most three rounds of splits and 16 transitions an axis. A table that
-  still misses fails the cell, which then stays out of that corner's library, and the
-  message names the test, the table's value and what the flop did.
+  still misses fails the cell, which then stays out of that corner's library. The
+  message names every such table with its first missed test, the table's value there,
+  what the flop did and how many of its tests hold.
 
 A test's id names the value it tests, because a grid line added at a cell's middle puts
 its own test where the cell's was, against another value. The far end is each test's

@@ -359,6 +359,86 @@ The slowest corners cost several times tt: dfrtp_1's constraint tables there gre
 1,481 (hd) and 1,278 (hdll) points in their second refinement round, against 62 at hd
 tt. Only tt_025C_1v80 was judged by signoff in this run (doc/release.rst).
 
+Constraint tables placed from their shape
+-----------------------------------------
+
+Commit d75c370 places each constraint table from its own second differences and tests
+every grid line's interval as well as every cell's middle (doc/method.rst, Constraint
+tables). Each run below is one ``bin/etchar char`` of dfrtp_1 alone from a fresh cache,
+with ETCHAR_JOBS=4, two such runs at once on the eight-core machine, on 2026-12-21. The
+own check is ``bin/etchar constraints`` on the library written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and library
+     - transients
+     - ngspice CPU s
+     - constraint tables (clock by constrained transitions)
+     - own check, worst of 24 points
+   * - hd tt_025C_1v80
+     - 16,808
+     - 2,561.0
+     - setup 13 by 13 and 12 by 13, hold 10 by 13 and 12 by 12, recovery 16 by 9,
+       removal 13 by 13; every test held in the first round
+     - 0.953 ps (removal at 388 and 280.6 ps)
+   * - hdll tt_025C_1v80
+     - 15,058
+     - 2,078.9
+     - setup 12 by 13 and 12 by 11, hold 10 by 12 and 11 by 12, recovery 15 by 10,
+       removal 13 by 10; recovery missed two of its tests and gained a release
+       transition in one round
+     - 1.310 ps (removal at 388 and 359 ps)
+   * - hd ff_n40C_1v95
+     - 16,258
+     - 2,201.4
+     - refused after one round of tests: setup of falling data, placed on 15 by 14,
+       missed 16 of its 573 tests between 1.23 and 1.5 ns clock edges, where it climbs
+       from 82 to 214 ps (at 10 ps data edges), and splitting them would take the clock
+       axis past 16
+     - not run, no library
+   * - hdll ff_100C_1v95
+     - 12,774
+     - 1,583.8
+     - setup 11 by 12 and 11 by 10, hold 10 by 11 and 11 by 11, recovery 13 by 9,
+       removal 12 by 9; one round of splits (20 searches, 91 tests)
+     - 0.594 ps (recovery at 388 and 167 ps)
+   * - hd ss_n40C_1v28
+     - 4,029
+     - 1,871.7
+     - refused after the first grid: setup needs 23 and 24 clock transitions for 0.8 ps
+       an interval and recovery 25 clock and 24 release transitions, and at 16 one
+       interval still estimates 1.65 to 2.51 ps
+     - not run, no library
+   * - hdll ss_n40C_1v44
+     - 3,869
+     - 1,317.2
+     - refused after the first grid: recovery needs 26 clock transitions, and at 16 one
+       interval still estimates 2.24 ps; the other tables need 16 to 21 and would leave
+       0.68 to 1.54 ps
+     - not run, no library
+
+Before a table was refused at the entry limit, one run searched and tested hd's tables
+at ss_n40C_1v28 on 16 by 16 transitions each (the code of 57547d7 without its rule for a
+middle's miss and its point names, ETCHAR_JOBS=6): 26,295 transients and 13,334 ngspice
+CPU seconds in 39 minutes, after which setup of rising data missed a grid-line test at
+151.5 ps clock and 10 ps data edges (table 202.3 ps, the flop works at 200.7 ps). The
+refusal ends such a run after its first grid. The slowest corners' tables need more
+than the 16 transitions an axis that the entry limit allows, because their last first-grid
+interval alone (1.8 to 5 ns) estimates 20 to 90 ps, so dfrtp_1 stays out of both.
+
+At tt the placed tables cost more than the ten-point grids they replace: hd dfrtp_1 ran
+9,451 transients at c036f25 and 16,808 now, and 2,561 ngspice CPU seconds against 1,619
+to 2,013 in two runs of the earlier decks. Its constraint work is 54 seeds searched
+without a guess (about 17 transients each), 162 first-grid and 696 placed searches (about
+9), and 2,444 tests (three transients, two for removal). The rule asks for 10 to 16
+transitions an axis where the earlier grid had ten: on the committed hd sample's 10 by 10
+tables (commit 9262f0f) its estimator gives up to 1.55 ps an interval (setup of rising
+data, 122 to 225 ps clock edges), twice its target, and every table entry brings about
+three tests (its cell's middle and two grid-line midpoints). The target of at most half
+of the 9,451 transients is therefore missed by the method as the plan sets it, and
+stands in signoff/pending.
+
 Targets
 -------
 

@@ -594,3 +594,45 @@ were built, and rows 63 on while the constraint tables were placed from their ow
      - medium
      - The numbers of a name are joined by an underscore.
      - reduce-2.6, constraint-4.4
+   * - 66
+     - A search that starts without a guess runs over its whole bracket. At hdll
+       ss_n40C_1v44 a seed of setup (5 ns clock and 224 ps data edges, a bracket of
+       23.5 ns) crept along a flat part of the delay curve (1.77 to 1.86 ns in its last
+       ten steps against a bound of 1.85 ns) and had 0.72 ps left after its 20 steps,
+       which failed the cell.
+     - high
+     - A search may take 30 steps after its ends, as the bisection does.
+     - the hdll ss_n40C_1v44 run at d75c370, whose seeds all closed
+   * - 67
+     - At the slowest kit corners dfrtp_1's constraint tables need more transitions than
+       the entry limit of 16 for an estimate of 0.8 ps an interval: setup 23 and 24 and
+       recovery 25 clock transitions at hd ss_n40C_1v28, recovery 26 at hdll
+       ss_n40C_1v44. A run that searched and tested hd's tables at 16 by 16 took 13,334
+       ngspice CPU seconds before setup of rising data missed a test (table 202.3 ps,
+       the flop works at 200.7 ps).
+     - high
+     - A table that would still estimate more than its tests' 1.6 ps on an axis at the
+       limit is refused after its first grid (hd ss_n40C_1v28: 1,872 CPU seconds). The
+       limit stays the plan's, so dfrtp_1 is left out at both corners and stands in
+       signoff/pending with these figures.
+     - constraint-3.5, 3.6; the ss runs in doc/performance.rst
+   * - 68
+     - At hd ff_n40C_1v95 the setup of falling data climbs from 82 to 214 ps between
+       1.23 and 1.5 ns clock edges (10 ps data edges). The first grid's last interval
+       (551 to 1500 ps) gave only its mean curvature, placement split it into seven, and
+       16 of the table's 573 tests missed there, so the splits would take the clock axis
+       past 16.
+     - high
+     - Open: dfrtp_1 is left out of that corner's library and stands in signoff/pending
+       with these figures; the plan's one placement round and entry limit stay.
+     - the hd ff_n40C_1v95 run in doc/performance.rst
+   * - 69
+     - The placed tables cost more than the ten-point grids they replace: hd dfrtp_1 at
+       tt ran 16,808 transients where the target was at most half of 9,451, because the
+       estimator asks 10 to 16 transitions an axis (on the 10 by 10 sample of 9262f0f it
+       gives up to 1.55 ps an interval) and every table entry brings about three tests
+       of three transients.
+     - medium
+     - None within the plan's rule. CI stays within its 110 CPU minutes
+       (doc/performance.rst, The CI sample), and the target stands in signoff/pending.
+     - CI's ``time`` line; the hd tt run in doc/performance.rst

@@ -341,12 +341,13 @@ own shape (lib/etchar/constraint.tcl):
 * **First grid.** Transitions from the first to the last value of the kit's index,
   spaced evenly in their logarithm with neighbours at most three times apart: 10, 27.2,
   74.2, 202, 551 and 1500 ps at tt_025C_1v80, and seven transitions up to 5 ns at
-  ss_n40C_1v28. The tables bend at fast edges, where the first grid must be dense
-  enough for its second differences to be trusted (a review run at hd ss_n40C_1v28
-  found the shape between about 10 and 700 ps of edge). A grid even in the square root of the transition leaves one interval
-  from 10 to 277 ps at ss_n40C_1v28. A larger first grid only costs, because every one
-  of its points stays in the table and is tested. Its ends and middle on each axis are
-  searched without a guess, and the rest are guessed from them.
+  ss_n40C_1v28. The tables bend at fast edges, where the first grid must be dense enough
+  for its second differences to be trusted (a review run at hd ss_n40C_1v28 found the
+  shape between about 10 and 700 ps of edge). A grid even in the square root of the
+  transition leaves one interval from 10 to 277 ps at ss_n40C_1v28. A larger first grid
+  only costs, because every one of its points stays in the table and is tested. Its ends
+  and middle on each axis are searched without a guess, and the rest are guessed from
+  them.
 * **Placement.** Each grid line's second differences give each interval's bilinear
   error h^2 f''/8, with f'' the mean of the second differences at the interval's two
   ends (the one that exists at an end interval). An axis takes the largest magnitude
@@ -362,16 +363,22 @@ own shape (lib/etchar/constraint.tcl):
   which must not, at the search's fine step. A grid line's test is needed because a bend
   along one axis whose sign changes along the other leaves the cell's middle on the
   table while a grid line is off (a review run found hd's setup of rising data at
-  ss_n40C_1v28 2.9 ps off at 160 ps clock edges and 0.03 ps off at that cell's middle). A line's miss splits its own
-  interval. A middle's miss splits the axis whose signed estimate there has the miss's
-  sign, the larger where both have it, and both where neither has it or the two are
-  equal. Splitting both wherever both had the sign took hdll's recovery at tt past 16
-  clock transitions, where the release axis alone (0.74 against 0.48 ps) explained the
-  miss.
+  ss_n40C_1v28 2.9 ps off at 160 ps clock edges and 0.03 ps off at that cell's middle).
+  A line's miss splits its own interval. A middle's miss splits the axis whose signed
+  estimate there has the miss's sign, the larger where both have it, and both where
+  neither has it or the two are equal. Splitting both wherever both had the sign took
+  hdll's recovery at tt past 16 clock transitions, where the release axis alone (0.74
+  against 0.48 ps) explained the miss.
 * **Limits.** At most three rounds of splits and 16 transitions an axis. A table that
   still misses fails the cell, which then stays out of that corner's library. The
   message names every such table with its first missed test, the table's value there,
   what the flop did and how many of its tests hold.
+
+At tt the tables take 9 to 16 transitions an axis in both libraries. At the slowest
+corners (hd ss_n40C_1v28, hdll ss_n40C_1v44) they need up to 26, and at hd
+ff_n40C_1v95 the setup of falling data climbs from 82 to 214 ps between 1.23 and 1.5 ns
+clock edges, so dfrtp_1 stays out of those libraries (doc/performance.rst, Constraint
+tables placed from their shape).
 
 A test's id names the value it tests, because a grid line added at a cell's middle puts
 its own test where the cell's was, against another value. The far end is each test's

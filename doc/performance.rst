@@ -302,6 +302,17 @@ sample stays within 90 core-minutes (45 minutes on two workers).
   code path of an arc with side states, and hdll's inv_8 that of hdll's header, netlist
   and input ramp. make release still judges hdll's xor2_1.
 
+* **Every core, and tables placed from their shape.** From commit 2bee86f CI sets
+  ETCHAR_JOBS to the machine's cores (at least two) and dfrtp_1's constraint tables are
+  placed from their own shape. The clean-clone CI run at 2bee86f (eight workers, an
+  empty HOME, the machine otherwise idle) took 699 s: 402 s to build with ``make -j2``,
+  295 s to check and 2 s to install, with 63.7 CPU minutes (``time``: 62.2 user and 1.5
+  system) against the budget of 110. Its hd_plain build spent 2,799 ngspice
+  CPU-seconds in 21,403 transients (inv_8, xor2_1, ebufn_2, dfrtp_1), its hdll_plain
+  build 25.7 and its ss_n40C_1v28 build 148.0. The suite gave ``539 passed, 0
+  failed``, the own check's worst point was 0.953 ps, and the verdicts were hd_plain
+  SIGNOFF OPEN (its 'tool:' rows only), hdll_plain and hd_plain_slow SIGNOFF PASS.
+
 ``make release`` judges all six cells in both libraries with configurations that
 ``bin/etchar config`` writes for the corners it builds (doc/release.rst).
 
@@ -465,6 +476,13 @@ Targets
      - 3,913 s there at b9a6838 (2,382 s here); here 2,042 s at b768c07 with the machine
        shared (above)
      - no at b9a6838; the sample was cut for it (above)
+   * - CI within 110 CPU minutes on every core, whole-run ``time``
+     - 63.7 CPU minutes and 699 s at 2bee86f (above)
+     - yes
+   * - hd dfrtp_1 at tt_025C_1v80 from a fresh cache in at most half of the 9,451
+       transients of c036f25, with the own check passing
+     - 16,808 transients and 2,561 ngspice CPU seconds at d75c370; own check 0.953 ps
+     - no (Constraint tables placed from their shape, above)
 
 The two bench figures replace two earlier targets that could not be met as they were
 set. A ratio of 20 on the 12 points with every CPU second counted cannot be reached,

@@ -7,10 +7,10 @@ namespace eval ::etchar::constraint {
     variable floor 1.6e-12       ;# acceptance: a test holds the table within this
     variable largest 16          ;# entries an index may grow to
     variable rounds 3            ;# acceptance rounds that may split intervals after placement
-    # Neighbouring transitions of the first grid lie at most this factor apart. The
-    # tables bend between about 10 and 700 ps of edge at ss and 50 and 300 ps at tt, so
-    # the first grid is spaced evenly in the logarithm, where a grid even in the square
-    # root leaves one interval from 10 to 277 ps at ss_n40C_1v28.
+    # Neighbouring transitions of the first grid lie at most this factor apart. A review
+    # run at hd ss_n40C_1v28 found the tables' shape between about 10 and 700 ps of edge,
+    # where a grid even in the square root leaves one interval from 10 to 277 ps, so the
+    # first grid is spaced evenly in the logarithm.
     variable ratio 3.0
     variable resolution 1e-14    ;# transitions lie on the decks' 10 fs grid
     variable spread 10           ;# transitions a pulse width table starts with

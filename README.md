@@ -27,17 +27,17 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 | `bin/etchar bench ?--build DIR?` | the benchmark behind `make bench` |
 | `bin/etchar release --output F --run TEXT CONFIG ...` | writes the release note from the signoff reports of the configurations |
 
-`ETCHAR_JOBS` sets the number of ngspice workers (default 2) and `ETCHAR_CACHE` the
-result cache (default `cache/` in the build folder). Each worker keeps one ngspice
-session open a circuit (a cell at a corner), so the device models load once a worker
-and circuit; doc/method.rst describes the pool and the cache. Options go before the cell names;
-an unknown or repeated option is refused. `PDK_ROOT` must name the folder that holds
+`ETCHAR_JOBS` sets the number of ngspice workers (default 2; `.ci/run` and `make
+release` take every core of the machine) and `ETCHAR_CACHE` the result cache (default
+`cache/` in the build folder). Each worker keeps one ngspice session open a circuit (a
+cell at a corner), so the device models load once a worker and circuit; doc/method.rst
+describes the pool and the cache. Options go before the cell names; an unknown or
+repeated option is refused. `PDK_ROOT` must name the folder that holds
 sky130A and sky130_fd_sc_hdll.
 
-A clean-clone CI run at commit b768c07 (ETCHAR_JOBS=2, with a fresh cache and an empty
-HOME, and six other ngspice workers sharing the eight-core machine) took 1,315 s for
-`make -j2` and 724 s for `make check`, 2,042 s and 68.0 CPU minutes in all; xor2_1 has
-left hdll_plain's CI library since (doc/performance.rst, The CI sample).
+A clean-clone CI run at commit 2bee86f (eight workers, a fresh cache and an empty HOME,
+the machine otherwise idle) took 402 s for `make -j2` and 295 s for `make check`, 699 s
+and 63.7 CPU minutes in all (doc/performance.rst, The CI sample).
 
 ## Variants
 

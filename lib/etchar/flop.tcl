@@ -587,17 +587,7 @@ proc ::etchar::flop::cell {context roles results states clocked cleared_tables c
     set pins {}
     set inputs [dict get $context inputs]
     foreach pin $inputs {
-        set count [expr {1 << ([llength $inputs] - 1)}]
-        set ids {}
-        for {set index 0} {$index < $count} {incr index} {
-            lappend ids c.$pin.$index
-        }
-        set capacitance [::etchar::reduce::capacitance $results $ids $vdd]
-        set rise [expr {[dict get $capacitance rise] / $farad}]
-        set fall [expr {[dict get $capacitance fall] / $farad}]
-        set entry [dict create name $pin direction input \
-            capacitance [expr {($rise + $fall) / 2.0}] rise_capacitance $rise fall_capacitance $fall \
-            max_transition [lindex $transitions end]]
+        set entry [::etchar::stage::input_pin $context $results $pin 0]
         if {$pin eq $clock} {
             dict set entry clock 1
         }

@@ -444,21 +444,8 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
     }
 
     # input pins
-    set pins {}
-    foreach pin $inputs {
-        set count [expr {1 << ([llength $inputs] - 1)}]
-        set ids {}
-        for {set index 0} {$index < $count} {incr index} {
-            lappend ids c.$pin.$index
-        }
-        set capacitance [::etchar::reduce::capacitance $results $ids $vdd \
-            [expr {[dict size [ThreeStatePins $context]] > 0}]]
-        set rise [expr {[dict get $capacitance rise] / $farad}]
-        set fall [expr {[dict get $capacitance fall] / $farad}]
-        lappend pins [dict create name $pin direction input \
-            capacitance [expr {($rise + $fall) / 2.0}] rise_capacitance $rise fall_capacitance $fall \
-            max_transition [lindex $transitions end]]
-    }
+    set floating [expr {[dict size [ThreeStatePins $context]] > 0}]
+    set pins [lmap pin $inputs {input_pin $context $results $pin $floating}]
 
     # output pins: per-state arcs and the default arc of each pair
     set report {}
@@ -538,6 +525,25 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
     set cell [dict create name [dict get $context cell] area [dict get $context area] \
         comment $comment leakage $leakage pins $pins]
     list $cell [join $report \n]
+}
+
+# An input pin's Liberty dict: its capacitance as charge over swing, the largest over
+# the side states of the other inputs (points c.PIN.N), rise and fall apart, and the
+# grid's last transition as its max_transition. floating: the output may float.
+proc ::etchar::stage::input_pin {context results pin floating} {
+    set farad [dict get $context facts capacitance_scale]
+    set count [expr {1 << ([llength [dict get $context inputs]] - 1)}]
+    set ids {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend ids c.$pin.$index
+    }
+    set capacitance [::etchar::reduce::capacitance $results $ids [dict get $context corner vdd] \
+        $floating]
+    set rise [expr {[dict get $capacitance rise] / $farad}]
+    set fall [expr {[dict get $capacitance fall] / $farad}]
+    dict create name $pin direction input \
+        capacitance [expr {($rise + $fall) / 2.0}] rise_capacitance $rise fall_capacitance $fall \
+        max_transition [lindex [dict get $context transitions] end]
 }
 
 # Pin names in a function string.

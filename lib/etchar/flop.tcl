@@ -457,67 +457,104 @@ proc ::etchar::flop::Traced {script origins} {
 # The pulse width tables over the pin's own transition, the largest over the data
 # (CLK) or clock (RESET_B) levels under which the pulse must work: seeded on the kit's
 # index, spread over spread transitions, then each interval's middle searched and split
-# where the table misses it. Returns the timing groups as {pin group}, in seconds.
+# where the table misses it. Every group runs each step in the same pool round, so that
+# the workers share their points. Returns the timing groups as {pin group}, in seconds.
 proc ::etchar::flop::pulse_widths {context roles run have_name origins_name load bracket} {
     upvar 1 $have_name have $origins_name origins
     variable pulse_rounds
     variable largest_pulse
     set facts [dict get $context facts]
-    set timing {}
+    set groups {}
     foreach group [::etchar::sequential::groups $roles] {
-        if {[dict get $group two]} {
-            continue
+        if {![dict get $group two]} {
+            lappend groups $group
         }
-        set name [::etchar::sequential::group_name $group]
+    }
+
+    # seeds on the kit's index, then each group's spread grid guessed from its seeds
+    set points {}
+    set seen {}
+    set known {}
+    set grids {}
+    foreach group $groups {
         set seeds [lindex [::etchar::sequential::kit_index $context $group] 0]
-        set points {}
-        set seen {}
-        foreach entry [dict get $group entries] {
-            lassign $entry - kind sides
-            foreach which $sides {
-                lappend points {*}[Searches $context $roles $kind $which $seeds {""} $load $bracket \
-                    $have seen {}]
+        lappend known $seeds
+        lappend grids [::etchar::constraint::Spread $seeds]
+        lappend points {*}[PulseSearches $context $roles $group $seeds $load $bracket $have seen {}]
+    }
+    set have [dict merge $have [Run $context $points $run "pulse width seeds" origins]]
+
+    set open [::etchar::constraint::Count [llength $groups]]
+    set tables {}
+    for {set round 0} {[llength $open]} {incr round} {
+        # the grid guessed from the grid before, then the middles guessed from the grid
+        foreach step {grid middles} {
+            set points {}
+            foreach index $open {
+                set related [lindex $grids $index]
+                set rows [expr {$step eq "grid" ? $related : [::etchar::reduce::midpoints $related]}]
+                set before [expr {$step eq "grid" ? [lindex $known $index] : $related}]
+                lappend points {*}[PulseSearches $context $roles [lindex $groups $index] $rows $load \
+                    $bracket $have seen $before $origins]
             }
+            set have [dict merge $have [Run $context $points $run \
+                "pulse width $step [expr {$round + 1}]" origins]]
         }
-        set have [dict merge $have [Run $context $points $run "$name seeds" origins]]
-        set known $seeds
-        set related [::etchar::constraint::Spread $seeds]
-        for {set round 0} {1} {incr round} {
-            # the grid guessed from the grid before, then the middles guessed from it
-            foreach rows [list $related [::etchar::reduce::midpoints $related]] \
-                    before [list $known $related] {
-                set points {}
-                foreach entry [dict get $group entries] {
-                    lassign $entry - kind sides
-                    foreach which $sides {
-                        set guess [Traced {SideTable $context $kind $which $before {""} $have} $origins]
-                        lappend points {*}[Searches $context $roles $kind $which $rows {""} $load \
-                            $bracket $have seen [list $before {} $guess]]
-                    }
-                }
-                set have [dict merge $have [Run $context $points $run "$name [expr {$round + 1}]" origins]]
-            }
+        set still {}
+        foreach index $open {
+            set group [lindex $groups $index]
+            set name [::etchar::sequential::group_name $group]
+            set related [lindex $grids $index]
             set grid [Traced {PulseTables $context $group $related $have} $origins]
-            set middle [Traced {PulseTables $context $group [::etchar::reduce::midpoints $related] $have} $origins]
+            set middle [Traced {PulseTables $context $group [::etchar::reduce::midpoints $related] \
+                $have} $origins]
             lassign [::etchar::constraint::pulse_misses $name $related $grid $middle \
                 [list ::etchar::constraint::Split $facts [dict get $context active] \
                     [dict get $group entries] $related $grid]] more worst
+            dict set tables $index $grid
             if {![llength $more]} {
-                break
+                continue
             }
-            set known $related
-            set related [lsort -real -unique [concat $related $more]]
-            if {$round == $pulse_rounds || [llength $related] > $largest_pulse} {
+            set grown [lsort -real -unique [concat $related $more]]
+            if {$round == $pulse_rounds || [llength $grown] > $largest_pulse} {
                 error "the pulse width table misses the flop between grid points after\
                     $round refinement round(s): $worst"
             }
+            lset known $index $related
+            lset grids $index $grown
+            lappend still $index
         }
+        set open $still
+    }
+
+    set timing {}
+    foreach group $groups related $grids index [::etchar::constraint::Count [llength $groups]] {
         lappend timing [dict get $group pin] [dict create related_pin [dict get $group related] \
             timing_type [dict get $group type] comment [Comment $group] index_1 $related \
             related_output_pin [dict get $roles output] \
-            tables [dict map {kind rows} $grid {lmap row $rows {lindex $row 0}}]]
+            tables [dict map {kind rows} [dict get $tables $index] {lmap row $rows {lindex $row 0}}]]
     }
     return $timing
+}
+
+# Search points of every side of a pulse width group at the given transitions, each
+# guessed from the group's table at the transitions before where they are given.
+proc ::etchar::flop::PulseSearches {context roles group rows load bracket have seen_name before {origins {}}} {
+    upvar 1 $seen_name seen
+    set points {}
+    foreach entry [dict get $group entries] {
+        lassign $entry - kind sides
+        foreach which $sides {
+            set guess {}
+            if {[llength $before]} {
+                set guess [list $before {} [Traced {SideTable $context $kind $which $before {""} \
+                    $have} $origins]]
+            }
+            lappend points {*}[Searches $context $roles $kind $which $rows {""} $load $bracket \
+                $have seen $guess]
+        }
+    }
+    return $points
 }
 
 # A pulse width group's tables in seconds: kind -> one row of one value a transition,

@@ -765,7 +765,7 @@ proc ::etchar::sequential::search_keys {} {
 # grid points lies within the floor of the table's value there. It runs the far end for the
 # reference delay (a removal, judged on a level, has none), then the value plus the
 # floor, which must work, and the value less the floor, which must not, all at the
-# search's fine step: three transients, where a search takes some seven. The far end
+# search's fine step: three transients, where a search takes some nine. The far end
 # is the point's own, because the reference moves with the constrained edge: hd
 # dfrtp_1's recovery reference at 22 ps clock edges read 167.22 ps after a 10 ps release
 # edge and 167.02 ps after a 1.38 ns one, and a reference shared along the row moved

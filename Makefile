@@ -57,13 +57,16 @@ build/lib/%.lib: build/cells/%/stamp
 # The release characterises every time it runs, so that CELLS may change between runs;
 # the cache holds what ran before. A cell that fails is left out of its library, where
 # signoff finds it missing (a pending row names it with its measured error), and the
-# others go on.
+# others go on. The stamp lists the files this invocation wrote, and only those are
+# merged, so that an earlier file is never taken.
 build/cells/%/release.stamp: FORCE
-	-bin/etchar char --variant $(call variant,$*) --corner $(call corner,$*) $(CELLS)
-	touch $@
+	@mkdir -p $(@D)
+	-bin/etchar char --variant $(call variant,$*) --corner $(call corner,$*) $(CELLS) > $@.out
+	sed -n 's/^wrote //p' $@.out > $@
+	rm -f $@.out
 
 build/release/lib/%.lib: build/cells/%/release.stamp
-	bin/etchar merge --output $@ $(wildcard $(foreach cell,$(CELLS),build/cells/$*/$(cell).lib))
+	bin/etchar merge --output $@ $$(cat $<)
 
 test:
 	tclsh tests/all.tcl

@@ -10,7 +10,8 @@ the pool change", on loading the models once a worker and circuit. Rows 29 to 35
 up while ebufn_2 was built, rows 36 to 43 from a review of the landed a21oi_2, mux2_1
 and ebufn_2, rows 44 to 51 while dfrtp_1 was built, rows 52 to 55 while its cost was
 cut after CI ran past 60 minutes, rows 56 to 62 while the kit's slow and fast corners
-were built, and rows 63 on while the constraint tables were placed from their own shape.
+were built, rows 63 to 69 while the constraint tables were placed from their own shape,
+and rows 70 on when the landed build was run from a fresh clone with the README alone.
 
 .. list-table::
    :header-rows: 1
@@ -636,3 +637,69 @@ were built, and rows 63 on while the constraint tables were placed from their ow
      - None within the plan's rule. CI stays within its 110 CPU minutes
        (doc/performance.rst, The CI sample), and the target stands in signoff/pending.
      - CI's ``time`` line; the hd tt run in doc/performance.rst
+   * - 70
+     - README's "Adding a cell" says to run ``bin/etchar kit`` to see a new cell, but
+       kit listed a fixed list of the six release cells, so a cell added to
+       cells/cells.tcl never appeared.
+     - medium
+     - kit lists every cell of cells/cells.tcl, and the README says so.
+     - command-3.3
+   * - 71
+     - ``char`` and ``config`` at an hdll corner the kit does not ship said the other
+       corners are model-written by the V/T model, which is not built.
+     - medium
+     - The message says that etchar characterises only the corners a kit ships, and
+       names the signoff/pending row of the corner (etchar:corner:hdll_hd_only_set for
+       an hd-only corner, etchar:corner:NAME for a model-written one).
+     - command-4.2, kit-1.8, kit-1.9
+   * - 72
+     - An ngspice session interrupted while it loaded the models was reported as not
+       having read the kit's init, while its log said "Interrupted once . . .".
+     - medium
+     - ngspice's interrupt line is one of the trouble lines a failure quotes, as for a
+       failed point.
+     - pool-2.9 (SIGINT a second into a real model load), cache-4.5
+   * - 73
+     - ``ETCHAR_JOBS`` of 0, abc, -1 or 1.5 was refused only after the netlist was
+       written and a zero figure line printed, and ``ETCHAR_CACHE`` or ``--build``
+       naming a file gave a raw Tcl error that named neither.
+     - medium
+     - ``char``, ``constraints``, ``steprule`` and ``bench`` check every setting and
+       tool (ngspice, setpriv, sha256sum) before they write a file, and name the
+       setting.
+     - command-4.3, cache-4.4
+   * - 74
+     - A usage error left the cell's earlier Liberty, and ``make release`` merged every
+       ``.lib`` it found, so it would take a stale file. A cell named twice was accepted.
+     - high
+     - ``char`` names every file it wrote on stdout, also when other cells fail, and
+       the release stamp keeps that list, which is all the merge takes. A cell named
+       twice is refused with exit 2, as a repeated option is.
+     - command-4.4 (make in a copy of the project, with the committed inv_8 sample as
+       the earlier file), command-1.8
+   * - 75
+     - After SIGINT to etchar one ngspice session lived on for about 9 s, and the
+       interrupted run's folder stayed after a later good run.
+     - medium
+     - Each session runs under ``setpriv --pdeathsig KILL``, so the kernel ends it with
+       etchar however etchar ends. A good run removes its own folder and those of ended
+       invocations of the same variant and corner on its host. The README says which
+       run folders stay and when they go.
+     - command-7.1
+   * - 76
+     - Key texts, cache entries and run folders were named by process id alone, so two
+       invocations on machines or containers that share a cache and an id could
+       overwrite each other's key texts before hashing, and a point would take the
+       other's values for good (plan review row 27).
+     - medium
+     - Every temporary file is made by ``file tempfile`` and renamed into place, and run
+       folders are named by host and process.
+     - cache-5.1 (two interpreters of one process key texts in one cache, the second
+       between the first's writes and sums), command-6.1
+   * - 77
+     - The README had no set-up section, and ``bin/etchar CMD --help`` printed the whole
+       synopsis.
+     - medium
+     - A set-up section names the tools, PDK_ROOT and the two make commands, and
+       ``CMD --help`` prints what the command does and which settings it reads.
+     - command-1.4, command-1.7

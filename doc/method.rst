@@ -459,21 +459,29 @@ workers. The build folder and the project folder are taken out of paths, so a co
 the project, or a build folder elsewhere, finds the same entries. Files are digested
 once a run and point texts once a round, with ``sha256sum``. An entry holds its key,
 the SHA-256 of its result lines and the lines, and is written through a temporary file
-and renamed. An entry whose lines fail their digest (a file cut short, a changed byte)
+made by ``file tempfile`` and renamed. Point texts are hashed from temporary files made
+the same way, because invocations on several machines or containers that share a cache
+may share a process id too. An entry whose lines fail their digest (a file cut short, a changed byte)
 or do not parse is removed and its point run again. Two points with the same key in one
 run simulate once. Where a cell fails on a point whose result came from the cache, the
 message names the entry.
 
 ``etchar char`` writes everything under one build folder (``build/`` of the project,
 or ``--build``): netlists, run folders, cell files and, unless ``ETCHAR_CACHE`` names
-another, the cache. Each invocation owns its run folder, ``run/VARIANT.CORNER.PID``,
-with one folder a worker inside it, so two invocations of one cell never share a deck
-or a log. The folder is made when the first ngspice session opens, and a line on
-stderr names it. It is removed when the invocation succeeds and kept when it fails,
-because the error names the deck and log inside it. Netlists, cell files and
-contamination reports are written through a temporary file and renamed, and the named
-cells' earlier files are deleted before anything can fail, so a cell that fails leaves
-no Liberty that ``etchar merge`` would take.
+another, the cache. Each invocation owns its run folder,
+``run/VARIANT.CORNER.HOST.PID``, with one folder a worker inside it, so two invocations
+of one cell never share a deck or a log. The folder is made when the first ngspice
+session opens, and a line on stderr names it. It is removed when the invocation
+succeeds and kept when it fails, because the error names the deck and log inside it.
+The next invocation of the same variant and corner on that host that succeeds removes
+the kept folders whose process has ended. Each ngspice session runs under ``setpriv
+--pdeathsig KILL``, so it ends with etchar however etchar ends (an interrupt leaves no
+session finishing its point). Netlists, cell files and contamination reports are
+written through a temporary file and renamed. Every setting (``ETCHAR_JOBS``,
+``ETCHAR_CACHE``, ``--build``, ``PDK_ROOT``) and tool is checked, and the named cells'
+earlier files are deleted, before anything else can fail, so a cell that fails leaves
+no Liberty that ``etchar merge`` would take. ``etchar char`` names on stdout the files
+it wrote, also when other cells fail, and ``make release`` merges only those.
 
 As a round runs ``etchar char`` prints a line on stderr at every tenth of a circuit's
 points, with the cell, variant, corner, round, the points done of the round's total

@@ -231,13 +231,49 @@ test cache-4.3 {the first trouble line of a log is found, with the netlist line 
 test cache-4.4 {ETCHAR_JOBS must be a whole number of at least one} -body {
     set saved [expr {[info exists ::env(ETCHAR_JOBS)] ? $::env(ETCHAR_JOBS) : ""}]
     set result {}
-    foreach value {3 0 two} {
+    foreach value {3 0 two -1 1.5} {
         set ::env(ETCHAR_JOBS) $value
         lappend result [catch {etchar::pool::workers} message] $message
     }
     if {$saved eq ""} {unset ::env(ETCHAR_JOBS)} else {set ::env(ETCHAR_JOBS) $saved}
     set result
-} -result {0 3 1 {ETCHAR_JOBS must be a whole number of at least 1, not '0'} 1 {ETCHAR_JOBS must be a whole number of at least 1, not 'two'}}
+} -result {0 3 1 {ETCHAR_JOBS must be a whole number of at least 1, not '0'} 1 {ETCHAR_JOBS must be a whole number of at least 1, not 'two'} 1 {ETCHAR_JOBS must be a whole number of at least 1, not '-1'} 1 {ETCHAR_JOBS must be a whole number of at least 1, not '1.5'}}
+
+test cache-4.5 {an interrupt is quoted as the log's own first trouble line} -body {
+    etchar::pool::error_line "ngspice 2 -> source f.sp\n\nInterrupted once . . .\nWarning: clearing control structures\n"
+} -result {Interrupted once . . .}
+
+# ONE PROCESS TAG
+# Two interpreters of this process stand for two invocations on machines or containers
+# whose host and process id agree. The second keys its own texts while the first waits
+# for its sums.
+
+test cache-5.1 {two invocations of one process tag on one cache keep their own key texts} -body {
+    set cache [file join $::cache_scratch one_tag]
+    set first [interp create]
+    set second [interp create]
+    foreach invocation [list $first $second] {
+        $invocation eval [list lappend ::auto_path [file join $::cache_root lib etchar]]
+        $invocation eval {package require etchar::cache}
+        $invocation eval [list set ::env(ETCHAR_CACHE) $cache]
+    }
+    interp alias $first Meanwhile $second eval {::etchar::cache::text_keys {beta gamma}}
+    $first eval {
+        rename ::etchar::cache::Sums ::etchar::cache::OwnSums
+        proc ::etchar::cache::Sums {paths} {
+            Meanwhile
+            OwnSums $paths
+        }
+    }
+    try {
+        set keys [$first eval {::etchar::cache::text_keys {alpha delta}}]
+    } finally {
+        interp delete $first
+        interp delete $second
+    }
+    list [expr {$keys eq [lmap text {alpha delta} {sha2::sha256 -hex -- $text}]}] \
+        [glob -nocomplain -directory [file join $cache tmp] *]
+} -result {1 {}}
 
 file delete -force $cache_scratch
 if {$cache_saved eq ""} {

@@ -65,6 +65,24 @@ proc command_read {path} {
     return $text
 }
 
+# A copy of the project, whose cell definitions a test may change.
+proc command_copy {} {
+    set copy [file join $::command_scratch copy]
+    if {![file exists $copy]} {
+        file mkdir $copy
+        foreach folder {bin lib decks cells corners Makefile} {
+            file copy [file join $::command_root $folder] $copy
+        }
+    }
+    return $copy
+}
+
+proc command_write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # OPTIONS
 
 test command-1.1 {a repeated option is refused, not read as a cell} -body {
@@ -85,12 +103,34 @@ test command-1.3 {merge into a folder fails with a message and exit 1} -body {
         [list [glob -nocomplain -directory $folder *]]
 } -match glob -result {1 {} {etchar: merge: output * is a folder, not a file} {}}
 
-test command-1.4 {help, --help and --help after any command print the usage on stdout and exit 0} -body {
-    lmap arguments {help --help {char --help} {char --variant hd_plain --help} {slowest --help} {gates --help}} {
+test command-1.4 {help and --help print the usage on stdout and exit 0} -body {
+    lmap arguments {help --help} {
         lassign [command_run $::command_scratch {} {*}$arguments] status output errors
-        list $status [lindex [split $output \n] 0] $errors
+        list $status [lindex [split $output \n] 0] [llength [split $output \n]] $errors
     }
-} -result [lrepeat 6 {0 {usage: etchar kit ?--markdown PATH? ?LIB ...?} {}}]
+} -result [lrepeat 2 {0 {usage: etchar kit ?--markdown PATH? ?LIB ...?} 13 {}}]
+
+test command-1.7 {CMD --help prints that command's synopsis, what it does and the settings it reads} -body {
+    lmap arguments {{char --help} {char --variant hd_plain --help} {slowest --help} {gates --help}} {
+        lassign [command_run $::command_scratch {} {*}$arguments] status output errors
+        set lines [split $output \n]
+        list $status [lindex $lines 0] [expr {[lindex $lines 1] eq "" && [lindex $lines 2] ne ""}] \
+            [regexp {\nReads PDK_ROOT, ETCHAR_JOBS \(ngspice workers, default 2\) and ETCHAR_CACHE} $output] \
+            $errors
+    }
+} -result {{0 {usage: etchar char --variant VARIANT --corner CORNER ?--build FOLDER? CELL ...} 1 1 {}} {0 {usage: etchar char --variant VARIANT --corner CORNER ?--build FOLDER? CELL ...} 1 1 {}} {0 {usage: etchar slowest FILE ...} 1 0 {}} {0 {usage: etchar gates PENDING} 1 0 {}}}
+
+test command-1.8 {a cell named twice is refused as a repeated option is, and no file is touched} -body {
+    set build [file join $::command_scratch twice]
+    set folder [file join $build cells hd_plain tt_025C_1v80]
+    file mkdir $folder
+    close [open [file join $folder inv_8.lib] w]
+    set result [lmap command {char constraints steprule} {
+        command_run $::command_scratch {} $command --variant hd_plain --corner tt_025C_1v80 \
+            --build $build inv_8 xor2_1 inv_8
+    }]
+    lappend result [lmap path [glob -directory $build */*/*/*] {file tail $path}]
+} -result {{2 {} {etchar char: cell inv_8 is named twice}} {2 {} {etchar constraints: cell inv_8 is named twice}} {2 {} {etchar steprule: cell inv_8 is named twice}} inv_8.lib}
 
 test command-1.5 {an unknown command and a char without its corner, variant or cells say so before the usage} -body {
     lmap arguments {frobnicate {char --variant hd_plain inv_8} {char --corner tt_025C_1v80 inv_8}
@@ -192,6 +232,20 @@ test command-3.1 {kit lists only the libraries named, and --markdown writes what
         [expr {$written eq $rows}]
 } -result {0 {} 6 hdll 1}
 
+test command-3.3 {kit lists a cell added to the cell definitions} -body {
+    set copy [command_copy]
+    set definitions [file join $copy cells cells.tcl]
+    set shipped [command_read [file join $::command_root cells cells.tcl]]
+    command_write $definitions "$shipped\ndefine_cell inv_2 -inputs {A} -outputs {Y}\n"
+    try {
+        lassign [command_wait [command_start [file join $copy bin etchar] $::command_scratch {} \
+            kit hdll]] status output errors
+    } finally {
+        command_write $definitions $shipped
+    }
+    list $status [lmap row [regexp -all -inline -line {^\| [a-z0-9_]+ \| hdll \|} $output] {lindex $row 1}]
+} -result {0 {inv_8 a21oi_2 xor2_1 mux2_1 ebufn_2 dfrtp_1 inv_2}}
+
 test command-3.2 {kit with no library lists both, and its markdown equals doc/kit_cells.md} -body {
     set path [file join $::command_scratch kit both.md]
     lassign [command_run $::command_scratch {} kit --markdown $path] status output errors
@@ -222,33 +276,99 @@ test command-4.1 {a bad variant, corner or PDK_ROOT fails with only its message 
     1 2 {etchar: characterisation failed for 1 cell(s) of hd_plain at tt_150C_1v80:} \
     1 1 "etchar: PDK_ROOT names [file join $command_root README.md], which is not a folder" 0]
 
-test command-4.2 {an hdll corner that the kit does not ship is refused, naming the shipped corners} -body {
+test command-4.2 {an hdll corner that the kit does not ship is refused, naming the shipped corners and the pending row} -body {
     set build [file join $::command_scratch early]
-    lassign [command_run $::command_scratch {} char --variant hdll_plain --corner ss_n40C_1v28 \
-        --build $build inv_8] status output errors
-    list $status [lindex [split $errors \n] 1] [file exists [file join $build cells hdll_plain]]
-} -result {1 {inv_8: library hdll ships no Liberty file for corner 'ss_n40C_1v28'; shipped corners: ff_100C_1v95 ss_n40C_1v44 tt_025C_1v80; the others are model-written, by the V/T model} 0}
+    set result {}
+    foreach {corner row} {ss_n40C_1v28 etchar:corner:hdll_hd_only_set tt_085C_1v70 etchar:corner:tt_085C_1v70} {
+        lassign [command_run $::command_scratch {} char --variant hdll_plain --corner $corner \
+            --build $build inv_8] status output errors
+        lappend result $status [lindex [split $errors \n] 1] \
+            [regexp -line "^[string map {. \\.} $row] " [command_read [file join $::command_root signoff pending]]]
+    }
+    lassign [command_run $::command_scratch {} config --variant hdll_plain --corners tt_085C_1v70 \
+        --cells inv_8 --output [file join $build hdll.toml]] status output errors
+    lappend result $status [string match "*which is not built yet (signoff/pending, etchar:corner:tt_085C_1v70)" $errors] \
+        [file exists [file join $build cells hdll_plain]] [file exists [file join $build hdll.toml]]
+} -result {1 {inv_8: library hdll ships no Liberty file for corner 'ss_n40C_1v28'; shipped corners: ff_100C_1v95 ss_n40C_1v44 tt_025C_1v80. etchar characterises only the corners a kit ships. ss_n40C_1v28 is to be written by the V/T model, which is not built yet (signoff/pending, etchar:corner:hdll_hd_only_set)} 1 1 {inv_8: library hdll ships no Liberty file for corner 'tt_085C_1v70'; shipped corners: ff_100C_1v95 ss_n40C_1v44 tt_025C_1v80. etchar characterises only the corners a kit ships. tt_085C_1v70 is to be written by the V/T model, which is not built yet (signoff/pending, etchar:corner:tt_085C_1v70)} 1 1 1 0 0}
 
-# A FAILED CELL
-# A copy of the project, whose cell definitions a test may break, characterises inv_8
-# from the cache: first as shipped, then broken.
-
-proc command_copy {} {
-    set copy [file join $::command_scratch copy]
-    if {![file exists $copy]} {
-        file mkdir $copy
-        foreach folder {bin lib decks cells corners} {
-            file copy [file join $::command_root $folder] $copy
+# Each setting is refused with its name before a file is written: the build folder
+# does not come to exist, and an earlier Liberty file stays.
+test command-4.3 {a bad ETCHAR_JOBS, ETCHAR_CACHE or --build is named before any file is written} -body {
+    set build [file join $::command_scratch settings]
+    set plain [file join $::command_scratch plain_file]
+    close [open $plain w]
+    set result {}
+    foreach {environment folder} [list \
+            {ETCHAR_JOBS 0} $build {ETCHAR_JOBS abc} $build {ETCHAR_JOBS -1} $build \
+            {ETCHAR_JOBS 1.5} $build [list ETCHAR_CACHE $plain] $build \
+            [list ETCHAR_CACHE [file join $plain cache]] $build {} $plain {} [file join $plain build]] {
+        foreach command {char constraints steprule} {
+            lassign [command_run $::command_scratch $environment $command --variant hd_plain \
+                --corner tt_025C_1v80 --build $folder inv_8] status output errors
+            lappend result [list $command $status [string map [list $plain PLAIN] $errors]]
         }
     }
-    return $copy
+    lappend result [file exists $build]
+} -result [list \
+    {char 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not '0'}} \
+    {constraints 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not '0'}} \
+    {steprule 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not '0'}} \
+    {char 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not 'abc'}} \
+    {constraints 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not 'abc'}} \
+    {steprule 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not 'abc'}} \
+    {char 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not '-1'}} \
+    {constraints 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not '-1'}} \
+    {steprule 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not '-1'}} \
+    {char 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not '1.5'}} \
+    {constraints 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not '1.5'}} \
+    {steprule 1 {etchar: ETCHAR_JOBS must be a whole number of at least 1, not '1.5'}} \
+    {char 1 {etchar: ETCHAR_CACHE names PLAIN, which is a file, not a folder}} \
+    {constraints 1 {etchar: ETCHAR_CACHE names PLAIN, which is a file, not a folder}} \
+    {steprule 1 {etchar: ETCHAR_CACHE names PLAIN, which is a file, not a folder}} \
+    {char 1 {etchar: ETCHAR_CACHE names PLAIN/cache, which lies under the file PLAIN}} \
+    {constraints 1 {etchar: ETCHAR_CACHE names PLAIN/cache, which lies under the file PLAIN}} \
+    {steprule 1 {etchar: ETCHAR_CACHE names PLAIN/cache, which lies under the file PLAIN}} \
+    {char 1 {etchar: --build names PLAIN, which is a file, not a folder}} \
+    {constraints 1 {etchar: --build names PLAIN, which is a file, not a folder}} \
+    {steprule 1 {etchar: --build names PLAIN, which is a file, not a folder}} \
+    {char 1 {etchar: --build names PLAIN/build, which lies under the file PLAIN}} \
+    {constraints 1 {etchar: --build names PLAIN/build, which lies under the file PLAIN}} \
+    {steprule 1 {etchar: --build names PLAIN/build, which lies under the file PLAIN}} \
+    0]
+
+# make in the copy, with the given variables; returns its exit status.
+proc command_make {target args} {
+    set saved [expr {[info exists ::env(ETCHAR_CACHE)] ? $::env(ETCHAR_CACHE) : ""}]
+    set ::env(ETCHAR_CACHE) [command_cache]
+    try {
+        set status [catch {exec make -s -C [command_copy] $target {*}$args > /dev/null 2> /dev/null}]
+    } finally {
+        if {$saved eq ""} {unset ::env(ETCHAR_CACHE)} else {set ::env(ETCHAR_CACHE) $saved}
+    }
+    return $status
 }
 
-proc command_write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+# An earlier inv_8.lib (the committed sample) lies in the cell folder when char is
+# refused for a bad setting or a cell named twice, and when it writes inv_8 afresh.
+test command-4.4 {make release merges only the files its own char invocation wrote} -body {
+    set copy [command_copy]
+    set folder [file join $copy build cells hd_plain tt_025C_1v80]
+    set library [file join $copy build release lib hd_plain tt_025C_1v80.lib]
+    set result {}
+    foreach variables {{ETCHAR_JOBS=abc CELLS=inv_8} {{CELLS=inv_8 inv_8}} CELLS=inv_8} {
+        file mkdir $folder
+        file copy -force [file join $::command_root doc samples hd_plain tt_025C_1v80 inv_8.lib] $folder
+        file delete $library
+        lappend result [command_make build/release/lib/hd_plain/tt_025C_1v80.lib {*}$variables] \
+            [file exists $library] \
+            [llength [split [string trim [command_read [file join $folder release.stamp]]] \n]]
+    }
+    lappend result [string match "*cell (\"sky130_fd_sc_hd__inv_8\")*" [command_read $library]]
+} -result {1 0 0 1 0 0 0 1 1 1}
+
+# A FAILED CELL
+# The copy of the project characterises inv_8 from the cache: first as shipped, then
+# with its definition broken.
 
 # Returns the broken run's status and stderr, whether the good run wrote inv_8.lib, which
 # of the cell's files the broken run left, and the status of a merge of its Liberty.
@@ -292,7 +412,9 @@ test command-5.2 {a definition file that does not load leaves no Liberty of the 
 # Two runs of inv_8 share one build folder. Each has a cache of its own without the
 # truth table point t.0, so that each opens an ngspice session while the other runs.
 
-test command-6.1 {two char runs of one cell at once run in folders of their own and write the same files} -body {
+set command_host [lindex [split [etchar::files::tag] .] 0]
+
+test command-6.1 {two char runs of one cell at once, in folders named by host and process, write the same files} -body {
     set one [file join $::command_scratch cache_one]
     set two [file join $::command_scratch cache_two]
     file copy [command_cache] $one
@@ -318,7 +440,7 @@ test command-6.1 {two char runs of one cell at once run in folders of their own 
         command_char $first
     }
     list $statuses [llength [lsort -unique $folders]] \
-        [lmap folder $folders {regexp {^BUILD/run/hd_plain\.tt_025C_1v80\.[0-9]+$} $folder}] \
+        [lmap folder $folders {regexp "^BUILD/run/hd_plain\\.tt_025C_1v80\\.$::command_host\\.\[0-9\]+\$" $folder}] \
         [expr {[command_read [file join $build cells hd_plain tt_025C_1v80 inv_8.lib]]
             eq [command_read [file join $first cells hd_plain tt_025C_1v80 inv_8.lib]]}] \
         [expr {[command_read [file join $build netlists hd_plain inv_8.spice]]
@@ -326,6 +448,54 @@ test command-6.1 {two char runs of one cell at once run in folders of their own 
         [glob -nocomplain -directory $build */*/*.tmp */*/*/*.tmp] \
         [file exists [file join $build run]]
 } -result {{0 0} 2 {1 1} 1 1 {} 0}
+
+# AN INTERRUPT
+# etchar is sent SIGINT while its sessions load the models of inv_8 from an empty
+# cache. Polls are counted: 600 of 50 ms for the run to start, 40 of 50 ms for its
+# sessions to end.
+
+# Process ids whose working folder lies under folder.
+proc command_working_in {folder} {
+    set found {}
+    foreach link [glob -nocomplain /proc/*/cwd] {
+        if {![catch {file readlink $link} place] && [string first $folder/ $place/] == 0} {
+            lappend found [lindex [file split $link] 2]
+        }
+    }
+    return $found
+}
+
+proc command_poll {count script} {
+    for {set poll 0} {$poll < $count} {incr poll} {
+        if {[uplevel 1 $script]} {
+            return 1
+        }
+        after 50
+    }
+    return 0
+}
+
+test command-7.1 {SIGINT to etchar ends its ngspice sessions, and a later good run removes its run folder} -body {
+    set build [file join $::command_scratch interrupted]
+    set empty [file join $::command_scratch empty_cache]
+    file mkdir $empty
+    lassign [command_start [file join $::command_root bin etchar] $::command_scratch \
+        [list ETCHAR_CACHE $empty ETCHAR_JOBS 2] \
+        char --variant hd_plain --corner tt_025C_1v80 --build $build inv_8] channel errors
+    set folder ""
+    set started [command_poll 600 {
+        regexp -line {^etchar: ngspice runs in (.*)$} [command_read $errors] -> folder
+    }]
+    set sessions {}
+    command_poll 600 {llength [set sessions [command_working_in $folder]]}
+    exec kill -INT [pid $channel]
+    catch {close $channel}
+    set ended [command_poll 40 {expr {![llength [command_working_in $folder]]}}]
+    set left [file isdirectory $folder]
+    lassign [command_char $build] status
+    list $started [expr {[llength $sessions] > 0}] $ended $left $status [file exists $folder] \
+        [file exists [file join $build run]]
+} -result {1 1 1 1 0 0 0}
 
 file delete -force $command_scratch
 

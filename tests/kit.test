@@ -75,7 +75,12 @@ test kit-1.8 {liberty_path gives the shipped file and refuses other corners} -bo
     set path [etchar::kit::liberty_path hdll tt_025C_1v80]
     list [file tail $path] [file isfile $path] \
         [catch {etchar::kit::liberty_path hdll tt_100C_1v80} message] $message
-} -result {sky130_fd_sc_hdll__tt_025C_1v80.lib.gz 1 1 {library hdll ships no Liberty file for corner 'tt_100C_1v80'; shipped corners: ff_100C_1v95 ss_n40C_1v44 tt_025C_1v80; the others are model-written, by the V/T model}}
+} -result {sky130_fd_sc_hdll__tt_025C_1v80.lib.gz 1 1 {library hdll ships no Liberty file for corner 'tt_100C_1v80'; shipped corners: ff_100C_1v95 ss_n40C_1v44 tt_025C_1v80. etchar characterises only the corners a kit ships. tt_100C_1v80 is to be written by the V/T model, which is not built yet (signoff/pending, etchar:corner:hdll_hd_only_set)}}
+
+test kit-1.9 {a corner outside the plan's sets names no pending row, and a model-written corner its own} -body {
+    list [catch {etchar::kit::liberty_path hd tt_150C_1v80} message] $message \
+        [catch {etchar::kit::liberty_path hd ss_125C_1v50} message] $message
+} -match glob -result {1 {library hd ships no Liberty file for corner 'tt_150C_1v80'; shipped corners: *. etchar characterises only the corners a kit ships} 1 {library hd ships no Liberty file for corner 'ss_125C_1v50'; * (signoff/pending, etchar:corner:ss_125C_1v50)}}
 
 # INVENTORY
 

@@ -205,6 +205,27 @@ test pool-2.7 {a session whose init lacks the kit's compatibility mode fails} -b
     list $status [string match "*ngspice did not read the kit's init (ngbehavior=hsa)" $message]
 } -result {failed 1}
 
+# The device models take seconds to load, and SIGINT arrives a second after the session
+# opens, as it would from an interrupted etchar's process group.
+test pool-2.9 {a session interrupted while it loads fails with ngspice's own line} -body {
+    set run [pool_use interrupted 1]
+    set circuit [pool_circuit measure_rc 1]
+    dict set circuit frame [string map [list "\n.include" "\n.lib \"[etchar::stage::models]\" tt\n.include"] \
+        [dict get $circuit frame]]
+    set sender [after 1000 {
+        foreach pipe [array names ::etchar::pool::sessions] {
+            exec kill -INT [dict get $::etchar::pool::sessions($pipe) pid]
+        }
+    }]
+    try {
+        lassign [dict get [etchar::pool::run [list $circuit] $run] measure_rc.test.tt_025C_1v80] status message
+    } finally {
+        after cancel $sender
+        etchar::pool::finish
+    }
+    list $status [regexp {loading the frame deck \(deck \S+, log \S+\): ngspice says: Interrupted once} $message]
+} -result {failed 1}
+
 test pool-2.8 {a point shared by two circuits fails both when it fails, and serves both when it passes} -body {
     set run [pool_use shared 1]
     set circuit [pool_circuit measure_rc 2]

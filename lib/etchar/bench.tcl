@@ -241,16 +241,13 @@ proc ::etchar::bench::title {context count} {
         $count $commit [clock format [clock seconds] -format %Y-%m-%d]
 }
 
-# Writes the title, runs both ways in BUILD/bench/run and writes the table.
+# Writes the title, runs both ways in a run folder of its own and writes the table.
 proc ::etchar::bench::run {{build ""}} {
     variable root
     variable cell
     variable variant
     variable corner
-    if {$build eq ""} {
-        set build [::etchar::stage::default_build]
-    }
-    set build [file normalize $build]
+    set build [::etchar::stage::settings $build]
 
     set definitions [::etchar::cells::load [file join $root cells cells.tcl]]
     set context [::etchar::stage::context $variant $corner $cell \
@@ -259,6 +256,8 @@ proc ::etchar::bench::run {{build ""}} {
     puts [title $context [llength $points]]
     flush stdout
 
-    set figures [measure $context $points [file join $build bench run] ::etchar::bench::Progress]
+    set run [::etchar::stage::run_folder $build bench]
+    set figures [measure $context $points $run ::etchar::bench::Progress]
+    ::etchar::stage::tidy $run
     puts [table [dict get $figures single] [dict get $figures pool] [llength $points]]
 }

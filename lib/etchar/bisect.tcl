@@ -116,10 +116,7 @@ proc ::etchar::bisect::value {id values} {
 proc ::etchar::bisect::check {variant corner cell {build ""}} {
     variable bound
     variable pulse_margin
-    if {$build eq ""} {
-        set build [::etchar::stage::default_build]
-    }
-    set build [file normalize $build]
+    set build [::etchar::stage::settings $build]
     set definitions [::etchar::cells::load [file join $::etchar::stage::root cells cells.tcl]]
     set definition [::etchar::cells::get $definitions $cell]
     if {![::etchar::cells::is_sequential $definition]} {
@@ -233,7 +230,7 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
         error "$path: $cell has no clock pulse width to check"
     }
 
-    set run [file join $build run check.$variant.$corner.[pid]]
+    set run [::etchar::stage::run_folder $build check.$variant.$corner]
     ::etchar::cache::use_build $build
     try {
         set results [Pool $context $points $run]
@@ -251,8 +248,7 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
     } finally {
         ::etchar::pool::finish
     }
-    file delete -force $run
-    catch {file delete [file dirname $run]}
+    ::etchar::stage::tidy $run
 
     # constraints
     set rows {}

@@ -1,4 +1,5 @@
 package require sha256
+package require etchar::files 0.1
 package provide etchar::cache 0.1
 
 namespace eval ::etchar::cache {
@@ -82,29 +83,28 @@ proc ::etchar::cache::digest {paths} {
 }
 
 # SHA-256 of each text, in order. A run keys thousands of points, and tcllib takes about
-# 9 ms a point where one sha256sum over files written for it takes a few.
+# 9 ms a point where one sha256sum over files written for it takes a few. Each text gets
+# a file of its own from file tempfile, because invocations that share a cache may share
+# a process id too.
 proc ::etchar::cache::text_keys {texts} {
     if {![llength $texts]} {
         return {}
     }
-    set place [file join [folder] tmp keys.[pid]]
-    file delete -force $place
+    set place [file join [folder] tmp]
     file mkdir $place
+    set paths {}
     try {
-        set paths {}
-        set index 0
         foreach text $texts {
-            set path [file join $place $index]
-            set channel [open $path wb]
+            set channel [file tempfile path [file join $place key.tmp]]
+            lappend paths $path
+            fconfigure $channel -translation binary
             puts -nonewline $channel [encoding convertto utf-8 $text]
             close $channel
-            lappend paths $path
-            incr index
         }
         set sums [Sums $paths]
         lmap path $paths {dict get $sums $path}
     } finally {
-        file delete -force $place
+        file delete {*}$paths
     }
 }
 
@@ -220,11 +220,6 @@ proc ::etchar::cache::discard {key} {
 }
 
 proc ::etchar::cache::store {key text} {
-    set path [path $key]
-    file mkdir [file dirname $path]
-    set temporary $path.[pid].tmp
-    set channel [open $temporary wb]
-    puts -nonewline $channel "etchar result $key\nsha256 [::sha2::sha256 -hex -- $text]\n$text"
-    close $channel
-    file rename -force $temporary $path
+    ::etchar::files::replace [path $key] \
+        "etchar result $key\nsha256 [::sha2::sha256 -hex -- $text]\n$text" binary
 }

@@ -1,3 +1,4 @@
+package require etchar::files 0.1
 package provide etchar::liberty 0.1
 
 namespace eval ::etchar::liberty {
@@ -383,16 +384,11 @@ proc ::etchar::liberty::Constraint {group} {
 # FILES
 
 proc ::etchar::liberty::write {path header cells} {
-    file mkdir [file dirname $path]
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel $header
+    set text $header
     foreach cell $cells {
-        puts -nonewline $channel [cell $cell]
+        append text [cell $cell]
     }
-    puts $channel "\}"
-    close $channel
-    file rename -force $temporary $path
+    ::etchar::files::replace $path "$text\}\n"
 }
 
 # MERGE
@@ -455,12 +451,7 @@ proc ::etchar::liberty::merge {output paths} {
         append text [Template $name]
     }
     append text $bodies "\}\n"
-    file mkdir [file dirname $output]
-    set temporary $output.[pid].tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $output
+    ::etchar::files::replace $output $text
 }
 
 # SLOWEST SIDE STATE

@@ -68,7 +68,8 @@ proc ::etchar::pool::ResultLines {text} {
 
 # ngspice reports trouble in its output without always exiting. The first such line is
 # quoted with the netlist line ngspice names just before it. In pipe mode ngspice echoes
-# each command after its prompt; those lines are commands, not reports.
+# each command after its prompt; those lines are commands, not reports. An interrupt
+# (SIGINT) stops the command that runs and is reported as "Interrupted once . . .".
 proc ::etchar::pool::error_line {text} {
     set previous ""
     foreach line [split $text \n] {
@@ -76,7 +77,7 @@ proc ::etchar::pool::error_line {text} {
             continue
         }
         set line [string trim $line]
-        if {[regexp -nocase {^(error|fatal)\y|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|failed!|^undefined\y|\ycannot\y|\ycould not\y|\yunknown\y} $line]} {
+        if {[regexp -nocase {^(error|fatal)\y|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|failed!|^undefined\y|\ycannot\y|\ycould not\y|\yunknown\y|^interrupted\y} $line]} {
             if {[regexp {^Netlist line no\. [0-9]+:$} $previous]} {
                 return "$previous $line"
             }
@@ -316,10 +317,12 @@ proc ::etchar::pool::Open {worker place name details} {
     set channel [open $frame w]
     puts -nonewline $channel [dict get $details frame]
     close $channel
+    # setpriv has the kernel kill the session when etchar ends, however it ends, because
+    # an interrupted etchar cannot quit its sessions and ngspice would finish its point.
     set here [pwd]
     cd $place
     try {
-        set pipe [open |[list ngspice -p 2>@1] r+]
+        set pipe [open |[list setpriv --pdeathsig KILL ngspice -p 2>@1] r+]
     } finally {
         cd $here
     }

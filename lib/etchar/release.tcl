@@ -1,3 +1,4 @@
+package require etchar::files 0.1
 package require json
 package provide etchar::release 0.1
 
@@ -100,11 +101,7 @@ proc ::etchar::release::note {summaries cells run} {
 }
 
 proc ::etchar::release::write {path text} {
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts $channel $text
-    close $channel
-    file rename -force $temporary $path
+    ::etchar::files::replace $path $text\n
 }
 
 # CONFIGURATIONS

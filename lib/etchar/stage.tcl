@@ -10,6 +10,7 @@ package require etchar::pool 0.1
 package require etchar::reduce 0.1
 package require etchar::liberty 0.1
 package require etchar::flop 0.1
+package require etchar::files 0.1
 package provide etchar::stage 0.1
 
 namespace eval ::etchar::stage {
@@ -589,40 +590,100 @@ proc ::etchar::stage::default_build {} {
     file join $root build
 }
 
+# SETTINGS
+# Every setting and tool a run reads is checked before it writes a file, and a bad one
+# is named. Returns the build folder (the project's build/ when none is given),
+# normalised.
+
+proc ::etchar::stage::settings {build} {
+    set build_setting --build
+    if {$build eq ""} {
+        set build [default_build]
+        set build_setting "the build folder"
+    }
+    set build [file normalize $build]
+    ::etchar::pool::workers
+    foreach tool {ngspice setpriv sha256sum} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on PATH, and etchar runs it"
+        }
+    }
+    Folder $build_setting $build
+    if {[info exists ::env(ETCHAR_CACHE)] && $::env(ETCHAR_CACHE) ne ""} {
+        Folder ETCHAR_CACHE $::env(ETCHAR_CACHE)
+    }
+    ::etchar::kit::PdkRoot
+    return $build
+}
+
+# A folder setting must name a folder, or a path whose first existing part is one.
+proc ::etchar::stage::Folder {setting path} {
+    set path [file normalize $path]
+    set place $path
+    while {![file exists $place]} {
+        set place [file dirname $place]
+    }
+    if {[file isdirectory $place]} {
+        return
+    }
+    if {$place eq $path} {
+        error "$setting names $path, which is a file, not a folder"
+    }
+    error "$setting names $path, which lies under the file $place"
+}
+
+# RUN FOLDERS
+# An invocation runs ngspice in build/run/PREFIX.HOST.PID. It removes that folder when
+# it succeeds, with the folders of earlier invocations of the same prefix on this host
+# whose process has ended, and keeps it when it fails, because the failure names the
+# decks and logs in it.
+
+proc ::etchar::stage::run_folder {build prefix} {
+    ::etchar::files::run_folder [file join $build run] $prefix
+}
+
+proc ::etchar::stage::tidy {run} {
+    set folder [file dirname $run]
+    set prefix [join [lrange [split [file tail $run] .] 0 end-2] .]
+    file delete -force $run {*}[::etchar::files::stale_runs $folder $prefix]
+    # the parent too, once no other invocation runs in it
+    catch {file delete $folder}
+}
+
 # Characterises cells of one variant at one corner and writes one Liberty file a cell.
 # Everything it writes lies under build: netlists, cell files, the invocation's own run
-# folder (run/VARIANT.CORNER.PID, with one folder wN a worker) and, unless ETCHAR_CACHE
-# names another, the cache. The named cells' earlier files go first, so that a cell that
-# fails at any stage leaves no Liberty for merge to take. The failures are raised
-# together at the end. The run folder is removed when every cell succeeds and kept
-# otherwise, because the failures name the decks and logs in it. Each cell is one
-# circuit, whose ngspice sessions stay open from the truth table through the last
-# refinement round.
+# folder (run/VARIANT.CORNER.HOST.PID, with one folder wN a worker) and, unless
+# ETCHAR_CACHE names another, the cache. The named cells' earlier files go first, so that
+# a cell that fails at any stage leaves no Liberty for merge to take. The failures are
+# raised together at the end, with the error code {ETCHAR FAILED WRITTEN}, where WRITTEN
+# lists the files of the cells that succeeded. Each cell is one circuit, whose ngspice sessions stay open
+# from the truth table through the last refinement round.
 proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
     variable asked 0
     variable announced 0
-    if {$build eq ""} {
-        set build [default_build]
-    }
-    set build [file normalize $build]
 
-    # names, then the earlier files
+    # names and settings, then the earlier files
     variant $variant_name
     ::etchar::corners::parse $corner_name
+    set seen {}
     foreach cell $cell_names {
         if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
             error "cell name '$cell' is not a plain name of letters, digits and underscores"
         }
+        if {$cell in $seen} {
+            error "cell $cell is named twice"
+        }
+        lappend seen $cell
     }
+    set build [settings $build]
     set folder [file join $build cells $variant_name $corner_name]
     foreach cell $cell_names {
         file delete [file join $folder $cell.lib] [file join $folder $cell.contamination.txt]
     }
-    ::etchar::kit::PdkRoot
 
     ::etchar::cache::use_build $build
     ::etchar::pool::reset_figures
-    set run [file join $build run $variant_name.$corner_name.[pid]]
+    set run [run_folder $build $variant_name.$corner_name]
     try {
         set written [Characterise $variant_name $corner_name $cell_names $build $run]
     } finally {
@@ -631,10 +692,7 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
             Figures $variant_name $corner_name
         }
     }
-
-    # the run folder, and its parent once no other invocation runs in it
-    file delete -force $run
-    catch {file delete [file dirname $run]}
+    tidy $run
     return $written
 }
 
@@ -783,8 +841,8 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build ru
         lappend written $path
     }
     if {[llength $failures]} {
-        error "characterisation failed for [llength $failures] cell(s) of $variant_name at\
-            $corner_name:\n[join $failures \n]"
+        return -code error -errorcode [list ETCHAR FAILED $written] "characterisation failed\
+            for [llength $failures] cell(s) of $variant_name at $corner_name:\n[join $failures \n]"
     }
     return $written
 }
@@ -853,16 +911,11 @@ proc ::etchar::stage::Traced {message origins} {
     return $message
 }
 
-# Another invocation may write the same report, so each writes a file of its own and
-# renames it into place.
 proc ::etchar::stage::Report {path context lines} {
-    file mkdir [file dirname $path]
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts $channel "# generated by bin/etchar char; do not edit"
-    puts $channel "# contamination delay (least over side states and over the table), [dict get $context variant] [dict get $context corner name]"
-    puts $channel [format "# %-26s %-4s %-4s %-5s %10s %10s %10s  %s" cell pin out edge "delay ns" "input ns" "load pF" "side state"]
-    puts $channel $lines
-    close $channel
-    file rename -force $temporary $path
+    set text "# generated by bin/etchar char; do not edit\n"
+    append text "# contamination delay (least over side states and over the table),\
+        [dict get $context variant] [dict get $context corner name]\n"
+    append text [format "# %-26s %-4s %-4s %-5s %10s %10s %10s  %s" cell pin out edge \
+        "delay ns" "input ns" "load pF" "side state"] \n
+    ::etchar::files::replace $path $text$lines\n
 }

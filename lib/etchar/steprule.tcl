@@ -182,8 +182,7 @@ proc ::etchar::steprule::check {variant corner cells build} {
     if {![llength $cells]} {
         error "no cells to check"
     }
-    set build [file normalize $build]
-    ::etchar::kit::PdkRoot
+    set build [::etchar::stage::settings $build]
     ::etchar::cache::use_build $build
     set definitions [::etchar::cells::load [file join $::etchar::stage::root cells cells.tcl]]
     set gates {}
@@ -197,7 +196,7 @@ proc ::etchar::steprule::check {variant corner cells build} {
             dict set gates $cell $context
         }
     }
-    set run [file join $build run steprule.$variant.$corner.[pid]]
+    set run [::etchar::stage::run_folder $build steprule.$variant.$corner]
     try {
         # the gates' truth tables give their arcs and enable states
         set truths {}
@@ -225,8 +224,7 @@ proc ::etchar::steprule::check {variant corner cells build} {
     } finally {
         ::etchar::pool::finish
     }
-    file delete -force $run
-    catch {file delete [file dirname $run]}
+    ::etchar::stage::tidy $run
 
     set failures {}
     set report {}

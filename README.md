@@ -5,6 +5,34 @@ ngspice and writes Liberty that OpenSTA and Yosys read. It covers sky130_fd_sc_h
 sky130_fd_sc_hdll with one method, so that a block mixing both libraries is timed on
 tables made the same way. The code is Tcl; the SPICE decks are templates in `decks/`.
 
+## Set-up
+
+etchar runs on Linux with these tools on PATH:
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | etchar itself and its tests |
+| ngspice 45 | every simulation |
+| setpriv (util-linux) | ending the ngspice sessions with etchar |
+| sha256sum (coreutils) | cache keys |
+| GNU make | the sample and the release |
+| OpenSTA (`sta`) and Yosys | reading what is written, in the tests |
+| `signoff` | judging what was built |
+
+`PDK_ROOT` must name the folder that holds sky130A and sky130_fd_sc_hdll. On a fresh
+Debian machine, `.ci/run` installs the packages tcl, tcllib, make, coreutils and
+util-linux; ngspice, OpenSTA, Yosys and `signoff` must already be there, with the kit.
+Then two commands build and check the CI sample:
+
+```
+make          # builds the CI sample
+make check    # the tests, the own checks and signoff on the sample
+```
+
+Both read `ETCHAR_JOBS` (ngspice workers, default 2) and `ETCHAR_CACHE` (the result
+cache, default `build/cache`). A setting that etchar cannot use is named before any file
+is written.
+
 ## Commands
 
 | command | what it does |
@@ -13,8 +41,8 @@ tables made the same way. The code is Tcl; the SPICE decks are templates in `dec
 | `make check` | runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), the slowest side state check, the flop's constraint check, the step rule check and `signoff run` on signoff/hd_plain.toml, signoff/hdll_plain.toml and signoff/hd_plain_slow.toml |
 | `make bench` | runs 12 inv_8 delay points one ngspice process a point and through the pool, and prints the two figures of merit (doc/performance.rst holds a run) |
 | `make release` | builds all six release cells (inv_8, xor2_1, a21oi_2, mux2_1, ebufn_2, dfrtp_1) in both libraries at every corner each kit ships (16 for hd, 3 for hdll) with every core, judges them with the own checks and with signoff through configurations that `bin/etchar config` writes under build/release/signoff/, and writes the verdicts and kit medians to doc/release.rst and the error against the kit a corner to doc/kit_error.rst; `SUBSET=method` takes tt_025C_1v80 and each library's slowest and fastest kit corner, and `CORNERS=...`, `CELLS=...` and `VARIANTS=...` narrow it |
-| `bin/etchar help` | prints the usage; `bin/etchar CMD --help` does the same |
-| `bin/etchar kit ?LIB ...?` | prints which views the kit ships for each release cell, in the named libraries or both (doc/kit_cells.md holds its output) |
+| `bin/etchar help` | prints the usage of every command; `bin/etchar CMD --help` prints what CMD does and which settings it reads |
+| `bin/etchar kit ?LIB ...?` | prints which views the kit ships for every cell of cells/cells.tcl, in the named libraries or both (doc/kit_cells.md holds its output) |
 | `bin/etchar char --variant V --corner C ?--build DIR? CELL ...` | characterises cells and writes `DIR/cells/V/C/CELL.lib` (DIR is the project's `build/` by default, and holds every file the run writes) |
 | `bin/etchar merge --output F FILE ...` | merges one corner's cell files into one library |
 | `bin/etchar slowest FILE ...` | fails where a default arc is not its slowest side state within 5% or 2 ps |
@@ -32,8 +60,7 @@ release` take every core of the machine) and `ETCHAR_CACHE` the result cache (de
 `cache/` in the build folder). Each worker keeps one ngspice session open a circuit (a
 cell at a corner), so the device models load once a worker and circuit; doc/method.rst
 describes the pool and the cache. Options go before the cell names; an unknown or
-repeated option is refused. `PDK_ROOT` must name the folder that holds
-sky130A and sky130_fd_sc_hdll.
+repeated option, and a cell named twice, are refused.
 
 A clean-clone CI run at commit 2bee86f (eight workers, a fresh cache and an empty HOME,
 the machine otherwise idle) took 402 s for `make -j2` and 295 s for `make check`, 699 s
@@ -63,11 +90,22 @@ median of signoff (10% against 25%).
 | `cells/VARIANT/CORNER/CELL.lib` | a complete Liberty library holding the one cell, which `etchar merge` joins with the others of its corner into `lib/VARIANT/CORNER.lib` |
 | `cells/VARIANT/CORNER/CELL.contamination.txt` | the contamination delay (fastest side state) of every combinational and three-state arc, edge by edge, which the Liberty keeps only in its per-state groups (a flop's clear arc keeps its states in its groups too) |
 | `netlists/VARIANT/CELL.spice` | the netlist that was simulated, which signoff simulates again |
-| `run/VARIANT.CORNER.PID/wN/` | one folder a worker, with each circuit's frame deck and ngspice log; removed when the invocation succeeds, and kept when it fails, because the error names the deck and log |
+| `run/VARIANT.CORNER.HOST.PID/wN/` | one folder a worker, with each circuit's frame deck and ngspice log (see below) |
 | `cache/` | one result a point, keyed by the SHA-256 of its deck text, the files it reads and the ngspice version |
 
 A cell that fails at any stage leaves no Liberty file, so `etchar merge` cannot take an
-older one.
+older one. A run that is refused before it starts (a bad option or setting) leaves the
+earlier files alone, and `make release` merges only the files that its own `char`
+invocation names on stdout.
+
+Run folders are named by host and process, because a process id alone repeats across
+machines and containers. An invocation removes its own run folder when it succeeds. One
+that fails keeps it, because the error names the deck and log in it. One that is
+interrupted (SIGINT, SIGTERM, SIGKILL) keeps it too, and its ngspice sessions end with
+it. The next invocation of the same variant and corner on that host that succeeds
+removes both kinds, once their process has ended. `make clean` removes every run folder.
+The `constraints`, `steprule` and `bench` commands keep their run folders the same way,
+named `check.VARIANT.CORNER`, `steprule.VARIANT.CORNER` and `bench`.
 
 ## Adding a cell
 
@@ -75,7 +113,7 @@ older one.
    its three-state, clock, clear and flip-flop roles where it has them. A function
    given there must agree with the one etchar derives from the simulated truth table.
 2. Run `bin/etchar kit` to see that both libraries ship the cell's netlist, layout and
-   Liberty.
+   Liberty; it lists every cell of cells/cells.tcl.
 3. Characterise it: `bin/etchar char --variant hd_plain --corner tt_025C_1v80 CELL`.
 4. Add it to `CELLS` in the Makefile; `bin/etchar config` then puts it in the release's
    signoff configurations. To keep it in CI too, add it to a `CELLS.VARIANT.CORNER` list
@@ -89,11 +127,10 @@ clock and clear arcs, setup, hold, recovery and removal tables and pulse widths
 
 ## Tools
 
-The project needs tclsh 8.6 with tcllib, ngspice 45, OpenSTA (`sta`, for the timed
-path of the three-state tests and for reading a written flop), Yosys (for reading a
-written flop in liberty-6.7), GNU make, sha256sum and the machine's sign-off command
-`signoff`. `signoff run` judges what was built; the last
-line it prints is the verdict, and only `SIGNOFF PASS` is signed off. What is not met
+The set-up section lists the tools. OpenSTA reads the timed path of the three-state
+tests and a written flop, and Yosys reads a written flop in liberty-6.7. The machine's
+sign-off command `signoff run` judges what was built; the last line it prints is the
+verdict, and only `SIGNOFF PASS` is signed off. What is not met
 yet stands in signoff/pending, which CI prints.
 
 ## Layout

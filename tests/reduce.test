@@ -83,6 +83,49 @@ test reduce-1.7 {the propagation transition does not jump where the slowest stat
         [dict get [etchar::reduce::propagation [list $not_b $b]] source_fall]
 } -result {{{408 564 700}} {{408 564 700}} {{0 1 1}}}
 
+# DEFAULT GROUPS A SENSE
+# mux2_1's S: a positive state whose fall is slow and a negative state whose fall is
+# fast, with a second positive state, in both orders.
+
+proc reduce_mux_states {} {
+    dict create \
+        positive [reduce_state {100 120} {10 12} {400 420} {40 42}] \
+        negative [reduce_state {130 90} {13 9} {120 140} {12 14}] \
+        second [reduce_state {110 115} {11 15} {390 430} {39 43}]
+}
+
+test reduce-1.8 {a pair whose states disagree gets one default a sense, positive first, each of its own states} -body {
+    set states [reduce_mux_states]
+    set result {}
+    foreach order {{positive negative second} {negative second positive}} {
+        set defaults [etchar::reduce::defaults [lmap name $order {dict get $states $name}] \
+            [lmap name $order {expr {$name eq "negative" ? "negative_unate" : "positive_unate"}}]]
+        foreach {sense own tables} $defaults {
+            lappend result $sense $own [reduce_ps [dict get $tables cell_fall]] \
+                [reduce_ps [dict get $tables fall_transition]] [reduce_ps [dict get $tables cell_rise]]
+        }
+    }
+    set result
+} -result {positive_unate {0 2} {{400 430}} {{40 43}} {{110 120}} negative_unate 1 {{120 140}} {{12 14}} {{130 90}} positive_unate {1 2} {{400 430}} {{40 43}} {{110 120}} negative_unate 0 {{120 140}} {{12 14}} {{130 90}}}
+
+test reduce-1.9 {states that agree keep one default, the slowest of them all} -body {
+    set states [reduce_mux_states]
+    set defaults [etchar::reduce::defaults [list [dict get $states negative] [dict get $states positive]] \
+        {negative_unate negative_unate}]
+    list [llength $defaults] [lindex $defaults 0] [lindex $defaults 1] \
+        [reduce_ps [dict get [lindex $defaults 2] cell_fall]]
+} -result {3 negative_unate {0 1} {{400 420}}}
+
+test reduce-1.10 {no states, a sense short or over, or a sense that is none fails} -body {
+    set states [reduce_mux_states]
+    set two [list [dict get $states positive] [dict get $states negative]]
+    lmap {tables senses} [list {} {} $two positive_unate $two {positive_unate negative_unate negative_unate} \
+            $two {positive_unate sideways}] {
+        catch {etchar::reduce::defaults $tables $senses} message
+        set message
+    }
+} -result {{no state tables to reduce} {1 senses for 2 states} {3 senses for 2 states} {state sense 'sideways' is not one of positive_unate negative_unate non_unate}}
+
 # RAW POINTS TO TABLES
 
 proc reduce_point {start middle stop} {
@@ -195,6 +238,42 @@ test reduce-3.5 {the propagation transition is held to the largest of the states
     list [llength $crossing] [string match "propagation rise_transition: table 30 ps, simulated 20 ps" \
         [lindex $crossing 0 4]] [llength $parallel]
 } -result {1 1 0}
+
+# Two states of opposite sense whose falls cross inside one cell: each interpolates
+# well on its own, but the slower of them is 120 ps at every corner and 100 ps at the
+# centre. With a second positive state, the positive default is the slower of two.
+proc reduce_sensed {senses {third {}}} {
+    set first [dict create cell_rise {{100e-12 100e-12} {100e-12 100e-12}} \
+        rise_transition {{10e-12 10e-12} {10e-12 10e-12}} \
+        cell_fall {{80e-12 120e-12} {120e-12 80e-12}} fall_transition {{10e-12 10e-12} {10e-12 10e-12}}]
+    set second [dict replace $first cell_fall {{120e-12 80e-12} {80e-12 120e-12}}]
+    set first_inside [dict create cell_rise {{100e-12}} rise_transition {{10e-12}} cell_fall {{100e-12}} \
+        fall_transition {{10e-12}}]
+    set grid [list $first $second]
+    set middle [list $first_inside $first_inside]
+    if {$third ne ""} {
+        lappend grid [dict replace $first cell_fall $third]
+        lappend middle $first_inside
+    }
+    etchar::reduce::interpolation_misses $grid $middle 0.04 1.6e-12 {} $senses
+}
+
+test reduce-3.6 {states of opposite sense are not held to the slower of them between grid points} -body {
+    list [reduce_sensed {positive_unate negative_unate}] [reduce_sensed {negative_unate positive_unate}] \
+        [lindex [reduce_sensed {positive_unate positive_unate}] 0 4]
+} -result {{} {} {propagation cell_fall: table 120 ps, simulated 100 ps}}
+
+test reduce-3.7 {the default of a sense with two states is tested and named by its sense, in both orders} -body {
+    set third {{120e-12 80e-12} {80e-12 120e-12}}
+    set one [reduce_sensed {positive_unate negative_unate positive_unate} $third]
+    set two [reduce_sensed {negative_unate positive_unate negative_unate} $third]
+    list [llength $one] [lindex $one 0 4] [llength $two] [lindex $two 0 4]
+} -result {1 {positive_unate propagation cell_fall: table 120 ps, simulated 100 ps} 1 {negative_unate propagation cell_fall: table 120 ps, simulated 100 ps}}
+
+test reduce-3.8 {a sense for each state or none, and no other} -body {
+    list [catch {reduce_sensed {positive_unate}} message] $message \
+        [catch {reduce_sensed {positive_unate rising}} message] $message
+} -result {1 {1 senses for 2 states} 1 {state sense 'rising' is not one of positive_unate negative_unate non_unate}}
 
 # PIN CAPACITANCE AND LEAKAGE
 

@@ -39,6 +39,159 @@ test stage-3.1 {a three-state output's load indices below its own capacitance ri
         [etchar::stage::FloorLoads $context {Z 1e-15}]
 } -result {{0.00383 0.01 0.05} {0.0035096 0.00383 0.01 0.05} {0.0035096 0.00383 0.01 0.05}}
 
+# DEFAULT GROUPS A SENSE
+# A mux2 written by liberty_cell from made-up points on a 2 by 2 grid. S under !A0&A1
+# is positive and falls slowly; S under A0&!A1 is negative and falls much faster. Every
+# entry of every table differs from the rest (ps: a base a pin, state and edge, 100 a
+# row and 10 a column).
+
+set stage_root [file dirname [file dirname [file normalize [info script]]]]
+set stage_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] etchar-stage-[pid]]
+file mkdir $stage_scratch
+
+proc stage_mux_context {} {
+    dict create variant hd_plain cell etchar_test_mux2 short mux2 area 11.26 \
+        facts {time_unit 1ns voltage_unit 1V current_unit 1mA leakage_power_unit 1nW
+            pulling_resistance_unit 1kohm capacitive_load_unit {1.0 pf}
+            input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0
+            output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0
+            slew_lower_threshold_pct_rise 20.0 slew_lower_threshold_pct_fall 20.0
+            slew_upper_threshold_pct_rise 80.0 slew_upper_threshold_pct_fall 80.0
+            slew_derate_from_library 1.0 driver_waveform {}
+            time_scale 1e-9 capacitance_scale 1e-12 power_scale 1e-9} \
+        corner {name tt_025C_1v80 process tt vdd 1.8 temp 25} \
+        inputs {A0 A1 S} outputs X transitions {0.02 0.8} loads {0.002 0.1} \
+        definition {inputs {A0 A1 S} outputs X three_state {} function {}} \
+        netlist {source mux2.spice line 1}
+}
+
+# Base delays in ps of each pin's states in function::arcs order: {rise fall}.
+proc stage_mux_bases {} {
+    dict create A0 {{200 210} {220 230}} A1 {{240 250} {260 270}} S {{300 400} {250 120}}
+}
+
+# Truth table, leakage and pin capacitance points.
+proc stage_mux_static {} {
+    set vdd 1.8
+    set results {}
+    set index 0
+    foreach vector [etchar::function::vectors {A0 A1 S}] {
+        set x [expr {[dict get $vector S] ? [dict get $vector A1] : [dict get $vector A0]}]
+        dict set results t.$index [dict create level_X [expr {$x * $vdd}] leakage [expr {($index + 1) * 1e-12}]]
+        incr index
+    }
+    foreach pin {A0 A1 S} {
+        for {set index 0} {$index < 4} {incr index} {
+            dict set results c.$pin.$index [dict create level_start 0.0 level_middle 0.0 level_stop 0.0 \
+                charge_rise [expr {-$vdd * 2e-15}] charge_fall [expr {$vdd * 1.9e-15}]]
+        }
+    }
+    return $results
+}
+
+# Delay points of every state of every arc.
+proc stage_mux_delays {context logic} {
+    set vdd 1.8
+    set results {}
+    set transitions [etchar::stage::seconds $context]
+    set loads [etchar::stage::farads $context]
+    dict for {pin states} [dict get $logic X arcs] {
+        set state 0
+        foreach entry $states base [dict get [stage_mux_bases] $pin] {
+            lassign $base rise fall
+            set positive [expr {[dict get $entry sense] eq "positive_unate"}]
+            set row 0
+            foreach transition $transitions {
+                set column 0
+                foreach load $loads {
+                    set step [expr {100 * $row + 10 * $column}]
+                    set up [expr {($rise + $step) * 1e-12}]
+                    set down [expr {($fall + $step) * 1e-12}]
+                    set high [expr {$positive ? 0.0 : $vdd}]
+                    dict set results [etchar::reduce::delay_id $pin $state $transition $load] [dict create \
+                        level_start $high level_middle [expr {$vdd - $high}] level_stop $high \
+                        delay_first [expr {$positive ? $up : $down}] slew_first [expr {($positive ? 50 : 40) * 1e-12}] \
+                        delay_second [expr {$positive ? $down : $up}] slew_second [expr {($positive ? 40 : 50) * 1e-12}]]
+                    incr column
+                }
+                incr row
+            }
+            incr state
+        }
+    }
+    return $results
+}
+
+proc stage_mux_write {} {
+    set context [stage_mux_context]
+    set results [stage_mux_static]
+    lassign [etchar::stage::logic $context $results] rows logic
+    set results [dict merge $results [stage_mux_delays $context $logic]]
+    lassign [etchar::stage::liberty_cell $context $rows $logic $results] cell
+    set header [etchar::liberty::header etchar_test__tt_025C_1v80 [dict get $context facts] \
+        [dict get $context corner] [etchar::liberty::templates $cell] "written by a test"]
+    set path [file join $::stage_scratch mux2.lib]
+    etchar::liberty::write $path $header [list $cell]
+    return $path
+}
+
+test stage-4.1 {S to X, whose states disagree, gets a positive and a negative default group of its own states; A0 keeps one} -body {
+    set path [stage_mux_write]
+    set groups {}
+    foreach timing [etchar::header::cell_timing $path etchar_test_mux2] {
+        lappend groups [list [dict get $timing related_pin] [dict get $timing when] [dict get $timing timing_sense] \
+            [dict get $timing tables cell_fall values]]
+    }
+    set text [etchar::header::read_text $path]
+    list $groups [regexp -all {propagation delay, the slowest of 2 side state\(s\), with their largest transition} $text] \
+        [regexp -all {propagation delay, the slowest of the 1 (positive|negative)_unate side state\(s\) of 2, with their largest transition} $text]
+} -result {{{A0 {} positive_unate {{0.23 0.24} {0.33 0.34}}} {A0 !A1&!S positive_unate {{0.21 0.22} {0.31 0.32}}} {A0 A1&!S positive_unate {{0.23 0.24} {0.33 0.34}}} {A1 {} positive_unate {{0.27 0.28} {0.37 0.38}}} {A1 !A0&S positive_unate {{0.25 0.26} {0.35 0.36}}} {A1 A0&S positive_unate {{0.27 0.28} {0.37 0.38}}} {S {} positive_unate {{0.4 0.41} {0.5 0.51}}} {S {} negative_unate {{0.12 0.13} {0.22 0.23}}} {S !A0&A1 positive_unate {{0.4 0.41} {0.5 0.51}}} {S A0&!A1 negative_unate {{0.12 0.13} {0.22 0.23}}}} 2 2}
+
+# OpenSTA times S rising to X falling at the grid's second transition and first load,
+# where A0&!A1 gives 220 ps and !A0&A1 500 ps. With A0 and A1 held, OpenSTA leaves out
+# the default groups of a pair once another group's when holds, so that half reads the
+# per-state group whatever the default groups say.
+test stage-4.2 {OpenSTA takes S rising to X falling from the negative state, with A0=1 A1=0 set and without} -body {
+    if {[auto_execok sta] eq ""} {
+        error "OpenSTA's sta is not on PATH"
+    }
+    set path [stage_mux_write]
+    set script [file join $::stage_scratch mux2.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @LIBRARY@ [list $path] \
+            @VERILOG@ [list [file join $::stage_root tests cases stage_mux2.v]]] {
+        read_liberty @LIBRARY@
+        read_verilog @VERILOG@
+        link_design mux_path
+        create_clock -name virtual -period 10
+        set_input_delay 0 -clock virtual [get_ports {A0 A1 S}]
+        set_output_delay 0 -clock virtual [get_ports X]
+        set_input_transition 0.8 [get_ports {A0 A1 S}]
+        set_load 0.002 [get_ports X]
+        foreach name {free held} {
+            if {$name eq "held"} {
+                set_case_analysis 1 [get_ports A0]
+                set_case_analysis 0 [get_ports A1]
+            }
+            set path [lindex [find_timing_paths -rise_from [get_ports S] -fall_to [get_ports X]] 0]
+            puts "$name [get_property [lindex [get_property $path points] end] arrival]"
+        }
+    }]
+    close $channel
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    if {[regexp -line {^(Warning|Error).*$} $output warning]} {
+        error "OpenSTA: $warning"
+    }
+    lmap name {free held} {
+        if {![regexp -line "^$name (\\S+)\$" $output -> value]} {
+            error "OpenSTA printed no $name arrival: $output"
+        }
+        format %.4f $value
+    }
+} -result {0.2200 0.2200}
+
+file delete -force $stage_scratch
+
 if {[info script] eq $::argv0} {
     cleanupTests
 }

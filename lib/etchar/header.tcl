@@ -808,8 +808,9 @@ proc ::etchar::header::cell_grid {path cell} {
     return $grid
 }
 
-# Every timing group of a cell as a dict: pin, related_pin, when, timing_type and
-# tables (kind -> dict of index_1, index_2 and values as lists of numbers).
+# Every timing group of a cell as a dict: pin, related_pin, when, timing_type,
+# timing_sense (empty where the group gives none) and tables (kind -> dict of index_1,
+# index_2 and values as lists of numbers).
 proc ::etchar::header::cell_timing {path cell} {
     lassign [CellNode $path $cell] ctx node
     set result {}
@@ -840,7 +841,8 @@ proc ::etchar::header::cell_timing {path cell} {
                 lappend result [dict create pin $name \
                     related_pin [lindex [Simple $timing_body related_pin] 0] \
                     when [lindex [Simple $timing_body when] 0] \
-                    timing_type [lindex [Simple $timing_body timing_type] 0] tables $tables]
+                    timing_type [lindex [Simple $timing_body timing_type] 0] \
+                    timing_sense [lindex [Simple $timing_body timing_sense] 0] tables $tables]
             }
         }
     }

@@ -204,6 +204,35 @@ proc ::etchar::reduce::contamination {state_tables} {
     Pick $state_tables min
 }
 
+# The default groups of a pair: one a sense (senses: each state's own), positive_unate
+# first as the kit writes them, each the propagation of its own states. A tool applies
+# a non_unate group's tables to both input edges, so a pair whose states disagree would
+# otherwise give a rising input the slowest fall of a state in which only a falling
+# input makes the output fall. Returns a flat list of sense, the indices of its states
+# and its tables.
+proc ::etchar::reduce::defaults {state_tables senses} {
+    if {![llength $state_tables]} {
+        error "no state tables to reduce"
+    }
+    if {[llength $senses] != [llength $state_tables]} {
+        error "[llength $senses] senses for [llength $state_tables] states"
+    }
+    set order {positive_unate negative_unate non_unate}
+    foreach sense $senses {
+        if {$sense ni $order} {
+            error "state sense '$sense' is not one of $order"
+        }
+    }
+    set result {}
+    foreach sense $order {
+        set own [lsearch -all -exact $senses $sense]
+        if {[llength $own]} {
+            lappend result $sense $own [propagation [lmap index $own {lindex $state_tables $index}]]
+        }
+    }
+    return $result
+}
+
 proc ::etchar::reduce::Pick {state_tables which} {
     if {![llength $state_tables]} {
         error "no state tables to reduce"
@@ -269,13 +298,15 @@ proc ::etchar::reduce::midpoints {values} {
 
 # Compares the simulated value at the middle of each grid cell with the table's
 # bilinear interpolation there (the mean of its four corners), for every state and for
-# the propagation tables, whose middle values are reduced from the states' middle
-# points as the grid's are. Returns {row column error_s bound_s text} for each cell
-# that misses the bound (share of the value or the floor in seconds, whichever is
-# larger), worst first.
+# the default tables of each sense with more than one state (senses: each state's own,
+# all one sense where none are given), whose middle values are reduced from the states'
+# middle points as the grid's are. A sense of one state writes that state's table,
+# which is tested already. Returns {row column error_s bound_s text} for each cell that
+# misses the bound (share of the value or the floor in seconds, whichever is larger),
+# worst first.
 # With labels given, the tables are taken as they are, each named by its label, and no
-# propagation tables are reduced from them; a table may then hold only some kinds.
-proc ::etchar::reduce::interpolation_misses {grid middle share floor {labels {}}} {
+# default tables are reduced from them; a table may then hold only some kinds.
+proc ::etchar::reduce::interpolation_misses {grid middle share floor {labels {}} {senses {}}} {
     set misses {}
     set first [lindex $grid 0]
     set any [lindex [dict keys $first] 0]
@@ -285,12 +316,23 @@ proc ::etchar::reduce::interpolation_misses {grid middle share floor {labels {}}
         set all_grid $grid
         set all_middle $middle
     } else {
-        set all_grid [concat $grid [list [propagation $grid]]]
-        set all_middle [concat $middle [list [propagation $middle]]]
+        if {![llength $senses]} {
+            set senses [lrepeat [llength $grid] positive_unate]
+        }
+        set all_grid $grid
+        set all_middle $middle
         for {set state 0} {$state < [llength $grid]} {incr state} {
             lappend labels "state $state"
         }
-        lappend labels propagation
+        set reduced [defaults $grid $senses]
+        foreach {sense own tables} $reduced {sense - inside} [defaults $middle $senses] {
+            if {[llength $own] < 2} {
+                continue
+            }
+            lappend all_grid $tables
+            lappend all_middle $inside
+            lappend labels [expr {[llength $reduced] == 3 ? "propagation" : "$sense propagation"}]
+        }
     }
     for {set row 0} {$row < $rows - 1} {incr row} {
         for {set column 0} {$column < $columns - 1} {incr column} {

@@ -366,7 +366,8 @@ proc ::etchar::stage::refine {context logic results} {
             set grid [::etchar::reduce::state_tables $results $pin $states $transitions $loads $derate $vdd]
             set middle [::etchar::reduce::state_tables $results $pin $states \
                 [::etchar::reduce::midpoints $transitions] [::etchar::reduce::midpoints $loads] $derate $vdd]
-            foreach miss [::etchar::reduce::interpolation_misses $grid $middle $share $floor] {
+            set senses [lmap entry $states {dict get $entry sense}]
+            foreach miss [::etchar::reduce::interpolation_misses $grid $middle $share $floor {} $senses] {
                 lassign $miss row column error bound text
                 lappend new_transitions $row
                 lappend new_loads $column
@@ -447,7 +448,7 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
     set floating [expr {[dict size [ThreeStatePins $context]] > 0}]
     set pins [lmap pin $inputs {input_pin $context $results $pin $floating}]
 
-    # output pins: per-state arcs and the default arc of each pair
+    # output pins: per-state arcs and the default arcs of each pair, one a sense
     set report {}
     foreach output [dict get $context outputs] {
         set arcs {}
@@ -455,16 +456,23 @@ proc ::etchar::stage::liberty_cell {context rows logic results} {
         dict for {pin states} [dict get $logic $output arcs] {
             set per_state [::etchar::reduce::state_tables $results $pin $states \
                 [seconds $context] [farads $context] $derate $vdd]
-            set slowest [::etchar::reduce::propagation $per_state]
             set fastest [::etchar::reduce::contamination $per_state]
-            set sense [::etchar::function::arc_sense $states]
-            set scaled {}
-            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                dict set scaled $kind [Scale [dict get $slowest $kind] $time]
+            set defaults [::etchar::reduce::defaults $per_state [lmap entry $states {dict get $entry sense}]]
+            foreach {sense own slowest} $defaults {
+                set scaled {}
+                foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                    dict set scaled $kind [Scale [dict get $slowest $kind] $time]
+                }
+                if {[llength $defaults] == 3} {
+                    set comment "propagation delay, the slowest of [llength $states] side state(s),\
+                        with their largest transition"
+                } else {
+                    set comment "propagation delay, the slowest of the [llength $own] $sense side\
+                        state(s) of [llength $states], with their largest transition"
+                }
+                lappend arcs [dict create related_pin $pin sense $sense when "" sdf_cond "" \
+                    index_1 $transitions index_2 $loads tables $scaled comment $comment]
             }
-            set comment "propagation delay, the slowest of [llength $states] side state(s), with their largest transition"
-            lappend arcs [dict create related_pin $pin sense $sense when "" sdf_cond "" \
-                index_1 $transitions index_2 $loads tables $scaled comment $comment]
             # the enable pins of a three-state output hold their enabling level in every
             # state of a data arc, so they stay out of its conditions
             set sides [lmap entry $states {Without [dict get $entry side] $enable_pins}]

@@ -132,7 +132,7 @@ test liberty-3.5 {a cell that stands twice, in two files or one, is refused} -bo
 proc liberty_arc {when delays} {
     set table [list $delays]
     set slews {{0.01 0.02}}
-    dict create related_pin A sense [expr {$when eq "" ? "non_unate" : "positive_unate"}] \
+    dict create related_pin A sense positive_unate \
         when $when sdf_cond [expr {$when eq "" ? "" : "B == 1'b0"}] index_1 {0.01} index_2 {0.001 0.1} \
         tables [dict create cell_rise $table rise_transition $slews cell_fall $table fall_transition $slews]
 }
@@ -154,7 +154,7 @@ test liberty-4.1 {a default group equal to its slowest state passes, in either o
 test liberty-4.2 {the fastest state written as the default is caught} -body {
     set path [liberty_pair fastest [list [liberty_arc "" {0.09 0.15}] [liberty_arc !B {0.1 0.15}] [liberty_arc B {0.09 0.2}]]]
     set misses [etchar::liberty::slowest_misses $path]
-    list [llength $misses] [string match "*A to Y cell_rise at 0.01, 0.1: default 0.15, slowest side state (B) 0.2*" [lindex $misses 1]]
+    list [llength $misses] [string match "*A to Y cell_rise at 0.01, 0.1: positive_unate default 0.15, slowest side state (B) 0.2*" [lindex $misses 1]]
 } -result {4 1}
 
 test liberty-4.3 {5% of the slowest state passes, just past it fails, below and above} -body {
@@ -183,7 +183,7 @@ test liberty-4.4 {below 40 ps the bound is 2 ps} -body {
 test liberty-4.5 {per-state groups without a default group are a miss} -body {
     set path [liberty_pair bare [list [liberty_arc !B {0.1 0.15}] [liberty_arc B {0.09 0.2}]]]
     etchar::liberty::slowest_misses $path
-} -result {{bare A to Y: 0 default groups beside 2 per-state groups, not one}}
+} -result {{bare A to Y: 0 positive_unate default groups beside 2 positive_unate per-state groups, not one}}
 
 test liberty-4.6 {a state on another index, or a file with no cell, fails} -body {
     set other [dict replace [liberty_arc B {0.09 0.2}] index_2 {0.001 0.2}]
@@ -515,7 +515,7 @@ test liberty-7.2 {a clear arc whose default is its fastest state misses at every
         }
         set misses [etchar::liberty::slowest_misses [liberty_flop_write $name [liberty_flop $name $arcs]]]
         lappend result [llength $misses] [string match "$name RESET_B to Q cell_fall at 0.015, 0.08:\
-            default 0.4, slowest side state (!D) 0.46, bound 0.023" [lindex $misses 1]]
+            positive_unate default 0.4, slowest side state (!D) 0.46, bound 0.023" [lindex $misses 1]]
     }
     set result
 } -result {4 1 4 1}
@@ -544,7 +544,106 @@ test liberty-7.4 {a delay kind in only one of the default and a state group is a
         catch {etchar::liberty::slowest_misses $path} message
         string range $message [string first ": " $message] end
     }
-} -result {{: kind_lost CLK to Q: cell_fall stands in the default group but not in the group when D} {: kind_gained CLK to Q: cell_rise stands in the group when !D but not in the default group}}
+} -result {{: kind_lost CLK to Q: cell_fall stands in the non_unate default group but not in the group when D} {: kind_gained CLK to Q: cell_rise stands in the group when !D but not in the non_unate default group}}
+
+# SLOWEST SIDE STATE A SENSE
+# mux2_1's S to Y on a 1 by 2 grid: two positive states, !B and C, and a negative state
+# D much slower at the first entry and faster at the second; delays in ns.
+
+proc liberty_sensed {when sense delays} {
+    dict replace [liberty_arc $when $delays] sense $sense
+}
+
+proc liberty_mux {name defaults {order {!B C D}}} {
+    set states [dict create !B [liberty_sensed !B positive_unate {0.10 0.15}] \
+        C [liberty_sensed C positive_unate {0.09 0.20}] D [liberty_sensed D negative_unate {0.30 0.05}]]
+    set arcs {}
+    foreach {sense delays} $defaults {
+        lappend arcs [liberty_sensed "" $sense $delays]
+    }
+    foreach when $order {
+        lappend arcs [dict get $states $when]
+    }
+    liberty_pair $name $arcs
+}
+
+# A group's timing_sense line taken out of a written file: the first of the default
+# groups, or of the group when WHEN.
+proc liberty_unsensed {path {when ""}} {
+    set text [liberty_read $path]
+    set pattern [expr {$when eq "" ? {timing_sense : "[a-z_]+";\n(?!        when)}
+        : "timing_sense : \"\[a-z_\]+\";\n(?=        when : \"$when\")"}]
+    regsub $pattern $text "" text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test liberty-8.1 {each default a sense equal to the slowest of its own states passes, in either order} -body {
+    set defaults {positive_unate {0.10 0.20} negative_unate {0.30 0.05}}
+    list [etchar::liberty::slowest_misses [liberty_mux sensed_one $defaults]] \
+        [etchar::liberty::slowest_misses [liberty_mux sensed_two $defaults {D C !B}]]
+} -result {{} {}}
+
+test liberty-8.2 {a default held to every state is caught against its own, in either order} -body {
+    set defaults {positive_unate {0.30 0.20} negative_unate {0.30 0.20}}
+    lmap {name order} {every_one {!B C D} every_two {D C !B}} {
+        etchar::liberty::slowest_misses [liberty_mux $name $defaults $order]
+    }
+} -result [lmap name {every_one every_two} {list \
+    "$name A to Y cell_rise at 0.01, 0.1: negative_unate default 0.2, slowest side state (D) 0.05, bound 0.0025" \
+    "$name A to Y cell_fall at 0.01, 0.1: negative_unate default 0.2, slowest side state (D) 0.05, bound 0.0025" \
+    "$name A to Y cell_rise at 0.01, 0.001: positive_unate default 0.3, slowest side state (!B) 0.1, bound 0.005" \
+    "$name A to Y cell_fall at 0.01, 0.001: positive_unate default 0.3, slowest side state (!B) 0.1, bound 0.005"}]
+
+test liberty-8.3 {5% of its own slowest state passes, just past it fails, below and above} -body {
+    lmap negative {0.2851 0.2849 0.3149 0.3151} {
+        llength [etchar::liberty::slowest_misses [liberty_mux past_$negative \
+            [list positive_unate {0.10 0.20} negative_unate [list $negative 0.05]]]]
+    }
+} -result {0 2 0 2}
+
+test liberty-8.4 {a sense of states without a default, a default of no state's sense, and two of one sense are misses} -body {
+    set lost [liberty_mux lost {positive_unate {0.10 0.20}}]
+    set old [liberty_mux old {non_unate {0.30 0.20}}]
+    set twice [liberty_mux twice {positive_unate {0.10 0.20} negative_unate {0.30 0.05} negative_unate {0.30 0.05}}]
+    lmap path [list $lost $old $twice] {etchar::liberty::slowest_misses $path}
+} -result {{{lost A to Y: 0 negative_unate default groups beside 1 negative_unate per-state groups, not one}} {{old A to Y: 0 negative_unate default groups beside 1 negative_unate per-state groups, not one} {old A to Y: 1 non_unate default group(s) beside no per-state group of that sense} {old A to Y: 0 positive_unate default groups beside 2 positive_unate per-state groups, not one}} {{twice A to Y: 2 negative_unate default groups beside 1 negative_unate per-state groups, not one}}}
+
+test liberty-8.5 {a default or a state without timing_sense, or with one that is none, is an error} -body {
+    set defaults {positive_unate {0.10 0.20} negative_unate {0.30 0.05}}
+    set result {}
+    foreach {name when} {bare_default "" bare_state C} {
+        set path [liberty_unsensed [liberty_mux $name $defaults] $when]
+        catch {etchar::liberty::slowest_misses $path} message
+        lappend result [string range $message [string first ": " $message] end]
+    }
+    set path [liberty_mux sideways $defaults]
+    set text [string map {{timing_sense : "negative_unate";} {timing_sense : "sideways";}} [liberty_read $path]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    catch {etchar::liberty::slowest_misses $path} message
+    lappend result [string range $message [string first ": " $message] end]
+} -result {{: bare_default A to Y: the default group has no timing_sense beside per-state groups, so the states it must give cannot be told} {: bare_state A to Y: the group when C has no timing_sense beside per-state groups, so the states it must give cannot be told} {: sideways A to Y: the default group has timing_sense sideways, not positive_unate, negative_unate or non_unate}}
+
+test liberty-8.6 {a default without a state stays unjudged, and a table short of its index fails} -body {
+    set alone [liberty_unsensed [liberty_pair alone [list [liberty_arc "" {0.1 0.2}]]]]
+    set short [dict replace [liberty_sensed "" negative_unate {0.30 0.05}] tables \
+        [dict create cell_rise {{0.30}} rise_transition {{0.01}} cell_fall {{0.30}} fall_transition {{0.01}}]]
+    set path [liberty_pair short [list [liberty_sensed "" positive_unate {0.10 0.20}] $short \
+        [liberty_sensed !B positive_unate {0.10 0.15}] [liberty_sensed D negative_unate {0.30 0.05}]]]
+    catch {etchar::liberty::slowest_misses $path} message
+    list [etchar::liberty::slowest_misses $alone] [string range $message [string first ": " $message] end]
+} -result {{} {: short A to Y cell_rise of the negative_unate default group is not 1 rows of 2 values}}
+
+test liberty-8.7 {each timing group reads back with its timing_sense, empty where it has none} -body {
+    set path [liberty_unsensed [liberty_mux read_back {positive_unate {0.10 0.20} negative_unate {0.30 0.05}}]]
+    lmap timing [etchar::header::cell_timing $path read_back] {
+        list [dict get $timing when] [dict get $timing timing_sense]
+    }
+} -result {{{} {}} {{} negative_unate} {!B positive_unate} {C positive_unate} {D negative_unate}}
 
 file delete -force $liberty_scratch
 

@@ -465,13 +465,17 @@ proc ::etchar::liberty::merge {output paths} {
 
 # SLOWEST SIDE STATE
 
-# The default group of each input and output pair must give, at every entry of its
-# delay tables, the slowest of the pair's per-state groups within the arc bound (5% or
-# 2 ps, whichever is larger). signoff's arcs check accepts a default group anywhere
-# between the fastest and the slowest state when per-state groups stand beside it, so
-# this check holds the rule. Constraint groups, and any group with neither cell_rise nor
-# cell_fall, are left out; a delay arc is compared on the delay kinds it has, as a clear
-# arc has cell_fall only. Returns one line a miss.
+# Each default group of an input and output pair must give, at every entry of its
+# delay tables, the slowest of the pair's per-state groups of its own timing_sense
+# within the arc bound (5% or 2 ps, whichever is larger). signoff's arcs check accepts a
+# default group anywhere between the fastest and the slowest state when per-state
+# groups stand beside it, so this check holds the rule. Beside per-state groups, every
+# sense they have needs exactly one default group and a default group needs per-state
+# groups of its own sense; anything else is a miss. A group there without a
+# timing_sense is an error, because a reader may take its sense from the function, so
+# the states it must give cannot be told. Constraint groups, and any group with neither
+# cell_rise nor cell_fall, are left out; a delay arc is compared on the delay kinds it
+# has, as a clear arc has cell_fall only. Returns one line a miss.
 proc ::etchar::liberty::slowest_misses {path {share 0.05} {floor_seconds 2e-12}} {
     package require etchar::header
     set facts [::etchar::header::facts $path]
@@ -494,77 +498,128 @@ proc ::etchar::liberty::slowest_misses {path {share 0.05} {floor_seconds 2e-12}}
         }
         dict for {pair arcs} $pairs {
             lassign $pair pin related
-            set default {}
+            if {1 ni [lmap arc $arcs {expr {[dict get $arc when] ne ""}}]} {
+                continue
+            }
+
+            # groups by sense
+            set defaults {}
             set states {}
             foreach arc $arcs {
+                set sense [dict get $arc timing_sense]
+                set group [expr {[dict get $arc when] eq "" ? "the default group"
+                    : "the group when [dict get $arc when]"}]
+                if {$sense eq ""} {
+                    error "$path: $cell $related to $pin: $group has no timing_sense beside\
+                        per-state groups, so the states it must give cannot be told"
+                }
+                if {$sense ni {positive_unate negative_unate non_unate}} {
+                    error "$path: $cell $related to $pin: $group has timing_sense $sense, not\
+                        positive_unate, negative_unate or non_unate"
+                }
                 if {[dict get $arc when] eq ""} {
-                    lappend default $arc
+                    dict lappend defaults $sense $arc
                 } else {
-                    lappend states $arc
+                    dict lappend states $sense $arc
                 }
             }
-            if {![llength $states]} {
-                continue
-            }
-            if {[llength $default] != 1} {
-                lappend misses "$cell $related to $pin: [llength $default] default groups beside\
-                    [llength $states] per-state groups, not one"
-                continue
-            }
-            set kinds {}
-            foreach kind {cell_rise cell_fall} {
-                if {[dict exists [lindex $default 0] tables $kind]} {
-                    lappend kinds $kind
+
+            foreach sense [lsort -unique [concat [dict keys $defaults] [dict keys $states]]] {
+                set count 0
+                if {[dict exists $defaults $sense]} {
+                    set count [llength [dict get $defaults $sense]]
                 }
-            }
-            foreach state $states {
-                set groups [list "the default group" "the group when [dict get $state when]"]
-                foreach kind {cell_rise cell_fall} {
-                    if {[dict exists $state tables $kind] != ($kind in $kinds)} {
-                        if {$kind ni $kinds} {
-                            set groups [lreverse $groups]
-                        }
-                        error "$path: $cell $related to $pin: $kind stands in [lindex $groups 0]\
-                            but not in [lindex $groups 1]"
-                    }
-                }
-            }
-            foreach kind $kinds {
-                set table [dict get [lindex $default 0] tables $kind]
-                foreach state $states {
-                    set other [dict get $state tables $kind]
-                    foreach key {index_1 index_2} {
-                        if {[dict get $other $key] ne [dict get $table $key]} {
-                            error "$path: $cell $related to $pin $kind: the group when\
-                                [dict get $state when] has another $key than the default group"
-                        }
-                    }
-                }
-                set row 0
-                foreach values [dict get $table values] {
-                    set column 0
-                    foreach value $values {
-                        set slowest ""
-                        foreach state $states {
-                            set candidate [lindex [dict get $state tables $kind values] $row $column]
-                            if {$slowest eq "" || $candidate > $slowest} {
-                                set slowest $candidate
-                                set when [dict get $state when]
-                            }
-                        }
-                        set bound [expr {max($share * abs($slowest), $floor)}]
-                        if {abs($value - $slowest) > $bound} {
-                            lappend misses [format "%s %s to %s %s at %s, %s: default %.4g, slowest\
-                                side state (%s) %.4g, bound %.4g" $cell $related $pin $kind \
-                                [lindex [dict get $table index_1] $row] \
-                                [lindex [dict get $table index_2] $column] $value $when $slowest $bound]
-                        }
-                        incr column
-                    }
-                    incr row
+                if {![dict exists $states $sense]} {
+                    lappend misses "$cell $related to $pin: $count $sense default group(s) beside no\
+                        per-state group of that sense"
+                } elseif {$count != 1} {
+                    lappend misses "$cell $related to $pin: $count $sense default groups beside\
+                        [llength [dict get $states $sense]] $sense per-state groups, not one"
+                } else {
+                    lappend misses {*}[SlowestMisses $path $cell $related $pin \
+                        [lindex [dict get $defaults $sense] 0] [dict get $states $sense] $share $floor]
                 }
             }
         }
     }
     return $misses
+}
+
+# The entries of one default group that are not the slowest of the per-state groups
+# given, all of its sense.
+proc ::etchar::liberty::SlowestMisses {path cell related pin default states share floor} {
+    set sense [dict get $default timing_sense]
+    set kinds {}
+    foreach kind {cell_rise cell_fall} {
+        if {[dict exists $default tables $kind]} {
+            lappend kinds $kind
+        }
+    }
+    foreach state $states {
+        set groups [list "the $sense default group" "the group when [dict get $state when]"]
+        foreach kind {cell_rise cell_fall} {
+            if {[dict exists $state tables $kind] != ($kind in $kinds)} {
+                if {$kind ni $kinds} {
+                    set groups [lreverse $groups]
+                }
+                error "$path: $cell $related to $pin: $kind stands in [lindex $groups 0]\
+                    but not in [lindex $groups 1]"
+            }
+        }
+    }
+    set misses {}
+    foreach kind $kinds {
+        set table [dict get $default tables $kind]
+        Shape $table "$path: $cell $related to $pin $kind of the $sense default group"
+        foreach state $states {
+            set other [dict get $state tables $kind]
+            Shape $other "$path: $cell $related to $pin $kind of the group when [dict get $state when]"
+            foreach key {index_1 index_2} {
+                if {[dict get $other $key] ne [dict get $table $key]} {
+                    error "$path: $cell $related to $pin $kind: the group when\
+                        [dict get $state when] has another $key than the $sense default group"
+                }
+            }
+        }
+        set row 0
+        foreach values [dict get $table values] {
+            set column 0
+            foreach value $values {
+                set slowest ""
+                foreach state $states {
+                    set candidate [lindex [dict get $state tables $kind values] $row $column]
+                    if {$slowest eq "" || $candidate > $slowest} {
+                        set slowest $candidate
+                        set when [dict get $state when]
+                    }
+                }
+                set bound [expr {max($share * abs($slowest), $floor)}]
+                if {abs($value - $slowest) > $bound} {
+                    lappend misses [format "%s %s to %s %s at %s, %s: %s default %.4g, slowest side\
+                        state (%s) %.4g, bound %.4g" $cell $related $pin $kind \
+                        [lindex [dict get $table index_1] $row] \
+                        [lindex [dict get $table index_2] $column] $sense $value $when $slowest $bound]
+                }
+                incr column
+            }
+            incr row
+        }
+    }
+    return $misses
+}
+
+# A delay table must hold one row of values an index_1 entry, each as long as index_2.
+proc ::etchar::liberty::Shape {table where} {
+    foreach key {index_1 index_2} {
+        if {![dict exists $table $key]} {
+            error "$where has no $key"
+        }
+    }
+    set rows [dict get $table values]
+    set widths [lsort -unique [lmap row $rows {llength $row}]]
+    if {[llength $rows] != [llength [dict get $table index_1]]
+            || $widths ne [llength [dict get $table index_2]]} {
+        error "$where is not [llength [dict get $table index_1]] rows of\
+            [llength [dict get $table index_2]] values"
+    }
 }

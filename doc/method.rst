@@ -146,11 +146,25 @@ For each input and output pair, every assignment of the other inputs under which
 input toggles the output is a side state. Each state is written as its own timing
 group with ``when``, ``sdf_cond`` and its own ``timing_sense``. The pair's default
 group (no ``when``) holds the propagation delay, the slowest state at each entry, and
-the largest transition over the states at that entry; its sense is ``non_unate`` where
-the states disagree. The transition is not that of the state that set the delay,
-because that state can change between neighbouring entries and the table would jump
-there (hd xor2_1 A to X fall_transition read 0.150, 0.408 and 0.564 ns over three
-loads in the first build, where the slowest state changed from !B to B).
+the largest transition over the states at that entry. The transition is not that of
+the state that set the delay, because that state can change between neighbouring
+entries and the table would jump there (hd xor2_1 A to X fall_transition read 0.150,
+0.408 and 0.564 ns over three loads in the first build, where the slowest state
+changed from !B to B).
+
+Where the states of a pair disagree in sense (mux2_1's S, both inputs of xor2_1), the
+pair has two default groups, as the kit writes them: a ``positive_unate`` group over
+the positive states and a ``negative_unate`` group over the negative ones, each the
+slowest delay and the largest transition of its own states. The propagation delay of
+an input edge is the slowest of the states in which that edge gives that output edge,
+and a single ``non_unate`` group would hand a rising input the slowest fall of every
+state. With hd mux2_1 written that way at tt (commit 180f541), OpenSTA timed S rising
+to X falling at a 0.651 ns edge into 3.51 fF as 429.2 ps, the fall of S under !A0&A1.
+The only state in which S rising makes X fall is A0&!A1, whose own group gives
+258.8 ps, and OpenSTA reads 258.8 ps from the groups a sense. Note that OpenSTA leaves
+the default groups of a pair out once another group's ``when`` holds under
+``set_case_analysis``, so with A0 and A1 held it read 258.8 ps from either library.
+
 The contamination delay, the fastest state, stays in the per-state groups and in the
 per-arc report written beside each Liberty file. There is no minimum library.
 
@@ -413,9 +427,12 @@ cell's centre is simulated as well, and where the table's interpolation there (t
 mean of the four corners) misses the simulation by more than 0.8 of the arc bound (4%
 or 1.6 ps, whichever is larger), the index gains that interval's midpoint, on both
 axes. This repeats for at most three rounds and up to 16 entries an index; a cell that
-still misses fails. The default group's tables are held to the same bound, against the
-slowest delay and the largest transition of the states' centre points. The enable and
-disable tables of a three-state output are held to it state by state.
+still misses fails. A default group of more than one state is held to the same bound,
+against the slowest delay and the largest transition of its own states' centre points.
+A default group of one state is that state's table, which is tested already. hd
+xor2_1 at tt takes 9 by 13 entries, against 11 by 15 when its one default group of
+both states was tested too, because the slower of two states bends where they cross.
+The enable and disable tables of a three-state output are held to it state by state.
 
 Pool and cache
 --------------

@@ -177,7 +177,8 @@ and rows 70 on when the landed build was run from a fresh clone with the README 
        and the refinement could hold it only to the span of the states.
      - medium
      - The default arc takes the largest transition over the states at each entry, and
-       the refinement holds it to the largest of the states' centre points.
+       the refinement holds it to the largest of the states' centre points (since row
+       78, each default group to those of its own sense's states).
      - reduce-1.1, reduce-1.2, reduce-1.7, reduce-3.5; the rebuilt samples
    * - 21
      - signoff's arcs check passes a default arc anywhere between its side states when
@@ -703,3 +704,20 @@ and rows 70 on when the landed build was run from a fresh clone with the README 
      - A set-up section names the tools, PDK_ROOT and the two make commands, and
        ``CMD --help`` prints what the command does and which settings it reads.
      - command-1.4, command-1.7
+   * - 78
+     - The default group of a pair whose side states disagree in sense was one
+       ``non_unate`` group, so OpenSTA applied its cell_fall, the slowest fall of every
+       state, to a rising input too. On hd mux2_1 at tt (commit 180f541) OpenSTA timed
+       S rising to X falling at a 0.651 ns edge into 3.51 fF as 429.2 ps, the fall of S
+       under !A0&A1, where the one state in which S rising makes X fall (A0&!A1) gives
+       258.8 ps.
+     - high
+     - A pair whose states disagree gets a ``positive_unate`` and a ``negative_unate``
+       default group, each the slowest of its own states, as the kit writes mux2_1's S
+       and xor2_1; the per-state groups stay. The refinement tests the groups a sense,
+       and ``bin/etchar slowest`` holds each to the slowest state of its own sense.
+       With case analysis on A0 and A1 OpenSTA leaves the default groups out, so it
+       read 258.8 ps from either library.
+     - stage-4.1, stage-4.2 (OpenSTA on a written mux2_1, with and without case
+       analysis), reduce-1.8 to 1.10, reduce-3.6 to 3.8, liberty-8.1 to 8.7; the
+       rebuilt mux2_1 and xor2_1 samples

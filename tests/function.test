@@ -118,32 +118,6 @@ test function-3.7 {a table without a needed row fails} -body {
     etchar::function::arcs {A B} X [lrange $fn_xor2 0 2]
 } -returnCodes error -result "truth table has no row for A 1 B 1"
 
-# ARC SENSE
-
-test function-4.1 {positive then negative is non_unate} -body {
-    etchar::function::arc_sense {{side {B 0} sense positive_unate} {side {B 1} sense negative_unate}}
-} -result non_unate
-
-test function-4.2 {negative then positive is non_unate} -body {
-    etchar::function::arc_sense {{side {B 0} sense negative_unate} {side {B 1} sense positive_unate}}
-} -result non_unate
-
-test function-4.3 {agreeing negative states} -body {
-    etchar::function::arc_sense [dict get [etchar::function::arcs {A1 A2 B1} Y $fn_a21oi] B1]
-} -result negative_unate
-
-test function-4.4 {agreeing positive states} -body {
-    etchar::function::arc_sense [dict get [etchar::function::arcs {A0 A1 S} X $fn_mux2] A0]
-} -result positive_unate
-
-test function-4.5 {a single state keeps its sense} -body {
-    etchar::function::arc_sense {{side {A2 1 B1 0} sense negative_unate}}
-} -result negative_unate
-
-test function-4.6 {the mux2 select is non_unate} -body {
-    etchar::function::arc_sense [dict get [etchar::function::arcs {A0 A1 S} X $fn_mux2] S]
-} -result non_unate
-
 # WHEN AND SDF_COND
 
 test function-5.1 {when: one side pin low} -body {

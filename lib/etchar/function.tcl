@@ -122,14 +122,6 @@ proc ::etchar::function::Assign {inputs side pin value} {
     return $vector
 }
 
-proc ::etchar::function::arc_sense {states} {
-    set senses [lsort -unique [lmap state $states {dict get $state sense}]]
-    if {[llength $senses] == 1} {
-        return [lindex $senses 0]
-    }
-    return non_unate
-}
-
 # LIBERTY STRINGS
 
 proc ::etchar::function::when {side} {

@@ -664,8 +664,8 @@ proc ::etchar::stage::tidy {run} {
 # ETCHAR_CACHE names another, the cache. The named cells' earlier files go first, so that
 # a cell that fails at any stage leaves no Liberty for merge to take. The failures are
 # raised together at the end, with the error code {ETCHAR FAILED WRITTEN}, where WRITTEN
-# lists the files of the cells that succeeded. Each cell is one circuit, whose ngspice sessions stay open
-# from the truth table through the last refinement round.
+# lists the files of the cells that succeeded. Each cell is one circuit, whose ngspice
+# sessions stay open from the truth table through the last refinement round.
 proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
     variable asked 0
     variable announced 0

@@ -45,7 +45,7 @@ is written.
 | `bin/etchar kit ?LIB ...?` | prints which views the kit ships for every cell of cells/cells.tcl, in the named libraries or both (doc/kit_cells.md holds its output) |
 | `bin/etchar char --variant V --corner C ?--build DIR? CELL ...` | characterises cells and writes `DIR/cells/V/C/CELL.lib` (DIR is the project's `build/` by default, and holds every file the run writes) |
 | `bin/etchar merge --output F FILE ...` | merges one corner's cell files into one library |
-| `bin/etchar slowest FILE ...` | fails where a default arc is not its slowest side state within 5% or 2 ps |
+| `bin/etchar slowest FILE ...` | fails where a default group is not the slowest side state of its own sense within 5% or 2 ps |
 | `bin/etchar constraints --variant V --corner C ?--build DIR? CELL ...` | checks a flop's setup, hold, recovery and removal tables at four points off the grid against plain bisection (2 ps), and its clock pulse width against pulses 2 ps longer and shorter |
 | `bin/etchar steprule --variant V --corner C ?--build DIR? CELL ...` | checks each cell's delays and transitions against the same decks at a 0.1 ps step and with settle parts half as long again, at three places of its grid (0.1 ps) |
 | `bin/etchar config --variant V --corners {C ...} --cells {CELL ...} --output F` | writes the signoff configuration of one variant's release libraries at those corners |

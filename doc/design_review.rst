@@ -187,11 +187,14 @@ and rows 70 on when the landed build was run from a fresh clone with the README 
        catch for that fault does not happen.
      - high
      - ``bin/etchar slowest`` holds every default arc to its slowest side state within
-       5% or 2 ps and runs in make check; the signoff fault entry stays open with a
-       ``tool:`` row.
-     - liberty-4.x, sample-1.2, sample-2.2; fault
-       ``contamination_as_propagation_slowest``; pending
-       ``hd_plain:faults:contamination_as_propagation``
+       5% or 2 ps and runs in make check. Since row 78 the default groups of xor2_1 hold
+       one state each, and signoff compares each with its own sense's states, so its
+       arcs check catches the fault on A to X (``A-X~pos/fall``: table 83.46 ps, ngspice
+       236.7 ps) and the ``tool:`` row that stood for it is gone. A default group of
+       several states may still lie anywhere between them in signoff's check, so the
+       own check stays.
+     - liberty-4.x, liberty-8.x, sample-1.2, sample-2.2; faults
+       ``contamination_as_propagation`` and ``contamination_as_propagation_slowest``
    * - 22
      - The Liberty reader kept the last file in memory keyed by time stamp and size,
        so a file of our own rewritten within the second with the same size was read

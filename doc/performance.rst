@@ -313,6 +313,24 @@ sample stays within 90 core-minutes (45 minutes on two workers).
   failed``, the own check's worst point was 0.953 ps, and the verdicts were hd_plain
   SIGNOFF OPEN (its 'tool:' rows only), hdll_plain and hd_plain_slow SIGNOFF PASS.
 
+* **Default groups a sense.** From commit 2aaa9ee a pair whose side states disagree
+  has a default group a sense, and only those groups are tested between grid points,
+  so hd xor2_1 at tt takes 9 by 13 entries where it took 11 by 15. The clean-clone CI
+  run at 2aaa9ee (eight workers, an empty HOME, the machine otherwise idle) took
+  1,117 s: 622 s to build, 491 s to check and 4 s to install, with 95.3 CPU minutes
+  (``time``: 90.6 user and 4.7 system) against the budget of 110. Its hd_plain build
+  spent 4,179 ngspice CPU-seconds in 20,507 transients, its hdll_plain build 68.2 in
+  523 and its ss_n40C_1v28 build 305.8 in 559. The suite gave ``558 passed, 0
+  failed``, and the verdicts were hd_plain SIGNOFF OPEN (its 'tool:' rows only),
+  hdll_plain and hd_plain_slow SIGNOFF PASS.
+
+  The machine ran slower that day than for the run at 2bee86f, and the change is not
+  the cause. The hd_plain tt build alone, from a fresh cache with eight workers, took
+  4,568 ngspice CPU-seconds in 20,507 transients at 2aaa9ee and 4,472 in 21,403 at
+  180f541, run one after the other on the idle machine, where the CI at 2bee86f had
+  spent 2,799 in 21,403. So the CI's margin to 110 CPU minutes is some 15 on such a
+  day.
+
 ``make release`` judges all six cells in both libraries with configurations that
 ``bin/etchar config`` writes for the corners it builds (doc/release.rst).
 

@@ -62,9 +62,10 @@ cell at a corner), so the device models load once a worker and circuit; doc/meth
 describes the pool and the cache. Options go before the cell names; an unknown or
 repeated option, and a cell named twice, are refused.
 
-A clean-clone CI run at commit 2bee86f (eight workers, a fresh cache and an empty HOME,
-the machine otherwise idle) took 402 s for `make -j2` and 295 s for `make check`, 699 s
-and 63.7 CPU minutes in all (doc/performance.rst, The CI sample).
+A clean-clone CI run at commit 2aaa9ee (eight workers, a fresh cache and an empty HOME,
+the machine otherwise idle) took 622 s for `make -j2` and 491 s for `make check`, 1,117 s
+and 95.3 CPU minutes in all, on a day when the machine ran slower than for earlier runs
+(doc/performance.rst, The CI sample).
 
 ## Variants
 

@@ -107,7 +107,9 @@ bench:
 # variant that bin/etchar config writes for those corners and cells, and each
 # configuration's verdict and kit medians written to doc/release.rst, and the error
 # against the kit's tables a corner to doc/kit_error.rst.
-RUN = make release SUBSET=$(SUBSET)$(if $(CORNERS), CORNERS="$(CORNERS)"), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- Makefile bin lib decks cells corners signoff || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), ETCHAR_JOBS=$(ETCHAR_JOBS)
+# The run's name gives every variable that narrows it.
+narrowed = $(if $(filter-out file default undefined,$(origin $1)), $1='$($1)')
+RUN = make release SUBSET=$(SUBSET)$(if $(CORNERS), CORNERS='$(CORNERS)')$(call narrowed,CELLS)$(call narrowed,VARIANTS), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- Makefile bin lib decks cells corners signoff || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), ETCHAR_JOBS=$(ETCHAR_JOBS)
 
 # The release uses every core unless ETCHAR_JOBS is given.
 release: export ETCHAR_JOBS := $(if $(filter command line environment,$(origin ETCHAR_JOBS)),$(ETCHAR_JOBS),$(shell nproc))

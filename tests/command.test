@@ -366,6 +366,14 @@ test command-4.4 {make release merges only the files its own char invocation wro
     lappend result [string match "*cell (\"sky130_fd_sc_hd__inv_8\")*" [command_read $library]]
 } -result {1 0 0 1 0 0 0 1 1 1}
 
+test command-4.5 {the release note's run names every variable that narrows the release, quoted as one word} -body {
+    file copy -force [file join $::command_root Makefile] [command_copy]
+    set output [exec make -n -C [command_copy] release SUBSET=method {CELLS=xor2_1 mux2_1} \
+        {CORNERS=tt_025C_1v80 ss_n40C_1v44} VARIANTS=hdll_plain 2> /dev/null]
+    set runs [regexp -all -inline {bin/etchar release --output doc/release.rst --run "make release [^,"]*,} $output]
+    lsort -unique $runs
+} -result {{bin/etchar release --output doc/release.rst --run "make release SUBSET=method CORNERS='tt_025C_1v80 ss_n40C_1v44' CELLS='xor2_1 mux2_1' VARIANTS='hdll_plain',}}
+
 # A FAILED CELL
 # The copy of the project characterises inv_8 from the cache: first as shipped, then
 # with its definition broken.

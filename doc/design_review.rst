@@ -724,3 +724,12 @@ and rows 70 on when the landed build was run from a fresh clone with the README 
      - stage-4.1, stage-4.2 (OpenSTA on a written mux2_1, with and without case
        analysis), reduce-1.8 to 1.10, reduce-3.6 to 3.8, liberty-8.1 to 8.7; the
        rebuilt mux2_1 and xor2_1 samples
+   * - 79
+     - The release note's run line named ``CORNERS`` but neither ``CELLS`` nor
+       ``VARIANTS``, so a run of two cells read as the whole method subset, and
+       ``CORNERS`` with two corners was quoted inside the quoted ``--run`` argument, so
+       the shell split it into words.
+     - medium
+     - The run line names every variable given on the command line or in the
+       environment that narrows the release, each in single quotes.
+     - command-4.5; doc/release.rst of the run at 7b72d8c

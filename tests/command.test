@@ -420,7 +420,7 @@ test command-5.2 {a definition file that does not load leaves no Liberty of the 
 # Two runs of inv_8 share one build folder. Each has a cache of its own without the
 # truth table point t.0, so that each opens an ngspice session while the other runs.
 
-set command_host [lindex [split [etchar::files::tag] .] 0]
+set command_host [etchar::files::host]
 
 test command-6.1 {two char runs of one cell at once, in folders named by host and process, write the same files} -body {
     set one [file join $::command_scratch cache_one]

@@ -256,8 +256,8 @@ proc ::etchar::bench::run {{build ""}} {
     puts [title $context [llength $points]]
     flush stdout
 
-    set run [::etchar::stage::run_folder $build bench]
+    set run [::etchar::files::run_folder $build bench]
     set figures [measure $context $points $run ::etchar::bench::Progress]
-    ::etchar::stage::tidy $run
+    ::etchar::files::tidy $run
     puts [table [dict get $figures single] [dict get $figures pool] [llength $points]]
 }

@@ -230,7 +230,7 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
         error "$path: $cell has no clock pulse width to check"
     }
 
-    set run [::etchar::stage::run_folder $build check.$variant.$corner]
+    set run [::etchar::files::run_folder $build check.$variant.$corner]
     ::etchar::cache::use_build $build
     try {
         set results [Pool $context $points $run]
@@ -248,7 +248,7 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
     } finally {
         ::etchar::pool::finish
     }
-    ::etchar::stage::tidy $run
+    ::etchar::files::tidy $run
 
     # constraints
     set rows {}

@@ -5,14 +5,15 @@ namespace eval ::etchar::files {
     variable mode ""   ;# permissions of a new file under this process's umask
 }
 
-# The process tag that names run folders: host and process id. A process id alone
-# repeats across machines, and across containers on one machine, that share a folder.
-proc ::etchar::files::tag {} {
+# Host and process id name run folders. A process id alone repeats across machines, and
+# across containers on one machine, that share a folder.
+proc ::etchar::files::host {} {
     set host [regsub -all {[^A-Za-z0-9-]+} [info hostname] -]
-    if {$host eq ""} {
-        set host unknown
-    }
-    return $host.[pid]
+    expr {$host eq "" ? "unknown" : $host}
+}
+
+proc ::etchar::files::tag {} {
+    return [host].[pid]
 }
 
 # Writes text to path through a temporary file of its own in the same folder, made by
@@ -46,30 +47,29 @@ proc ::etchar::files::Mode {} {
 }
 
 # RUN FOLDERS
+# An invocation runs ngspice in BUILD/run/PREFIX.HOST.PID. It removes that folder when it
+# succeeds, with the folders of earlier invocations of the same prefix on this host whose
+# process has ended (one interrupted, killed or failed), and keeps it when it fails,
+# because the failure names the decks and logs in it.
 
-# The run folder of one invocation: prefix (for example hd_plain.tt_025C_1v80) and the
-# process tag, under folder.
-proc ::etchar::files::run_folder {folder prefix} {
-    file join $folder $prefix.[tag]
+proc ::etchar::files::run_folder {build prefix} {
+    file join $build run $prefix.[tag]
 }
 
-# Run folders of earlier invocations with this prefix on this host whose process has
-# ended: one interrupted, killed or failed. Linux only, where /proc lists the running
-# processes.
-proc ::etchar::files::stale_runs {folder prefix} {
-    if {![file isdirectory /proc/[pid]]} {
-        return {}
-    }
-    set host [lindex [split [tag] .] 0]
+# Ended invocations are found through /proc, so elsewhere only the own folder goes.
+proc ::etchar::files::tidy {run} {
+    set folder [file dirname $run]
+    set own [string range [file tail $run] 0 end-[string length .[pid]]]
     set stale {}
-    foreach path [glob -nocomplain -types d -directory $folder -tails *] {
-        if {[string first $prefix.$host. $path] != 0} {
-            continue
-        }
-        set id [string range $path [string length $prefix.$host.] end]
-        if {[string is digit -strict $id] && $id != [pid] && ![file exists /proc/$id]} {
-            lappend stale [file join $folder $path]
+    if {[file isdirectory /proc/[pid]]} {
+        foreach name [glob -nocomplain -types d -directory $folder -tails $own.*] {
+            set id [string range $name [string length $own.] end]
+            if {[string is digit -strict $id] && ![file exists /proc/$id]} {
+                lappend stale [file join $folder $name]
+            }
         }
     }
-    lsort $stale
+    file delete -force $run {*}$stale
+    # the parent too, once no other invocation runs in it
+    catch {file delete $folder}
 }

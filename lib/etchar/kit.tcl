@@ -6,8 +6,7 @@ namespace eval ::etchar::kit {
         lef_area write_markdown
 
     variable known {hd hdll}
-    variable definitions [file join [file dirname [file dirname [file dirname \
-        [file normalize [info script]]]]] cells cells.tcl]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable generator "bin/etchar kit --markdown"
     variable names        ;# cached name sets, keyed by reader and file
     array set names {}
@@ -115,10 +114,9 @@ proc ::etchar::kit::liberty_path {lib corner} {
 # The pending row of a corner that a library does not ship and the V/T model is to
 # write, or an empty string for a corner outside the plan's sets.
 proc ::etchar::kit::PendingRow {name corner} {
-    variable definitions
+    variable root
     package require etchar::corners
-    set sets [::etchar::corners::load [file join [file dirname [file dirname $definitions]] \
-        corners corners.tcl]]
+    set sets [::etchar::corners::load [file join $root corners corners.tcl]]
     if {$corner in [dict get $sets model_written]} {
         return etchar:corner:$corner
     }
@@ -308,10 +306,10 @@ proc ::etchar::kit::missing_views {lib row} {
 
 # The cells of a definition file (cells/cells.tcl by default), in its order.
 proc ::etchar::kit::defined_cells {{path ""}} {
-    variable definitions
+    variable root
     package require etchar::cells
     if {$path eq ""} {
-        set path $definitions
+        set path [file join $root cells cells.tcl]
     }
     dict keys [::etchar::cells::load $path]
 }

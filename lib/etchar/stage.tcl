@@ -640,24 +640,6 @@ proc ::etchar::stage::Folder {setting path} {
     error "$setting names $path, which lies under the file $place"
 }
 
-# RUN FOLDERS
-# An invocation runs ngspice in build/run/PREFIX.HOST.PID. It removes that folder when
-# it succeeds, with the folders of earlier invocations of the same prefix on this host
-# whose process has ended, and keeps it when it fails, because the failure names the
-# decks and logs in it.
-
-proc ::etchar::stage::run_folder {build prefix} {
-    ::etchar::files::run_folder [file join $build run] $prefix
-}
-
-proc ::etchar::stage::tidy {run} {
-    set folder [file dirname $run]
-    set prefix [join [lrange [split [file tail $run] .] 0 end-2] .]
-    file delete -force $run {*}[::etchar::files::stale_runs $folder $prefix]
-    # the parent too, once no other invocation runs in it
-    catch {file delete $folder}
-}
-
 # Characterises cells of one variant at one corner and writes one Liberty file a cell.
 # Everything it writes lies under build: netlists, cell files, the invocation's own run
 # folder (run/VARIANT.CORNER.HOST.PID, with one folder wN a worker) and, unless
@@ -691,7 +673,7 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
 
     ::etchar::cache::use_build $build
     ::etchar::pool::reset_figures
-    set run [run_folder $build $variant_name.$corner_name]
+    set run [::etchar::files::run_folder $build $variant_name.$corner_name]
     try {
         set written [Characterise $variant_name $corner_name $cell_names $build $run]
     } finally {
@@ -700,7 +682,7 @@ proc ::etchar::stage::char {variant_name corner_name cell_names {build ""}} {
             Figures $variant_name $corner_name
         }
     }
-    tidy $run
+    ::etchar::files::tidy $run
     return $written
 }
 

@@ -196,7 +196,7 @@ proc ::etchar::steprule::check {variant corner cells build} {
             dict set gates $cell $context
         }
     }
-    set run [::etchar::stage::run_folder $build steprule.$variant.$corner]
+    set run [::etchar::files::run_folder $build steprule.$variant.$corner]
     try {
         # the gates' truth tables give their arcs and enable states
         set truths {}
@@ -224,7 +224,7 @@ proc ::etchar::steprule::check {variant corner cells build} {
     } finally {
         ::etchar::pool::finish
     }
-    ::etchar::stage::tidy $run
+    ::etchar::files::tidy $run
 
     set failures {}
     set report {}

@@ -25,13 +25,13 @@ proc measure_facts {derate} {
         time_scale 1e-9 capacitance_scale 1e-12 power_scale 1e-9
 }
 
-proc measure_context {cell {derate 1.0}} {
+proc measure_context {cell {derate 1.0} {largest 10e-15}} {
     set path [file join $::measure_cases $cell.spice]
     dict create cell $cell short $cell variant test library test \
         netlist [dict create name $cell ports {A VGND VNB VPB VPWR Y} path $path] \
         corner {name tt_025C_1v80 process tt vdd 1.8 temp 25} \
         facts [measure_facts $derate] models "" inputs A outputs Y \
-        largest_load 10e-15 settle_scale 1.0 files [list $path]
+        largest_load $largest settle_scale 1.0 files [list $path]
 }
 
 # points: deck texts, in the order of expect (point -> keys).
@@ -104,6 +104,61 @@ test measure-1.3 {with derate 0.75 the ramp is stretched and the transition divi
     list $status [expr {abs([lindex [dict get $tables cell_rise] 0 0] - $delay) < 0.2e-12}] \
         [expr {abs([lindex [dict get $tables rise_transition] 0 0] - $slew) < 0.3e-12}]
 } -result {ok 1 1}
+
+# A largest load of 1 pF gives a 10 fF load a window of about 0.38 ns, about two time
+# constants of a 200 ps RC: the output is off its rail at the window's end and the edge
+# runs again over four windows. An 800 ps RC is still off its rail after four.
+
+test measure-1.4 {an output not settled by its window's end is measured over four windows} -body {
+    set context [measure_context measure_rc_slow 1.0 1e-12]
+    set transition 1e-12
+    lassign [etchar::decks::Times $context $transition 10e-15] start middle
+    set id [etchar::reduce::delay_id A 0 $transition 10e-15]
+    set point [etchar::decks::delay_point $context $id A {A 0} positive_unate $transition 10e-15 Y]
+    lassign [measure_run $context [list $point] [dict create $id [etchar::decks::delay_keys]]] status results
+    set tables [lindex [etchar::reduce::state_tables $results A {{side {} sense positive_unate}} \
+        [list $transition] [list 10e-15] 1.0 1.8] 0]
+    set ramp [expr {$transition / 0.6}]
+    set delay [expr {[measure_crossing 200e-12 $ramp 0.5] - $ramp / 2}]
+    set slew [expr {[measure_crossing 200e-12 $ramp 0.8] - [measure_crossing 200e-12 $ramp 0.2]}]
+    list $status [format %.2f [expr {($middle - $start) / 200e-12}]] \
+        [expr {1.8 * (1.0 - exp(-($middle - $start) / 200e-12)) < 1.8 * 0.98}] \
+        [expr {abs([lindex [dict get $tables cell_rise] 0 0] - $delay) < 0.2e-12}] \
+        [expr {abs([lindex [dict get $tables cell_fall] 0 0] - $delay) < 0.2e-12}] \
+        [expr {abs([lindex [dict get $tables rise_transition] 0 0] - $slew) < 0.3e-12}] \
+        [expr {abs([lindex [dict get $tables fall_transition] 0 0] - $slew) < 0.3e-12}] \
+        [expr {[dict get $results $id level_middle] > 1.79}] [expr {[dict get $results $id level_stop] < 0.01}]
+} -result {ok 1.91 1 1 1 1 1 1 1}
+
+test measure-1.5 {an output still off its rail after four windows fails the point} -body {
+    set context [measure_context measure_rc_slower 1.0 1e-12]
+    set transition 1e-12
+    set id [etchar::reduce::delay_id A 0 $transition 10e-15]
+    set point [etchar::decks::delay_point $context $id A {A 0} positive_unate $transition 10e-15 Y]
+    lassign [measure_run $context [list $point] [dict create $id [etchar::decks::delay_keys]]] status results
+    set level [dict get $results $id level_middle]
+    list $status [expr {abs($level - 1.8 * (1.0 - exp(-1.527e-9 / 800e-12))) < 0.02}] \
+        [catch {etchar::reduce::state_tables $results A {{side {} sense positive_unate}} \
+            [list $transition] [list 10e-15] 1.0 1.8} message] \
+        [string match "*after the rising input*not within 2% of the high rail*" $message]
+} -result {ok 1 1 1}
+
+# The same window is 3.82 time constants of a 100 ps RC, which leaves the output 2.2% of
+# the supply off its rail, and 4.02 of a 95 ps RC, which leaves it 1.8% off (1.767 V and 0.033 V).
+
+test measure-1.6 {an edge runs again just past the settled share, not just inside it} -body {
+    set levels {}
+    foreach cell {measure_rc measure_rc_quick} {
+        set context [measure_context $cell 1.0 1e-12]
+        set id [etchar::reduce::delay_id A 0 1e-12 10e-15]
+        set point [etchar::decks::delay_point $context $id A {A 0} positive_unate 1e-12 10e-15 Y]
+        lassign [measure_run $context [list $point] [dict create $id [etchar::decks::delay_keys]]] \
+            status results
+        lappend levels $status [format %.3f [dict get $results $id level_middle]] \
+            [format %.3f [dict get $results $id level_stop]]
+    }
+    return $levels
+} -result {ok 1.800 0.000 ok 1.767 0.033}
 
 # PIN CAPACITANCE AND LEAKAGE
 

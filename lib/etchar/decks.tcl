@@ -19,6 +19,8 @@ namespace eval ::etchar::decks {
     # ss_n40C_1v28 (a 1.77 ns edge into 500 fF). Detuned by this factor, they ran.
     variable detune 1.000713
     variable lead 50e-12       ;# quiet time before the first edge
+    variable settle_share 0.02 ;# a settled output lies within 2% of the supply of a rail
+    variable long_windows 4    ;# windows an edge runs again over where it did not settle
     variable tail 20e-12       ;# simulated past the last measurement, which must lie inside
     variable gmin_default 1e-12
     # Leakage is taken with gmin lowered, because the default 1 pS across every junction
@@ -458,6 +460,8 @@ proc ::etchar::decks::capacitance_keys {} {
 # window each; sense says which way the output goes on the rising input.
 proc ::etchar::decks::delay_point {context id pin vector sense transition load output} {
     variable tail
+    variable settle_share
+    variable long_windows
     lassign [Times $context $transition $load] start middle stop
     set facts [dict get $context facts]
     set vdd [dict get $context corner vdd]
@@ -476,9 +480,17 @@ proc ::etchar::decks::delay_point {context id pin vector sense transition load o
         set first fall
         set second rise
     }
+    set long_middle [expr {$start + $long_windows * ($middle - $start)}]
+    set rails [list [format %.6g $vdd] 0]
+    if {$first eq "fall"} {
+        set rails [lreverse $rails]
+    }
     set values [dict create ID $id DRIVE_FIRST [lindex $drives 0] DRIVE_SECOND [lindex $drives 1] \
         LOAD [Loads $context $load] END_FIRST [Time [expr {$middle + $tail}]] \
         END_SECOND [Time [expr {$middle + $tail}]] \
+        RAIL_FIRST [lindex $rails 0] RAIL_SECOND [lindex $rails 1] \
+        SETTLED [format %.6g [expr {$settle_share * $vdd}]] \
+        LONG_MIDDLE [Time $long_middle] LONG_END [Time [expr {$long_middle + $tail}]] \
         MAXSTEP [Time [maxstep $context $transition $load]] PIN [string tolower $pin] OUT [string tolower $output] \
         START [Time $start] MIDDLE [Time $middle] FIRST $first SECOND $second \
         IN_RISE [Level $facts input_threshold_pct_rise $vdd] \

@@ -2,14 +2,13 @@ package require etchar::decks 0.1
 package provide etchar::reduce 0.1
 
 namespace eval ::etchar::reduce {
-    variable settle_share 0.02   ;# a settled output lies within 2% of the supply of a rail
     variable release_ratio 100   ;# a driver that let go carries under this part of its current
 }
 
 # CHECKS ON RAW POINTS
 
 proc ::etchar::reduce::AtRail {volts vdd expected where} {
-    variable settle_share
+    set settle_share $::etchar::decks::settle_share
     set rail [expr {$expected ? $vdd : 0.0}]
     if {abs($volts - $rail) > $settle_share * $vdd} {
         error "$where: output at $volts V, not within [format %g [expr {100 * $settle_share}]]% of\
@@ -18,9 +17,8 @@ proc ::etchar::reduce::AtRail {volts vdd expected where} {
 }
 
 proc ::etchar::reduce::AtEitherRail {volts vdd where {share ""}} {
-    variable settle_share
     if {$share eq ""} {
-        set share $settle_share
+        set share $::etchar::decks::settle_share
     }
     if {abs($volts) > $share * $vdd && abs($volts - $vdd) > $share * $vdd} {
         error "$where: output at $volts V, not settled at a rail"

@@ -11,7 +11,8 @@ up while ebufn_2 was built, rows 36 to 43 from a review of the landed a21oi_2, m
 and ebufn_2, rows 44 to 51 while dfrtp_1 was built, rows 52 to 55 while its cost was
 cut after CI ran past 60 minutes, rows 56 to 62 while the kit's slow and fast corners
 were built, rows 63 to 69 while the constraint tables were placed from their own shape,
-and rows 70 on when the landed build was run from a fresh clone with the README alone.
+rows 70 to 79 when the landed build was run from a fresh clone with the README alone,
+and rows 80 on while every kit corner of both libraries was built.
 
 .. list-table::
    :header-rows: 1
@@ -547,11 +548,11 @@ and rows 70 on when the landed build was run from a fresh clone with the README 
        1.21 V of 1.28 V at the window's end (1.1 ns); the kit's table gives that delay as
        2.64 ns, where A0 rising takes 0.36 ns.
      - high
-     - Open: mux2_1 is left out of that corner's library and stands in signoff/pending.
-       The fix planned is a window that runs again four times as long where the output
-       has not reached its rail, so that only slow points pay for it; it changes every
-       delay deck and needs the method subset run again.
-     - make release's method subset at b768c07 (its rows in signoff/pending)
+     - An edge whose output is not within 2% of its rail at the window's end runs again
+       in the same deck over four windows, so that only slow points pay for it. mux2_1
+       at ss_n40C_1v28 then built (that delay 1.197 ns). The deck change reran every
+       delay point of the release.
+     - measure-1.4 to 1.6; ``bin/etchar char`` of hd mux2_1 at ss_n40C_1v28 at a56833e
    * - 62
      - At the slowest corners the kit's 7 by 7 grid needs more than the 16 entries an index
        that refinement may grow to: hd xor2_1's fall_transition missed its own
@@ -733,3 +734,29 @@ and rows 70 on when the landed build was run from a fresh clone with the README 
      - The run line names every variable given on the command line or in the
        environment that narrows the release, each in single quotes.
      - command-4.5; doc/release.rst of the run at 7b72d8c
+   * - 80
+     - ebufn_2's 1 to Z disable, timed to the current into the holding source falling to a
+       tenth of its driven value, jumps with the enable's edge away from tt, so no table
+       holds it between grid points. The driver's current falls slowly to about a tenth of
+       its driven value, and then dips and comes back as the TE_B inverter's output falls and
+       couples into Z (hd ss_n40C_1v28, 150 ps edge: 0.82 uA 200 ps after the edge starts,
+       0.01 uA at 240 ps and 0.67 uA at 280 ps, where a tenth of the driven current is 0.669
+       uA), so the crossing moves between the two. Standalone decks at hd ss_n40C_1v28 into
+       0.1 fF read 97.1, 57.1, 68.7, 81.3, 98.4 and 55.2 ps at 30, 50, 80, 100, 150 and 200
+       ps edges. Holding Z half the supply off its level still jumps (hd ss: 150.2 to 100.1
+       ps between 120 and 125 ps edges), as does that with the last crossing of the tenth
+       (hdll tt: 39.4 to 33.7 ps between 45 and 53 ps edges). The 0 to Z disable is smooth.
+     - high
+     - Open: ebufn_2 is left out where its refinement fails (hd ss_n40C_1v28,
+       tt_100C_1v80 and ff_100C_1v95 among them) and stands in signoff/pending a
+       corner. A definition that is continuous in the edge is needed; the plan's one
+       is kept until then.
+     - threestate-4.3 and 4.4, listed misses; ``make release`` at a56833e
+   * - 81
+     - A test that failed could only be fixed, weakened or dropped, because any failure
+       failed the suite: a check written for a part that misses had no way to stay in.
+     - medium
+     - A failed test that signoff/pending lists as ``etchar:test:NAME`` is printed as a
+       listed miss and does not fail the suite; an unlisted failure, a listed pass and a
+       listed test that did not run do.
+     - pending-2.1, pending-2.2

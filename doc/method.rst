@@ -65,6 +65,13 @@ supply, times 1.6 at ss; 3.16 at ss_n40C_1v28). With only the slews stretched, h
 xor2_1, a21oi_2, mux2_1 and dfrtp_1 at ss_n40C_1v28 had not settled, or not crossed,
 by the end of the window at a fast edge into the least load.
 
+An edge whose output is not within 2% of its rail at the window's end runs again, in
+the same deck, over four windows, so that only a slow point pays for the longer
+transient. With the stretched window alone, hd mux2_1 at ss_n40C_1v28 (A0 falling with
+S low, a 10 ps edge into 0.5 fF) was still at 1.21 V of 1.28 V after 1.1 ns, which
+failed the cell; run again, its delay there is 1.197 ns (the kit's table gives
+2.72 ns). An output still off its rail after four windows fails the point as before.
+
 Both edges once ran in one transient, the second a window after the first. An inner
 node of hd xor2_1 then settled for nanoseconds after the first edge, so the second
 delay (A falling at 10 ps into 0.5 fF) read 88.80 ps after the window's 0.3 ns settle

@@ -34,6 +34,18 @@ test pending-1.4 {a row without a reason, a malformed key or a missing list fail
         [catch {etchar::pending::rows [file join $::pending_scratch nothing]}]
 } -result {1 1 1 1 1}
 
+# LISTED TEST MISSES
+
+test pending-2.1 {a listed test that fails is a miss; one not listed, a listed pass and a listed test not run fail} -body {
+    set path [pending_file "etchar:test:a-1.1  the sample is not built\netchar:test:b-1.1  x y z\netchar:test:c-1.1  not run\nhd_plain:arcs:x  tool: y\n"]
+    etchar::pending::tests $path {a-1.1 b-1.1 d-1.1} {a-1.1 d-1.1}
+} -match regexp -result {^\{\{a-1.1 \{the sample is not built\}\}\} \{\{d-1.1 failed and is not listed in \S+\} \{b-1.1 is listed in \S+ but passed: remove its row\} \{c-1.1 is listed in \S+ but did not run\}\}$}
+
+test pending-2.2 {no listed test and no failure gives nothing; a missing list fails} -body {
+    list [etchar::pending::tests [pending_file "hd_plain:arcs:x  tool: y\n"] {a-1.1} {}] \
+        [catch {etchar::pending::tests [file join $::pending_scratch nothing] {} {}}]
+} -result {{{} {}} 1}
+
 file delete -force $pending_scratch
 
 if {[info script] eq $::argv0} {

@@ -13,19 +13,24 @@ package require etchar::stage
 # floating leakage, and it places a Z index as the external load, so these tests stand
 # in for it there.
 
+set three_slow 0
 set three_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] etchar-threestate-[pid]]
 file mkdir $three_scratch
 
 # SAMPLE READING
 
-proc three_sample {variant} {
-    file join $::three_root doc samples $variant tt_025C_1v80 ebufn_2.lib
+proc three_sample {variant {corner tt_025C_1v80}} {
+    file join $::three_root doc samples $variant $corner ebufn_2.lib
 }
 
 # Facts of a sample in seconds, farads and watts: thresholds, derate, Z's capacitance,
-# the leakage of each state and every Z table.
-proc three_read {variant} {
-    set path [three_sample $variant]
+# the leakage of each state and every Z table, and its corner's process, supply and
+# temperature.
+proc three_read {variant {corner tt_025C_1v80}} {
+    set path [three_sample $variant $corner]
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
     set facts [etchar::stage::facts $path]
     set text [etchar::header::read_text $path]
     if {![regexp {pin \("Z"\) \{[^\}]*?capacitance : ([0-9.eE+-]+);} $text -> capacitance]} {
@@ -44,7 +49,8 @@ proc three_read {variant} {
         }
     }
     dict create facts $facts cell $cell tables $tables leakage $leakage \
-        capacitance [expr {$capacitance * [dict get $facts capacitance_scale]}]
+        capacitance [expr {$capacitance * [dict get $facts capacitance_scale]}] \
+        at [etchar::corners::parse $corner]
 }
 
 # A table entry in seconds, bilinear between index points.
@@ -95,13 +101,14 @@ proc three_ramp {facts transition} {
         / ([dict get $facts slew_upper_threshold_pct_rise] - [dict get $facts slew_lower_threshold_pct_rise])}
 }
 
-proc three_level {facts name} {
-    expr {[dict get $facts $name] / 100.0 * 1.8}
+proc three_level {facts name {vdd 1.8}} {
+    expr {[dict get $facts $name] / 100.0 * $vdd}
 }
 
-# Runs one batch deck: the circuit, then the control lines. Returns the "@ name value"
-# lines as a dict.
-proc three_run {variant name initial control} {
+# Runs one batch deck: the circuit, then the control lines, at a corner's process,
+# supply and temperature. Returns the "@ name value" lines as a dict.
+proc three_run {variant name initial control {at {process tt vdd 1.8 temp 25}}} {
+    set vdd [dict get $at vdd]
     set library [expr {[string match hdll* $variant] ? "hdll" : "hd"}]
     set netlist [etchar::stage::plain_netlist $library ebufn_2]
     set path [file join $::three_scratch $variant.cell.spice]
@@ -110,10 +117,10 @@ proc three_run {variant name initial control} {
     set deck [file join $::three_scratch $variant.$name.sp]
     set channel [open $deck w]
     puts $channel "* ebufn_2 $variant $name"
-    puts $channel ".lib \"[etchar::stage::models]\" tt"
+    puts $channel ".lib \"[etchar::stage::models]\" [dict get $at process]"
     puts $channel ".include \"$path\""
-    puts $channel ".temp 25"
-    puts $channel "vvpwr vpwr 0 1.8\nvvgnd vgnd 0 0\nvvpb vpb 0 1.8\nvvnb vnb 0 0"
+    puts $channel ".temp [dict get $at temp]"
+    puts $channel "vvpwr vpwr 0 $vdd\nvvgnd vgnd 0 0\nvvpb vpb 0 $vdd\nvvnb vnb 0 0"
     puts $channel "va a 0 pwl(0 0 1 0)\nvte_b te_b 0 pwl(0 0 1 0)"
     puts $channel "xcell $ports [dict get $netlist name]"
     puts $channel "cload z 0 1f\nrside z side 1e15\nvside side 0 pwl(0 0 1 0)"
@@ -187,22 +194,22 @@ set three_inner {
 # inner node crossing the level at which a DC sweep of TE_B finds a tenth of that
 # current. With Z held and the output transistor's gate steady, its current follows
 # that node.
-proc three_disable_point {variant facts tag a transition external} {
+proc three_disable_point {variant facts tag a transition external {vdd 1.8}} {
     set ramp [three_ramp $facts $transition]
-    set held [expr {$a ? 1.62 : 0.18}]
+    set held [expr {$a ? 0.9 * $vdd : 0.1 * $vdd}]
     set inner [lindex [dict get $::three_inner $variant] $a]
     set edge [expr {$a ? "fall" : "rise"}]
     set end [expr {3e-9 + $ramp + 1e-9}]
-    set threshold [three_level $facts input_threshold_pct_rise]
+    set threshold [three_level $facts input_threshold_pct_rise $vdd]
     join [list \
-        "alter @va\[pwl\] = \[ 0 [expr {1.8 * $a}] 1 [expr {1.8 * $a}] \]" \
+        "alter @va\[pwl\] = \[ 0 [expr {$vdd * $a}] 1 [expr {$vdd * $a}] \]" \
         "alter @vte_b\[pwl\] = \[ 0 0 1 0 \]" \
         "alter @vside\[pwl\] = \[ 0 $held 1 $held \]" "alter rside 1" \
         "alter cload [format %.6e $external]" \
-        "dc vte_b 0 1.8 0.5m" "let dc_tenth = 0.1 * i(vside)\[0\]" \
+        "dc vte_b 0 $vdd 0.5m" "let dc_tenth = 0.1 * i(vside)\[0\]" \
         "meas dc inner_level find v($inner) when i(vside)=\$&dc_tenth cross=1" \
         "set inner_level = \"\$&inner_level\"" "destroy all" \
-        [format "alter @vte_b\[pwl\] = \[ 0 0 3n 0 %.6e 1.8 \]" [expr {3e-9 + $ramp}]] \
+        [format "alter @vte_b\[pwl\] = \[ 0 0 3n 0 %.6e %g \]" [expr {3e-9 + $ramp}] $vdd] \
         [format "tran 0.1p %.6e 0 1p" $end] \
         "meas tran driven find i(vside) at=2.9n" "let tenth = 0.1 * driven" \
         "meas tran d trig v(te_b) val=$threshold rise=1 td=3n targ i(vside) val=\$&tenth $edge=1 td=3n" \
@@ -420,6 +427,105 @@ foreach variant {hd_plain hdll_plain} number {1 2} {
         }
         set result
     } -result {within within}
+}
+
+# THE PULLS AT THE SLOWEST CORNERS
+# etchar's own truth points at each library's slowest kit corner, where the weak pull
+# drags hardest on a driven Z. A level counts only within 10% of a rail. At a56833e the
+# driven high Z pulled low read 1.2625 V of 1.28 V (hd) and 1.4292 V of 1.44 V (hdll).
+
+proc three_pulled {variant corner} {
+    set definition [etchar::cells::get [etchar::cells::load \
+        [file join $::three_root cells cells.tcl]] ebufn_2]
+    set build [file join $::three_scratch $variant.$corner]
+    set context [etchar::stage::context $variant $corner ebufn_2 $definition $build]
+    set points [lsearch -all -inline -glob [etchar::stage::phase_one $context] {t.*}]
+    set saved [expr {[info exists ::env(ETCHAR_CACHE)] ? $::env(ETCHAR_CACHE) : ""}]
+    set ::env(ETCHAR_CACHE) [file join $build cache]
+    set circuit [etchar::stage::circuit $context $points]
+    set outcome [etchar::pool::run [list $circuit] [file join $build run]]
+    etchar::pool::finish
+    if {$saved eq ""} {
+        unset ::env(ETCHAR_CACHE)
+    } else {
+        set ::env(ETCHAR_CACHE) $saved
+    }
+    lassign [dict get $outcome [dict get $circuit name]] status results
+    if {$status ne "ok"} {
+        error "$variant $corner truth points: $results"
+    }
+    list [dict get $context corner vdd] $results
+}
+
+foreach {variant corner} {hd_plain ss_n40C_1v28 hdll_plain ss_n40C_1v44} {
+    test threestate-4.[incr three_slow] "$variant $corner: a driven Z stays at its rail under the\
+            weak pull to the other, and a floating Z follows each pull" -body {
+        lassign [three_pulled $variant $corner] vdd results
+        set worst 0.0
+        set misses {}
+        # inputs A and TE_B, A the more significant bit
+        foreach index {0 1 2 3} a {0 0 1 1} te_b {0 1 0 1} {
+            set low [dict get $results t.$index level_Z_low]
+            set high [dict get $results t.$index level_Z_high]
+            if {$te_b} {
+                set offs [list $low [expr {$vdd - $high}]]
+            } else {
+                set rail [expr {$a ? $vdd : 0.0}]
+                set offs [list [expr {abs($low - $rail)}] [expr {abs($high - $rail)}]]
+            }
+            foreach off $offs {
+                set worst [expr {max($worst, $off / $vdd)}]
+                if {$off > 0.1 * $vdd} {
+                    lappend misses "A $a TE_B $te_b: $off V off its rail"
+                }
+            }
+        }
+        list $misses [expr {$worst < 0.1}]
+    } -result {{} 1}
+}
+
+# THE DISABLE AT THE SLOWEST CORNERS
+# The committed samples of each library's slowest kit corner against the deck that holds
+# Z with a source of its own, at the same four places into the largest load as at tt.
+# The inner node stands in for the current only while the output transistor's gate is
+# steady, which it is not there: at hd ss_n40C_1v28 a 10 ps edge's 1 to Z disable read
+# 93.6 ps on the current and 82.8 ps on the inner node.
+
+proc three_slow_disable {variant corner} {
+    if {[info exists ::three_slow_done($variant)]} {
+        return $::three_slow_done($variant)
+    }
+    set sample [three_read $variant $corner]
+    set at [dict get $sample at]
+    set last_load [three_index $sample index_2 end]
+    set points {}
+    foreach {kind key transition} [three_disable_places $sample] {
+        lappend points [three_disable_point $variant [dict get $sample facts] $key \
+            [expr {$kind eq "cell_fall"}] $transition \
+            [expr {$last_load - [dict get $sample capacitance]}] [dict get $at vdd]]
+    }
+    set results [three_run $variant slow_disable "" [join $points \n] $at]
+    set ::three_slow_done($variant) [list $sample $results]
+}
+
+foreach {variant corner} {hd_plain ss_n40C_1v28 hdll_plain ss_n40C_1v44} {
+    test threestate-4.[incr three_slow] "$variant $corner: disable against a deck that holds Z\
+            with a source of its own" -body {
+        lassign [three_slow_disable $variant $corner] sample results
+        set last_load [three_index $sample index_2 end]
+        set misses {}
+        foreach {kind key transition} [three_disable_places $sample] {
+            if {![dict exists $results $key]} {
+                error "the standalone deck gave no $key"
+            }
+            set table [three_entry $sample TE_B/three_state_disable $kind $transition $last_load]
+            set simulated [dict get $results $key]
+            if {![three_within $table $simulated]} {
+                lappend misses "$kind $key: table $table, deck $simulated"
+            }
+        }
+        set misses
+    } -result {}
 }
 
 # A PATH IN OPENSTA

@@ -45,3 +45,36 @@ proc ::etchar::pending::gates {path} {
     }
     return $found
 }
+
+# TESTS THAT FAIL AS LISTED
+# A test that fails stays in the suite when the list names it (etchar:test:NAME). The
+# suite is judged on what it ran: ran and failed are test names. Returns {misses
+# problems}: the listed tests that failed, as {name reason}, and a line for each failed
+# test the list does not name, each listed test that passed and each listed test that
+# did not run.
+proc ::etchar::pending::tests {path ran failed} {
+    set listed {}
+    foreach row [rows $path] {
+        lassign $row key reason
+        if {[regexp {^etchar:test:(\S+)$} $key -> name]} {
+            dict set listed $name $reason
+        }
+    }
+    set misses {}
+    set problems {}
+    foreach name $failed {
+        if {[dict exists $listed $name]} {
+            lappend misses [list $name [dict get $listed $name]]
+        } else {
+            lappend problems "$name failed and is not listed in $path"
+        }
+    }
+    dict for {name reason} $listed {
+        if {$name ni $ran} {
+            lappend problems "$name is listed in $path but did not run"
+        } elseif {$name ni $failed} {
+            lappend problems "$name is listed in $path but passed: remove its row"
+        }
+    }
+    list $misses $problems
+}

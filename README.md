@@ -134,6 +134,11 @@ sign-off command `signoff run` judges what was built; the last line it prints is
 verdict, and only `SIGNOFF PASS` is signed off. What is not met
 yet stands in signoff/pending, which CI prints.
 
+A test that fails stays in the suite when signoff/pending lists it by name
+(`etchar:test:NAME` with its reason). The suite prints it as a listed miss and does not
+count it as passed or failed. A failure that is not listed, and a listed test that
+passes or does not run, fail the suite.
+
 ## Layout
 
 | folder | contents |

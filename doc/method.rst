@@ -432,9 +432,20 @@ Grid
 The grid starts from the kit's index vectors of the cell at that corner. Every grid
 cell's centre is simulated as well, and where the table's interpolation there (the
 mean of the four corners) misses the simulation by more than 0.8 of the arc bound (4%
-or 1.6 ps, whichever is larger), the index gains that interval's midpoint, on both
-axes. This repeats for at most three rounds and up to 16 entries an index; a cell that
-still misses fails. A default group of more than one state is held to the same bound,
+or 1.6 ps, whichever is larger), the cell's intervals are split:
+
+* An interval whose centre misses by r times the target is cut into ceil(sqrt(1.25 r))
+  equal parts, at least two, because the bilinear error falls with the square of the
+  interval.
+* The split goes along the axis that explains the miss: each axis's bilinear error at
+  the cell, h^2 f''/8 from the grid's own second differences over the cell's two
+  bounding grid lines, is taken against the target, and an axis at least twice the
+  other's is split alone. Otherwise both are.
+
+This repeats for at most three rounds and up to 24 entries an index; a cell that still
+misses fails. Halving both axes of every missed cell grew hd inv_8 at ss_100C_1v40,
+whose kit index runs from 10 ps to 10 ns and from 0.5 fF to 3.26 pF, past 16
+transitions, and it holds the target on 20 transitions and 18 loads. A default group of more than one state is held to the same bound,
 against the slowest delay and the largest transition of its own states' centre points.
 A default group of one state is that state's table, which is tested already. hd
 xor2_1 at tt takes 9 by 13 entries, against 11 by 15 when its one default group of

@@ -39,6 +39,71 @@ test stage-3.1 {a three-state output's load indices below its own capacitance ri
         [etchar::stage::FloorLoads $context {Z 1e-15}]
 } -result {{0.00383 0.01 0.05} {0.0035096 0.00383 0.01 0.05} {0.0035096 0.00383 0.01 0.05}}
 
+# SPLITTING MISSED INTERVALS
+# A miss r times past the target splits its interval into ceil(sqrt(1.25 r)) parts, at
+# least two: up to 3.2 times two parts, just past it three, and 7.2 and 12.8 the next
+# edges.
+
+test stage-3.2 {a miss just inside and just past 3.2 and 7.2 times the target splits into 2, 3 and 4 parts} -body {
+    lmap ratio {0.5 3.19 3.21 7.19 7.21 12.79 12.81} {
+        dict get [lindex [etchar::stage::Parts [list [list 0 0 $ratio 1.0 x]]] 0] 0
+    }
+} -result {2 2 3 3 4 4 5}
+
+test stage-3.3 {an interval named by two misses takes the larger split, in either order; the worst text is the furthest miss} -body {
+    set one {1 0 5.0 1.0 first}
+    set two {1 2 1.5 1.0 second}
+    list [etchar::stage::Parts [list $one $two]] [etchar::stage::Parts [list $two $one]]
+} -result {{{1 3} {0 3 2 2} first} {{1 3} {2 2 0 3} first}}
+
+test stage-3.4 {split intervals keep the index's values and cut each interval into equal parts; halving is unchanged} -body {
+    list [etchar::stage::Split {10 20 40 80} {0 2 2 4}] [etchar::stage::Insert {10 20 40 80} {1}] \
+        [etchar::stage::Split {10 20 40 80} {}]
+} -result {{10 15.0 20 40 50.0 60.0 70.0 80} {10 20 30.0 40 80} {10 20 40 80}}
+
+test stage-3.5 {a split into fewer than two parts, past the last value, or a garbled miss fails} -body {
+    list [catch {etchar::stage::Split {10 20 40} {0 1}} message] $message \
+        [catch {etchar::stage::Split {10 20 40} {2 2}} message] $message \
+        [catch {etchar::stage::Split {10 20 40} {0 two}}] \
+        [catch {etchar::stage::Parts {{0 0 abc 1.0 x}}} message] $message \
+        [catch {etchar::stage::Parts {{0 0 1.0 0 x}}}]
+} -result {1 {interval 0 cannot be split into '1' parts} 1 {interval 2 lies past the index's last value} 1 1 {a miss of interval 0, 0 gives error 'abc' and bound '1.0'} 1}
+
+# The axis of a miss, from made-up tables on a 4 by 4 grid (ps): one that bends along
+# its transitions only, one along its loads only, and one along both.
+
+proc stage_table {along} {
+    lmap t {1 2 3 4} {lmap c {1 2 3 4} {
+        switch -- $along {
+            rows {expr {(100.0 * $t * $t + 10.0 * $c) * 1e-12}}
+            columns {expr {(100.0 * $c * $c + 10.0 * $t) * 1e-12}}
+            both {expr {(100.0 * $c * $c + 100.0 * $t * $t) * 1e-12}}
+        }
+    }}
+}
+
+test stage-3.6 {a miss is split along the axis whose curvature explains it, or along both} -body {
+    lmap along {rows columns both} {
+        lindex [etchar::stage::Axes [list [dict create cell_rise [stage_table $along]]] \
+            {1 2 3 4} {1 2 3 4} {{1 1 5e-12 1e-12 x}}] 0 end
+    }
+} -result {rows columns both}
+
+test stage-3.7 {the larger bend over a state's tables decides, in either order; a garbled table fails} -body {
+    set weak [lmap row [stage_table columns] {lmap value $row {expr {$value / 100.0}}}]
+    set one [dict create cell_rise [stage_table rows] cell_fall $weak]
+    set two [dict create cell_rise $weak cell_fall [stage_table rows]]
+    list [lindex [etchar::stage::Axes [list $one] {1 2 3 4} {1 2 3 4} {{1 1 5e-12 1e-12 x}}] 0 end] \
+        [lindex [etchar::stage::Axes [list $two] {1 2 3 4} {1 2 3 4} {{1 1 5e-12 1e-12 x}}] 0 end] \
+        [catch {etchar::stage::Axes [list [dict create cell_rise {{1 2 3 4} {1 x 3 4} {1 2 3 4} {1 2 3 4}}]] \
+            {1 2 3 4} {1 2 3 4} {{1 1 5e-12 1e-12 x}}}] \
+        [etchar::stage::Axes [list [dict create cell_rise [stage_table rows]]] {1 2 3 4} {1 2 3 4} {}]
+} -result {rows rows 1 {}}
+
+test stage-3.8 {a miss split along one axis leaves the other's intervals alone} -body {
+    etchar::stage::Parts {{1 2 10.0 1.0 x rows} {0 3 4.0 1.0 y columns}}
+} -result {{1 4} {3 3} x}
+
 # DEFAULT GROUPS A SENSE
 # A mux2 written by liberty_cell from made-up points on a 2 by 2 grid. S under !A0&A1
 # is positive and falls slowly; S under A0&!A1 is negative and falls much faster. Every

@@ -156,11 +156,11 @@ proc ::etchar::flop::delay_arcs {context roles run have_name origins_name} {
             error [::etchar::stage::Traced $found $origins]
         }
         lassign $found rows columns worst
-        if {![llength $rows]} {
+        if {![llength $rows] && ![llength $columns]} {
             break
         }
-        set transitions [::etchar::stage::Insert [dict get $context transitions] $rows]
-        set loads [::etchar::stage::Insert [dict get $context loads] $columns]
+        set transitions [::etchar::stage::Split [dict get $context transitions] $rows]
+        set loads [::etchar::stage::Split [dict get $context loads] $columns]
         if {$round == $rounds || [llength $transitions] > $largest_index
                 || [llength $loads] > $largest_index} {
             error "the table misses its own simulation between grid points after $round\
@@ -197,7 +197,8 @@ proc ::etchar::flop::DelayMisses {context roles clear_states results} {
         $transitions $loads $derate $vdd]
     set middle [::etchar::reduce::state_tables $results $clock {{sense positive_unate}} \
         $middle_transitions $middle_loads $derate $vdd]
-    set misses [lmap miss [::etchar::reduce::interpolation_misses $grid $middle $share $floor] {
+    set misses [lmap miss [::etchar::stage::Axes $grid $transitions $loads \
+            [::etchar::reduce::interpolation_misses $grid $middle $share $floor]] {
         lset miss 4 "$clock to [dict get $roles output] [lindex $miss 4]"
     }]
     if {$clear ne ""} {
@@ -210,11 +211,10 @@ proc ::etchar::flop::DelayMisses {context roles clear_states results} {
         lappend grid [::etchar::sequential::largest $grid]
         lappend middle [::etchar::sequential::largest $middle]
         lappend labels "clear, slowest"
-        lappend misses {*}[::etchar::reduce::interpolation_misses $grid $middle $share $floor $labels]
+        lappend misses {*}[::etchar::stage::Axes $grid $transitions $loads \
+            [::etchar::reduce::interpolation_misses $grid $middle $share $floor $labels]]
     }
-    set rows [lsort -unique -integer [lmap miss $misses {lindex $miss 0}]]
-    set columns [lsort -unique -integer [lmap miss $misses {lindex $miss 1}]]
-    list $rows $columns [lindex $misses 0 4]
+    ::etchar::stage::Parts $misses
 }
 
 # SEARCHES

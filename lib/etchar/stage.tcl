@@ -20,7 +20,17 @@ namespace eval ::etchar::stage {
     variable share 0.04
     variable floor 1.6e-12
     variable rounds 3          ;# refinement rounds after the first grid
-    variable largest_index 16  ;# entries an index may grow to
+    # Entries a delay, transition or three-state index may grow to. hd inv_8 at
+    # ss_100C_1v40, whose kit index runs from 10 ps to 10 ns and 0.5 fF to 3.26 pF,
+    # holds the target with 20 transitions and 18 loads; the constraint tables keep
+    # their own limit of 16.
+    variable largest_index 24
+    # An interval whose middle misses by r times the target is split into
+    # ceil(sqrt(1.25 r)) equal parts, at least two, because the bilinear error falls
+    # with the square of the interval; the quarter covers a curve that is not quite a
+    # parabola. Halving alone grew hd inv_8 at ss_100C_1v40, whose kit index runs from
+    # 10 ps to 10 ns, past 16 transitions on its last interval (10.2 times the bound).
+    variable split_margin 1.25
     variable done {}           ;# progress of the running round, by circuit
 }
 
@@ -359,22 +369,16 @@ proc ::etchar::stage::refine {context logic results} {
     set vdd [dict get $context corner vdd]
     set transitions [seconds $context]
     set loads [farads $context]
-    set new_transitions {}
-    set new_loads {}
-    set worst ""
+    set misses {}
     foreach output [dict get $context outputs] {
         dict for {pin states} [dict get $logic $output arcs] {
             set grid [::etchar::reduce::state_tables $results $pin $states $transitions $loads $derate $vdd]
             set middle [::etchar::reduce::state_tables $results $pin $states \
                 [::etchar::reduce::midpoints $transitions] [::etchar::reduce::midpoints $loads] $derate $vdd]
             set senses [lmap entry $states {dict get $entry sense}]
-            foreach miss [::etchar::reduce::interpolation_misses $grid $middle $share $floor {} $senses] {
-                lassign $miss row column error bound text
-                lappend new_transitions $row
-                lappend new_loads $column
-                if {$worst eq ""} {
-                    set worst "$pin to $output $text"
-                }
+            foreach miss [Axes $grid $transitions $loads \
+                    [::etchar::reduce::interpolation_misses $grid $middle $share $floor {} $senses]] {
+                lappend misses [lreplace $miss 4 4 "$pin to $output [lindex $miss 4]"]
             }
         }
         dict for {pin states} [dict get $logic $output enables] {
@@ -385,30 +389,157 @@ proc ::etchar::stage::refine {context logic results} {
             for {set state 0} {$state < [llength $states]} {incr state} {
                 lappend labels "state $state"
             }
-            foreach miss [::etchar::reduce::interpolation_misses $grid $middle $share $floor $labels] {
-                lassign $miss row column error bound text
-                lappend new_transitions $row
-                lappend new_loads $column
-                if {$worst eq ""} {
-                    set worst "$pin to $output $text"
-                }
+            foreach miss [Axes $grid $transitions $loads \
+                    [::etchar::reduce::interpolation_misses $grid $middle $share $floor $labels]] {
+                lappend misses [lreplace $miss 4 4 "$pin to $output [lindex $miss 4]"]
             }
         }
     }
-    list [lsort -unique -integer $new_transitions] [lsort -unique -integer $new_loads] $worst
+    Parts $misses
 }
 
-proc ::etchar::stage::Insert {values intervals} {
+# The axes a missed grid cell is split along. Each axis's bilinear error at the cell,
+# h^2 f'' / 8 from the grid's own second differences over the two grid lines that
+# bound it, is taken against the target there, the largest over the tables (grid: a
+# list of dicts kind -> table). An axis whose estimate is at least twice the other's
+# explains the miss and is split alone; otherwise both are. Returns the misses, each
+# with its axes (rows, columns or both) appended. hd inv_8 at ss_100C_1v40 misses
+# along its transitions (10 ps to 10 ns), where splitting its loads too ran them past
+# the entry limit.
+proc ::etchar::stage::Axes {grid transitions loads misses} {
+    variable share
+    variable floor
+    if {![llength $misses]} {
+        return {}
+    }
+    set along_rows {}
+    set along_columns {}
+    foreach tables $grid {
+        dict for {kind table} $tables {
+            if {[string match source_* $kind]} {
+                continue
+            }
+            set rows [Relative [::etchar::constraint::estimates $transitions $loads $table related] \
+                [::etchar::constraint::Lines $table related]]
+            set columns [Relative [::etchar::constraint::estimates $transitions $loads $table constrained] \
+                $table]
+            set along_rows [Larger $along_rows $rows]
+            set along_columns [Larger $along_columns $columns]
+        }
+    }
+    lmap miss $misses {
+        lassign $miss row column
+        # along_rows holds a line a load, each an estimate a transition interval
+        set by_rows [expr {max([lindex $along_rows $column $row],
+            [lindex $along_rows [expr {$column + 1}] $row])}]
+        set by_columns [expr {max([lindex $along_columns $row $column],
+            [lindex $along_columns [expr {$row + 1}] $column])}]
+        if {$by_rows >= 2.0 * $by_columns} {
+            set axes rows
+        } elseif {$by_columns >= 2.0 * $by_rows} {
+            set axes columns
+        } else {
+            set axes both
+        }
+        linsert $miss end $axes
+    }
+}
+
+# Estimates of grid lines against the target at each interval: the larger of share of
+# the interval's mean magnitude and the floor.
+proc ::etchar::stage::Relative {estimates lines} {
+    variable share
+    variable floor
+    lmap line $estimates values $lines {
+        set result {}
+        foreach estimate $line low [lrange $values 0 end-1] high [lrange $values 1 end] {
+            lappend result [expr {abs($estimate)
+                / max($share * (abs($low) + abs($high)) / 2.0, $floor)}]
+        }
+        set result
+    }
+}
+
+proc ::etchar::stage::Larger {one two} {
+    if {![llength $one]} {
+        return $two
+    }
+    lmap mine $one theirs $two {
+        lmap a $mine b $theirs {expr {max($a, $b)}}
+    }
+}
+
+# Parts a missed interval is split into, from misses {row column error bound text
+# ?axes?}: returns {ROWS COLUMNS WORST}, ROWS and COLUMNS dicts interval -> parts (the
+# most any miss of the interval asks), WORST the text of the miss furthest past its
+# bound. A miss without axes splits both.
+proc ::etchar::stage::Parts {misses} {
+    variable split_margin
+    set rows {}
+    set columns {}
+    set worst ""
+    set furthest 0.0
+    foreach miss $misses {
+        lassign $miss row column error bound text axes
+        if {![string is double -strict $error] || ![string is double -strict $bound] || $bound <= 0} {
+            error "a miss of interval $row, $column gives error '$error' and bound '$bound'"
+        }
+        if {$axes eq ""} {
+            set axes both
+        }
+        if {$axes ni {rows columns both}} {
+            error "a miss of interval $row, $column names the axes '$axes'"
+        }
+        set ratio [expr {$error / $bound}]
+        set parts [expr {max(2, int(ceil(sqrt($split_margin * $ratio))))}]
+        foreach axis {rows columns} interval [list $row $column] {
+            if {$axes ne "both" && $axes ne $axis} {
+                continue
+            }
+            if {![dict exists [set $axis] $interval] || [dict get [set $axis] $interval] < $parts} {
+                dict set $axis $interval $parts
+            }
+        }
+        if {$ratio > $furthest} {
+            set furthest $ratio
+            set worst $text
+        }
+    }
+    list $rows $columns $worst
+}
+
+# Index values with the given intervals split: intervals is a dict interval -> parts,
+# each interval cut into that many equal parts.
+proc ::etchar::stage::Split {values intervals} {
     set result {}
     set index 0
     foreach value $values {
         lappend result $value
-        if {$index in $intervals} {
-            lappend result [expr {($value + [lindex $values [expr {$index + 1}]]) / 2.0}]
+        if {[dict exists $intervals $index]} {
+            set parts [dict get $intervals $index]
+            if {![string is integer -strict $parts] || $parts < 2} {
+                error "interval $index cannot be split into '$parts' parts"
+            }
+            if {$index >= [llength $values] - 1} {
+                error "interval $index lies past the index's last value"
+            }
+            set next [lindex $values [expr {$index + 1}]]
+            for {set part 1} {$part < $parts} {incr part} {
+                lappend result [expr {($value * ($parts - $part) + $next * $part) / double($parts)}]
+            }
         }
         incr index
     }
     return $result
+}
+
+# Index values with each listed interval halved.
+proc ::etchar::stage::Insert {values intervals} {
+    set halves {}
+    foreach interval $intervals {
+        dict set halves $interval 2
+    }
+    Split $values $halves
 }
 
 # REDUCTION TO A LIBERTY CELL
@@ -783,12 +914,12 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build ru
                 continue
             }
             lassign $found rows columns worst
-            if {![llength $rows]} {
+            if {![llength $rows] && ![llength $columns]} {
                 ::etchar::pool::finish [list $name]
                 continue
             }
-            set transitions [Insert [dict get $context transitions] $rows]
-            set loads [Insert [dict get $context loads] $columns]
+            set transitions [Split [dict get $context transitions] $rows]
+            set loads [Split [dict get $context loads] $columns]
             if {$round == $rounds || [llength $transitions] > $largest_index
                     || [llength $loads] > $largest_index} {
                 lappend failures "$cell: the table misses its own simulation between grid\

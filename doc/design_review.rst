@@ -760,3 +760,27 @@ and rows 80 on while every kit corner of both libraries was built.
        listed miss and does not fail the suite; an unlisted failure, a listed pass and a
        listed test that did not run do.
      - pending-2.1, pending-2.2
+   * - 82
+     - Refinement halved both axes of every grid cell whose centre missed. At the hd
+       corners whose kit index runs to 10 ns (ss_100C_1v40: 10 ps to 10 ns and 0.5 fF
+       to 3.26 pF), inv_8's last transition interval missed by 10.2 times the target
+       at its least load, where the delay crosses zero, so halving took three rounds
+       of splits on both axes and passed 16 entries; inv_8 and a21oi_2 were left out
+       at ss_100C_1v40 and ss_100C_1v60 at a56833e.
+     - high
+     - A missed interval is cut into ceil(sqrt(1.25 r)) parts for a miss r times the
+       target, along the axis whose second differences explain it (at least twice the
+       other's), or along both. A delay index may grow to 24 entries, since inv_8 at
+       ss_100C_1v40 holds the target on 20 transitions and 18 loads; constraint
+       tables keep the plan's 16.
+     - stage-3.2 to 3.8; ``make release`` at 5c8d20a
+   * - 83
+     - ebufn_2's TE_B capacitance point with A high holds Z with the weak pull to ground,
+       so once TE_B lets Z float, Z drifts down from its driven level into the grid's
+       middle load. At hd ss_n40C_1v76 it read 1.55 V of 1.76 V at the window's end,
+       past the 10% of the logic levels, which failed the cell.
+     - medium
+     - Open: ebufn_2 is left out at ss_n40C_1v76 and stands in signoff/pending. The
+       pull should go to the level Z is driven to in the point's side state, which the
+       truth table gives only after the capacitance points are made today.
+     - ``make release`` at 5c8d20a

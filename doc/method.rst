@@ -448,8 +448,10 @@ whose kit index runs from 10 ps to 10 ns and from 0.5 fF to 3.26 pF, past 16
 transitions, and it holds the target on 20 transitions and 18 loads. A default group of more than one state is held to the same bound,
 against the slowest delay and the largest transition of its own states' centre points.
 A default group of one state is that state's table, which is tested already. hd
-xor2_1 at tt takes 9 by 13 entries, against 11 by 15 when its one default group of
+xor2_1 at tt took 9 by 13 entries, against 11 by 15 when its one default group of
 both states was tested too, because the slower of two states bends where they cross.
+Split along the axis that explains each miss, it takes 9 by 10 (inv_8 12 by 13 where
+it took 13 by 15) at 5c8d20a.
 The enable and disable tables of a three-state output are held to it state by state.
 
 Pool and cache

@@ -82,12 +82,14 @@ proc stage_table {along} {
     }}
 }
 
-test stage-3.6 {a miss is split along the axis whose curvature explains it, or along both} -body {
-    lmap along {rows columns both} {
+test stage-3.6 {a miss is split along the axis whose curvature explains it, or along both, as where neither bends} -body {
+    set flat [lmap t {1 2 3 4} {lmap c {1 2 3 4} {expr {(10.0 * $t + 10.0 * $c) * 1e-12}}}]
+    concat [lmap along {rows columns both} {
         lindex [etchar::stage::Axes [list [dict create cell_rise [stage_table $along]]] \
             {1 2 3 4} {1 2 3 4} {{1 1 5e-12 1e-12 x}}] 0 end
-    }
-} -result {rows columns both}
+    }] [lindex [etchar::stage::Axes [list [dict create cell_rise $flat]] {1 2 3 4} {1 2 3 4} \
+        {{1 1 5e-12 1e-12 x}}] 0 end]
+} -result {rows columns both both}
 
 test stage-3.7 {the larger bend over a state's tables decides, in either order; a garbled table fails} -body {
     set weak [lmap row [stage_table columns] {lmap value $row {expr {$value / 100.0}}}]

@@ -407,8 +407,6 @@ proc ::etchar::stage::refine {context logic results} {
 # along its transitions (10 ps to 10 ns), where splitting its loads too ran them past
 # the entry limit.
 proc ::etchar::stage::Axes {grid transitions loads misses} {
-    variable share
-    variable floor
     if {![llength $misses]} {
         return {}
     }
@@ -434,9 +432,9 @@ proc ::etchar::stage::Axes {grid transitions loads misses} {
             [lindex $along_rows [expr {$column + 1}] $row])}]
         set by_columns [expr {max([lindex $along_columns $row $column],
             [lindex $along_columns [expr {$row + 1}] $column])}]
-        if {$by_rows >= 2.0 * $by_columns} {
+        if {$by_rows > 0 && $by_rows >= 2.0 * $by_columns} {
             set axes rows
-        } elseif {$by_columns >= 2.0 * $by_rows} {
+        } elseif {$by_columns > 0 && $by_columns >= 2.0 * $by_rows} {
             set axes columns
         } else {
             set axes both

@@ -747,11 +747,13 @@ and rows 80 on while every kit corner of both libraries was built.
        ps between 120 and 125 ps edges), as does that with the last crossing of the tenth
        (hdll tt: 39.4 to 33.7 ps between 45 and 53 ps edges). The 0 to Z disable is smooth.
      - high
-     - Open: ebufn_2 is left out where its refinement fails (hd ss_n40C_1v28,
-       tt_100C_1v80 and ff_100C_1v95 among them) and stands in signoff/pending a
-       corner. A definition that is continuous in the edge is needed; the plan's one
-       is kept until then.
-     - threestate-4.3 and 4.4, listed misses; ``make release`` at a56833e
+     - Open: ebufn_2 is left out where its disable misses between grid points, at 8 of
+       the 19 library corners of ``make release`` at 5c8d20a (hd ff_100C_1v65,
+       ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44 and tt_100C_1v80, hdll
+       ff_100C_1v95 and ss_n40C_1v44), and stands in signoff/pending a corner. A
+       definition that is continuous in the edge is needed; the plan's one is kept
+       until then.
+     - threestate-4.3 and 4.4, listed misses; ``make release`` at a56833e and 5c8d20a
    * - 81
      - A test that failed could only be fixed, weakened or dropped, because any failure
        failed the suite: a check written for a part that misses had no way to stay in.

@@ -786,3 +786,13 @@ and rows 80 on while every kit corner of both libraries was built.
        pull should go to the level Z is driven to in the point's side state, which the
        truth table gives only after the capacitance points are made today.
      - ``make release`` at 5c8d20a
+   * - 84
+     - The step rule check placed ebufn_2's points on the kit's load index, where the
+       build raises a Z index below Z's own capacitance to it, so at the fast corners
+       (hd ff_100C_1v95: 3.307 fF against Z's 3.443 fF) the check's deck failed and the
+       check stopped.
+     - medium
+     - The build and the check take the context with the own capacitance and the
+       raised loads from one procedure.
+     - stage-3.9; ``bin/etchar steprule`` at the fast corners after ``make release`` at
+       61ae401

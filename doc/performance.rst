@@ -337,56 +337,128 @@ sample stays within 90 core-minutes (45 minutes on two workers).
 Kit corners
 -----------
 
-``make release SUBSET=method`` (tt_025C_1v80 and each library's slowest and fastest kit
-corner) ran on 2026-12-20 with ETCHAR_JOBS=3 a corner, two or three corners at once on
-the eight-core machine, while CI runs shared it. Its ngspice figures, each a corner and
-library of one ``bin/etchar char`` invocation:
+``make release CELLS='inv_8 xor2_1 a21oi_2 mux2_1 ebufn_2'`` ran the five gates at every
+kit corner of both libraries on 2026-12-21, three corners at a time with ETCHAR_JOBS=2
+each, on the eight-core machine. Its first run, at a56833e, stopped part way when the
+grid refinement changed. The second, at 5c8d20a, took from the cache every point the
+first had made on the same grid, so at the seven corners the first had finished its
+figures are what the new placement added, and elsewhere nearly the whole cost. The
+first run's figures are from a cache that held only the truth table and capacitance
+points of some corners. Each row is one ``bin/etchar char`` invocation:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner and library
-     - commit
-     - transients
-     - ngspice CPU s
-     - note
+   * - library and corner
+     - transients at 5c8d20a
+     - ngspice CPU s at 5c8d20a
+     - transients at a56833e
+     - ngspice CPU s at a56833e
    * - hd tt_025C_1v80
-     - 2b9fb17
-     - 5,588
-     - 506.7
-     - a21oi_2 and mux2_1; the other four came from the cache of ``make`` at the same
-       commit (inv_8, xor2_1 and ebufn_2 spent 700.3 CPU s there, and dfrtp_1 came
-       from an earlier run of the same decks)
-   * - hdll tt_025C_1v80
-     - b768c07's code before its commit
-     - 13,507
-     - 2,039.3
-     - all six cells from a fresh cache
-   * - hd ff_n40C_1v95
-     - 2b9fb17
-     - 23,700
-     - 3,774.7
-     - all six; dfrtp_1 failed after three constraint refinement rounds
+     - 344
+     - 40.7
+     - 8,778
+     - 1,008.2
+   * - hd ss_n40C_1v44
+     - 2,704
+     - 972.7
+     - 8,243
+     - 2,727.9
+   * - hd ff_100C_1v95
+     - 2,716
+     - 299.1
+     - 10,465
+     - 1,332.8
+   * - hd tt_100C_1v80
+     - 2,464
+     - 441.8
+     - 7,854
+     - 1,136.9
+   * - hd ss_100C_1v40
+     - 1,472
+     - 438.6
+     - 9,130
+     - 3,639.8
+   * - hd ss_100C_1v60
+     - 5,036
+     - 997.7
+     - 8,972
+     - 2,488.5
    * - hd ss_n40C_1v28
-     - 2b9fb17
-     - 2,769
-     - 1,272.8
-     - the gates only, four of which failed on the unstretched window; run again at
-       b768c07's code and stopped in dfrtp_1's second constraint round, with no figure
+     - 1,214
+     - 485.6
+     - 7,582
+     - 2,512.3
+   * - hd ss_n40C_1v35
+     - 2,636
+     - 1,204.7
+     - not reached
+     - not reached
+   * - hd ss_n40C_1v40
+     - 1,034
+     - 399.6
+     - not reached
+     - not reached
+   * - hd ss_n40C_1v60
+     - 1,680
+     - 527.9
+     - not reached
+     - not reached
+   * - hd ss_n40C_1v76
+     - 1,886
+     - 464.4
+     - not reached
+     - not reached
+   * - hd ff_100C_1v65
+     - 8,666
+     - 1,769.5
+     - not reached
+     - not reached
+   * - hd ff_n40C_1v56
+     - 6,609
+     - 1,240.3
+     - not reached
+     - not reached
+   * - hd ff_n40C_1v65
+     - 6,507
+     - 1,109.9
+     - not reached
+     - not reached
+   * - hd ff_n40C_1v76
+     - 7,161
+     - 1,083.7
+     - not reached
+     - not reached
+   * - hd ff_n40C_1v95
+     - 7,829
+     - 1,075.2
+     - not reached
+     - not reached
+   * - hdll tt_025C_1v80
+     - 2,020
+     - 158.9
+     - not reached
+     - not reached
    * - hdll ss_n40C_1v44
-     - b768c07's code before its commit
-     - no figure
-     - no figure
-     - stopped in dfrtp_1's second constraint round (1,278 points)
+     - 7,103
+     - 2,215.9
+     - not reached
+     - not reached
    * - hdll ff_100C_1v95
-     - 2b9fb17
-     - 35
-     - 22.0
-     - stopped on ebufn_2's load index below Z's own capacitance, mended since
+     - 6,315
+     - 714.0
+     - not reached
+     - not reached
 
-The slowest corners cost several times tt: dfrtp_1's constraint tables there grew to
-1,481 (hd) and 1,278 (hdll) points in their second refinement round, against 62 at hd
-tt. Only tt_025C_1v80 was judged by signoff in this run (doc/release.rst).
+The second run simulated 75,396 transients in 15,640 ngspice CPU s over the 19 library
+corners, and the first 61,024 in 14,846 CPU s over the seven it finished. An ss corner
+cost two to three times tt on the first run (3,640 CPU s at ss_100C_1v40, whose kit index
+runs to 10 ns, against 1,008 at tt). The flop is not in these runs: hd dfrtp_1 alone
+took 16,808 transients at tt from a fresh cache (Constraint tables placed from their
+shape), and hdll dfrtp_1 at tt took 14,973 transients in 3,494 CPU s at a56833e with one
+worker. A third run at 61ae401, with ETCHAR_JOBS=8 and one corner at a time, took every
+point from the cache and ran the step rule checks and signoff; its release note
+(doc/release.rst) gives each corner's verdict and kit median.
 
 Constraint tables placed from their shape
 -----------------------------------------

@@ -39,6 +39,18 @@ test stage-3.1 {a three-state output's load indices below its own capacitance ri
         [etchar::stage::FloorLoads $context {Z 1e-15}]
 } -result {{0.00383 0.01 0.05} {0.0035096 0.00383 0.01 0.05} {0.0035096 0.00383 0.01 0.05}}
 
+test stage-3.9 {the own capacitance of a three-state output from its floating points raises the load indices below it} -body {
+    set context [dict create inputs {A TE_B} corner {vdd 1.8} facts {capacitance_scale 1e-12} \
+        loads {0.0030 0.0040 0.0100} definition {three_state {Z TE_B}}]
+    set results {}
+    foreach index {1 3} farads {3.4e-15 3.2e-15} {
+        dict set results o.Z.$index [dict create charge_rise [expr {-$farads * 1.8}] \
+            charge_fall [expr {$farads * 1.8}] level_start 0.0 level_middle 0.0 level_stop 0.0]
+    }
+    set context [etchar::stage::with_own $context $results]
+    list [format %.3g [dict get $context own_capacitance Z]] [dict get $context loads]
+} -result {3.4e-15 {0.0034 0.004 0.01}}
+
 # SPLITTING MISSED INTERVALS
 # A miss r times past the target splits its interval into ceil(sqrt(1.25 r)) parts, at
 # least two: up to 3.2 times two parts, just past it three, and 7.2 and 12.8 the next

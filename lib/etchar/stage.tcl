@@ -287,6 +287,15 @@ proc ::etchar::stage::own_capacitance {context results} {
     return $result
 }
 
+# The context with each three-state output's own capacitance and the load indices
+# raised to it, as every delay point of the cell is placed.
+proc ::etchar::stage::with_own {context results} {
+    set own [own_capacitance $context $results]
+    dict set context own_capacitance $own
+    dict set context loads [FloorLoads $context $own]
+    return $context
+}
+
 # PHASE TWO: DELAY POINTS
 
 # Input edge and load of every place of the grid and of the middle of each grid cell.
@@ -856,15 +865,14 @@ proc ::etchar::stage::Characterise {variant_name corner_name cell_names build ru
         }
         if {[catch {
             set found [logic $context $results]
-            set own [own_capacitance $context $results]
+            set context [with_own $context $results]
         } message]} {
             lappend failures "$cell: [Traced $message [dict get $origins $cell]]"
             ::etchar::pool::finish [list $name]
             dict unset contexts $cell
             continue
         }
-        dict set contexts $cell own_capacitance $own
-        dict set contexts $cell loads [FloorLoads [dict get $contexts $cell] $own]
+        dict set contexts $cell $context
         dict set logic $cell $found
         dict set have $cell $results
     }

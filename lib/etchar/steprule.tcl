@@ -62,7 +62,7 @@ proc ::etchar::steprule::gate_points {context results} {
     set inputs [dict get $context inputs]
     set output [lindex [dict get $context outputs] 0]
     lassign [::etchar::stage::logic $context $results] rows logic
-    dict set context own_capacitance [::etchar::stage::own_capacitance $context $results]
+    set context [::etchar::stage::with_own $context $results]
     set pin [lindex $inputs 0]
     set places [places [::etchar::stage::seconds $context] [::etchar::stage::farads $context]]
     set points {}

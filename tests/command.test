@@ -132,6 +132,16 @@ test command-1.8 {a cell named twice is refused as a repeated option is, and no 
     lappend result [lmap path [glob -directory $build */*/*/*] {file tail $path}]
 } -result {{2 {} {etchar char: cell inv_8 is named twice}} {2 {} {etchar constraints: cell inv_8 is named twice}} {2 {} {etchar steprule: cell inv_8 is named twice}} inv_8.lib}
 
+test command-1.9 {a check that cannot run says so, not that a value missed} -body {
+    set build [file join $::command_scratch unrun]
+    file mkdir $build
+    lmap command {constraints steprule} {
+        lassign [command_run $::command_scratch {} $command --variant hd_plain \
+            --corner tt_025C_1v80 --build $build nocell] status output errors
+        list $status [lindex [split [string trim $errors] \n] end]
+    }
+} -result {{1 {etchar: the constraint check could not run}} {1 {etchar: the step rule check could not run}}}
+
 test command-1.5 {an unknown command and a char without its corner, variant or cells say so before the usage} -body {
     lmap arguments {frobnicate {char --variant hd_plain inv_8} {char --corner tt_025C_1v80 inv_8}
             {char --variant hd_plain --corner tt_025C_1v80}} {

@@ -293,7 +293,7 @@ proc ::etchar::bisect::check {variant corner cell {build ""}} {
         lappend failures "$label misses the bound of [format %.3g [expr {$bound * 1e12}]] ps"
     }
     if {[llength $failures]} {
-        error "[join $report \n]\n[join $failures \n]"
+        return -code error -errorcode {ETCHAR MISS} "[join $report \n]\n[join $failures \n]"
     }
     return $report
 }

@@ -251,7 +251,7 @@ proc ::etchar::steprule::check {variant corner cells build} {
         lappend misses {*}[lmap miss $found {string cat $miss " ($twin) misses the bound"}]
     }
     if {[llength $misses]} {
-        error "[join $report \n]\n[join $misses \n]"
+        return -code error -errorcode {ETCHAR MISS} "[join $report \n]\n[join $misses \n]"
     }
     return $report
 }

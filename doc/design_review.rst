@@ -796,3 +796,12 @@ and rows 80 on while every kit corner of both libraries was built.
        raised loads from one procedure.
      - stage-3.9; ``bin/etchar steprule`` at the fast corners after ``make release`` at
        61ae401
+   * - 85
+     - The Liberty writer gave every number seven significant digits, also the kit's
+       driver waveform index that it copies. hd's ss_n40C_1v60 index holds 1.7747680,
+       1.7747683 and 1.7747700 ns, written as 1.774768, 1.774768 and 1.77477, so
+       OpenSTA warned of a non-increasing table index and signoff's liberty check failed
+       that corner's library.
+     - high
+     - The waveform's index is copied with ten digits.
+     - liberty-2.3; signoff's liberty check in ``make release`` at 61ae401 found it

@@ -61,6 +61,25 @@ test liberty-2.1 {a written library gives back its thresholds, derate and grid} 
         [dict get $grid Y index_1] [dict get $grid Y index_2] [dict get $grid pins]
 } -result {0.75 80.0 1ns {1.0 pf} {} {0.01 0.1} {0.001 0.1} {A input Y output}}
 
+test liberty-2.3 {a driver waveform whose index values differ only past seven digits is written increasing} -body {
+    set corner {name ss_n40C_1v60 process ss vdd 1.6 temp -40}
+    set facts [dict replace [liberty_facts] driver_waveform [dict create name ramp \
+        index_1 {0.6299605 0.629961 1.774768 1.7747683 1.77477} index_2 {0.0 0.5 1.0} \
+        values {{0.0 0.1 0.2} {0.0 0.2 0.4} {0.0 0.3 0.6} {0.0 0.4 0.8} {0.0 0.5 1.0}}]]
+    set header [etchar::liberty::header etchar_test__ss_n40C_1v60 $facts $corner \
+        [list [etchar::liberty::template_name 2 2]] "written by a test"]
+    set path [file join $::liberty_scratch waveform.lib]
+    etchar::liberty::write $path $header [list [liberty_cell test_inv]]
+    set index [dict get [etchar::header::facts $path] driver_waveform index_1]
+    set increasing 1
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        if {$high <= $low} {
+            set increasing 0
+        }
+    }
+    list $increasing $index
+} -result {1 {0.6299605 0.629961 1.774768 1.7747683 1.77477}}
+
 test liberty-2.2 {the cell's leakage is the mean of its states} -body {
     set path [liberty_write two [liberty_cell test_inv]]
     set channel [open $path]

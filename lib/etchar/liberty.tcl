@@ -38,6 +38,16 @@ proc ::etchar::liberty::Vector {values} {
     return "\"[join [lmap value $values {Number $value}] {, }]\""
 }
 
+# The kit's driver waveform is copied with ten digits, because its index can hold
+# values that seven do not tell apart (hd ss_n40C_1v60: 1.7747680, 1.7747683 and
+# 1.7747700 ns), which OpenSTA then reads as a non-increasing index.
+proc ::etchar::liberty::Exact {values} {
+    return "\"[join [lmap value $values {
+        set text [format %.10g $value]
+        expr {[string first e $text] < 0 && [string first . $text] < 0 ? "$text.0" : $text}
+    }] {, }]\""
+}
+
 proc ::etchar::liberty::Rows {rows indent} {
     set lines [lmap row $rows {Vector $row}]
     join $lines ", \\\n$indent"
@@ -87,8 +97,8 @@ proc ::etchar::liberty::header {name facts corner templates comment} {
         append text "  \}\n"
         append text "  normalized_driver_waveform (\"driver_waveform_template\") \{\n"
         append text "    driver_waveform_name : \"[dict get $waveform name]\";\n"
-        append text "    index_1 ([Vector [dict get $waveform index_1]]);\n"
-        append text "    index_2 ([Vector [dict get $waveform index_2]]);\n"
+        append text "    index_1 ([Exact [dict get $waveform index_1]]);\n"
+        append text "    index_2 ([Exact [dict get $waveform index_2]]);\n"
         append text "    values ([Rows [dict get $waveform values] {            }]);\n"
         append text "  \}\n"
     }

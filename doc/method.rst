@@ -128,7 +128,18 @@ points and misses by 1.4 ps). The own check ``etchar steprule`` holds a fast poi
 slow point and a fast input edge into the largest load of each cell within 0.1 ps of
 the same deck at a 0.1 ps step: the first input's first side state of a gate, every
 enable state of a three-state output, and a flop's clock arc. make check runs it on
-the CI sample and make release on every release cell.
+the CI sample and make release on every release cell. It also runs every deck again
+with each settle part half as long again, which must move no value by more than 0.1 ps.
+
+``make release CELLS='inv_8 xor2_1 a21oi_2 mux2_1 ebufn_2'`` at 61ae401 ran both checks
+on the five gates at every kit corner of both libraries, 78 values a corner. The worst
+against the 0.1 ps step was 0.094 ps (hd ff_100C_1v65, inv_8's rise slew at 10 ps into
+0.5 fF), 0.080 ps at hd ss_n40C_1v28 and 0.041 ps at hdll ss_n40C_1v44. The worst
+against the longer settle parts was 0.010 ps (hd ss_n40C_1v40). At the six corners
+where Z's own capacitance lies above the kit's first load (hd ff_100C_1v95,
+ff_100C_1v65, tt_100C_1v80, ss_100C_1v40 and ss_100C_1v60, hdll ff_100C_1v95) the check
+could not run there, and its values come from ``bin/etchar steprule`` at 1146aa3
+(design review 84).
 
 Pin capacitance is the charge drawn from the input source over the swing, on the
 rising and the falling edge apart, at the middle of the grid, at every state of the

@@ -805,3 +805,13 @@ and rows 80 on while every kit corner of both libraries was built.
      - high
      - The waveform's index is copied with ten digits.
      - liberty-2.3; signoff's liberty check in ``make release`` at 61ae401 found it
+   * - 86
+     - A free worker joined a circuit that another already served while 40 points
+       waited, and every worker is free at a round's start, so a one-cell circuit took
+       all eight sessions: in CI at 513a4c6 hdll inv_8 spent 58.9 of its 74.5 ngspice
+       CPU s and hd inv_8 at ss_n40C_1v28 65.2 of 299.5 loading models, with CI at
+       109.8 of its 110 CPU minutes.
+     - medium
+     - A worker joins a served circuit only while 40 points wait for each worker
+       already on it. Results do not change, only which session runs a point.
+     - pool-1.2, pool-1.3; the CI run of the closing note

@@ -137,9 +137,9 @@ against the 0.1 ps step was 0.094 ps (hd ff_100C_1v65, inv_8's rise slew at 10 p
 0.5 fF), 0.080 ps at hd ss_n40C_1v28 and 0.041 ps at hdll ss_n40C_1v44. The worst
 against the longer settle parts was 0.010 ps (hd ss_n40C_1v40). At the six corners
 where Z's own capacitance lies above the kit's first load (hd ff_100C_1v95,
-ff_100C_1v65, tt_100C_1v80, ss_100C_1v40 and ss_100C_1v60, hdll ff_100C_1v95) the check
-could not run there, and its values come from ``bin/etchar steprule`` at 1146aa3
-(design review 84).
+ff_100C_1v65, tt_100C_1v80, ss_100C_1v40 and ss_100C_1v60, hdll ff_100C_1v95) the
+release's check could not run, and these values come from ``bin/etchar steprule`` at
+1146aa3, after the fix of design review 84.
 
 Pin capacitance is the charge drawn from the input source over the swing, on the
 rising and the falling edge apart, at the middle of the grid, at every state of the

@@ -99,6 +99,15 @@ test pool-1.2 {a circuit served elsewhere is shared only while enough points wai
     array unset ::etchar::pool::sessions
 } -result {{} a b a {}}
 
+test pool-1.3 {a circuit that two workers serve takes a third only while twice as many wait} -body {
+    set least $::etchar::pool::share_least
+    pool_plant 2 a 3 a
+    list [etchar::pool::Choose 1 [dict create a [lrepeat [expr {2 * $least - 1}] p]]] \
+        [etchar::pool::Choose 1 [dict create a [lrepeat [expr {2 * $least}] p]]]
+} -cleanup {
+    array unset ::etchar::pool::sessions
+} -result {{} a}
+
 # SESSIONS
 
 test pool-2.1 {a rerun with one worker after a run with two is wholly cached} -body {

@@ -26,8 +26,8 @@ proc ::etchar::liberty::unit_scale {text} {
     expr {$number * [dict get $prefixes $prefix]}
 }
 
-proc ::etchar::liberty::Number {value} {
-    set text [format %.7g $value]
+proc ::etchar::liberty::Number {value {digits 7}} {
+    set text [format %.${digits}g $value]
     if {[string first e $text] < 0 && [string first . $text] < 0} {
         append text .0
     }
@@ -42,10 +42,7 @@ proc ::etchar::liberty::Vector {values} {
 # values that seven do not tell apart (hd ss_n40C_1v60: 1.7747680, 1.7747683 and
 # 1.7747700 ns), which OpenSTA then reads as a non-increasing index.
 proc ::etchar::liberty::Exact {values} {
-    return "\"[join [lmap value $values {
-        set text [format %.10g $value]
-        expr {[string first e $text] < 0 && [string first . $text] < 0 ? "$text.0" : $text}
-    }] {, }]\""
+    return "\"[join [lmap value $values {Number $value 10}] {, }]\""
 }
 
 proc ::etchar::liberty::Rows {rows indent} {

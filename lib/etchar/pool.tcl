@@ -6,7 +6,10 @@ namespace eval ::etchar::pool {
     # looks before HOME, so that a user's own .spiceinit cannot change the results.
     variable init [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks spiceinit]
     # A model load costs as much as about 30 delay points, so a worker opens a session
-    # for a circuit that another worker already serves only while this many wait.
+    # for a circuit that others already serve only while this many wait for each of
+    # them. With one such worker for all, every free worker joined a circuit of 84
+    # waiting points at once: hdll inv_8 in CI spent 59 of its 75 ngspice CPU s
+    # loading models in eight sessions.
     variable share_least 40
     variable sessions        ;# pipe -> session dict, kept across runs until finish
     array set sessions {}
@@ -243,7 +246,8 @@ proc ::etchar::pool::Progress {progress name origin} {
 }
 
 # The circuit a free worker takes next: one it already has a session for, else the one
-# with the most points waiting that no worker serves, else one that many still wait on.
+# with the most points waiting that no worker serves, else the one with the most points
+# waiting of those that have share_least for each worker serving them.
 proc ::etchar::pool::Choose {worker queues} {
     variable sessions
     variable share_least
@@ -267,7 +271,8 @@ proc ::etchar::pool::Choose {worker queues} {
         if {![llength $workers] && $waiting > $most} {
             set best $name
             set most $waiting
-        } elseif {[llength $workers] && $waiting >= $share_least && $waiting > $shared_most} {
+        } elseif {[llength $workers] && $waiting >= $share_least * [llength $workers]
+                && $waiting > $shared_most} {
             set shared $name
             set shared_most $waiting
         }

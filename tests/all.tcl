@@ -42,6 +42,12 @@ foreach problem $problems {
     puts $problem
 }
 set failed [llength $problems]
+# a failure tcltest counted outside any named test still fails the suite
+set unnamed [expr {$::tcltest::numTests(Failed) - [llength $all_failed]}]
+if {$unnamed > 0} {
+    puts "$unnamed failure(s) outside any named test"
+    incr failed $unnamed
+}
 set skipped $::tcltest::numTests(Skipped)
 if {$skipped > 0} {
     puts "$skipped tests were skipped, which the suite does not allow"

@@ -116,7 +116,7 @@ proc ::etchar::constraint::line_estimates {index values} {
 }
 
 # The lines of a table along one axis: along related, one line a column.
-proc ::etchar::constraint::Lines {table axis} {
+proc ::etchar::constraint::lines {table axis} {
     if {$axis eq "related"} {
         set columns [llength [lindex $table 0]]
         return [lmap column [Count $columns] {lmap row $table {lindex $row $column}}]
@@ -136,7 +136,7 @@ proc ::etchar::constraint::Count {count} {
 # a value an interval.
 proc ::etchar::constraint::estimates {related constrained table axis} {
     set index [expr {$axis eq "related" ? $related : $constrained}]
-    lmap line [Lines $table $axis] {line_estimates $index $line}
+    lmap line [lines $table $axis] {line_estimates $index $line}
 }
 
 # The largest magnitude over the grid lines of each interval of an axis.

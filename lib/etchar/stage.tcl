@@ -427,7 +427,7 @@ proc ::etchar::stage::Axes {grid transitions loads misses} {
                 continue
             }
             set rows [Relative [::etchar::constraint::estimates $transitions $loads $table related] \
-                [::etchar::constraint::Lines $table related]]
+                [::etchar::constraint::lines $table related]]
             set columns [Relative [::etchar::constraint::estimates $transitions $loads $table constrained] \
                 $table]
             set along_rows [Larger $along_rows $rows]

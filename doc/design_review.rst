@@ -12,7 +12,8 @@ and ebufn_2, rows 44 to 51 while dfrtp_1 was built, rows 52 to 55 while its cost
 cut after CI ran past 60 minutes, rows 56 to 62 while the kit's slow and fast corners
 were built, rows 63 to 69 while the constraint tables were placed from their own shape,
 rows 70 to 79 when the landed build was run from a fresh clone with the README alone,
-and rows 80 on while every kit corner of both libraries was built.
+rows 80 to 86 while every kit corner of both libraries was built, and row 87 from
+reading etchar's libraries beside the kit's.
 
 .. list-table::
    :header-rows: 1
@@ -815,3 +816,9 @@ and rows 80 on while every kit corner of both libraries was built.
      - A worker joins a served circuit only while 40 points wait for each worker
        already on it. Results do not change, only which session runs a point.
      - pool-1.2, pool-1.3; the CI run of the closing note
+   * - 87
+     - OpenSTA times a cell defined twice on the last library read, under the first
+       one's name, and no document said which to read last.
+     - medium
+     - The README says to read the kit's Liberty first.
+     - OpenSTA on inv_8 in both orders

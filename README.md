@@ -94,6 +94,11 @@ median of signoff (10% against 25%).
 | `run/VARIANT.CORNER.HOST.PID/wN/` | one folder a worker, with each circuit's frame deck and ngspice log (see below) |
 | `cache/` | one result a point, keyed by the SHA-256 of its deck text, the files it reads and the ngspice version |
 
+A block also needs the kit's Liberty for the cells that etchar does not cover. Read the
+kit's library into OpenSTA before etchar's, because OpenSTA times a cell that two
+libraries define on the tables and pin capacitances of the library read last. It gives
+no warning, and `report_dcalc` names the library read first.
+
 A cell that fails at any stage leaves no Liberty file, so `etchar merge` cannot take an
 older one. A run that is refused before it starts (a bad option or setting) leaves the
 earlier files alone, and `make release` merges only the files that its own `char`

@@ -31,7 +31,9 @@ make check    # the tests, the own checks and signoff on the sample
 
 Both read `ETCHAR_JOBS` (ngspice workers, default 2) and `ETCHAR_CACHE` (the result
 cache, default `build/cache`). A setting that etchar cannot use is named before any file
-is written.
+is written. `.ci/run` runs both on every core, prints signoff/pending, each stage's time
+and the CPU time of the whole run, and fails when the run takes longer than the
+specification's 60 minutes.
 
 ## Commands
 
